@@ -1,0 +1,67 @@
+# ============================================================================
+# Makefile  Build, run and test targets of kobringspine
+# ============================================================================
+
+PYTHON  ?= python3
+VENV    := .venv
+PY      := $(VENV)/bin/python
+CONFIG  := signoff/kobringspine.toml
+TT      := tt_0p70v_25c
+RUNPATH := PATH=$(CURDIR)/$(VENV)/bin:$$PATH
+
+.PHONY: setup loop test unit signoff pending slice crossings wire2 clean
+
+# ----------------------------------------------------------------------------
+# Set-up
+# ----------------------------------------------------------------------------
+
+setup: $(VENV)/.installed
+
+$(VENV)/.installed: requirements.txt
+	@command -v ngspice >/dev/null || { echo "ngspice is not installed"; exit 1; }
+	@command -v signoff >/dev/null || { echo "signoff is not installed"; exit 1; }
+	$(PYTHON) -m venv $(VENV)
+	$(PY) -m pip install --quiet --disable-pip-version-check -r requirements.txt
+	touch $@
+
+# ----------------------------------------------------------------------------
+# Main job: the whole loop on transistors at the typical corner
+# ----------------------------------------------------------------------------
+
+loop: setup
+	$(RUNPATH) signoff sim $(CONFIG) loop --corner $(TT)
+
+# ----------------------------------------------------------------------------
+# Tests: unit tests, then the whole sign-off run
+# ----------------------------------------------------------------------------
+
+test: unit signoff pending
+
+unit: setup
+	$(PY) -m pytest -q tests
+
+signoff: setup
+	$(RUNPATH) signoff run $(CONFIG)
+
+pending:
+	@echo "Open items (signoff/pending):"
+	@cat signoff/pending
+
+# ----------------------------------------------------------------------------
+# Studies outside CI
+# ----------------------------------------------------------------------------
+
+# DR6: CPU time of a 20 ns slice of the whole loop deck at 5 ps and 1 ps
+slice: setup
+	$(RUNPATH) $(PY) model/bench.py slice
+
+# crossings of the ranges that CI does not run
+crossings: setup
+	$(RUNPATH) $(PY) model/crossings.py
+
+# every row again with all wire loads doubled
+wire2: setup
+	$(RUNPATH) signoff run $(CONFIG) -D wire=2
+
+clean:
+	rm -rf build
