@@ -36,6 +36,7 @@ Vpi   vddpi 0 {vdd}
 
 Vrefsrc refsrc 0 PULSE(0 {vdd} {tref0} 20p 20p {2n-20p} 4n)
 Rref    refsrc ref 50
+Cref    ref    0   {20f*wire_scale}     $ 100 um route from the macro edge
 
 * ----------------------------------------------------------------------------
 * Codes and enables, held by the logic during the run

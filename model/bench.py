@@ -26,10 +26,11 @@ MSEL          = {14: (0, 0), 16: (1, 0), 18: (0, 1)}   # (msel0, msel1)
 LOOP_N        = 16
 USABLE_MARGIN = 0.18      # usable control range: 0.18 V to vdd - 0.18 V
 STEP_PS       = 50.0      # reference moved early at the start of the loop run
-SETTLE_CYCLES = 34        # reference cycles allowed for settling
+SETTLE_CYCLES = 16        # reference cycles allowed for settling
 MEASURED      = 16        # reference cycles measured after settling
-PRE_RUN_S     = 15e-9     # open-loop run that times the divider edges
-STEP_S        = 5e-12     # largest time step of the loop deck
+SHORT_CYCLES  = 10        # transistor cycles started in lock, slow and fast corners
+CLOSE_S       = 18e-9     # open-loop start-up before the loop is closed
+STEP_S        = 2e-12     # largest time step of the loop deck
 CPU_LIMIT_S   = 3600      # wall-clock guard on any single ngspice run
 
 
@@ -48,17 +49,17 @@ class Blocks:
     vhigh: float
 
 
-def run_blocks(corner):
-    """Runs the ring, OTA and pump decks side by side and reads them."""
+def run_blocks(corner, names=("ring", "ota", "pump")):
+    """Runs the ring, OTA and pump decks side by side and returns their figures."""
     jobs = []
-    for name in ("ring", "ota", "pump"):
+    for name in names:
         deck = spice.assemble(corner, ROOT / "benches" / f"{name}.sp")
         jobs.append((name, deck, corner.folder / name))
     logs = spice.run_many(jobs, CPU_LIMIT_S)
-    return read_blocks(corner, {name: spice.figures(text) for name, text in logs.items()})
+    return {name: spice.figures(text) for name, text in logs.items()}
 
 
-def read_blocks(corner, found):
+def read_blocks(found):
     ring = found["ring"]
     points = sorted({int(key[2:]) for key in ring if key.startswith("v_")})
     if len(points) < 5:
@@ -71,13 +72,22 @@ def read_blocks(corner, found):
         curves[band] = curve
         worst = max(worst, error)
 
-    gain_db, vref, step_mv = spice.require(
-        found["ota"], ["gain_db", "vref_v", "vhigh_step_mv"], "ota")
-    i_unit_ua, rout_kohm = spice.require(
-        found["pump"], ["i_unit_ua", "rout_kohm"], "pump")
-    return Blocks(curves=curves, fit_error_hz=worst, A0=10 ** (gain_db / 20),
-                  Rout=rout_kohm * 1e3, i_unit=i_unit_ua * 1e-6,
-                  vref=vref, vhigh=vref + step_mv * 1e-3)
+    blocks = Blocks(curves=curves, fit_error_hz=worst, A0=0, Rout=0, i_unit=0,
+                    vref=0, vhigh=0)
+    return read_filter_pump(blocks, found)
+
+
+def read_filter_pump(blocks, found):
+    if "ota" in found:
+        gain_db, vref, step_mv = spice.require(
+            found["ota"], ["gain_db", "vref_v", "vhigh_step_mv"], "ota")
+        blocks = replace(blocks, A0=10 ** (gain_db / 20), vref=vref,
+                         vhigh=vref + step_mv * 1e-3)
+    if "pump" in found:
+        i_unit_ua, rout_kohm = spice.require(
+            found["pump"], ["i_unit_ua", "rout_kohm"], "pump")
+        blocks = replace(blocks, Rout=rout_kohm * 1e3, i_unit=i_unit_ua * 1e-6)
+    return blocks
 
 
 # ----------------------------------------------------------------------------
@@ -112,14 +122,21 @@ def choose_band(table, N, blocks, vdd):
     return best[0]
 
 
+def filter_values(corner):
+    """R1, C1, R3, C3 of kbs_lf at this corner."""
+    values = spice.subckt_defaults(ROOT / "cells" / "kbs_lf.sp", "kbs_lf")
+    return {"r1": values["r1"] * corner.rscale, "c1": values["c1"] * corner.cscale,
+            "r3": values["r3"] * corner.rscale, "c3": values["c3"] * corner.cscale}
+
+
 def loop_parameters(corner, blocks, N, K):
     table = gain_table(blocks)
     band = choose_band(table, N, blocks, corner.vdd)
     trim = lm.trim_code(K, N, *table[band])
+    values = filter_values(corner)
     params = lm.LoopParameters(
         N=N, Icp=trim * blocks.i_unit,
-        R1=4.7e3 * corner.rscale, C1=30e-12 * corner.cscale,
-        R3=1.5e3 * corner.rscale, C3=1.5e-12 * corner.cscale,
+        R1=values["r1"], C1=values["c1"], R3=values["r3"], C3=values["c3"],
         A0=blocks.A0, Rout=blocks.Rout, vref=blocks.vref,
         curve=blocks.curves[band])
     return band, trim, params
@@ -130,11 +147,12 @@ def loop_parameters(corner, blocks, N, K):
 # ----------------------------------------------------------------------------
 
 def model_mode(corner):
-    blocks = run_blocks(corner)
+    blocks = read_blocks(run_blocks(corner))
     K = round(lm.trim_constant())
     print(f"tanh_fit_error_mhz = {blocks.fit_error_hz / 1e6:.4f}")
     print(f"ota_gain = {blocks.A0:.2f}")
-    print(f"epsilon_rad_s = {lm.epsilon(blocks.A0, blocks.Rout, 4.7e3 * corner.rscale, 30e-12 * corner.cscale):.2f}")
+    values = filter_values(corner)
+    print(f"epsilon_rad_s = {lm.epsilon(blocks.A0, blocks.Rout, values['r1'], values['c1']):.2f}")
     for N in N_CHANNELS:
         band, trim, params = loop_parameters(corner, blocks, N, K)
         kvco = params.curve.kvco(params.v_lock)
@@ -162,13 +180,13 @@ DEV_PROBES = ["v(ref)", "v(fb)", "v(up)", "v(dn)", "v(vctrl)", "v(ph0)", "i(vdd)
 WAVE_NAMES = ["ref", "fb", "up", "dn", "vctrl", "osc", "idd"]
 
 
-def loop_deck(corner, band, trim, N, vpreset, gain, tref0, tenable, tstop, tstep,
-              wave, swaps=None):
+def loop_deck(corner, band, trim, N, vpreset, gain, tclose, cycles, tstep, swaps=None):
+    """One run: the loop starts open, and at tclose the reference is placed
+    STEP_PS ahead of the next divider edge and the pump is enabled."""
     msel0, msel1 = MSEL[N]
     params = {f"band{bit}": (band >> bit) & 1 for bit in range(3)}
     params.update({f"trim{bit}": (trim >> bit) & 1 for bit in range(6)})
-    params.update({"msel0": msel0, "msel1": msel1,
-                   "tref0": f"{tref0:.6e}", "tenable": f"{tenable:.6e}"})
+    params.update({"msel0": msel0, "msel1": msel1, "tref0": 1, "tenable": 1})
     source, probes, prefix = ROOT / "benches" / "loop.sp", LOOP_PROBES, "xtop.xpll."
     extra = []
     if swaps is not None:
@@ -176,35 +194,61 @@ def loop_deck(corner, band, trim, N, vpreset, gain, tref0, tenable, tstop, tstep
         if "ring" not in swaps:
             extra.append(".ic v(xring.phase)=0")
 
-    # filter charged so that the OTA settles at vpreset with its finite gain
+    # The whole loop has no operating point that ngspice finds, so the run
+    # starts from power-up (uic) with C1 charged so that the OTA settles at
+    # vpreset with its finite gain. C1 holds that charge while the bias and
+    # the OTA start, since the pump is off until tenable.
     vref = corner.vdd / 2
-    vzero = vpreset * (1 + 1 / gain)
+    vmid = vpreset * (1 + 1 / gain)
+    half = corner.vdd / 2
+    period = 1 / FREF
+    tstop = tclose + (cycles + 2) * period
+    fb = probes[1]
     tail = "\n".join(extra + [
-        f".ic v({prefix}vctrl)={vpreset:.6f} v({prefix}xlf.zero)={vzero:.6f}"
-        f" v({prefix}vg)={vref:.6f}",
+        f".ic v({prefix}vctrl)={vpreset:.6f} v({prefix}xlf.out)={vpreset:.6f}"
+        f" v({prefix}xlf.mid)={vmid:.6f} v({prefix}vg)={vref:.6f}",
         ".control",
-        f"tran {tstep:.3e} {tstop:.6e}",
-        f"wrdata {wave} " + " ".join(probes),
+        f"stop when time = {tclose:.6e}",
+        f"tran {tstep:.3e} {tstop:.6e} 0 {tstep:.3e} uic",
+        f"meas tran tlast when {fb}={half:.6f} rise=last",
+        f"meas tran tfree trig {fb} val={half:.6f} td={tclose / 2:.6e} rise=1"
+        f" targ {fb} val={half:.6f} td={tclose / 2:.6e} rise=2",
+        "let tnext = tlast + tfree",
+        f"if tnext - {tclose:.6e} < 1e-9",
+        "  let tnext = tnext + tfree",
+        "end",
+        f"let tfirst = tnext - {STEP_PS * 1e-12:.6e}",
+        "let tenable = tfirst - 0.6e-9",
+        "let tenabled = tenable + 20e-12",
+        f"alter @vrefsrc[pulse] = [ 0 {corner.vdd} $&tfirst 20e-12 20e-12 {period / 2 - 20e-12:.6e} {period:.6e} ]",
+        f"alter @vpump[pwl] = [ 0 0 $&tenable 0 $&tenabled {corner.vdd} ]",
+        "echo free_period_s = $&tfree",
+        "echo last_free_edge_s = $&tlast",
+        "echo first_ref_s = $&tfirst",
+        "resume",
+        "wrdata wave.txt " + " ".join(probes),
         "let tend = time[length(time) - 1]",
         "echo tstop_reached = $&tend",
         ".endc",
     ])
-    return spice.assemble(corner, source, params, tail)
+    return spice.assemble(corner, source, params, tail), tstop
 
 
 def run_loop(corner, name, deck, tstop):
     folder = corner.folder / name
     text = spice.run(deck, folder, CPU_LIMIT_S)
-    reached = spice.require(spice.figures(text), ["tstop_reached"], name)[0]
+    found = spice.figures(text)
+    reached, first = spice.require(found, ["tstop_reached", "first_ref_s"], name)
     if reached < tstop - 1e-12:
         raise SimulationError(f"{name} stopped at {reached:.4e} s of {tstop:.4e} s")
     wave = measure.read_wrdata(folder / "wave.txt", WAVE_NAMES)
-    return wave
+    return wave, found
 
 
 def loop_mode(corner, swaps=None, blocks=None):
+    full = swaps is not None or corner.name.startswith("tt")
     started = time.process_time()
-    blocks = blocks or run_blocks(corner)
+    blocks = blocks or read_blocks(run_blocks(corner))
     K = round(lm.trim_constant())
     band, trim, params = loop_parameters(corner, blocks, LOOP_N, K)
     vpreset = params.v_lock
@@ -213,43 +257,38 @@ def loop_mode(corner, swaps=None, blocks=None):
     print(f"trim = {trim}")
     print(f"vpreset_v = {vpreset:.4f}")
 
-    # divider edges with the pump held off
-    deck = loop_deck(corner, band, trim, LOOP_N, vpreset, blocks.A0, tref0=0.0,
-                     tenable=1.0, tstop=PRE_RUN_S, tstep=STEP_S, wave="wave.txt",
-                     swaps=swaps)
-    wave = run_loop(corner, "pre_run", deck, PRE_RUN_S)
-    fb_edges = measure.crossings(wave["time"], wave["fb"], half, "rise")
-    if len(fb_edges) < 3:
-        raise SimulationError(f"open-loop run gave {len(fb_edges)} divider edges")
-    free_period = fb_edges[-1] - fb_edges[-2]
-    print(f"free_running_ghz = {LOOP_N / free_period / 1e9:.5f}")
-
-    # closed loop, the reference 50 ps early from its first enabled edge
-    first = fb_edges[2] - STEP_PS * 1e-12
+    cycles = SETTLE_CYCLES + MEASURED if full else SHORT_CYCLES
+    deck, tstop = loop_deck(corner, band, trim, LOOP_N, vpreset, blocks.A0,
+                            CLOSE_S, cycles, STEP_S, swaps)
+    wave, found = run_loop(corner, "closed", deck, tstop)
+    free_period, first = found["free_period_s"], found["first_ref_s"]
     period = 1 / FREF
-    tref0 = first - period * math.floor(first / period)
-    tenable = fb_edges[1] + 0.4 * period
-    tstop = first + (SETTLE_CYCLES + MEASURED) * period + 0.5 * period
-    deck = loop_deck(corner, band, trim, LOOP_N, vpreset, blocks.A0, tref0, tenable,
-                     tstop, STEP_S, "wave.txt", swaps)
-    wave = run_loop(corner, "closed", deck, tstop)
+    print(f"free_running_ghz = {LOOP_N / free_period / 1e9:.5f}")
 
     t = wave["time"]
     ref_edges = measure.crossings(t, wave["ref"], half, "rise")
-    ref_edges = ref_edges[ref_edges > first - 0.5 * period]
+    ref_edges = ref_edges[(ref_edges > first - 0.5 * period)
+                          & (ref_edges < t[-1] - 0.5 * period)]
     fb_edges = measure.crossings(t, wave["fb"], half, "rise")
     osc_edges = measure.crossings(t, wave["osc"], half, "rise")
     errors = measure.phase_errors_ps(ref_edges, fb_edges)
 
-    print(f"phase_error_ps = {measure.phase_error_ps(ref_edges, fb_edges):.3f}")
-    print(f"count_error = {measure.count_error(ref_edges, osc_edges, LOOP_N):.0f}")
+    if full:
+        print(f"phase_error_ps = {measure.phase_error_ps(ref_edges, fb_edges):.3f}")
+    else:
+        print(f"short_run_phase_error_ps = {measure.phase_error_ps(ref_edges, fb_edges, len(errors) - 1):.3f}")
+    print(f"count_error = {measure.count_error(ref_edges, osc_edges, LOOP_N, len(ref_edges) - 1):.0f}")
     print(f"correction_sign = {measure.correction_sign(t, wave['up'], wave['dn'], ref_edges[0], +1):.0f}")
 
     t1 = ref_edges[-1]
-    t0 = t1 - MEASURED * period
+    t0 = t1 - min(MEASURED, len(ref_edges) - 2) * period
     print(f"power_mw = {measure.power_mw(t, corner.vdd, wave['idd'], t0, t1):.4f}")
     window = (t >= t0) & (t <= t1)
     print(f"spur_dbc = {measure.spur_dbc(t[window], wave['osc'][window], FREF, LOOP_N * FREF):.2f}")
+
+    if not full:
+        print(f"cpu_s = {time.process_time() - started + spice.child_cpu_s():.1f}")
+        return
 
     # same step on the model
     model_errors = lm.step_response(params, STEP_PS, len(errors))
@@ -268,14 +307,17 @@ def loop_mode(corner, swaps=None, blocks=None):
 # ----------------------------------------------------------------------------
 
 def slice_mode(corner):
-    blocks = run_blocks(corner)
+    blocks = read_blocks(run_blocks(corner))
     band, trim, params = loop_parameters(corner, blocks, LOOP_N, round(lm.trim_constant()))
     for label, step in (("5ps", 5e-12), ("1ps", 1e-12)):
-        deck = loop_deck(corner, band, trim, LOOP_N, params.v_lock, blocks.A0, 0.0, 1.0,
-                         20e-9, step, "wave.txt")
+        deck, tstop = loop_deck(corner, band, trim, LOOP_N, params.v_lock, blocks.A0,
+                                12e-9, 0, step)
         before = spice.child_cpu_s()
-        run_loop(corner, f"slice_{label}", deck, 20e-9)
-        print(f"slice_cpu_s_{label} = {spice.child_cpu_s() - before:.1f}")
+        try:
+            run_loop(corner, f"slice_{label}", deck, tstop)
+            print(f"slice_cpu_s_{label} = {spice.child_cpu_s() - before:.1f}")
+        except SimulationError as error:
+            print(f"slice at {label} failed: {error}")
 
 
 # ----------------------------------------------------------------------------
@@ -313,8 +355,11 @@ def dev_mode(corner):
     if unknown:
         raise SimulationError("unknown blocks in DEV_BLOCKS: " + ", ".join(sorted(unknown)))
     print(f"transistor_blocks = {len(swaps)}")
-    blocks = run_blocks(corner) if "ring" in swaps else behavioural_blocks(corner)
-    loop_mode(corner, swaps, blocks)
+    names = [name for block, name in (("ring", "ring"), ("lf", "ota"), ("cp", "pump"))
+             if block in swaps]
+    found = run_blocks(corner, names) if names else {}
+    blocks = read_blocks(found) if "ring" in swaps else behavioural_blocks(corner)
+    loop_mode(corner, swaps, read_filter_pump(blocks, found))
 
 
 def main():

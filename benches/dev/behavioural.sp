@@ -91,9 +91,9 @@ Rout out vref {rout}
 .subckt beh_lf vdd vss in vctrl vref preset vsel en vbn vbp gain=100
 Rtop vdd vref 100k
 Rbottom vref vss 100k
-Eota ota vss vref in {gain}
-R1 ota zero {4.7k*rscale}
-C1 zero in {30p*cscale}
-R3 ota vctrl {1.5k*rscale}
+Eota out vss vref in {gain}
+R1 out mid {4.7k*rscale}
+C1 mid in {30p*cscale}
+R3 out vctrl {1.5k*rscale}
 C3 vctrl vss {1.5p*cscale}
 .ends beh_lf

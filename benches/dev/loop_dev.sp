@@ -14,6 +14,7 @@ Vdd     vdd    0 {vdd}
 Vpi     vddpi  0 {vdd}
 Vrefsrc refsrc 0 PULSE(0 {vdd} {tref0} 20p 20p {2n-20p} 4n)
 Rref    refsrc ref 50
+Cref    ref    0   {20f*wire_scale}
 
 * codes and enables
 Vbias  bias_en 0 {vdd}

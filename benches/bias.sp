@@ -1,0 +1,116 @@
+kbs_bias start-up and bias point
+* ============================================================================
+* bias.sp  Start-up and bias point of kbs_bias
+* ============================================================================
+
+.option method=trap
+.include cells/kbs_bias.sp
+.include cells/kbs_cp.sp
+
+* ----------------------------------------------------------------------------
+* Logic buffer driving en
+* ----------------------------------------------------------------------------
+
+.subckt enbuf vdd vss in out
+Nmp1 mid in  vdd vdd pmos_lvt nfin=2 l=21n
+Nmn1 mid in  vss vss nmos_lvt nfin=2 l=21n
+Nmp2 out mid vdd vdd pmos_lvt nfin=2 l=21n
+Nmn2 out mid vss vss nmos_lvt nfin=2 l=21n
+Cwmid mid vss {0.15f*wire_scale}
+Cwout out vss {0.15f*wire_scale}
+.ends enbuf
+
+* ----------------------------------------------------------------------------
+* Two starts from 0 V
+* ----------------------------------------------------------------------------
+
+* Each bias drives a kbs_cp at code 18 as its load. The pumps have their own
+* supplies, so power_uw is the bias cell alone.
+
+* en high from the start
+Vsupa  vdda 0 pwl(0 0 100n {vdd})
+Vena   ensa 0 pwl(0 0 100n {vdd})
+Rena   ensa enia 50
+Xbufa  vdda 0 enia ena enbuf
+Xbiasa vdda 0 ena vbna vbpa vbnca vbpca kbs_bias
+Vpuma  vpa  0 pwl(0 0 100n {vdd})
+Vrefa  refa 0 pwl(0 0 100n {vdd/2})
+Xpumpa vpa 0 ena 0 vpa 0 vpa refa refa 0 vpa 0 0 vpa 0
++ vbna vbpa vbnca vbpca kbs_cp
+
+* en after the supply, then off and on again
+Vsupb  vddb 0 pwl(0 0 100n {vdd})
+Venb   ensb 0 pwl(0 0 150n 0 150.02n {vdd} 250n {vdd} 250.02n 0 350n 0 350.02n {vdd})
+Renb   ensb enib 50
+Xbufb  vddb 0 enib enb enbuf
+Xbiasb vddb 0 enb vbnb vbpb vbncb vbpcb kbs_bias
+Vpumb  vpb  0 pwl(0 0 100n {vdd})
+Vrefb  refb 0 pwl(0 0 100n {vdd/2})
+Xpumpb vpb 0 enb 0 vpb 0 vpb refb refb 0 vpb 0 0 vpb 0
++ vbnb vbpb vbncb vbpcb kbs_cp
+
+* DC reference on a steady supply
+Vsupr  vddr 0 {vdd}
+Xbiasr vddr 0 vddr vbnr vbpr vbncr vbpcr kbs_bias
+
+* reference probes on their own supplies
+Vprn  pn  0 {vdd/2}
+Nprn  pn  vbna 0 0 nmos_lvt nfin=2 l=42n
+Vprp  vpp 0 {vdd}
+Vprpd pp  0 {vdd/2}
+Nprp  pp  vbpa vpp vpp pmos_lvt nfin=2 l=42n
+
+* ----------------------------------------------------------------------------
+* Analysis
+* ----------------------------------------------------------------------------
+
+.control
+
+* bias point from DC
+op
+let vbn_op = v(vbnr)
+let vbp_op = v(vbpr)
+set vbn_dc = $&vbn_op
+set vbp_dc = $&vbp_op
+alter vsupr dc=0
+
+* starts, 100 ps maximum step (20 ps gives the same figures)
+tran 1n 450n 0 100p uic
+linearize
+let n_end = length(time)-1
+let tend = time[n_end]
+let n_off = 340
+
+let i_ref_ua = -i(vprn)[n_end]*1e6
+let i_ref_p_ua = i(vprpd)[n_end]*1e6
+let vbn_v = v(vbna)[n_end]
+let vbp_v = v(vbpa)[n_end]
+let vbnc_v = v(vbnca)[n_end]
+let vbpc_v = v(vbpca)[n_end]
+let power_uw = -i(vsupa)[n_end]*v(vdda)[n_end]*1e6
+
+* both starts must land on the DC bias point, and en low must cut it off
+let err_a = abs(v(vbna)[n_end]-$vbn_dc) + abs(v(vbpa)[n_end]-$vbp_dc)
+let err_b = abs(v(vbnb)[n_end]-$vbn_dc) + abs(v(vbpb)[n_end]-$vbp_dc)
+let startup_ok = 0
+if tend > 449.9n
+  if err_a < 5m
+    if err_b < 5m
+      if v(vbnb)[n_off] < 20m
+        let startup_ok = 1
+      end
+    end
+  end
+end
+
+echo "i_ref_ua = $&i_ref_ua"
+echo "i_ref_p_ua = $&i_ref_p_ua"
+echo "startup_ok = $&startup_ok"
+echo "vbn_v = $&vbn_v"
+echo "vbp_v = $&vbp_v"
+echo "vbnc_v = $&vbnc_v"
+echo "vbpc_v = $&vbpc_v"
+echo "power_uw = $&power_uw"
+.endc
+
+.end

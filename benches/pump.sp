@@ -1,0 +1,240 @@
+kbs_cp currents, output resistance and pulse charge
+* ============================================================================
+* pump.sp  Static currents and pulse charge of kbs_cp
+* ============================================================================
+
+* noopiter: the trim decoder's step functions send every DC point to gmin
+* stepping, so the plain Newton attempt is skipped to save time
+.option method=trap noopiter
+.include cells/kbs_bias.sp
+.include cells/kbs_cp.sp
+
+* ----------------------------------------------------------------------------
+* Input driver
+* ----------------------------------------------------------------------------
+
+.subckt drv vdd vss in out
+Nmp1 out in vdd vdd pmos_lvt nfin=2 l=21n
+Nmn1 out in vss vss nmos_lvt nfin=2 l=21n
+Cwout out vss {0.15f*wire_scale}
+.ends drv
+
+* ----------------------------------------------------------------------------
+* Pump under test
+* ----------------------------------------------------------------------------
+
+Vdd   vdd 0 {vdd}
+Xbias vdd 0 vdd vbn vbp vbnc vbpc kbs_bias
+
+* virtual ground held by the ammeter, reference at vdd/2
+Vout out  0 {vdd/2}
+Vref vref 0 {vdd/2}
+
+* up and dn: 100 ps pulses at 250 MHz, up 1 ns and dn 3 ns into each period
+Vup   sup   0 dc {vdd} pulse({vdd} 0 1n 20p 20p 80p 4n)
+Vupb  supb  0 dc 0     pulse(0 {vdd} 1n 20p 20p 80p 4n)
+Vdn   sdn   0 dc {vdd} pulse({vdd} 0 3n 20p 20p 80p 4n)
+Vdnb  sdnb  0 dc 0     pulse(0 {vdd} 3n 20p 20p 80p 4n)
+Rup   sup   iup   50
+Rupb  supb  iupb  50
+Rdn   sdn   idn   50
+Rdnb  sdnb  idnb  50
+Xdup  vdd 0 iup  up  drv
+Xdupb vdd 0 iupb upb drv
+Xddn  vdd 0 idn  dn  drv
+Xddnb vdd 0 idnb dnb drv
+
+* static enable and trim code, the code given as a voltage
+Ven   en   0 {vdd}
+Vcode code 0 18
+Btrim5 trim5 0 v = {vdd}*u(v(code) - 31.5)
+Brem4  rem4  0 v = v(code) - 32*v(trim5)/{vdd}
+Btrim4 trim4 0 v = {vdd}*u(v(rem4) - 15.5)
+Brem3  rem3  0 v = v(rem4) - 16*v(trim4)/{vdd}
+Btrim3 trim3 0 v = {vdd}*u(v(rem3) - 7.5)
+Brem2  rem2  0 v = v(rem3) - 8*v(trim3)/{vdd}
+Btrim2 trim2 0 v = {vdd}*u(v(rem2) - 3.5)
+Brem1  rem1  0 v = v(rem2) - 4*v(trim2)/{vdd}
+Btrim1 trim1 0 v = {vdd}*u(v(rem1) - 1.5)
+Brem0  rem0  0 v = v(rem1) - 2*v(trim1)/{vdd}
+Btrim0 trim0 0 v = {vdd}*u(v(rem0) - 0.5)
+
+Xcp vdd 0 en up upb dn dnb out vref trim0 trim1 trim2 trim3 trim4 trim5
++ vbn vbp vbnc vbpc kbs_cp
+
+* ----------------------------------------------------------------------------
+* Analysis
+* ----------------------------------------------------------------------------
+
+.control
+
+op
+let vsup = v(vdd)
+let vhalf = v(vdd)/2
+let vlo = v(vref) - 0.05
+let vhi = v(vref) + 0.0501
+let vlo20 = v(vref) - 0.02
+let vhi20 = v(vref) + 0.0201
+set vs = $&vsup
+set vhalf = $&vhalf
+set vlo = $&vlo
+set vhi = $&vhi
+set vlo20 = $&vlo20
+set vhi20 = $&vhi20
+
+* static sweeps: out at vref - 50 mV, vref and vref + 50 mV for every code,
+* then out at vref -+ 20 mV for code 18
+alter vup dc=0
+alter vupb dc=$vs
+dc vout $vlo $vhi 0.05 vcode 0 63 1
+let isink = -i(vout)
+set plot_up = $curplot
+alter vcode dc=18
+dc vout $vlo20 $vhi20 0.04
+let isink = -i(vout)
+set plot_up20 = $curplot
+
+alter vup dc=$vs
+alter vupb dc=0
+alter vdn dc=0
+alter vdnb dc=$vs
+alter vcode dc=18
+dc vout $vlo20 $vhi20 0.04
+let isource = i(vout)
+set plot_dn20 = $curplot
+dc vout $vlo $vhi 0.05 vcode 0 63 1
+let isource = i(vout)
+set plot_dn = $curplot
+
+* leakage into out with en low at code 63, dn and then up asserted
+alter ven dc=0
+alter vcode dc=63
+op
+let leak = abs(i(vout))
+set leak_dn = $&leak
+alter vup dc=0
+alter vupb dc=$vs
+alter vdn dc=$vs
+alter vdnb dc=0
+op
+let leak = abs(i(vout))
+set leak_up = $&leak
+
+* pulses at code 18, 1 ps maximum step (5 ps moves the charge by under 0.2%)
+alter vup dc=$vs
+alter vupb dc=0
+alter ven dc=$vs
+alter vcode dc=18
+tran 1p 12.5n 0 1p
+linearize
+let tend = time[length(time)-1]
+let q = integ(i(vout))
+let above_up = v(up) gt $vhalf
+let above_dn = v(dn) gt $vhalf
+let q_up = q[8000] - q[10000]
+let q_dn = q[12000] - q[10000]
+let w_up = mean(above_up[8000,10000])*2n
+let w_dn = mean(above_dn[10000,12000])*2n
+set tend = $&tend
+set q_up = $&q_up
+set q_dn = $&q_dn
+set w_up = $&w_up
+set w_dn = $&w_dn
+
+* ----------------------------------------------------------------------------
+* Figures
+* ----------------------------------------------------------------------------
+
+setplot const
+let isink = {$plot_up}.isink
+let isource = {$plot_dn}.isource
+let isink20 = {$plot_up20}.isink
+let isource20 = {$plot_dn20}.isource
+let npoint = length(isink) + length(isource) + length(isink20) + length(isource20)
+
+* currents at each code: vref and vref -+ 50 mV
+let up = vector(64)
+let dn = vector(64)
+let up_m50 = vector(64)
+let up_p50 = vector(64)
+let dn_m50 = vector(64)
+let dn_p50 = vector(64)
+let k = 0
+while k < 64
+  let base = k*3
+  let up[k] = isink[base+1]
+  let dn[k] = isource[base+1]
+  let up_m50[k] = isink[base]
+  let up_p50[k] = isink[base+2]
+  let dn_m50[k] = isource[base]
+  let dn_p50[k] = isource[base+2]
+  let k = k + 1
+end
+
+* unit current: least squares over codes 1 to 63, both directions
+let code = vector(64)
+let x = code[1,63]
+let y = (up[1,63] + dn[1,63])/2
+let i_unit = (mean(x*y) - mean(x)*mean(y))/(mean(x*x) - mean(x)^2)
+
+* linearity and mismatch over codes 8 to 63
+let x8 = code[8,63]
+let ideal = x8*i_unit
+let dev_up = vecmax(abs(up[8,63] - ideal)/ideal)
+let dev_dn = vecmax(abs(dn[8,63] - ideal)/ideal)
+let linearity = 100*max(dev_up, dev_dn)
+let mid = (up[8,63] + dn[8,63])/2
+let mismatch = 100*vecmax(abs(up[8,63] - dn[8,63])/mid)
+let mm_lo = vecmax(abs(up_m50[8,63] - dn_m50[8,63])/((up_m50[8,63] + dn_m50[8,63])/2))
+let mm_hi = vecmax(abs(up_p50[8,63] - dn_p50[8,63])/((up_p50[8,63] + dn_p50[8,63])/2))
+let mismatch_50mv = 100*max(mm_lo, mm_hi)
+
+* output resistance at code 18, the smaller side
+let rout_up = 0.04/abs(isink20[1] - isink20[0])
+let rout_dn = 0.04/abs(isource20[1] - isource20[0])
+let rout = min(rout_up, rout_dn)/1000
+
+* leakage and pulse charge against current x width
+let leak = 1e9*max($leak_up, $leak_dn)
+let err_up = 100*($q_up/(up[18]*$w_up) - 1)
+let err_dn = 100*($q_dn/(dn[18]*$w_dn) - 1)
+let charge_error = err_up
+if abs(err_dn) > abs(err_up)
+  let charge_error = err_dn
+end
+
+* a short sweep or a transient that stopped early marks its figures failed
+if npoint < 388
+  let up = up*0
+  let dn = dn*0
+  let i_unit = 0
+  let linearity = 999
+  let mismatch = 999
+  let mismatch_50mv = 999
+  let rout = 0
+end
+if $tend < 12.49n
+  let charge_error = 999
+end
+
+let up = up*1e6
+let dn = dn*1e6
+let i_unit = i_unit*1e6
+foreach c 1 2 4 8 16 18 32 63
+  let value = up[$c]
+  echo "i_up_ua_$c = $&value"
+end
+foreach c 1 2 4 8 16 18 32 63
+  let value = dn[$c]
+  echo "i_dn_ua_$c = $&value"
+end
+echo "i_unit_ua = $&i_unit"
+echo "linearity_pct = $&linearity"
+echo "mismatch_pct = $&mismatch"
+echo "mismatch_50mv_pct = $&mismatch_50mv"
+echo "rout_kohm = $&rout"
+echo "leak_off_na = $&leak"
+echo "charge_error_pct = $&charge_error"
+.endc
+
+.end

@@ -1,0 +1,213 @@
+* ============================================================================
+* kbs_cp.sp  Cascoded current-steering charge pump, 6-bit trim
+* ============================================================================
+
+.subckt kbs_cp vdd vss en up upb dn dnb out vref trim0 trim1 trim2 trim3
++ trim4 trim5 vbn vbp vbnc vbpc
+
+* The legs run at 0.5 uA a fin, a tenth of the bias density, to keep a
+* cascode above 100 kOhm in the 0.33 V left at ss. They make their own
+* cascode gates for that density, so vbnc and vbpc are not used here.
+
+* ----------------------------------------------------------------------------
+* Reference
+* ----------------------------------------------------------------------------
+
+* nmos side, 10 uA copied from vbp
+Nmpr1 ngate  vbp   vdd   vdd pmos_lvt nfin=2  l=42n
+Nmnr1 ngate  ncasc nref1 vss nmos_lvt nfin=21 l=42n
+Nmnr2 nref1  ngate nref2 vss nmos_lvt nfin=21 l=42n   $ 21, not 20: the vbp copy runs 5% high
+Nmnr3 nref2  vdd   vss   vss nmos_lvt nfin=5  l=21n   $ replica of the trim switches
+
+* pmos side, fed by a copy of the nmos reference so up and dn track
+Nmnr4 pgate  ncasc nref3 vss nmos_lvt nfin=21 l=42n
+Nmnr5 nref3  ngate nref4 vss nmos_lvt nfin=21 l=42n
+Nmnr6 nref4  vdd   vss   vss nmos_lvt nfin=5  l=21n
+Nmpr2 pgate  pcasc pref1 vdd pmos_lvt nfin=21 l=42n
+Nmpr3 pref1  pgate vdd   vdd pmos_lvt nfin=21 l=42n
+
+* cascode gates, about 0.15 V across each source device
+Nmpc1 ncasc  vbp   vdd   vdd pmos_lvt nfin=2  l=42n
+Nmnc1 ncasc  ncasc ncgen vss nmos_lvt nfin=21 l=42n
+Nmnc2 ncgen  ncasc vss   vss nmos_lvt nfin=2  l=42n
+Nmnc3 pcasc  vbn   vss   vss nmos_lvt nfin=2  l=42n
+Nmpc2 pcasc  pcasc pcgen vdd pmos_lvt nfin=21 l=42n
+Nmpc3 pcgen  pcasc vdd   vdd pmos_lvt nfin=3  l=42n
+
+* ----------------------------------------------------------------------------
+* up legs, 4 uA a unit, sinking from nsum
+* ----------------------------------------------------------------------------
+
+Nmnk0 nsum  ncasc nsrc0  vss nmos_lvt nfin=8   l=42n
+Nmns0 nsrc0 ngate ntrim0 vss nmos_lvt nfin=8   l=42n
+Nmnt0 ntrim0 trim0 vss   vss nmos_lvt nfin=2   l=21n   $ about 10 mV at 4 uA
+Nmnk1 nsum  ncasc nsrc1  vss nmos_lvt nfin=16  l=42n
+Nmns1 nsrc1 ngate ntrim1 vss nmos_lvt nfin=16  l=42n
+Nmnt1 ntrim1 trim1 vss   vss nmos_lvt nfin=4   l=21n
+Nmnk2 nsum  ncasc nsrc2  vss nmos_lvt nfin=32  l=42n
+Nmns2 nsrc2 ngate ntrim2 vss nmos_lvt nfin=32  l=42n
+Nmnt2 ntrim2 trim2 vss   vss nmos_lvt nfin=8   l=21n
+Nmnk3 nsum  ncasc nsrc3  vss nmos_lvt nfin=64  l=42n
+Nmns3 nsrc3 ngate ntrim3 vss nmos_lvt nfin=64  l=42n
+Nmnt3 ntrim3 trim3 vss   vss nmos_lvt nfin=16  l=21n
+Nmnk4 nsum  ncasc nsrc4  vss nmos_lvt nfin=128 l=42n
+Nmns4 nsrc4 ngate ntrim4 vss nmos_lvt nfin=128 l=42n
+Nmnt4 ntrim4 trim4 vss   vss nmos_lvt nfin=32  l=21n
+Nmnk5 nsum  ncasc nsrc5  vss nmos_lvt nfin=256 l=42n
+Nmns5 nsrc5 ngate ntrim5 vss nmos_lvt nfin=256 l=42n
+Nmnt5 ntrim5 trim5 vss   vss nmos_lvt nfin=64  l=21n
+
+* ----------------------------------------------------------------------------
+* dn legs, 4 uA a unit, sourcing into psum
+* ----------------------------------------------------------------------------
+
+Nmpk0 psum  pcasc psrc0  vdd pmos_lvt nfin=8   l=42n
+Nmps0 psrc0 pgate0 vdd   vdd pmos_lvt nfin=8   l=42n
+Nmpk1 psum  pcasc psrc1  vdd pmos_lvt nfin=16  l=42n
+Nmps1 psrc1 pgate1 vdd   vdd pmos_lvt nfin=16  l=42n
+Nmpk2 psum  pcasc psrc2  vdd pmos_lvt nfin=32  l=42n
+Nmps2 psrc2 pgate2 vdd   vdd pmos_lvt nfin=32  l=42n
+Nmpk3 psum  pcasc psrc3  vdd pmos_lvt nfin=64  l=42n
+Nmps3 psrc3 pgate3 vdd   vdd pmos_lvt nfin=64  l=42n
+Nmpk4 psum  pcasc psrc4  vdd pmos_lvt nfin=128 l=42n
+Nmps4 psrc4 pgate4 vdd   vdd pmos_lvt nfin=128 l=42n
+Nmpk5 psum  pcasc psrc5  vdd pmos_lvt nfin=256 l=42n
+Nmps5 psrc5 pgate5 vdd   vdd pmos_lvt nfin=256 l=42n
+
+* dn leg select
+* A deselected dn leg has its gate at vdd rather than a series switch, which
+* saves the trim inverters and the headroom. Its leakage (about 1 nA a fin at
+* ss and 105 C) reaches out during dn.
+Nmng0 pgate0 trim0 pgate vss nmos_lvt nfin=1 l=21n
+Nmpg0 pgate0 trim0 vdd   vdd pmos_lvt nfin=1 l=21n
+Nmng1 pgate1 trim1 pgate vss nmos_lvt nfin=1 l=21n
+Nmpg1 pgate1 trim1 vdd   vdd pmos_lvt nfin=1 l=21n
+Nmng2 pgate2 trim2 pgate vss nmos_lvt nfin=1 l=21n
+Nmpg2 pgate2 trim2 vdd   vdd pmos_lvt nfin=1 l=21n
+Nmng3 pgate3 trim3 pgate vss nmos_lvt nfin=1 l=21n
+Nmpg3 pgate3 trim3 vdd   vdd pmos_lvt nfin=1 l=21n
+Nmng4 pgate4 trim4 pgate vss nmos_lvt nfin=1 l=21n
+Nmpg4 pgate4 trim4 vdd   vdd pmos_lvt nfin=1 l=21n
+Nmng5 pgate5 trim5 pgate vss nmos_lvt nfin=1 l=21n
+Nmpg5 pgate5 trim5 vdd   vdd pmos_lvt nfin=1 l=21n
+
+* ----------------------------------------------------------------------------
+* Steering
+* ----------------------------------------------------------------------------
+
+Nmnso out  up_out  nsum vss nmos_lvt nfin=64 l=21n   $ about 20 mV at code 18, ss
+Nmnsd dump up_dump nsum vss nmos_lvt nfin=64 l=21n
+Nmpso out  dn_out  psum vdd pmos_lvt nfin=96 l=21n
+Nmpsd dump dn_dump psum vdd pmos_lvt nfin=96 l=21n
+
+* switch drivers
+* The switch sources sit near vdd/2, so complementary gates crossing at vdd/2
+* would leave both switches off. Every driver turns its switch on fast and off
+* slowly, so each transfer is make-before-break.
+Nmpe1 enb     en     vdd   vdd pmos_lvt nfin=1 l=21n
+Nmne1 enb     en     vss   vss nmos_lvt nfin=1 l=21n
+
+* up_out = up and en
+Nmpa1 upx     enb    vdd   vdd pmos_lvt nfin=6 l=21n
+Nmpa2 up_out  upb    upx   vdd pmos_lvt nfin=6 l=21n
+Nmna1 up_out  upb    vss   vss nmos_lvt nfin=2 l=21n
+Nmna2 up_out  enb    vss   vss nmos_lvt nfin=2 l=21n
+
+* up_dump = not (up and en)
+Nmpb1 up_dump up     vdd   vdd pmos_lvt nfin=4 l=21n
+Nmpb2 up_dump en     vdd   vdd pmos_lvt nfin=4 l=21n
+Nmnb1 up_dump up     updx  vss nmos_lvt nfin=3 l=21n
+Nmnb2 updx    en     vss   vss nmos_lvt nfin=3 l=21n
+
+* dn_out = not (dn and en), active low
+Nmpc4 dn_out  dn     vdd   vdd pmos_lvt nfin=3 l=21n
+Nmpc5 dn_out  en     vdd   vdd pmos_lvt nfin=3 l=21n
+Nmnc4 dn_out  dn     dnx   vss nmos_lvt nfin=8 l=21n
+Nmnc5 dnx     en     vss   vss nmos_lvt nfin=8 l=21n
+
+* dn_dump = dn and en, active low
+Nmpd1 dndx    enb    vdd   vdd pmos_lvt nfin=4 l=21n
+Nmpd2 dn_dump dnb    dndx  vdd pmos_lvt nfin=4 l=21n
+Nmnd1 dn_dump dnb    vss   vss nmos_lvt nfin=3 l=21n
+Nmnd2 dn_dump enb    vss   vss nmos_lvt nfin=3 l=21n
+
+* ----------------------------------------------------------------------------
+* Dump follower
+* ----------------------------------------------------------------------------
+
+Nmnf1 ftail   vbn    vss   vss nmos_lvt nfin=2  l=42n
+Nmnf2 fmirror dump   ftail vss nmos_lvt nfin=10 l=42n   $ weak inversion, for 0.33 V of common mode
+Nmnf3 fout    vref   ftail vss nmos_lvt nfin=10 l=42n
+Nmpf1 fmirror fmirror vdd  vdd pmos_lvt nfin=4  l=42n
+Nmpf2 fout    fmirror vdd  vdd pmos_lvt nfin=4  l=42n
+Nmpf3 dump    fout   vdd   vdd pmos_lvt nfin=12 l=21n   $ class AB, holds dump within 60 mV at code 50, ss
+Nmnf4 dump    fout   vss   vss nmos_lvt nfin=8  l=21n
+Cfc   fout    dump   {200f*cscale}                       $ 62 degrees of phase margin
+Cfd   dump    vss    {1p*cscale}                         $ holds dump through a 100 ps pulse
+
+* ----------------------------------------------------------------------------
+* Decoupling
+* ----------------------------------------------------------------------------
+
+Cdngate ngate vss {0.5p*cscale}
+Cdncasc ncasc vss {0.5p*cscale}
+Cdpgate pgate vdd {0.5p*cscale}
+Cdpcasc pcasc vdd {0.5p*cscale}
+
+* ----------------------------------------------------------------------------
+* Wire
+* ----------------------------------------------------------------------------
+
+Cwngate   ngate   vss {0.15f*wire_scale}
+Cwncasc   ncasc   vss {0.15f*wire_scale}
+Cwpgate   pgate   vss {0.15f*wire_scale}
+Cwpcasc   pcasc   vss {0.15f*wire_scale}
+Cwnref1   nref1   vss {0.15f*wire_scale}
+Cwnref2   nref2   vss {0.15f*wire_scale}
+Cwnref3   nref3   vss {0.15f*wire_scale}
+Cwnref4   nref4   vss {0.15f*wire_scale}
+Cwpref1   pref1   vss {0.15f*wire_scale}
+Cwncgen   ncgen   vss {0.15f*wire_scale}
+Cwpcgen   pcgen   vss {0.15f*wire_scale}
+Cwnsum    nsum    vss {0.15f*wire_scale}
+Cwpsum    psum    vss {0.15f*wire_scale}
+Cwnsrc0   nsrc0   vss {0.15f*wire_scale}
+Cwnsrc1   nsrc1   vss {0.15f*wire_scale}
+Cwnsrc2   nsrc2   vss {0.15f*wire_scale}
+Cwnsrc3   nsrc3   vss {0.15f*wire_scale}
+Cwnsrc4   nsrc4   vss {0.15f*wire_scale}
+Cwnsrc5   nsrc5   vss {0.15f*wire_scale}
+Cwntrim0  ntrim0  vss {0.15f*wire_scale}
+Cwntrim1  ntrim1  vss {0.15f*wire_scale}
+Cwntrim2  ntrim2  vss {0.15f*wire_scale}
+Cwntrim3  ntrim3  vss {0.15f*wire_scale}
+Cwntrim4  ntrim4  vss {0.15f*wire_scale}
+Cwntrim5  ntrim5  vss {0.15f*wire_scale}
+Cwpsrc0   psrc0   vss {0.15f*wire_scale}
+Cwpsrc1   psrc1   vss {0.15f*wire_scale}
+Cwpsrc2   psrc2   vss {0.15f*wire_scale}
+Cwpsrc3   psrc3   vss {0.15f*wire_scale}
+Cwpsrc4   psrc4   vss {0.15f*wire_scale}
+Cwpsrc5   psrc5   vss {0.15f*wire_scale}
+Cwpgate0  pgate0  vss {0.15f*wire_scale}
+Cwpgate1  pgate1  vss {0.15f*wire_scale}
+Cwpgate2  pgate2  vss {0.15f*wire_scale}
+Cwpgate3  pgate3  vss {0.15f*wire_scale}
+Cwpgate4  pgate4  vss {0.15f*wire_scale}
+Cwpgate5  pgate5  vss {0.15f*wire_scale}
+Cwenb     enb     vss {0.15f*wire_scale}
+Cwupx     upx     vss {0.15f*wire_scale}
+Cwupdx    updx    vss {0.15f*wire_scale}
+Cwdnx     dnx     vss {0.15f*wire_scale}
+Cwdndx    dndx    vss {0.15f*wire_scale}
+Cwup_out  up_out  vss {0.15f*wire_scale}
+Cwup_dump up_dump vss {0.15f*wire_scale}
+Cwdn_out  dn_out  vss {0.15f*wire_scale}
+Cwdn_dump dn_dump vss {0.15f*wire_scale}
+Cwdump    dump    vss {0.15f*wire_scale}
+Cwftail   ftail   vss {0.15f*wire_scale}
+Cwfmirror fmirror vss {0.15f*wire_scale}
+Cwfout    fout    vss {0.15f*wire_scale}
+Cwout     out     vss {0.15f*wire_scale}
+
+.ends kbs_cp
