@@ -9,7 +9,7 @@ CONFIG  := signoff/kobringspine.toml
 TT      := tt_0p70v_25c
 RUNPATH := PATH=$(CURDIR)/$(VENV)/bin:$$PATH
 
-.PHONY: setup loop test unit signoff pending slice crossings wire2 clean
+.PHONY: setup loop test unit signoff pending slice wire2 clean
 
 # ----------------------------------------------------------------------------
 # Set-up
@@ -53,15 +53,13 @@ pending:
 
 # DR6: CPU time of a 20 ns slice of the whole loop deck at 5 ps and 1 ps
 slice: setup
-	$(RUNPATH) $(PY) model/bench.py slice
+	$(RUNPATH) signoff sim $(CONFIG) slice --corner $(TT)
 
-# crossings of the ranges that CI does not run
-crossings: setup
-	$(RUNPATH) $(PY) model/crossings.py
-
-# every row again with all wire loads doubled
+# block benches again with all wire loads doubled
 wire2: setup
-	$(RUNPATH) signoff run $(CONFIG) -D wire=2
+	for bench in ring divider spine model; do \
+	  $(RUNPATH) signoff sim $(CONFIG) $$bench --corner $(TT) --at wire_scale=2 || exit 1; \
+	done
 
 clean:
 	rm -rf build
