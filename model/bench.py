@@ -29,7 +29,7 @@ STEP_PS       = 50.0      # reference moved early at the start of the loop run
 SETTLE_CYCLES = 16        # reference cycles allowed for settling
 MEASURED      = 16        # reference cycles measured after settling
 SHORT_CYCLES  = 10        # transistor cycles started in lock, slow and fast corners
-CLOSE_S       = 18e-9     # open-loop start-up before the loop is closed
+CLOSE_S       = 12e-9     # open-loop start-up before the loop is closed
 STEP_S        = 2e-12     # largest time step of the loop deck
 CPU_LIMIT_S   = 3600      # wall-clock guard on any single ngspice run
 
@@ -195,9 +195,10 @@ def loop_deck(corner, band, trim, N, vpreset, gain, tclose, cycles, tstep, swaps
             extra.append(".ic v(xring.phase)=0")
 
     # The whole loop has no operating point that ngspice finds, so the run
-    # starts from power-up (uic) with C1 charged so that the OTA settles at
-    # vpreset with its finite gain. C1 holds that charge while the bias and
-    # the OTA start, since the pump is off until tenable.
+    # starts from power-up (uic). During the open-loop start a bench source
+    # holds C1 at the charge that settles the OTA at vpreset with its finite
+    # gain, as the filter's own preset holds it at zero. Power-up alone lost
+    # that charge. The source is cut off (1e15 ohm) when the loop closes.
     vref = corner.vdd / 2
     vmid = vpreset * (1 + 1 / gain)
     half = corner.vdd / 2
@@ -205,6 +206,8 @@ def loop_deck(corner, band, trim, N, vpreset, gain, tclose, cycles, tstep, swaps
     tstop = tclose + (cycles + 2) * period
     fb = probes[1]
     tail = "\n".join(extra + [
+        f"Vhold {prefix}xlf.mid hold {vmid - vref:.6f}",
+        f"Rhold hold {prefix}vg 1",
         f".ic v({prefix}vctrl)={vpreset:.6f} v({prefix}xlf.out)={vpreset:.6f}"
         f" v({prefix}xlf.mid)={vmid:.6f} v({prefix}vg)={vref:.6f}",
         ".control",
@@ -222,6 +225,7 @@ def loop_deck(corner, band, trim, N, vpreset, gain, tclose, cycles, tstep, swaps
         "let tenabled = tenable + 20e-12",
         f"alter @vrefsrc[pulse] = [ 0 {corner.vdd} $&tfirst 20e-12 20e-12 {period / 2 - 20e-12:.6e} {period:.6e} ]",
         f"alter @vpump[pwl] = [ 0 0 $&tenable 0 $&tenabled {corner.vdd} ]",
+        "alter @rhold[resistance] = 1e15",
         "echo free_period_s = $&tfree",
         "echo last_free_edge_s = $&tlast",
         "echo first_ref_s = $&tfirst",

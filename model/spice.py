@@ -173,3 +173,34 @@ def require(found, names, source):
     if missing:
         raise SimulationError(f"{source} printed no " + ", ".join(missing))
     return [found[name] for name in names]
+
+
+# ----------------------------------------------------------------------------
+# Subcircuit parameters
+# ----------------------------------------------------------------------------
+
+SUFFIX = {"t": 1e12, "g": 1e9, "meg": 1e6, "k": 1e3, "m": 1e-3, "u": 1e-6,
+          "n": 1e-9, "p": 1e-12, "f": 1e-15}
+
+
+def spice_number(word):
+    match = re.fullmatch(r"([-+]?(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?)(meg|[tgkmunpf])?[a-z]*",
+                         word.strip().lower())
+    if not match:
+        raise ValueError(f"not a SPICE number: {word!r}")
+    return float(match.group(1)) * SUFFIX.get(match.group(2), 1.0)
+
+
+def subckt_defaults(path, name):
+    """Default parameters on a .subckt line and its continuations."""
+    lines = Path(path).read_text().splitlines()
+    for index, line in enumerate(lines):
+        if line.lower().startswith(f".subckt {name} "):
+            text = line
+            for follow in lines[index + 1:]:
+                if not follow.startswith("+"):
+                    break
+                text += " " + follow[1:]
+            return {key.lower(): spice_number(value)
+                    for key, value in re.findall(r"(\w+)\s*=\s*(\S+)", text)}
+    raise ValueError(f"{path} holds no subcircuit {name}")
