@@ -214,8 +214,9 @@ def loop_deck(corner, band, trim, N, vpreset, gain, tclose, cycles, tstep, swaps
         f"stop when time = {tclose:.6e}",
         f"tran {tstep:.3e} {tstop:.6e} 0 {tstep:.3e} uic",
         f"meas tran tlast when {fb}={half:.6f} rise=last",
-        f"meas tran tfree trig {fb} val={half:.6f} td={tclose / 2:.6e} rise=1"
-        f" targ {fb} val={half:.6f} td={tclose / 2:.6e} rise=2",
+        f"let tprevious = tlast - {1.5 * period:.6e}",
+        f"meas tran tfree trig {fb} val={half:.6f} td=$&tprevious rise=1"
+        f" targ {fb} val={half:.6f} td=$&tprevious rise=2",
         "let tnext = tlast + tfree",
         f"if tnext - {tclose:.6e} < 1e-9",
         "  let tnext = tnext + tfree",
