@@ -205,6 +205,10 @@ def loop_deck(corner, band, trim, N, vpreset, gain, tclose, cycles, tstep, swaps
     period = 1 / FREF
     tstop = tclose + (cycles + 2) * period
     fb = probes[1]
+    # At ff the power-up stops with a time step too small at the reference
+    # pin unless Newton's tolerance is tightened.
+    if corner.process == "ff":
+        extra.append(".option reltol=1e-4")
     tail = "\n".join(extra + [
         f"Vhold {prefix}xlf.mid hold {vmid - vref:.6f}",
         f"Rhold hold {prefix}vg 1",
