@@ -9,7 +9,7 @@ CONFIG  := signoff/kobringspine.toml
 TT      := tt_0p70v_25c
 RUNPATH := PATH=$(CURDIR)/$(VENV)/bin:$$PATH
 
-.PHONY: setup loop test unit signoff pending slice wire2 clean
+.PHONY: setup loop test unit signoff pending slice wire2 plots clean
 
 # ----------------------------------------------------------------------------
 # Set-up
@@ -60,6 +60,10 @@ wire2: setup
 	for bench in ring divider spine model; do \
 	  $(RUNPATH) signoff sim $(CONFIG) $$bench --corner $(TT) --at wire_scale=2 || exit 1; \
 	done
+
+# datasheet plots from the last sign-off run
+plots: setup
+	$(PY) doc/make_plots.py
 
 clean:
 	rm -rf build

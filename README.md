@@ -32,7 +32,50 @@ Each figure below names the run that made it and says whether it comes from
 the model or the schematic. Nothing is drawn yet, so no figure comes from an
 extracted layout. The limits are the specification's.
 
-RESULTS_TABLE
+The table below gives the worst figure of each row at each corner, from the
+runs of `make test` (bench named in the last column). Model rows take the
+worst of N = 14, 16 and 18.
+
+| Row | Limit | tt | ss | ff | Run, source |
+|---|---|---|---|---|---|
+| range_low | at most 3.5 GHz | 1.910 | 1.152 | 3.093 | ring bench, schematic |
+| range_high | at least 4.5 GHz | 6.450 | 4.903 | 8.047 | ring bench, schematic |
+| band_overlap | at least 20% | 79.4 | 51.1 | 109.6 | ring bench, schematic |
+| divider_margin | at least 15% | 150 or more | 150 or more | 150 or more | divider bench, schematic (its sweep ends at 2.5 times the ring's top) |
+| bandwidth | 5 to 12 MHz | 7.93 to 9.43 | 9.11 to 10.01 | 7.33 to 7.80 | model bench, model |
+| peaking | at most 1.5 dB | 1.04 | 0.70 | **1.62 (missed)** | model bench, model |
+| floquet_trimmed | at most 0.98 | 0.9661 | 0.9781 | 0.9311 | model bench, model |
+| floquet_range | below 0.9999 | 0.9703 | 0.9797 | 0.9504 | model bench, model (pump 1.0 to 2.5 times trimmed) |
+| lock_time | at most 3 us | 1.124 | 1.124 | 1.124 | model bench, model of the logic's steps |
+| jitter | at most 5 ps | not built | | | |
+| lock_typical | at most 10 ps | LOOP_PHASE | | | loop bench, schematic (whole loop on transistors) |
+| lock_typical_count | 0 | LOOP_COUNT | | | loop bench, schematic |
+| lock_corners_sign | 1 | LOOP_SIGN | no figure | no figure | loop bench, schematic (ss and ff end without a figure, see `signoff/pending`) |
+| lock_corners_count | 0 | LOOP_COUNT | no figure | no figure | loop bench, schematic |
+| model_agreement | at most 20% | LOOP_AGREE | | | loop bench, schematic against model |
+| reference_spur | at most -30 dBc | | no figure | | loop bench, schematic |
+| power | at most 18 mW | LOOP_POWER | | | loop bench, schematic |
+| phase_spacing | at most 4 ps | not built | | | |
+
+The project's own block rows, from the same runs, are listed next.
+
+| Row | Limit | tt | ss | ff | Run, source |
+|---|---|---|---|---|---|
+| pump_mismatch | at most 2% | 0.90 | 1.03 | 0.97 | pump bench, schematic |
+| pump_output_resistance | at least 100 kOhm | 756 | 283 | 904 | pump bench, schematic |
+| pfd_reset_pulse | at least 30 ps | 39.2 | 52.3 | 31.3 | pfd bench, schematic |
+| pfd_enable | 0 pulses | 0 | 0 | 0 | pfd bench, schematic |
+| bias_startup | 1 | 1 | 1 | 1 | bias bench, schematic |
+| ring_startup | 0 failures | 0 | 0 | 0 | ring bench, schematic |
+| divider_counts | 0 errors | 0 | 0 | 0 | divider bench, schematic |
+| divider_self_start | 0 failures | 0 | 0 | 0 | divider bench, schematic |
+| ota_gain | at least 35 dB | 65.9 | 59.8 | 68.9 | ota bench, schematic |
+| ota_gain_range | at least 35 dB | 62.4 | 55.9 | 65.7 | ota bench, schematic (output at 0.18 V) |
+| ota_gain_range_high | at least 35 dB | 60.6 | 53.1 | 64.7 | ota bench, schematic (output at vdd - 0.18 V) |
+| preset_hold | at most 1 mV | 0.080 | 0.120 | **did not run** | hold bench, schematic |
+
+The loop bench at tt ran in LOOP_CPU CPU minutes, against the 30 minutes
+planned (see `signoff/pending`).
 
 Rows not met yet, and parts not built yet, are listed in `signoff/pending`
 with their reasons.
