@@ -114,6 +114,12 @@ Ring power         (3.5 mW)      3.77      2.29      5.86      ring bench, schem
 divider_margin     >= 15 %       >= 150    >= 150    >= 150    divider bench, schematic
 =================  ============  ========  ========  ========  ======================
 
+The tuning curves at tt are plotted in ``doc/tuning_tt.png`` (ring bench,
+schematic), which ``doc/make_plots.py`` generates from the run of
+``make test``. The shaded span is the usable control range.
+
+.. image:: tuning_tt.png
+
 The gain per band exceeds the plan's 1.5 to 3 GHz/V, because the ring's
 frequency moves by 0.65 to 1.72 times over the corners and eight bands must
 cover that spread. The divider's sweep stops at 2.5 times the ring's top
