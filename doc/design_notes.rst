@@ -110,14 +110,16 @@ stopped at 5.1 ns at the same pin. The hold bench stops there too. Not fixed.
 With C1 held by the bench source, vctrl at ss still went from 0.334 V to
 0.43 V within 5 ns of power-up and down to 0.19 V by 20 ns, so the loop
 closed on a frequency error and the run ended unlocked (the reference edge
-at 20.08 ns found no divider edge within half a period). The hold source
-fixes the charge of C1 but not the OTA output, which follows the bias as it
-starts. The bias lines carry 0.5 pF of decoupling charged by the 10 uA
-unit, about 20 ns, and the OTA bench's preset settling is 25 ns at tt and
-41 ns at ss. The open-loop start of 12 ns is shorter than that. The fix is
-still to be made: either an open-loop start longer than the bias start-up,
-or initial conditions for the bias, pump and filter from a DC solution of
-those blocks with C1 held.
+at 20.08 ns found no divider edge within half a period). At tt the same
+start, left open for 40 ns, brought vctrl back only to 0.372 V (3.93 GHz).
+The cause is the filter's reference node (xlf.ref, with its filter
+capacitor) and the vref tap, which start at 0 V under ``uic`` and charge
+through the divider with a time constant of about 10 ns. The OTA follows
+its reference input, so the held charge of C1 appears on top of a low
+reference. An open-loop run at tt of 20 ns with these two nodes also
+preset to vdd/2 settled vctrl at 0.385 V within 12 ns (4.02 GHz). That
+preset is not yet in the loop bench, so the loop runs in this state of the
+design still close on a frequency error.
 
 3.8 Loop bench passed its time limit
 ------------------------------------
