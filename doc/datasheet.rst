@@ -152,7 +152,13 @@ leaves a trim code of 5 or 6, so one code step moves the loop gain by up to
 6.3 Whole loop on transistors
 -----------------------------
 
-LOOP_SECTION
+The loop bench runs the whole loop on transistors at 4.0 GHz (band 2, trim 5,
+vctrl preset to 0.3842 V at tt), opens it for 12 ns from power-up, moves the
+reference 50 ps ahead of the next divider edge and closes it for 34
+reference cycles. The loop does not lock within the run yet: it closes on a
+frequency error left by the open-loop start (design notes 3.7), so its
+figures are not given here. The slow and fast corners give no figure yet,
+for the reasons in ``signoff/pending``.
 
 6.4 Block rows of the project
 -----------------------------

@@ -48,13 +48,13 @@ worst of N = 14, 16 and 18.
 | floquet_range | below 0.9999 | 0.9703 | 0.9797 | 0.9504 | model bench, model (pump 1.0 to 2.5 times trimmed) |
 | lock_time | at most 3 us | 1.124 | 1.124 | 1.124 | model bench, model of the logic's steps |
 | jitter | at most 5 ps | not built | | | |
-| lock_typical | at most 10 ps | LOOP_PHASE | | | loop bench, schematic (whole loop on transistors) |
-| lock_typical_count | 0 | LOOP_COUNT | | | loop bench, schematic |
-| lock_corners_sign | 1 | LOOP_SIGN | no figure | no figure | loop bench, schematic (ss and ff end without a figure, see `signoff/pending`) |
-| lock_corners_count | 0 | LOOP_COUNT | no figure | no figure | loop bench, schematic |
-| model_agreement | at most 20% | LOOP_AGREE | | | loop bench, schematic against model |
+| lock_typical | at most 10 ps | not locked | | | loop bench, schematic (whole loop on transistors) |
+| lock_typical_count | 0 | not locked | | | loop bench, schematic |
+| lock_corners_sign | 1 | see datasheet | no figure | no figure | loop bench, schematic (ss and ff end without a figure, see `signoff/pending`) |
+| lock_corners_count | 0 | not locked | no figure | no figure | loop bench, schematic |
+| model_agreement | at most 20% | not locked | | | loop bench, schematic against model |
 | reference_spur | at most -30 dBc | | no figure | | loop bench, schematic |
-| power | at most 18 mW | LOOP_POWER | | | loop bench, schematic |
+| power | at most 18 mW | see datasheet | | | loop bench, schematic |
 | phase_spacing | at most 4 ps | not built | | | |
 
 The project's own block rows, from the same runs, are listed next.
@@ -74,7 +74,7 @@ The project's own block rows, from the same runs, are listed next.
 | ota_gain_range_high | at least 35 dB | 60.6 | 53.1 | 64.7 | ota bench, schematic (output at vdd - 0.18 V) |
 | preset_hold | at most 1 mV | 0.080 | 0.120 | **did not run** | hold bench, schematic |
 
-The loop bench at tt ran in LOOP_CPU CPU minutes, against the 30 minutes
+The loop bench at tt ran in about 50 CPU minutes, against the 30 minutes
 planned (see `signoff/pending`).
 
 Rows not met yet, and parts not built yet, are listed in `signoff/pending`
