@@ -46,7 +46,7 @@ Xddnb vdd 0 idnb dnb drv
 
 * static enable and trim code, the code given as a voltage
 Ven   en   0 {vdd}
-Vcode code 0 18
+Vcode code 0 26
 Btrim5 trim5 0 v = {vdd}*u(v(code) - 31.5)
 Brem4  rem4  0 v = v(code) - 32*v(trim5)/{vdd}
 Btrim4 trim4 0 v = {vdd}*u(v(rem4) - 15.5)
@@ -83,13 +83,13 @@ set vlo20 = $&vlo20
 set vhi20 = $&vhi20
 
 * static sweeps: out at vref - 50 mV, vref and vref + 50 mV for every code,
-* then out at vref -+ 20 mV for code 18
+* then out at vref -+ 20 mV for code 26
 alter vup dc=0
 alter vupb dc=$vs
 dc vout $vlo $vhi 0.05 vcode 0 63 1
 let isink = -i(vout)
 set plot_up = $curplot
-alter vcode dc=18
+alter vcode dc=26
 dc vout $vlo20 $vhi20 0.04
 let isink = -i(vout)
 set plot_up20 = $curplot
@@ -98,7 +98,7 @@ alter vup dc=$vs
 alter vupb dc=0
 alter vdn dc=0
 alter vdnb dc=$vs
-alter vcode dc=18
+alter vcode dc=26
 dc vout $vlo20 $vhi20 0.04
 let isource = i(vout)
 set plot_dn20 = $curplot
@@ -120,11 +120,11 @@ op
 let leak = abs(i(vout))
 set leak_up = $&leak
 
-* pulses at code 18, 1 ps maximum step (5 ps moves the charge by under 0.2%)
+* pulses at code 26, 1 ps maximum step (5 ps moves the charge by under 0.2%)
 alter vup dc=$vs
 alter vupb dc=0
 alter ven dc=$vs
-alter vcode dc=18
+alter vcode dc=26
 tran 1p 12.5n 0 1p
 linearize
 let tend = time[length(time)-1]
@@ -189,15 +189,15 @@ let mm_lo = vecmax(abs(up_m50[8,63] - dn_m50[8,63])/((up_m50[8,63] + dn_m50[8,63
 let mm_hi = vecmax(abs(up_p50[8,63] - dn_p50[8,63])/((up_p50[8,63] + dn_p50[8,63])/2))
 let mismatch_50mv = 100*max(mm_lo, mm_hi)
 
-* output resistance at code 18, the smaller side
+* output resistance at code 26, the smaller side
 let rout_up = 0.04/abs(isink20[1] - isink20[0])
 let rout_dn = 0.04/abs(isource20[1] - isource20[0])
 let rout = min(rout_up, rout_dn)/1000
 
 * leakage and pulse charge against current x width
 let leak = 1e9*max($leak_up, $leak_dn)
-let err_up = 100*($q_up/(up[18]*$w_up) - 1)
-let err_dn = 100*($q_dn/(dn[18]*$w_dn) - 1)
+let err_up = 100*($q_up/(up[26]*$w_up) - 1)
+let err_dn = 100*($q_dn/(dn[26]*$w_dn) - 1)
 let charge_error = err_up
 if abs(err_dn) > abs(err_up)
   let charge_error = err_dn
@@ -220,11 +220,11 @@ end
 let up = up*1e6
 let dn = dn*1e6
 let i_unit = i_unit*1e6
-foreach c 1 2 4 8 16 18 32 63
+foreach c 1 2 4 8 16 26 32 63
   let value = up[$c]
   echo "i_up_ua_$c = $&value"
 end
-foreach c 1 2 4 8 16 18 32 63
+foreach c 1 2 4 8 16 26 32 63
   let value = dn[$c]
   echo "i_dn_ua_$c = $&value"
 end

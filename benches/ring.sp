@@ -85,6 +85,40 @@ Xe6    vload 0 ph6 e6 kbs_rep
 Xw7    vload 0 ph7 w7 kbs_rep
 Xe7    vload 0 ph7 e7 kbs_rep
 
+* first segments of the spine, a pi of two 10 fF each
+Csw0a   w0 0 {10f*wire_scale}
+Csw0b   w0 0 {10f*wire_scale}
+Cse0a   e0 0 {10f*wire_scale}
+Cse0b   e0 0 {10f*wire_scale}
+Csw1a   w1 0 {10f*wire_scale}
+Csw1b   w1 0 {10f*wire_scale}
+Cse1a   e1 0 {10f*wire_scale}
+Cse1b   e1 0 {10f*wire_scale}
+Csw2a   w2 0 {10f*wire_scale}
+Csw2b   w2 0 {10f*wire_scale}
+Cse2a   e2 0 {10f*wire_scale}
+Cse2b   e2 0 {10f*wire_scale}
+Csw3a   w3 0 {10f*wire_scale}
+Csw3b   w3 0 {10f*wire_scale}
+Cse3a   e3 0 {10f*wire_scale}
+Cse3b   e3 0 {10f*wire_scale}
+Csw4a   w4 0 {10f*wire_scale}
+Csw4b   w4 0 {10f*wire_scale}
+Cse4a   e4 0 {10f*wire_scale}
+Cse4b   e4 0 {10f*wire_scale}
+Csw5a   w5 0 {10f*wire_scale}
+Csw5b   w5 0 {10f*wire_scale}
+Cse5a   e5 0 {10f*wire_scale}
+Cse5b   e5 0 {10f*wire_scale}
+Csw6a   w6 0 {10f*wire_scale}
+Csw6b   w6 0 {10f*wire_scale}
+Cse6a   e6 0 {10f*wire_scale}
+Cse6b   e6 0 {10f*wire_scale}
+Csw7a   w7 0 {10f*wire_scale}
+Csw7b   w7 0 {10f*wire_scale}
+Cse7a   e7 0 {10f*wire_scale}
+Cse7b   e7 0 {10f*wire_scale}
+
 Xdiv   vload 0 divclk q qb kbs_div2
 
 * common-mode power-up state, no differential kick
@@ -96,8 +130,9 @@ Xdiv   vload 0 divclk q qb kbs_div2
 * ----------------------------------------------------------------------------
 * Settings
 * ----------------------------------------------------------------------------
-* A 5 ps maximum step aborts with "timestep too small" in the first 100 ps,
-* so every run uses 1 ps.
+* A 5 ps maximum step aborts with "timestep too small" in the first 100 ps.
+* Every run uses 2 ps, the step of the loop's settling run, because trap
+* shortens the ring's period with the square of the step.
 *
 * Run 0 is the first start-up case alone. Its frequency scales the ramp times
 * of the other runs to about eight cycles of band 0 at every corner. A
@@ -188,7 +223,7 @@ foreach run 0 1 2 3
 
   * uic starts from the power-up state of the .ic line
   save v(ph0) v(vring) i(vring) v(xring.r1p) v(xring.r1n)
-  tran 1p $&tend 0 1p uic
+  tran 2p $&tend 0 2p uic
 
   * an aborted ASAP7 run can still exit 0
   let tlast = time[length(time)-1]
@@ -360,7 +395,7 @@ foreach run 0 1 2 3
     alterparam tstart = $&tlongv
     reset
     save v(ph0) v(vring) v(xring.r1p) v(xring.r1n)
-    tran 1p $&tlongv 0 1p uic
+    tran 2p $&tlongv 0 2p uic
     let vdd = v(vring)[0]
     let vth = vdd/2
     let high = v(ph0) gt vth

@@ -9,22 +9,34 @@
 * cascode above 100 kOhm in the 0.33 V left at ss. They make their own
 * cascode gates for that density, so vbnc and vbpc are not used here.
 
+* The unit current is (vdd - vref) / Rref rather than a copy of the
+* constant-gm bias, so it follows the filter's resistors and the supply.
+* The trimmed loop then runs faster at ff and slower at ss, which keeps the
+* peaking at ff and the bandwidth at ss inside their limits.
+
 * ----------------------------------------------------------------------------
 * Reference
 * ----------------------------------------------------------------------------
 
-* nmos side, 10 uA copied from vbp
-Nmpr1 ngate  vbp   vdd   vdd pmos_lvt nfin=2  l=42n
-Nmnr1 ngate  ncasc nref1 vss nmos_lvt nfin=21 l=42n
-Nmnr2 nref1  ngate nref2 vss nmos_lvt nfin=21 l=42n   $ 21, not 20: the vbp copy runs 5% high
-Nmnr3 nref2  vdd   vss   vss nmos_lvt nfin=5  l=21n   $ replica of the trim switches
+* nmos side, 10 uA at tt, top held at vref by the amplifier below
+Rref  vdd    rtop  {35k*rscale}
+Nmnr1 rtop   ncasc nref1 vss nmos_lvt nfin=20 l=42n   $ ten units at the legs' density
+Nmnr2 nref1  ngate nref2 vss nmos_lvt nfin=20 l=42n
+Nmnr3 nref2  vdd   vss   vss nmos_lvt nfin=10 l=21n   $ replica of the trim switches
+
+* reference amplifier
+Nmnq1 amir   rtop  atail vss nmos_lvt nfin=10 l=42n   $ weak inversion at the vref common mode
+Nmnq2 ngate  vref  atail vss nmos_lvt nfin=10 l=42n
+Nmnq3 atail  vbn   vss   vss nmos_lvt nfin=1  l=42n   $ 5 uA, unity gain near 40 MHz on Cdngate
+Nmpq1 amir   amir  vdd   vdd pmos_lvt nfin=4  l=42n
+Nmpq2 ngate  amir  vdd   vdd pmos_lvt nfin=4  l=42n
 
 * pmos side, fed by a copy of the nmos reference so up and dn track
-Nmnr4 pgate  ncasc nref3 vss nmos_lvt nfin=21 l=42n
-Nmnr5 nref3  ngate nref4 vss nmos_lvt nfin=21 l=42n
-Nmnr6 nref4  vdd   vss   vss nmos_lvt nfin=5  l=21n
-Nmpr2 pgate  pcasc pref1 vdd pmos_lvt nfin=21 l=42n
-Nmpr3 pref1  pgate vdd   vdd pmos_lvt nfin=21 l=42n
+Nmnr4 pgate  ncasc nref3 vss nmos_lvt nfin=20 l=42n
+Nmnr5 nref3  ngate nref4 vss nmos_lvt nfin=20 l=42n
+Nmnr6 nref4  vdd   vss   vss nmos_lvt nfin=10 l=21n
+Nmpr2 pgate  pcasc pref1 vdd pmos_lvt nfin=20 l=42n
+Nmpr3 pref1  pgate vdd   vdd pmos_lvt nfin=20 l=42n
 
 * cascode gates, about 0.15 V across each source device
 Nmpc1 ncasc  vbp   vdd   vdd pmos_lvt nfin=2  l=42n
@@ -35,70 +47,83 @@ Nmpc2 pcasc  pcasc pcgen vdd pmos_lvt nfin=21 l=42n
 Nmpc3 pcgen  pcasc vdd   vdd pmos_lvt nfin=3  l=42n
 
 * ----------------------------------------------------------------------------
-* up legs, 4 uA a unit, sinking from nsum
+* up legs, 1 uA a unit, sinking from nsum
 * ----------------------------------------------------------------------------
 
-Nmnk0 nsum  ncasc nsrc0  vss nmos_lvt nfin=8   l=42n
-Nmns0 nsrc0 ngate ntrim0 vss nmos_lvt nfin=8   l=42n
-Nmnt0 ntrim0 trim0 vss   vss nmos_lvt nfin=2   l=21n   $ about 10 mV at 4 uA
-Nmnk1 nsum  ncasc nsrc1  vss nmos_lvt nfin=16  l=42n
-Nmns1 nsrc1 ngate ntrim1 vss nmos_lvt nfin=16  l=42n
-Nmnt1 ntrim1 trim1 vss   vss nmos_lvt nfin=4   l=21n
-Nmnk2 nsum  ncasc nsrc2  vss nmos_lvt nfin=32  l=42n
-Nmns2 nsrc2 ngate ntrim2 vss nmos_lvt nfin=32  l=42n
-Nmnt2 ntrim2 trim2 vss   vss nmos_lvt nfin=8   l=21n
-Nmnk3 nsum  ncasc nsrc3  vss nmos_lvt nfin=64  l=42n
-Nmns3 nsrc3 ngate ntrim3 vss nmos_lvt nfin=64  l=42n
-Nmnt3 ntrim3 trim3 vss   vss nmos_lvt nfin=16  l=21n
-Nmnk4 nsum  ncasc nsrc4  vss nmos_lvt nfin=128 l=42n
-Nmns4 nsrc4 ngate ntrim4 vss nmos_lvt nfin=128 l=42n
-Nmnt4 ntrim4 trim4 vss   vss nmos_lvt nfin=32  l=21n
-Nmnk5 nsum  ncasc nsrc5  vss nmos_lvt nfin=256 l=42n
-Nmns5 nsrc5 ngate ntrim5 vss nmos_lvt nfin=256 l=42n
-Nmnt5 ntrim5 trim5 vss   vss nmos_lvt nfin=64  l=21n
+Nmnk0 nsum  ncasc nsrc0  vss nmos_lvt nfin=2   l=42n
+Nmns0 nsrc0 ngate ntrim0 vss nmos_lvt nfin=2   l=42n
+Nmnt0 ntrim0 trim0 vss   vss nmos_lvt nfin=1   l=21n   $ half the leg, as Nmnr3
+Nmnk1 nsum  ncasc nsrc1  vss nmos_lvt nfin=4   l=42n
+Nmns1 nsrc1 ngate ntrim1 vss nmos_lvt nfin=4   l=42n
+Nmnt1 ntrim1 trim1 vss   vss nmos_lvt nfin=2   l=21n
+Nmnk2 nsum  ncasc nsrc2  vss nmos_lvt nfin=8   l=42n
+Nmns2 nsrc2 ngate ntrim2 vss nmos_lvt nfin=8   l=42n
+Nmnt2 ntrim2 trim2 vss   vss nmos_lvt nfin=4   l=21n
+Nmnk3 nsum  ncasc nsrc3  vss nmos_lvt nfin=16  l=42n
+Nmns3 nsrc3 ngate ntrim3 vss nmos_lvt nfin=16  l=42n
+Nmnt3 ntrim3 trim3 vss   vss nmos_lvt nfin=8   l=21n
+Nmnk4 nsum  ncasc nsrc4  vss nmos_lvt nfin=32  l=42n
+Nmns4 nsrc4 ngate ntrim4 vss nmos_lvt nfin=32  l=42n
+Nmnt4 ntrim4 trim4 vss   vss nmos_lvt nfin=16  l=21n
+Nmnk5 nsum  ncasc nsrc5  vss nmos_lvt nfin=64  l=42n
+Nmns5 nsrc5 ngate ntrim5 vss nmos_lvt nfin=64  l=42n
+Nmnt5 ntrim5 trim5 vss   vss nmos_lvt nfin=32  l=21n
 
 * ----------------------------------------------------------------------------
-* dn legs, 4 uA a unit, sourcing into psum
+* dn legs, 1 uA a unit, sourcing into psum
 * ----------------------------------------------------------------------------
 
-Nmpk0 psum  pcasc psrc0  vdd pmos_lvt nfin=8   l=42n
-Nmps0 psrc0 pgate0 vdd   vdd pmos_lvt nfin=8   l=42n
-Nmpk1 psum  pcasc psrc1  vdd pmos_lvt nfin=16  l=42n
-Nmps1 psrc1 pgate1 vdd   vdd pmos_lvt nfin=16  l=42n
-Nmpk2 psum  pcasc psrc2  vdd pmos_lvt nfin=32  l=42n
-Nmps2 psrc2 pgate2 vdd   vdd pmos_lvt nfin=32  l=42n
-Nmpk3 psum  pcasc psrc3  vdd pmos_lvt nfin=64  l=42n
-Nmps3 psrc3 pgate3 vdd   vdd pmos_lvt nfin=64  l=42n
-Nmpk4 psum  pcasc psrc4  vdd pmos_lvt nfin=128 l=42n
-Nmps4 psrc4 pgate4 vdd   vdd pmos_lvt nfin=128 l=42n
-Nmpk5 psum  pcasc psrc5  vdd pmos_lvt nfin=256 l=42n
-Nmps5 psrc5 pgate5 vdd   vdd pmos_lvt nfin=256 l=42n
+Nmpk0 psum  pcasc0 psrc0  vdd pmos_lvt nfin=2   l=42n
+Nmps0 psrc0 pgate0 vdd   vdd pmos_lvt nfin=2   l=42n
+Nmpk1 psum  pcasc1 psrc1  vdd pmos_lvt nfin=4   l=42n
+Nmps1 psrc1 pgate1 vdd   vdd pmos_lvt nfin=4   l=42n
+Nmpk2 psum  pcasc2 psrc2  vdd pmos_lvt nfin=8   l=42n
+Nmps2 psrc2 pgate2 vdd   vdd pmos_lvt nfin=8   l=42n
+Nmpk3 psum  pcasc3 psrc3  vdd pmos_lvt nfin=16  l=42n
+Nmps3 psrc3 pgate3 vdd   vdd pmos_lvt nfin=16  l=42n
+Nmpk4 psum  pcasc4 psrc4  vdd pmos_lvt nfin=32  l=42n
+Nmps4 psrc4 pgate4 vdd   vdd pmos_lvt nfin=32  l=42n
+Nmpk5 psum  pcasc5 psrc5  vdd pmos_lvt nfin=64  l=42n
+Nmps5 psrc5 pgate5 vdd   vdd pmos_lvt nfin=64  l=42n
 
 * dn leg select
-* A deselected dn leg has its gate at vdd rather than a series switch, which
-* saves the trim inverters and the headroom. Its leakage (about 1 nA a fin at
-* ss and 105 C) reaches out during dn.
+* A deselected dn leg has its source and cascode gates at vdd rather than a
+* series switch, which saves the trim inverters and the headroom. With one
+* device off, its leakage (about 1 nA a fin at ss and 105 C) reached out
+* during dn and set the mismatch at code 8; two in series leak far less.
 Nmng0 pgate0 trim0 pgate vss nmos_lvt nfin=1 l=21n
 Nmpg0 pgate0 trim0 vdd   vdd pmos_lvt nfin=1 l=21n
+Nmnh0 pcasc0 trim0 pcasc vss nmos_lvt nfin=1 l=21n
+Nmph0 pcasc0 trim0 vdd   vdd pmos_lvt nfin=1 l=21n
 Nmng1 pgate1 trim1 pgate vss nmos_lvt nfin=1 l=21n
 Nmpg1 pgate1 trim1 vdd   vdd pmos_lvt nfin=1 l=21n
+Nmnh1 pcasc1 trim1 pcasc vss nmos_lvt nfin=1 l=21n
+Nmph1 pcasc1 trim1 vdd   vdd pmos_lvt nfin=1 l=21n
 Nmng2 pgate2 trim2 pgate vss nmos_lvt nfin=1 l=21n
 Nmpg2 pgate2 trim2 vdd   vdd pmos_lvt nfin=1 l=21n
+Nmnh2 pcasc2 trim2 pcasc vss nmos_lvt nfin=1 l=21n
+Nmph2 pcasc2 trim2 vdd   vdd pmos_lvt nfin=1 l=21n
 Nmng3 pgate3 trim3 pgate vss nmos_lvt nfin=1 l=21n
 Nmpg3 pgate3 trim3 vdd   vdd pmos_lvt nfin=1 l=21n
+Nmnh3 pcasc3 trim3 pcasc vss nmos_lvt nfin=1 l=21n
+Nmph3 pcasc3 trim3 vdd   vdd pmos_lvt nfin=1 l=21n
 Nmng4 pgate4 trim4 pgate vss nmos_lvt nfin=1 l=21n
 Nmpg4 pgate4 trim4 vdd   vdd pmos_lvt nfin=1 l=21n
+Nmnh4 pcasc4 trim4 pcasc vss nmos_lvt nfin=1 l=21n
+Nmph4 pcasc4 trim4 vdd   vdd pmos_lvt nfin=1 l=21n
 Nmng5 pgate5 trim5 pgate vss nmos_lvt nfin=1 l=21n
 Nmpg5 pgate5 trim5 vdd   vdd pmos_lvt nfin=1 l=21n
+Nmnh5 pcasc5 trim5 pcasc vss nmos_lvt nfin=1 l=21n
+Nmph5 pcasc5 trim5 vdd   vdd pmos_lvt nfin=1 l=21n
 
 * ----------------------------------------------------------------------------
 * Steering
 * ----------------------------------------------------------------------------
 
-Nmnso out  up_out  nsum vss nmos_lvt nfin=64 l=21n   $ about 20 mV at code 18, ss
-Nmnsd dump up_dump nsum vss nmos_lvt nfin=64 l=21n
-Nmpso out  dn_out  psum vdd pmos_lvt nfin=96 l=21n
-Nmpsd dump dn_dump psum vdd pmos_lvt nfin=96 l=21n
+Nmnso out  up_out  nsum vss nmos_lvt nfin=16 l=21n   $ about 20 mV at code 63, ss; small, to cut injected charge
+Nmnsd dump up_dump nsum vss nmos_lvt nfin=16 l=21n
+Nmpso out  dn_out  psum vdd pmos_lvt nfin=24 l=21n
+Nmpsd dump dn_dump psum vdd pmos_lvt nfin=24 l=21n
 
 * switch drivers
 * The switch sources sit near vdd/2, so complementary gates crossing at vdd/2
@@ -149,7 +174,7 @@ Cfd   dump    vss    {1p*cscale}                         $ holds dump through a 
 * Decoupling
 * ----------------------------------------------------------------------------
 
-Cdngate ngate vss {0.5p*cscale}
+Cdngate ngate vss {2p*cscale}                          $ the amplifier's dominant pole
 Cdncasc ncasc vss {0.5p*cscale}
 Cdpgate pgate vdd {0.5p*cscale}
 Cdpcasc pcasc vdd {0.5p*cscale}
@@ -162,6 +187,9 @@ Cwngate   ngate   vss {0.15f*wire_scale}
 Cwncasc   ncasc   vss {0.15f*wire_scale}
 Cwpgate   pgate   vss {0.15f*wire_scale}
 Cwpcasc   pcasc   vss {0.15f*wire_scale}
+Cwrtop    rtop    vss {0.15f*wire_scale}
+Cwamir    amir    vss {0.15f*wire_scale}
+Cwatail   atail   vss {0.15f*wire_scale}
 Cwnref1   nref1   vss {0.15f*wire_scale}
 Cwnref2   nref2   vss {0.15f*wire_scale}
 Cwnref3   nref3   vss {0.15f*wire_scale}
@@ -195,6 +223,12 @@ Cwpgate2  pgate2  vss {0.15f*wire_scale}
 Cwpgate3  pgate3  vss {0.15f*wire_scale}
 Cwpgate4  pgate4  vss {0.15f*wire_scale}
 Cwpgate5  pgate5  vss {0.15f*wire_scale}
+Cwpcasc0  pcasc0  vss {0.15f*wire_scale}
+Cwpcasc1  pcasc1  vss {0.15f*wire_scale}
+Cwpcasc2  pcasc2  vss {0.15f*wire_scale}
+Cwpcasc3  pcasc3  vss {0.15f*wire_scale}
+Cwpcasc4  pcasc4  vss {0.15f*wire_scale}
+Cwpcasc5  pcasc5  vss {0.15f*wire_scale}
 Cwenb     enb     vss {0.15f*wire_scale}
 Cwupx     upx     vss {0.15f*wire_scale}
 Cwupdx    updx    vss {0.15f*wire_scale}

@@ -45,6 +45,20 @@ With a pump unit that stays at 4 uA over corners, the first-cut filter
 beta-multiplier bias gives, it peaks by 1.49 dB. The model bench therefore
 takes the unit current measured by the pump bench at each corner.
 
+2.3 Trim too coarse and peaking at ff
+-------------------------------------
+
+With a 4 uA pump unit copied from the constant-gm bias, every trimmed code
+was 5 or 6 and the peaking at ff was 1.53 to 1.62 dB against 1.5 dB. The
+bias current moved little over corners (0.93 of tt at ss, 1.13 at ff), while
+one fixed trim constant needs a faster loop at ff, where the zero sits at
+1.76 MHz, and a slower one at ss, where R is 20% high. The model showed that
+one K meets the peaking at ff and the bandwidth at ss only when the unit at
+ff is at least 1.4 times the unit at ss. The unit is now 1 uA, set by
+vdd - vref across a 35 kOhm resistor held by a small amplifier (0.81 of tt
+at ss, 1.31 at ff), and K is 329. Every trimmed code is 24 to 30, and the
+peaking at ff is 1.27 dB at most (model bench).
+
 3. Whole loop on transistors
 ============================
 
@@ -128,6 +142,71 @@ In the first whole sign-off run the loop bench at tt was stopped at its
 60-minute limit just before its end, because it shared the machine with
 every other bench. The limit is now 100 minutes.
 
+3.9 Settling run replaces the whole-IP loop run
+-----------------------------------------------
+
+The loop run of 3.8 held the spine and the lane loads (about 700 devices)
+and still could not finish 150 ns within the CI budget, and the 60-minute
+and 100-minute limits were wall-clock guards. The settling run now holds
+the PLL with each phase buffer loaded by its two first repeaters and their
+first segments (``benches/settle.sp``). The whole IP runs only for five
+reference cycles at tt, started in lock, for the power figure. No guard in
+the bench counts seconds.
+
+3.10 Initial conditions ignored by the kit's devices under uic
+--------------------------------------------------------------
+
+With ``uic``, a node held only by transistor capacitance left its ``.ic``
+value in the first 20 fs of the run: vbp went from 0.28 V to 0.98 V, the
+OTA output from 0.38 V to 0.02 V, and vctrl then drifted by 9 mV/ns. Only
+nodes with an ideal capacitor (vctrl on C3, the filter reference on Cref)
+kept their value. The cause is the internal nodes of the BSIM-CMG devices
+(``#di`` and ``#t``), which start at 0 V under ``uic`` and which ``.ic``
+can't name. The run now lists every external node of the deck in a 2 fs
+run, gives each one an ``.ic`` (the slow nodes from the operating point,
+the ring its common-mode start, the rest 0 V) and starts without ``uic``.
+Held at those values the operating point converges, every internal node
+starts consistent, and vctrl stays within 0.2 mV over the open-loop start.
+
+3.11 Operating point found below ground
+---------------------------------------
+
+The first operating point of bias, pump and filter held vctrl at the preset
+with a current-controlled source into the virtual ground. Source stepping
+converged on a solution with the virtual ground at -2.3 V and the preset
+switch's node at -2.3 V. The deck now sweeps the virtual ground with a
+source, coarsely and then in 0.5 uV steps, and takes the point where the OTA
+output equals the preset.
+
+3.12 Free-running frequency off the fitted curve
+------------------------------------------------
+
+At tt the ring in the settling run ran at 4.0074 GHz at the control voltage
+where the tanh fit of the ring bench predicts 4.000 GHz (0.18% high),
+more than the 0.1% allowed at the close. The ring bench reads its curve from
+a ramp and its step is not the loop's. The ring bench now uses the loop's
+2 ps step, and the loop bench runs the settling deck open for 8 ns at the
+fitted preset, takes the preset from the measured frequency and the fitted
+gain, and prints both frequencies.
+
+3.13 Virtual ground swung by the pump pulses
+--------------------------------------------
+
+With the settling run started cleanly, the loop locked at tt but settled
+about three times slower than the model, and still sat 12 ps off after 26
+reference cycles. A bench of detector, pump and filter with a fixed phase
+error (fb 40 ps late, code 26) showed why. The OTA can't follow a pump
+pulse of 40 to 80 ps, so the virtual ground fell by 90 mV on every pulse,
+which is outside the linear range of its weak-inversion input pair. The
+proportional bump on vctrl was half of Q R1, and the net charge per cycle
+was 0.84 of the pump current times the error. A 200 fF capacitor now holds
+the virtual ground (within 7 mV of a pulse), and 100 fF across R1 keeps the
+OTA loop flat with it (the pole of R1 and Cf lies near 340 MHz, a small-
+signal check of the filter's transimpedance gave 3 to 4 degrees of extra
+lag at 10 MHz). The same bench then gave a charge of 26.5 uA times the
+error, against 26.3 uA of pump current, and a zero crossing 3 ps from the
+nominal alignment.
+
 4. Blocks
 =========
 
@@ -147,7 +226,9 @@ every other bench. The limit is now 100 minutes.
   stable and the ring never started. The 120/160-fin latch collapses it in
   about 10 ps.
 * Trapezoidal ringing on the small phase-buffer output nodes stopped the
-  ring bench at a 5 ps step. The bench uses 1 ps.
+  ring bench at a 5 ps step. The bench used 1 ps, and now uses the settling
+  run's 2 ps, because trap shortens the ring's period with the square of the
+  step.
 * The tuning ramp read 1% low in the steep part of the curve from the ramp
   lag. Each cycle is now placed 17 ps (scaled by the corner's speed) earlier.
 
@@ -195,6 +276,17 @@ every other bench. The limit is now 100 minutes.
   The drivers now turn on fast and off slowly (within 2%).
 * The dump follower could not hold at code 32 and had 38 degrees of phase
   margin. Its output stage and compensation were enlarged.
+* With the 1 uA unit, up and dn differed by 2.1% at code 8 at ss, against
+  2%. A deselected dn leg, gated off at vdd, leaked about 1 nA a fin into
+  psum during dn, and the smaller unit made that a larger share. Its cascode
+  gate is now pulled to vdd as well, so two devices in series are off, and
+  the mismatch at ss is 1.2% (pump bench).
+* The steering switches kept the size of the 4 uA unit (64 and 96 fins).
+  Their injected charge, a fixed amount per pulse, was a larger share of the
+  smaller current, and the detector bench put the zero of the net charge
+  7.8 ps from the nominal alignment at tt. Switches a quarter of that size
+  (16 and 24 fins, 20 mV at code 63 at ss) bring it to 2.1 ps, with a
+  detector gain of 26.4 uA at code 26 against 26.3 uA of pump current.
 
 4.5 Spine
 ---------

@@ -121,3 +121,106 @@ its status.
      - One usable control range, 0.18 V to vdd - 0.18 V, everywhere.
      - Ring bench measures range and overlap over that range, and the model
        bench chooses bands within it.
+
+3. Findings on the first loop and on the changed plan
+=====================================================
+
+The first whole loop was run at every corner and read as netlists, and the
+plan was then changed and read again. The findings are listed below with
+their cover. A cover marked *pending* is listed in ``signoff/pending``.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 8 30 26
+
+   * - Finding
+     - Failing case
+     - Severity
+     - Fix
+     - Cover
+   * - RV1
+     - The run started from power-up, the filter reference and vref tap
+       charged for 10 ns, and the loop closed on a frequency error.
+     - high
+     - Every external node of the settling deck starts from an ``.ic``: the
+       slow nodes from an operating point of bias, pump and filter computed
+       in the same bench run, the ring from its common-mode state. The loop
+       is open for 8 ns only.
+     - Loop bench prints ``free_running_ghz`` and
+       ``free_running_error_pct`` just before the close at every corner.
+   * - RV2
+     - The whole deck took 50 CPU minutes at tt, and wall-clock guards
+       stopped runs on a loaded machine.
+     - high
+     - Settling run of the PLL with its first spine stage; power from five
+       cycles of the whole IP at tt; no guard counts seconds.
+     - Loop bench prints ``cpu_s`` at each corner; ``.ci/run`` prints the
+       CPU time of the whole run.
+   * - RV3
+     - Runs at ff stopped on a NaN from the kit's model.
+     - high
+     - See section 4.
+     - Hold, OTA and loop benches at ff.
+   * - RV4
+     - Trimmed codes of 5 or 6 moved the loop gain by 17 to 20% a code, and
+       peaking missed at ff.
+     - high
+     - See section 4.
+     - Model bench prints each trim code; rows bandwidth, peaking and both
+       Floquet rows.
+   * - RV5
+     - The filter benches loaded vctrl with an ideal 1 fF.
+     - medium
+     - Hold and OTA benches load vctrl with four static ring stages.
+     - Benches ``hold`` and ``ota``.
+   * - RV6
+     - Phase spacing missed by four times.
+     - high
+     - Measured now, redesign of ring and spine later.
+     - Mismatch bench at tt in CI (row phase_spacing, pending).
+   * - RV7
+     - At 6.7 GHz/V the resistor noise alone is about 1.5 ps.
+     - medium
+     - None yet.
+     - Jitter estimate by source (pending).
+   * - RV8
+     - The model's bandwidth is the continuous-time figure.
+     - low
+     - The datasheet names the definition and gives the sampled figure.
+     - Datasheet, section 5.
+   * - RV9
+     - The ring bench ran at 1 ps and the loop at 2 ps, 0.2 to 0.3% apart.
+     - high
+     - Ring bench at the settling run's 2 ps. The preset is refined from an
+       8 ns open-loop run of the settling deck.
+     - Loop bench prints ``free_running_fit_predicted_ghz`` beside
+       ``free_running_at_fit_ghz``.
+   * - AR1
+     - The CI budget did not add up.
+     - high
+     - Settling run and cheaper block benches.
+     - ``.ci/run`` prints its CPU time; each loop corner prints ``cpu_s``.
+   * - AR2
+     - The fallback run could not fill lock_corners or its sign.
+     - high
+     - A fallback, where needed, runs 16 transistor cycles started 5 ps
+       off lock.
+     - Loop bench at a corner that falls back (pending while no corner
+       needs it).
+   * - AR3
+     - A 0.1% frequency error at the close adds up to 19.5 ps to the step.
+     - high
+     - The model starts from the measured frequency error and first-edge
+       error.
+     - ``tests/test_step_start.py``; the loop bench prints
+       ``model_start_frequency_error_hz`` and ``model_start_first_error_ps``.
+   * - AR4
+     - K near 269 overflowed an 8-bit TARGET.
+     - high
+     - TARGET is 10 bits over two addresses.
+     - Logic bench case with K above 255 (pending).
+   * - AR5
+     - Averaging could not reach the spacing budget.
+     - high
+     - Every restoring stage's input slope is counted.
+     - Sensitivity bench, ``make sensitivity``.

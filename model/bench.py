@@ -6,6 +6,7 @@
 import argparse
 import math
 import os
+import re
 import sys
 import time
 from dataclasses import dataclass, replace
@@ -25,13 +26,14 @@ N_CHANNELS    = (14, 16, 18)
 MSEL          = {14: (0, 0), 16: (1, 0), 18: (0, 1)}   # (msel0, msel1)
 LOOP_N        = 16
 USABLE_MARGIN = 0.18      # usable control range: 0.18 V to vdd - 0.18 V
-STEP_PS       = 50.0      # reference moved early at the start of the loop run
-SETTLE_CYCLES = 16        # reference cycles allowed for settling
+STEP_PS       = 50.0      # reference moved early when the loop closes
+SETTLE_CYCLES = 10        # reference cycles allowed for settling
 MEASURED      = 16        # reference cycles measured after settling
-SHORT_CYCLES  = 10        # transistor cycles started in lock, slow and fast corners
-CLOSE_S       = 12e-9     # open-loop start-up before the loop is closed
-STEP_S        = 2e-12     # largest time step of the loop deck
-CPU_LIMIT_S   = 3600      # wall-clock guard on any single ngspice run
+POWER_CYCLES  = 5         # reference cycles of the whole-IP power run
+OPEN_S        = 8e-9      # open-loop start of the ring and dividers
+FREE_WINDOW_S = 3e-9      # free-running ring measured over the last 3 ns
+FREE_CYCLES   = 8         # ring cycles of that measurement
+STEP_S        = 2e-12     # largest time step, as in the ring bench
 
 
 # ----------------------------------------------------------------------------
@@ -55,7 +57,7 @@ def run_blocks(corner, names=("ring", "ota", "pump")):
     for name in names:
         deck = spice.assemble(corner, ROOT / "benches" / f"{name}.sp")
         jobs.append((name, deck, corner.folder / name))
-    logs = spice.run_many(jobs, CPU_LIMIT_S)
+    logs = spice.run_many(jobs)
     return {name: spice.figures(text) for name, text in logs.items()}
 
 
@@ -173,141 +175,254 @@ def model_mode(corner):
 # Loop mode
 # ----------------------------------------------------------------------------
 
-LOOP_PROBES = ["v(ref)", "v(xtop.xpll.fb)", "v(xtop.xpll.up)", "v(xtop.xpll.dn)",
-               "v(xtop.xpll.vctrl)", "v(xtop.ph0)", "i(vdd)"]
+SETTLE_PROBES = ["v(ref)", "v(xpll.fb)", "v(xpll.up)", "v(xpll.dn)",
+                 "v(xpll.vctrl)", "v(ph0)", "i(vdd)"]
+POWER_PROBES  = ["v(ref)", "v(xtop.xpll.fb)", "v(xtop.xpll.up)", "v(xtop.xpll.dn)",
+                 "v(xtop.xpll.vctrl)", "v(xtop.ph0)", "i(vdd)"]
 DEV_BLOCKS = ("bias", "pfd", "cp", "lf", "ring", "div")
 DEV_PROBES = ["v(ref)", "v(fb)", "v(up)", "v(dn)", "v(vctrl)", "v(ph0)", "i(vdd)"]
 WAVE_NAMES = ["ref", "fb", "up", "dn", "vctrl", "osc", "idd"]
+SLOW_CELLS = {"bias": "xbias.", "cp": "xcp.", "lf": "xlf."}
+SHARED_NETS = ("vbn", "vbp", "vbnc", "vbpc", "vg", "vref", "vctrl")
+RING_START = {"r1p": 1, "r1n": 1, "r2p": 0, "r2n": 0,
+              "r3p": 1, "r3n": 1, "r4p": 0, "r4n": 0}
 
 
-def loop_deck(corner, band, trim, N, vpreset, gain, tclose, cycles, tstep, swaps=None):
-    """One run: the loop starts open, and at tclose the reference is placed
-    STEP_PS ahead of the next divider edge and the pump is enabled."""
+def code_params(band, trim, N):
     msel0, msel1 = MSEL[N]
     params = {f"band{bit}": (band >> bit) & 1 for bit in range(3)}
     params.update({f"trim{bit}": (trim >> bit) & 1 for bit in range(6)})
-    params.update({"msel0": msel0, "msel1": msel1, "tref0": 1, "tenable": 1})
-    source, probes, prefix = ROOT / "benches" / "loop.sp", LOOP_PROBES, "xtop.xpll."
-    extra = []
-    if swaps is not None:
-        source, probes, prefix = swapped_deck(corner, swaps), DEV_PROBES, ""
-        if "ring" not in swaps:
-            extra.append(".ic v(xring.phase)=0")
+    params.update({"msel0": msel0, "msel1": msel1})
+    return params
 
-    # The whole loop has no operating point that ngspice finds, so the run
-    # starts from power-up (uic). During the open-loop start a bench source
-    # holds C1 at the charge that settles the OTA at vpreset with its finite
-    # gain, as the filter's own preset holds it at zero. Power-up alone lost
-    # that charge. The source is cut off (1e15 ohm) when the loop closes.
-    vref = corner.vdd / 2
-    vmid = vpreset * (1 + 1 / gain)
-    half = corner.vdd / 2
+
+def operating_point(corner, trim, vpreset, folder):
+    """Slow nodes of bias, pump and filter with the OTA holding vctrl at
+    vpreset, named as inside kbs_pll."""
+    params = {f"trim{bit}": (trim >> bit) & 1 for bit in range(6)}
+    params["vpreset"] = f"{vpreset:.6f}"
+    deck = spice.assemble(corner, ROOT / "benches" / "settle_op.sp", params)
+    found = spice.node_voltages(spice.run(deck, folder))
+    missing = [net for net in SHARED_NETS if net not in found]
+    if missing:
+        raise SimulationError("operating point lacks " + ", ".join(missing))
+    if abs(found["vctrl"] - vpreset) > 2e-3:
+        raise SimulationError(f"operating point holds vctrl at {found['vctrl']:.4f} V,"
+                              f" not {vpreset:.4f} V")
+    nodes = {name: value for name, value in found.items()
+             if name in SHARED_NETS or name.startswith(tuple(SLOW_CELLS.values()))}
+    for name in ("vctrl", "xlf.out", "xlf.mid", "xlf.cz"):
+        nodes[name] = vpreset
+    return nodes
+
+
+def external_nodes(deck_text, folder):
+    """Every external node of a deck, from a 2 fs run that lists its vectors."""
+    control = ".control\ntran 1e-15 2e-15 uic\ndisplay\n.endc\n.end\n"
+    text = spice.run(deck_text.rsplit(".end", 1)[0] + control, folder)
+    names = [match.group(1) for match in
+             re.finditer(r"^\s+([^\s#:]+)\s*: voltage", text, re.MULTILINE)]
+    if not names:
+        raise SimulationError(f"{folder}: no node listed")
+    return names
+
+
+def source_nodes(deck_text):
+    """Top-level nodes that a voltage source drives."""
+    nodes = set()
+    for line in deck_text.splitlines():
+        words = line.split()
+        if len(words) > 2 and words[0][0] in "vV":
+            nodes.update(word.lower() for word in words[1:3] if word != "0")
+    return nodes
+
+
+def initial_conditions(names, nodes, prefix, driven, present=("bias", "cp", "lf", "ring")):
+    """An .ic for every node not held by a source. The slow nodes take the
+    operating point, the ring its common-mode start, the rest 0 V. Held at
+    these values, the operating point converges, and every device's internal
+    nodes start consistent with them."""
+    slow = {prefix + name: value for name, value in nodes.items()
+            if "." not in name or any(name.startswith(SLOW_CELLS[block])
+                                      for block in present if block in SLOW_CELLS)}
+    if "ring" in present:
+        slow.update({f"{prefix}xring.{name}": f"{{{level}*vdd}}"
+                     for name, level in RING_START.items()})
+    missing = sorted(set(slow) - set(names))
+    if missing:
+        raise SimulationError("slow nodes missing from the deck: " + ", ".join(missing[:5]))
+    words = []
+    for name in names:
+        if name in driven:
+            continue
+        value = slow.get(name, 0.0)
+        words.append(f"v({name})=" + (value if isinstance(value, str) else f"{value:.9g}"))
+    return "\n".join(".ic " + " ".join(words[k:k + 6]) for k in range(0, len(words), 6))
+
+
+def closing_control(probes, tclose, tstop, tstep, step_ps, N, vdd, enable=True):
+    """Runs open to tclose, measures the free-running ring, places the
+    reference step_ps ahead of the next divider edge, enables the pump and
+    resumes to tstop."""
+    half = vdd / 2
     period = 1 / FREF
-    tstop = tclose + (cycles + 2) * period
-    fb = probes[1]
-    # At ff the power-up stops with a time step too small at the reference
-    # pin unless Newton's tolerance is tightened.
-    if corner.process == "ff":
-        extra.append(".option reltol=1e-4")
-    tail = "\n".join(extra + [
-        f"Vhold {prefix}xlf.mid hold {vmid - vref:.6f}",
-        f"Rhold hold {prefix}vg 1",
-        f".ic v({prefix}vctrl)={vpreset:.6f} v({prefix}xlf.out)={vpreset:.6f}"
-        f" v({prefix}xlf.mid)={vmid:.6f} v({prefix}vg)={vref:.6f}",
+    fb, osc = probes[1], probes[5]
+    lines = [
         ".control",
         f"stop when time = {tclose:.6e}",
-        f"tran {tstep:.3e} {tstop:.6e} 0 {tstep:.3e} uic",
+        f"tran {tstep:.3e} {tstop:.6e} 0 {tstep:.3e}",
+        f"meas tran tring0 when {osc}={half:.6f} rise=1 td={tclose - FREE_WINDOW_S:.6e}",
+        f"meas tran tring1 when {osc}={half:.6f} rise={FREE_CYCLES + 1} td={tclose - FREE_WINDOW_S:.6e}",
+        f"let tring = (tring1 - tring0)/{FREE_CYCLES}",
+        f"let tdivider = {N}*tring",
         f"meas tran tlast when {fb}={half:.6f} rise=last",
-        f"let tprevious = tlast - {1.5 * period:.6e}",
-        f"meas tran tfree trig {fb} val={half:.6f} td=$&tprevious rise=1"
-        f" targ {fb} val={half:.6f} td=$&tprevious rise=2",
-        "let tnext = tlast + tfree",
-        f"if tnext - {tclose:.6e} < 1e-9",
-        "  let tnext = tnext + tfree",
+        "let tnext = tlast + tdivider",
+        f"while tnext - {tclose:.6e} < 1e-9",
+        "  let tnext = tnext + tdivider",
         "end",
-        f"let tfirst = tnext - {STEP_PS * 1e-12:.6e}",
-        "let tenable = tfirst - 0.6e-9",
-        "let tenabled = tenable + 20e-12",
-        f"alter @vrefsrc[pulse] = [ 0 {corner.vdd} $&tfirst 20e-12 20e-12 {period / 2 - 20e-12:.6e} {period:.6e} ]",
-        f"alter @vpump[pwl] = [ 0 0 $&tenable 0 $&tenabled {corner.vdd} ]",
-        "alter @rhold[resistance] = 1e15",
-        "echo free_period_s = $&tfree",
+        f"let tfirst = tnext - {step_ps * 1e-12:.6e}",
+        "echo free_period_s = $&tring",
         "echo last_free_edge_s = $&tlast",
         "echo first_ref_s = $&tfirst",
-        "resume",
+    ]
+    if enable:
+        lines += [
+            "let tenable = tfirst - 0.6e-9",
+            "let tenabled = tenable + 20e-12",
+            f"alter @vrefsrc[pulse] = [ 0 {vdd} $&tfirst 20e-12 20e-12 {period / 2 - 20e-12:.6e} {period:.6e} ]",
+            f"alter @vpump[pwl] = [ 0 0 $&tenable 0 $&tenabled {vdd} ]",
+            "resume",
+        ]
+    lines += [
         "wrdata wave.txt " + " ".join(probes),
         "let tend = time[length(time) - 1]",
         "echo tstop_reached = $&tend",
         ".endc",
-    ])
-    return spice.assemble(corner, source, params, tail), tstop
+    ]
+    return "\n".join(lines)
 
 
-def run_loop(corner, name, deck, tstop):
-    folder = corner.folder / name
-    text = spice.run(deck, folder, CPU_LIMIT_S)
+def held_deck(corner, source, params, nodes, prefix, present, control, folder):
+    """Deck with every free node started from the operating point."""
+    bare = spice.assemble(corner, source, params)
+    names = external_nodes(bare, folder / "nodes")
+    ic = initial_conditions(names, nodes, prefix, source_nodes(bare), present)
+    return spice.assemble(corner, source, params, ic + "\n" + control)
+
+
+def settle_deck(corner, band, trim, N, nodes, tclose, cycles, step_ps, folder,
+                enable=True, tstep=STEP_S, source=None, prefix="xpll.",
+                probes=SETTLE_PROBES, present=("bias", "cp", "lf", "ring")):
+    params = code_params(band, trim, N)
+    params.update({"tref0": 1, "tenable": 1})
+    tstop = tclose + (cycles + 1.5) / FREF if enable else tclose
+    control = closing_control(probes, tclose, tstop, tstep, step_ps, N, corner.vdd, enable)
+    source = source or ROOT / "benches" / "settle.sp"
+    return held_deck(corner, source, params, nodes, prefix, present, control, folder), tstop
+
+
+def power_deck(corner, band, trim, N, nodes, tclose, folder):
+    params = code_params(band, trim, N)
+    params.update({"tref0": 1, "tenable": 1})
+    tstop = tclose + (POWER_CYCLES + 1.5) / FREF
+    control = closing_control(POWER_PROBES, tclose, tstop, STEP_S, 0.0, N, corner.vdd)
+    deck = held_deck(corner, ROOT / "benches" / "loop.sp", params, nodes, "xtop.xpll.",
+                     ("bias", "cp", "lf", "ring"), control, folder)
+    return deck, tstop
+
+
+def checked(name, text, tstop, folder=None):
     found = spice.figures(text)
-    reached, first = spice.require(found, ["tstop_reached", "first_ref_s"], name)
+    reached, = spice.require(found, ["tstop_reached"], name)
     if reached < tstop - 1e-12:
         raise SimulationError(f"{name} stopped at {reached:.4e} s of {tstop:.4e} s")
-    wave = measure.read_wrdata(folder / "wave.txt", WAVE_NAMES)
-    return wave, found
+    spice.require(found, ["free_period_s", "first_ref_s"], name)
+    return found
 
 
 def loop_mode(corner, swaps=None, blocks=None):
-    full = swaps is not None or corner.name.startswith("tt")
     started = time.process_time()
     blocks = blocks or read_blocks(run_blocks(corner))
+    layout = {}
+    if swaps is not None:
+        present = [block for block in ("bias", "cp", "lf", "ring") if block in swaps]
+        layout = {"source": swapped_deck(corner, swaps), "prefix": "",
+                  "probes": DEV_PROBES, "present": present}
     K = round(lm.trim_constant())
     band, trim, params = loop_parameters(corner, blocks, LOOP_N, K)
-    vpreset = params.v_lock
-    half = corner.vdd / 2
+    target = LOOP_N * FREF
+    kvco = params.curve.kvco(params.v_lock)
     print(f"band = {band}")
     print(f"trim = {trim}")
-    print(f"vpreset_v = {vpreset:.4f}")
+    print(f"vpreset_fit_v = {params.v_lock:.5f}")
 
-    cycles = SETTLE_CYCLES + MEASURED if full else SHORT_CYCLES
-    deck, tstop = loop_deck(corner, band, trim, LOOP_N, vpreset, blocks.A0,
-                            CLOSE_S, cycles, STEP_S, swaps)
-    wave, found = run_loop(corner, "closed", deck, tstop)
-    free_period, first = found["free_period_s"], found["first_ref_s"]
-    period = 1 / FREF
-    print(f"free_running_ghz = {LOOP_N / free_period / 1e9:.5f}")
+    # free-running ring at the fitted preset, and the preset it implies
+    nodes = operating_point(corner, trim, params.v_lock, corner.folder / "op_fit")
+    deck, tstop = settle_deck(corner, band, trim, LOOP_N, nodes, OPEN_S, 0, STEP_PS,
+                              corner.folder / "free", enable=False, **layout)
+    found = checked("free", spice.run(deck, corner.folder / "free"), tstop)
+    free_fit = 1 / found["free_period_s"]
+    print(f"free_running_fit_predicted_ghz = {params.curve.frequency(params.v_lock) / 1e9:.5f}")
+    print(f"free_running_at_fit_ghz = {free_fit / 1e9:.5f}")
+    vpreset = params.v_lock + (target - free_fit) / kvco
+    print(f"vpreset_v = {vpreset:.5f}")
 
-    t = wave["time"]
+    # settling run, with the whole IP's power run beside it at tt
+    nodes = operating_point(corner, trim, vpreset, corner.folder / "op")
+    cycles = SETTLE_CYCLES + MEASURED
+    deck, tstop = settle_deck(corner, band, trim, LOOP_N, nodes, OPEN_S, cycles, STEP_PS,
+                              corner.folder / "settle", **layout)
+    jobs = [("settle", deck, corner.folder / "settle")]
+    if corner.name.startswith("tt") and swaps is None:
+        power, power_stop = power_deck(corner, band, trim, LOOP_N, nodes, OPEN_S,
+                                       corner.folder / "power")
+        jobs.append(("power", power, corner.folder / "power"))
+    logs = spice.run_many(jobs)
+    found = checked("settle", logs["settle"], tstop)
+    free = 1 / found["free_period_s"]
+    frequency_error = free - target
+    print(f"free_running_ghz = {free / 1e9:.5f}")
+    print(f"free_running_error_pct = {100 * frequency_error / target:.4f}")
+
+    wave = measure.read_wrdata(corner.folder / "settle" / "wave.txt", WAVE_NAMES)
+    t, half, period = wave["time"], corner.vdd / 2, 1 / FREF
+    first = found["first_ref_s"]
     ref_edges = measure.crossings(t, wave["ref"], half, "rise")
     ref_edges = ref_edges[(ref_edges > first - 0.5 * period)
                           & (ref_edges < t[-1] - 0.5 * period)]
     fb_edges = measure.crossings(t, wave["fb"], half, "rise")
     osc_edges = measure.crossings(t, wave["osc"], half, "rise")
     errors = measure.phase_errors_ps(ref_edges, fb_edges)
-
-    if full:
-        print(f"phase_error_ps = {measure.phase_error_ps(ref_edges, fb_edges):.3f}")
-    else:
-        print(f"short_run_phase_error_ps = {measure.phase_error_ps(ref_edges, fb_edges, len(errors) - 1):.3f}")
-    print(f"count_error = {measure.count_error(ref_edges, osc_edges, LOOP_N, len(ref_edges) - 1):.0f}")
+    print(f"reference_cycles = {len(errors)}")
+    print(f"phase_error_ps = {measure.phase_error_ps(ref_edges, fb_edges, MEASURED):.3f}")
+    print(f"count_error = {measure.count_error(ref_edges, osc_edges, LOOP_N, MEASURED):.0f}")
     print(f"correction_sign = {measure.correction_sign(t, wave['up'], wave['dn'], ref_edges[0], +1):.0f}")
-
     t1 = ref_edges[-1]
-    t0 = t1 - min(MEASURED, len(ref_edges) - 2) * period
-    print(f"power_mw = {measure.power_mw(t, corner.vdd, wave['idd'], t0, t1):.4f}")
+    t0 = t1 - MEASURED * period
     window = (t >= t0) & (t <= t1)
-    print(f"spur_dbc = {measure.spur_dbc(t[window], wave['osc'][window], FREF, LOOP_N * FREF):.2f}")
+    print(f"spur_dbc = {measure.spur_dbc(t[window], wave['osc'][window], FREF, target):.2f}")
 
-    if not full:
-        print(f"cpu_s = {time.process_time() - started + spice.child_cpu_s():.1f}")
-        return
-
-    # same step on the model
-    model_errors = lm.step_response(params, STEP_PS, len(errors))
+    # the model from the state measured at the close
+    print(f"model_start_first_error_ps = {errors[0]:.3f}")
+    print(f"model_start_frequency_error_hz = {frequency_error:.0f}")
+    model_errors = lm.step_response_from(params, errors[0], frequency_error, len(errors))
     locked_model = np.mean(model_errors[-MEASURED:])
     locked_spice = np.mean(errors[-MEASURED:])
     print(f"static_offset_ps = {locked_spice:.3f}")
+    print(f"model_static_offset_ps = {locked_model:.3f}")
     print(f"step_mismatch_pct = {measure.step_mismatch_pct(model_errors - locked_model, errors - locked_spice, STEP_PS):.2f}")
     np.savetxt(corner.folder / "step.txt",
                np.column_stack([np.arange(len(errors)), errors, model_errors]),
                header="cycle transistor_ps model_ps")
+
+    if "power" in logs:
+        checked("power", logs["power"], power_stop)
+        wave = measure.read_wrdata(corner.folder / "power" / "wave.txt", WAVE_NAMES)
+        t = wave["time"]
+        ref_edges = measure.crossings(t, wave["ref"], half, "rise")
+        t1 = ref_edges[-1]
+        t0 = t1 - (POWER_CYCLES - 1) * period
+        print(f"power_mw = {measure.power_mw(t, corner.vdd, wave['idd'], t0, t1):.4f}")
     print(f"cpu_s = {time.process_time() - started + spice.child_cpu_s():.1f}")
 
 
@@ -318,12 +433,13 @@ def loop_mode(corner, swaps=None, blocks=None):
 def slice_mode(corner):
     blocks = read_blocks(run_blocks(corner))
     band, trim, params = loop_parameters(corner, blocks, LOOP_N, round(lm.trim_constant()))
+    nodes = operating_point(corner, trim, params.v_lock, corner.folder / "op")
     for label, step in (("5ps", 5e-12), ("1ps", 1e-12)):
-        deck, tstop = loop_deck(corner, band, trim, LOOP_N, params.v_lock, blocks.A0,
-                                12e-9, 0, step)
+        deck, tstop = settle_deck(corner, band, trim, LOOP_N, nodes, 20e-9, 0, STEP_PS,
+                                  corner.folder / f"slice_{label}", enable=False, tstep=step)
         before = spice.child_cpu_s()
         try:
-            run_loop(corner, f"slice_{label}", deck, tstop)
+            checked(f"slice_{label}", spice.run(deck, corner.folder / f"slice_{label}"), tstop)
             print(f"slice_cpu_s_{label} = {spice.child_cpu_s() - before:.1f}")
         except SimulationError as error:
             print(f"slice at {label} failed: {error}")
@@ -355,7 +471,7 @@ def behavioural_blocks(corner):
               for band in range(8)}
     half = corner.vdd / 2
     return Blocks(curves=curves, fit_error_hz=0.0, A0=100.0, Rout=1e6,
-                  i_unit=4e-6, vref=half, vhigh=half + 0.06)
+                  i_unit=1e-6, vref=half, vhigh=half + 0.06)
 
 
 def dev_mode(corner):

@@ -9,13 +9,14 @@ import numpy as np
 from scipy.optimize import brentq, least_squares, minimize_scalar
 
 FREF_HZ        = 250e6     # reference frequency
-TRIM_UNIT_A    = 4e-6      # pump current of one trim LSB
+TRIM_UNIT_A    = 1e-6      # pump current of one trim LSB at tt
 TRIM_MIN       = 1
 TRIM_MAX       = 63
 TABLE_N        = 16        # divider ratio of the gain table
 TABLE_CYCLES   = 2048      # reference cycles of one gain-table count
 TABLE_STEP_V   = 0.06      # vhigh - vref
-TRIM_TARGET    = 8.75e3    # Icp Kvco / N after trim, A Hz/V
+TRIM_TARGET    = 10.7e3    # Icp Kvco / N after trim, A Hz/V (K = 329)
+TARGET_BITS    = 10        # width of the logic's TARGET register
 
 SEARCH_CYCLES  = 8 + 136 + 8 + 1    # band choice, confirm, trim, close
 LOCK_WINDOW    = 32        # reference cycles of one lock-detector window
@@ -525,6 +526,36 @@ def step_response(p, step_ps, cycles):
                      for k in range(int(cycles))])
 
 
+def step_response_from(p, first_error_ps, frequency_error_hz, cycles):
+    """Phase error in ps at each reference edge, from a measured start.
+
+    The filter starts where the oscillator runs frequency_error_hz away from
+    N fref, and the reference is shifted so that the first edge's error is
+    first_error_ps, as measured on transistors when the loop closes.
+    """
+    if int(cycles) != cycles or cycles < 1:
+        raise ValueError(f"cycles must be a positive integer, got {cycles}")
+    for name, value in (("first error", first_error_ps),
+                        ("frequency error", frequency_error_hz)):
+        if not math.isfinite(value):
+            raise ValueError(f"{name} is not finite")
+    _, _, g = filter_coefficients(p)
+    vc = p.curve.voltage(p.N * p.fref + frequency_error_hz) - p.vref
+    x = np.array([vc / g, vc, 0.0])
+
+    def first_error(shift):
+        run = Transient(p, x, ref_shift=shift).run(1)
+        return (run.divider_edge(0) - run.ref_edges[0]) * 1e12
+
+    # the first error grows one for one with the shift
+    shift = 0.0
+    for _ in range(3):
+        shift += (first_error_ps - first_error(shift)) * 1e-12
+    run = Transient(p, x, ref_shift=shift).run(int(cycles))
+    return np.array([(run.divider_edge(k) - run.ref_edges[k]) * 1e12
+                     for k in range(int(cycles))])
+
+
 def lock_time_us(p, phases=LOCK_PHASES):
     """Worst time from an N write to lock asserted, in us.
 
@@ -573,12 +604,15 @@ def trim_code(K, N, count_ref, count_high):
     """Pump trim code as the logic computes it, round(K N / dC) in 1 to 63.
 
     The division rounds half up in integers. A band whose counts differ by 0
-    or less is unusable and raises.
+    or less is unusable and raises, and so does a K that the TARGET register
+    cannot hold.
     """
     for name, value in (("K", K), ("N", N), ("count_ref", count_ref),
                         ("count_high", count_high)):
         if isinstance(value, bool) or int(value) != value or value < 0:
             raise ValueError(f"{name} must be a non-negative integer")
+    if K >= 2 ** TARGET_BITS:
+        raise ValueError(f"K = {K} does not fit the {TARGET_BITS}-bit TARGET register")
     difference = int(count_high) - int(count_ref)
     if difference <= 0:
         raise ValueError(f"count difference {difference}: band unusable")

@@ -123,14 +123,12 @@ def start(deck_text, folder):
     return process, log, folder
 
 
-def finish(handle, timeout_s):
+def finish(handle):
+    """Waits for a run and returns its log. ngspice ends at its own stop time,
+    so no wall-clock guard is kept here; signoff's time-out bounds the bench."""
     process, log, folder = handle
     try:
-        code = process.wait(timeout=timeout_s)
-    except subprocess.TimeoutExpired:
-        process.kill()
-        process.wait()
-        raise SimulationError(f"{folder}: ngspice passed its time limit of {timeout_s} s")
+        code = process.wait()
     finally:
         log.close()
     text = (folder / "run.log").read_text(errors="replace")
@@ -143,14 +141,14 @@ def finish(handle, timeout_s):
     return text
 
 
-def run(deck_text, folder, timeout_s=3600):
-    return finish(start(deck_text, folder), timeout_s)
+def run(deck_text, folder):
+    return finish(start(deck_text, folder))
 
 
-def run_many(jobs, timeout_s=3600):
+def run_many(jobs):
     """Runs (name, deck_text, folder) jobs side by side, one thread each."""
     handles = [(name, start(text, folder)) for name, text, folder in jobs]
-    return {name: finish(handle, timeout_s) for name, handle in handles}
+    return {name: finish(handle) for name, handle in handles}
 
 
 def child_cpu_s():
@@ -173,6 +171,22 @@ def require(found, names, source):
     if missing:
         raise SimulationError(f"{source} printed no " + ", ".join(missing))
     return [found[name] for name in names]
+
+
+NODE = re.compile(r"^\s*([A-Za-z_][A-Za-z0-9_.]*)\s*=\s*([-+]?(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?)\s*$")
+
+
+def node_voltages(text):
+    """Node voltages of an ngspice 'print all' after op, subcircuit nodes
+    included; branch currents and device-internal nodes are left out."""
+    found = {}
+    for line in text.splitlines():
+        match = NODE.match(line)
+        if match and not match.group(1).startswith("#"):
+            found[match.group(1).lower()] = float(match.group(2))
+    if not found:
+        raise SimulationError("operating point printed no node voltages")
+    return found
 
 
 # ----------------------------------------------------------------------------

@@ -278,7 +278,8 @@ def test_lock_time_out_of_band_never_locks():
 # ----------------------------------------------------------------------------
 
 def test_trim_constant_and_counts():
-    assert trim_constant() == pytest.approx(67.2)
+    # 10.7e3 x 2048 x 0.06 / (1 uA x 16 x 250 MHz)
+    assert trim_constant() == pytest.approx(328.704)
     count_ref, count_high = gain_counts(CURVE, 0.35)
     assert count_ref == 2048
     # secant over 60 mV: 0.6 GHz tanh(0.2) = 118.4 MHz, 60.6 counts
@@ -295,7 +296,27 @@ def test_trim_code_extremes_and_clipping():
     assert trim_code(1, 14, 2048, 2100) == 1
 
 
+def test_trim_code_above_eight_bits():
+    K = round(trim_constant())
+    assert K == 329
+    assert trim_code(K, 16, 2048, 2250) == 26                # 26.06
+    assert trim_code(330, 14, 2000, 2280) == 17               # 16.5 rounds up
+    assert trim_code(1023, 18, 2048, 2049) == 63
+    # K wrapped to 8 bits would trim about 4.5 times low
+    assert trim_code(K & 0xFF, 16, 2048, 2250) == 6
+
+
+def test_trim_codes_of_the_measured_gain_range():
+    # count differences 155 to 234 span the ring's gain at the three corners,
+    # and no code may reach the clip at 63
+    K = round(trim_constant())
+    for N in (14, 16, 18):
+        for difference in (155, 234):
+            assert 16 <= trim_code(K, N, 2048, 2048 + difference) < 63
+
+
 @pytest.mark.parametrize("args", [
+    (1024, 16, 2048, 2100),
     (67, 16, 2048, 2048),
     (67, 16, 2100, 2048),
     (67, 16, 2048.5, 2100),

@@ -77,7 +77,7 @@ aout [dup dupb ddn ddnb] [up upb dn dnb] beh_dac
 * ----------------------------------------------------------------------------
 
 .subckt beh_cp vdd vss en up upb dn dnb out vref trim0 trim1 trim2 trim3 trim4 trim5
-+ vbn vbp vbnc vbpc unit=4u rout=1e6
++ vbn vbp vbnc vbpc unit=1u rout=1e6
 Bcode code vss V = (v(trim0) > 0.35 ? 1 : 0) + (v(trim1) > 0.35 ? 2 : 0) + (v(trim2) > 0.35 ? 4 : 0)
 + + (v(trim3) > 0.35 ? 8 : 0) + (v(trim4) > 0.35 ? 16 : 0) + (v(trim5) > 0.35 ? 32 : 0)
 Bpump out vss I = {unit}*v(code)*(v(en) > 0.35 ? 1 : 0)*(v(up) - v(dn))/0.7
