@@ -164,6 +164,8 @@ def model_mode(corner):
         print(f"vlock_n{N}_v = {params.v_lock:.4f}")
         print(f"bandwidth_mhz = {lm.bandwidth_mhz(params):.4f}")
         print(f"peaking_db = {lm.peaking_db(params):.4f}")
+        print(f"sampled_bandwidth_n{N}_mhz = {lm.sampled_bandwidth_mhz(params):.4f}")
+        print(f"sampled_peaking_n{N}_db = {lm.sampled_peaking_db(params):.4f}")
         print(f"floquet_trimmed = {lm.floquet_trimmed(params):.6f}")
         print(f"floquet_max = {lm.floquet_max(params):.6f}")
         if N == 18:

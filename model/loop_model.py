@@ -506,6 +506,46 @@ def peaking_db(p):
     return max(0.0, float(-best.fun))
 
 
+def sampled_gain(p, f_hz):
+    """|H| of the sampled loop, reference phase to divider phase, at f_hz.
+
+    The loop is linearised over one reference period about its locked
+    cycle, x_k+1 = M x_k + b s_k, where M is the monodromy matrix and s_k the
+    reference edge's advance in cycle k. The divider edge advances by
+    phi / (N fref), so H(z) = c (zI - M)^-1 b / (N fref) with c = (0, 0, 1).
+    """
+    x = locked_state(p)
+    M = jacobian(p, x)
+    h = 1e-13
+    b = (Transient(p, x, ref_shift=h).run(1).sections[-1]
+         - Transient(p, x, ref_shift=-h).run(1).sections[-1]) / (2 * h)
+    f = np.atleast_1d(np.asarray(f_hz, dtype=float))
+    if not np.all(np.isfinite(f)) or np.any(f < 0) or np.any(f > 0.5 * p.fref):
+        raise ValueError("frequency outside 0 to fref/2")
+    z = np.exp(2j * np.pi * f / p.fref)
+    gain = np.array([np.linalg.solve(zk * np.eye(3) - M, b)[2] for zk in z])
+    return np.abs(gain) / (p.N * p.fref)
+
+
+def sampled_bandwidth_mhz(p):
+    """Lowest frequency where the sampled |H| falls through -3 dB, in MHz."""
+    f = np.linspace(1e3, 0.5 * p.fref, 2001)
+    gain = sampled_gain(p, f)
+    below = np.flatnonzero(gain < 2 ** -0.5)
+    if below.size == 0 or below[0] == 0:
+        raise ValueError("no -3 dB point below fref/2")
+    k = below[0]
+    root = brentq(lambda x: float(sampled_gain(p, x)[0]) - 2 ** -0.5,
+                  f[k - 1], f[k], xtol=1.0)
+    return root / 1e6
+
+
+def sampled_peaking_db(p):
+    """Largest sampled |H| below fref/2 in dB (0 dB when never above 1)."""
+    f = np.linspace(1e3, 0.5 * p.fref, 2001)
+    return max(0.0, float(20 * np.log10(np.max(sampled_gain(p, f)))))
+
+
 # ----------------------------------------------------------------------------
 # Phase step and lock time
 # ----------------------------------------------------------------------------
