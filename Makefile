@@ -9,7 +9,7 @@ CONFIG  := signoff/kobringspine.toml
 TT      := tt_0p70v_25c
 RUNPATH := PATH=$(CURDIR)/$(VENV)/bin:$$PATH
 
-.PHONY: setup loop test unit signoff pending slice wire2 plots clean
+.PHONY: setup loop test unit signoff pending slice lock-full wire2 sensitivity plots clean
 
 # ----------------------------------------------------------------------------
 # Set-up
@@ -55,11 +55,19 @@ pending:
 slice: setup
 	$(RUNPATH) signoff sim $(CONFIG) slice --corner $(TT)
 
+# whole IP on transistors from the settling run's start, at every corner
+lock-full: setup
+	$(RUNPATH) signoff sim $(CONFIG) lockfull
+
 # block benches again with all wire loads doubled
 wire2: setup
 	for bench in ring divider spine model; do \
 	  $(RUNPATH) signoff sim $(CONFIG) $$bench --corner $(TT) --at wire_scale=2 || exit 1; \
 	done
+
+# one 20 mV offset at a time on a ring stage, a phase buffer and a far chain
+sensitivity: setup
+	$(RUNPATH) signoff sim $(CONFIG) sensitivity --corner $(TT)
 
 # datasheet plots from the last sign-off run
 plots: setup

@@ -118,7 +118,9 @@ let last = error[15]
 echo "error_first_ps = $&first"
 echo "error_last_ps = $&last"
 echo "detector_gain_ua = $&detector_gain_ua"
+let offset_magnitude_ps = abs(detector_offset_ps)
 echo "detector_offset_ps = $&detector_offset_ps"
+echo "offset_magnitude_ps = $&offset_magnitude_ps"
 .endc
 
 .end

@@ -78,16 +78,23 @@ used for range and overlap in the ring bench and for the band choice.
 
 The loop is type II and third order. The pump sinks current from the OTA's
 virtual ground on up, the inverting integrator raises vctrl, and the ring's
-frequency rises with vctrl. The filter values are held in kbs_lf.
+frequency rises with vctrl. The filter values are held in kbs_lf and are
+listed in the next table.
 
-=====================  ==================
+=====================  ===============================================
 Quantity               Value
-=====================  ==================
+=====================  ===============================================
 R1, C1                 4.7 kOhm, 30 pF
 R3, C3                 1.5 kOhm, 1.5 pF
-Trim target            Icp Kvco / N of 8.75 kA Hz/V (K = 67)
-Pump unit              4 uA at tt, tracks 1/R
-=====================  ==================
+Virtual ground         200 fF to vss, 100 fF across R1
+Trim target            Icp Kvco / N of 10.7 kA Hz/V (K = 329)
+Pump unit              (vdd - vref) / 35 kOhm, 1.01 uA at tt, 0.81 uA
+                       at ss, 1.32 uA at ff
+=====================  ===============================================
+
+The capacitor on the virtual ground takes the charge of a pump pulse, which
+the OTA can't follow, and keeps the node within 7 mV of its value. The
+capacitor across R1 keeps the OTA's own loop flat with it.
 
 6. Results
 ==========
@@ -106,10 +113,10 @@ vdd - 0.10 V. Range and overlap are taken over the usable range.
 =================  ============  ========  ========  ========  ======================
 Row                Limit         tt        ss        ff        Run, source
 =================  ============  ========  ========  ========  ======================
-range_low          <= 3.5 GHz    1.910     1.152     3.093     ring bench, schematic
-range_high         >= 4.5 GHz    6.450     4.903     8.047     ring bench, schematic
-band_overlap       >= 20 %       79.4      51.1      109.6     ring bench, schematic
-Gain per band      (1.5 to 3)    2.2-5.1   1.6-4.7   2.6-5.0   ring bench, schematic
+range_low          <= 3.5 GHz    1.911     1.151     3.097     ring bench, schematic
+range_high         >= 4.5 GHz    6.477     4.914     8.095     ring bench, schematic
+band_overlap       >= 20 %       77.7      50.5      107.5     ring bench, schematic
+Gain per band      (1.5 to 3)    2.2-5.2   1.6-4.7   2.6-5.0   ring bench, schematic
 Ring power         (3.5 mW)      3.77      2.29      5.86      ring bench, schematic
 divider_margin     >= 15 %       >= 150    >= 150    >= 150    divider bench, schematic
 =================  ============  ========  ========  ========  ======================
@@ -130,35 +137,62 @@ frequency, so its margin is a lower bound.
 
 The model bench runs the ring, OTA and pump benches at the corner, fits each
 band with a tanh, takes epsilon from the OTA gain and the pump's output
-resistance, and chooses band and trim as the logic does.
+resistance, and chooses band and trim as the logic does. Its figures are
+given below over N = 14, 16 and 18.
 
 =================  ============  =============  ==============  =============
 Row                Limit         tt             ss              ff
 =================  ============  =============  ==============  =============
-bandwidth          5 to 12 MHz   7.93 to 9.43   9.11 to 10.01   7.33 to 7.80
-peaking            <= 1.5 dB     0.90 to 1.04   0.65 to 0.70    1.53 to 1.62
-floquet_trimmed    <= 0.98       0.9640-0.9661  0.9778-0.9781   0.9255-0.9311
-floquet_range      < 0.9999      0.9698-0.9703  0.9796-0.9797   0.9497-0.9504
+bandwidth          5 to 12 MHz   9.79 to 10.61  9.95 to 10.30   9.74 to 10.52
+peaking            <= 1.5 dB     0.82 to 0.88   0.64 to 0.66    1.19 to 1.27
+floquet_trimmed    <= 0.98       0.9664-0.9671  0.9781-0.9782   0.9354-0.9397
+floquet_range      < 0.9999      0.9704-0.9705  0.9797          0.9523-0.9528
 lock_time          <= 3 us       1.124          1.124           1.124
-Trim code          (1 to 63)     5 to 6         5 to 6          6
-epsilon            (< 1e4 rad/s) 22             100             17
+Trim code          (1 to 63)     25 to 27       25 to 28        29 to 30
+Sampled bandwidth  (MHz)         10.01 to 10.88 10.12 to 10.47  10.03 to 10.88
+Sampled peaking    (dB)          0.79 to 0.85   0.62 to 0.64    1.13 to 1.21
+epsilon            (< 1e4 rad/s) 8.5            30.7            8.4
 =================  ============  =============  ==============  =============
 
-Peaking at ff misses by up to 0.12 dB with the first-cut filter. The
-oscillator gain at the lock point (4.8 to 7.3 GHz/V, steeper than planned)
-leaves a trim code of 5 or 6, so one code step moves the loop gain by up to
-20%.
+The rows bandwidth and peaking are the continuous-time figures of the
+closed loop. The sampled figures beside them come from the loop linearised
+over one reference period, whose poles are the Floquet multipliers; that
+bandwidth lies 2 to 5% above the continuous one.
 
-6.3 Whole loop on transistors
------------------------------
+6.3 Loop on transistors
+-----------------------
 
-The loop bench runs the whole loop on transistors at 4.0 GHz (band 2, trim 5,
-vctrl preset to 0.3842 V at tt), opens it for 12 ns from power-up, moves the
-reference 50 ps ahead of the next divider edge and closes it for 34
-reference cycles. The loop does not lock within the run yet: it closes on a
-frequency error left by the open-loop start (design notes 3.7), so its
-figures are not given here. The slow and fast corners give no figure yet,
-for the reasons in ``signoff/pending``.
+The loop bench runs the PLL on transistors at 4.0 GHz, with each phase
+buffer loaded by its two first spine repeaters and their first segments.
+Every node starts from an ``.ic``: the slow nodes from an operating point of
+bias, pump and filter computed in the same bench run, the ring from its
+common-mode state. The loop runs open for 8 ns, and the preset is first
+refined by one such open run at the preset that the tanh fit predicts. The
+reference is then placed 50 ps ahead of the next divider edge, the PFD and
+pump are enabled, and the loop runs 10 reference cycles to settle and 16
+measured cycles. The model runs the same step from the frequency error and
+the first edge's error measured at the close.
+
+=======================  ============  =======  =======  =======
+Figure                   Limit         tt       ss       ff
+=======================  ============  =======  =======  =======
+Band, trim               (code)        2, 26    0, 25    5, 29
+Free-running error       (< 0.1 %)     -0.0068  0.0036   0.0064
+phase_error_ps           <= 10 ps      1.36     3.05     3.51
+count_error              0             0        0        0
+correction_sign          1             1        1        1
+step_mismatch_pct        <= 20 %       3.6      2.7      5.1
+spur_dbc                 <= -30 dBc    -65.5    -67.9    -54.9
+Static offset            (ps)          -0.37    -2.65    -2.89
+power_mw                 <= 18 mW      7.02
+CPU time                 (s)           2039     1376     1451
+=======================  ============  =======  =======  =======
+
+Every figure of this table is from the schematic (``signoff sim`` of the
+bench ``loop``). At tt the fitted curve predicted 4.000 GHz at 0.3832 V,
+where the ring ran at 4.0074 GHz, so the preset moved to 0.3821 V. Power
+comes from five reference cycles of the whole IP with spine and lane taps
+(lane loads on their own supply), started in lock beside the settling run.
 
 6.4 Block rows of the project
 -----------------------------
@@ -166,8 +200,9 @@ for the reasons in ``signoff/pending``.
 =======================  ==============  ======  ======  =========  ==============
 Row                      Limit           tt      ss      ff         Run
 =======================  ==============  ======  ======  =========  ==============
-pump_mismatch            <= 2 %          0.90    1.03    0.97       pump bench
-pump_output_resistance   >= 100 kOhm     756     283     904        pump bench
+pump_mismatch            <= 2 %          0.29    1.18    0.23       pump bench
+pump_output_resistance   >= 100 kOhm     2049    1011    1794       pump bench
+detector_offset          <= 5 ps         2.13    2.27    2.58       detector bench
 pfd_reset_pulse          >= 30 ps        39.2    52.3    31.3       pfd bench
 pfd_enable               0 pulses        0       0       0          pfd bench
 bias_startup             1               1       1       1          bias bench
@@ -183,7 +218,39 @@ preset_hold              <= 1 mV         0.080   0.120   no run     hold bench
 Every figure of this table is from the schematic. The hold bench stops at ff
 with a time step too small at the reference pin.
 
-6.5 Doubled wire loads
+The detector bench drives detector, pump (code 26) and filter with a
+reference and an fb whose spacing moves by 4 ps a cycle from -14 to +34 ps,
+and fits the charge per cycle against the error. Its gain was 26.4, 21.3 and
+34.5 uA at tt, ss and ff, against pump currents at code 26 of 26.3, 21.0 and
+34.4 uA from the pump bench.
+
+6.5 Phase spacing
+-----------------
+
+The mismatch bench puts one 20 mV sigma threshold offset on every
+transistor instance of the ring, the spine and the lane loads (30 fixed
+seeds at tt), sets vctrl so that the ring runs at 4.0 GHz in each seed, and
+measures every adjacent spacing at lanes 0 and 3 on rising and falling
+edges. The row misses by nearly four times.
+
+=========================  ========  ========  ========
+Figure                     tt        ss        ff
+=========================  ========  ========  ========
+phase_spacing (<= 4 ps)    14.86     18.39     13.51
+Sigma per pair (ps)        4.79      5.75      4.16
+Ring core share (ps)       4.04      4.73      3.60
+Phase buffer share (ps)    1.78      2.01      1.76
+Spine and tap share (ps)   1.73      2.40      1.31
+=========================  ========  ========  ========
+
+Only tt holds the row. The slow and fast columns come from the same bench
+run once at those corners (schematic). The sensitivity bench, which offsets
+one device by 20 mV at a time at tt, gives 4.01 ps for a ring stage (its
+latch nmos and input pmos 2.2 to 2.5 ps each, on a 10.2 mV/ps rising input
+edge), 1.34 ps for a phase buffer and 1.71 ps for the spine and tap, against
+a budget of 0.6, 0.3 and 0.8 ps.
+
+6.6 Doubled wire loads
 ----------------------
 
 The datasheet does not yet give every row with wire_scale = 2. One bench was
@@ -203,8 +270,8 @@ Cell              Devices  Content
 ================  =======  ====================================================
 kbs_bias          17       beta multiplier with start-up, 10 uA unit
 kbs_pfd           66       tri-state PFD, static flip-flops, delayed reset
-kbs_cp            86       cascoded steering pump, six binary legs, dump follower
-kbs_lf            23       two-stage OTA, R1 C1, R3 C3, reference divider
+kbs_cp            102      cascoded steering pump, 1 uA unit, six binary legs, dump follower
+kbs_lf            23       two-stage OTA, R1 C1, R3 C3, Cin and Cf, reference divider
 kbs_ring_stage    15       pseudo-differential stage, latch, footer, 3 bands
 kbs_phase_buf     2        inverter of 6 n and 6 p fins
 kbs_div2          13       TSPC divide-by-2

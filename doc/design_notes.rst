@@ -297,3 +297,47 @@ nominal alignment.
   tap, because each of the six inverter stages keeps 0.25 to 0.4 ps under a
   20 mV offset per instance. The spine's share is 1.65 ps with the ring's
   6-fin phase buffer against 0.8 ps, so the phase-spacing row stays open.
+
+5. Mismatch bench
+=================
+
+5.1 Servo stop missed
+---------------------
+
+In one of 30 seeds at tt the servo's ``stop when time = t`` did not fire.
+The transient ran on to its end, and every later ``resume`` started the
+whole run again, so the run took 10 CPU minutes and its record ran
+backwards in time. The step had landed a rounding error away from t. Each
+stop is now a window from t to 1.5 steps later (``stop when time ge t when
+time lt t2``), arrival in the window is checked, and a run that aborts or
+makes no progress ends with an error.
+
+5.2 First frequency reading inside the start-up
+-----------------------------------------------
+
+With offsets the ring left the common-mode start more slowly. A reading at
+0.6 ns gave a 283 ps cycle in one seed against 241 ps once settled, so the
+first secant step went far off. The first reading is now taken at 0.85 ns.
+
+5.3 Two cycles read as one period
+---------------------------------
+
+The previous rising edge was searched from 1.5 expected periods before the
+last one. At ff band 0 runs near 6.9 GHz, so that window held two cycles.
+The scan read 3.43 GHz and the servo drove vctrl to its limit. The period
+is now taken from the last two rising crossings found in the samples.
+
+5.4 Time step error at the taps
+-------------------------------
+
+At a 2 ps maximum step the pair errors at the lane taps carry about 0.3 ps
+of step error (0.33 ps without offsets against 0.10 ps at 0.5 ps). The
+30-seed run keeps 2 ps to stay near 15 CPU minutes. The sensitivity runs,
+whose shifts of 0.1 to 0.4 ps are differences of two runs, use 0.5 ps.
+
+5.5 Fast corner at 2 ps
+-----------------------
+
+At ff the mismatch deck stopped with a time step too small at 0.58 ns,
+naming b0, the first free node, as the hold and loop benches did. The
+mismatch run uses a 1 ps maximum step at ff.

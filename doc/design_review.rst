@@ -159,15 +159,18 @@ their cover. A cover marked *pending* is listed in ``signoff/pending``.
    * - RV3
      - Runs at ff stopped on a NaN from the kit's model.
      - high
-     - See section 4.
+     - Every bench net carries its wire load. The settling deck runs at ff
+       with the 2 ps step of the other corners.
      - Hold, OTA and loop benches at ff.
    * - RV4
      - Trimmed codes of 5 or 6 moved the loop gain by 17 to 20% a code, and
        peaking missed at ff.
      - high
-     - See section 4.
+     - Pump unit of (vdd - vref) / 35 kOhm, 1 uA at tt, 0.81 of it at ss and
+       1.31 at ff, K = 329. Every trimmed code is 25 to 30, and peaking is
+       1.27 dB at most.
      - Model bench prints each trim code; rows bandwidth, peaking and both
-       Floquet rows.
+       Floquet rows at every corner.
    * - RV5
      - The filter benches loaded vctrl with an ideal 1 fF.
      - medium
@@ -176,7 +179,9 @@ their cover. A cover marked *pending* is listed in ``signoff/pending``.
    * - RV6
      - Phase spacing missed by four times.
      - high
-     - Measured now, redesign of ring and spine later.
+     - Measured now: 14.9 ps worst of 480 pairs at tt, 4.79 ps sigma per
+       pair (ring core 4.04, phase buffers 1.78, spine and taps 1.73 ps).
+       The redesign of ring and spine is later work.
      - Mismatch bench at tt in CI (row phase_spacing, pending).
    * - RV7
      - At 6.7 GHz/V the resistor noise alone is about 1.5 ps.
@@ -203,10 +208,10 @@ their cover. A cover marked *pending* is listed in ``signoff/pending``.
    * - AR2
      - The fallback run could not fill lock_corners or its sign.
      - high
-     - A fallback, where needed, runs 16 transistor cycles started 5 ps
-       off lock.
-     - Loop bench at a corner that falls back (pending while no corner
-       needs it).
+     - A corner whose settling run does not fit 30 CPU minutes would run
+       16 transistor cycles started 5 ps off lock.
+     - No corner needs it: the loop bench took 2039 CPU s at tt with the
+       power run beside the settling run, 1376 s at ss and 1451 s at ff.
    * - AR3
      - A 0.1% frequency error at the close adds up to 19.5 ps to the step.
      - high
@@ -222,5 +227,7 @@ their cover. A cover marked *pending* is listed in ``signoff/pending``.
    * - AR5
      - Averaging could not reach the spacing budget.
      - high
-     - Every restoring stage's input slope is counted.
+     - Every restoring stage's input slope is counted. At tt the ring
+       stage's share is 4.01 ps with a 10.2 mV/ps rising input, the phase
+       buffer's 1.34 ps on the same edge, and the spine and tap's 1.71 ps.
      - Sensitivity bench, ``make sensitivity``.

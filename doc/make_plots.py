@@ -4,7 +4,8 @@
 # ============================================================================
 # Writes doc/tuning_tt.png (ring bench, schematic) and doc/lock_tt.png (loop
 # bench, schematic, with the model's step response) from the runs that
-# `make test` leaves in build/signoff/kobringspine.
+# `make test` leaves in build/signoff/kobringspine, or else from those of
+# `signoff sim` of the same bench.
 
 import sys
 from pathlib import Path
@@ -19,12 +20,20 @@ sys.path.insert(0, str(ROOT))
 
 from model import spice                   # noqa: E402
 
-RUNS = ROOT / "build" / "signoff" / "kobringspine" / "spec"
+BUILD = ROOT / "build" / "signoff"
 CORNER = "tt_0p70v_25c"
 
 
+def run_folder(bench):
+    for top in (BUILD / "kobringspine", BUILD / f"kobringspine.sim.{bench}"):
+        folder = top / "spec" / bench / CORNER
+        if folder.is_dir():
+            return folder
+    raise SystemExit(f"no run of bench {bench} at {CORNER} under {BUILD}")
+
+
 def tuning():
-    found = spice.figures((RUNS / "ring" / CORNER / "run.log").read_text())
+    found = spice.figures((run_folder("ring") / "run.log").read_text())
     points = sorted(int(key[2:]) for key in found if key.startswith("v_"))
     volts = [found[f"v_{i}"] for i in points]
     figure, axes = plt.subplots(figsize=(5, 3.6), dpi=100)
@@ -44,17 +53,22 @@ def tuning():
 
 
 def lock():
-    step = np.loadtxt(RUNS / "loop" / CORNER / "step.txt")
-    figure, axes = plt.subplots(figsize=(5, 3.2), dpi=100)
-    axes.plot(step[:, 0], step[:, 1], marker="o", markersize=3,
-              label="transistors (loop bench)")
-    axes.plot(step[:, 0], step[:, 2], marker="x", markersize=3,
-              label="model, same step")
-    axes.axhline(0, color="0.6", linewidth=0.8)
-    axes.set_xlabel("reference cycle after the 50 ps step")
-    axes.set_ylabel("phase error (ps)")
-    axes.set_title("Phase step at 4.0 GHz, tt, schematic", fontsize=9)
-    axes.legend(fontsize=7)
+    folder = run_folder("loop")
+    step = np.loadtxt(folder / "step.txt")
+    wave = np.loadtxt(folder / "settle" / "wave.txt")
+    figure, (upper, lower) = plt.subplots(2, 1, figsize=(5, 4.6), dpi=100)
+    upper.plot(wave[:, 0] * 1e9, wave[:, 9] * 1e3, linewidth=0.6)
+    upper.set_xlabel("time (ns)")
+    upper.set_ylabel("vctrl (mV)")
+    upper.set_title("Settling run at 4.0 GHz, tt, schematic (loop bench)", fontsize=9)
+    lower.plot(step[:, 0], step[:, 1], marker="o", markersize=3,
+               label="transistors")
+    lower.plot(step[:, 0], step[:, 2], marker="x", markersize=3,
+               label="model, from the state at the close")
+    lower.axhline(0, color="0.6", linewidth=0.8)
+    lower.set_xlabel("reference cycle after the close, reference 50 ps early")
+    lower.set_ylabel("phase error (ps)")
+    lower.legend(fontsize=7)
     figure.tight_layout()
     figure.savefig(ROOT / "doc" / "lock_tt.png")
 

@@ -342,10 +342,13 @@ def checked(name, text, tstop, folder=None):
     return found
 
 
-def loop_mode(corner, swaps=None, blocks=None):
+def loop_mode(corner, swaps=None, blocks=None, whole=False):
     started = time.process_time()
     blocks = blocks or read_blocks(run_blocks(corner))
     layout = {}
+    if whole:
+        layout = {"source": ROOT / "benches" / "loop.sp", "prefix": "xtop.xpll.",
+                  "probes": POWER_PROBES}
     if swaps is not None:
         present = [block for block in ("bias", "cp", "lf", "ring") if block in swaps]
         layout = {"source": swapped_deck(corner, swaps), "prefix": "",
@@ -375,7 +378,7 @@ def loop_mode(corner, swaps=None, blocks=None):
     deck, tstop = settle_deck(corner, band, trim, LOOP_N, nodes, OPEN_S, cycles, STEP_PS,
                               corner.folder / "settle", **layout)
     jobs = [("settle", deck, corner.folder / "settle")]
-    if corner.name.startswith("tt") and swaps is None:
+    if corner.name.startswith("tt") and swaps is None and not whole:
         power, power_stop = power_deck(corner, band, trim, LOOP_N, nodes, OPEN_S,
                                        corner.folder / "power")
         jobs.append(("power", power, corner.folder / "power"))
@@ -417,6 +420,8 @@ def loop_mode(corner, swaps=None, blocks=None):
                np.column_stack([np.arange(len(errors)), errors, model_errors]),
                header="cycle transistor_ps model_ps")
 
+    if whole:
+        print(f"power_mw = {measure.power_mw(t, corner.vdd, wave['idd'], t0, t1):.4f}")
     if "power" in logs:
         checked("power", logs["power"], power_stop)
         wave = measure.read_wrdata(corner.folder / "power" / "wave.txt", WAVE_NAMES)
@@ -491,12 +496,12 @@ def dev_mode(corner):
 
 def main():
     parser = argparse.ArgumentParser(description="kobringspine model and loop benches")
-    parser.add_argument("mode", choices=["model", "loop", "slice", "dev"])
+    parser.add_argument("mode", choices=["model", "loop", "full", "slice", "dev"])
     mode = parser.parse_args().mode
     corner = spice.Corner.from_environment()
     try:
         {"model": model_mode, "loop": loop_mode, "slice": slice_mode,
-         "dev": dev_mode}[mode](corner)
+         "dev": dev_mode, "full": lambda corner: loop_mode(corner, whole=True)}[mode](corner)
     except (SimulationError, ValueError) as error:
         print(f"{mode} bench failed: {error}", file=sys.stderr)
         return 1

@@ -1,0 +1,875 @@
+#!/usr/bin/env python3
+# ============================================================================
+# mismatch.py  Phase-spacing mismatch and offset sensitivity benches
+# ============================================================================
+
+import argparse
+import math
+import re
+import sys
+import time
+from dataclasses import dataclass, field
+from pathlib import Path
+
+import numpy as np
+
+sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
+
+from model import measure                   # noqa: E402
+from model import spice                     # noqa: E402
+from model.spice import ROOT, SimulationError   # noqa: E402
+
+DECK            = ROOT / "benches" / "mismatch.sp"
+CHECK_DECK      = ROOT / "benches" / "offset_check.sp"
+PI_LOAD         = ROOT / "benches" / "kbs_pi_load.sp"
+PARENTS         = ("kbs_ring", "kbs_spine")
+
+F_TARGET        = 4.0e9     # ring frequency at N = 16
+PHASES          = 8
+SIGMA_V         = 0.02      # threshold offset sigma of the specification
+SEEDS           = (101, 102, 103, 104, 105, 106, 107, 108, 109, 110,
+                   111, 112, 113, 114, 115, 116, 117, 118, 119, 120,
+                   121, 122, 123, 124, 125, 126, 127, 128, 129, 130)
+LANES           = (0, 3)    # the two far lanes
+SENSES          = ("rise", "fall")
+OFFSET_PARENTS  = re.compile(r"^x(ring|spine|pi\d\d)$")
+OFFSET_MODELS   = ("nmos_lvt", "pmos_lvt")
+
+STEP_S          = 2e-12     # largest time step of the mismatch run
+FAST_STEP_S     = 1e-12     # the same at the fast corner
+FINE_STEP_S     = 0.5e-12   # largest time step of the sensitivity runs
+START_S         = 0.85e-9   # start-up before the first frequency reading
+SERVO_TOLERANCE = 5e-4      # servo stops within this share of F_TARGET
+SERVO_STEPS     = 6
+FREQUENCY_TOLERANCE = 1e-3  # checked again on the measured cycle
+KVCO_GUESS      = 5e9       # Hz/V, first step of the nominal run only
+SCAN_DWELL      = 3.3       # periods in each band of the scan
+SERVO_DWELL     = 2.3       # periods after each control voltage step
+RECORD_PERIODS  = 2.5       # periods recorded from the window on
+STOP_WINDOW     = 1.5       # steps of each stop window
+TRAN_LIMIT_S    = 40e-9     # stops end every run well before this
+RUNS_AT_ONCE    = 2
+MIN_CURRENT_PCT = 5.0       # offset check: least current change for +20 mV
+
+RING_NODES   = ["xring.r1p", "xring.r2p", "xring.r3p", "xring.r4p",
+                "xring.r1n", "xring.r2n", "xring.r3n", "xring.r4n"]
+BUFFER_NODES = [f"ph{k}" for k in range(PHASES)]
+LANE_NODES   = {lane: [f"l{lane}p{k}" for k in range(PHASES)] for lane in LANES}
+OPPOSITE     = {"rise": "fall", "fall": "rise"}
+
+
+# ----------------------------------------------------------------------------
+# Edges and spacing errors
+# ----------------------------------------------------------------------------
+
+def phase_edges(t, waves, level, sense, after):
+    """Edge times of phases 0 to 7 and of the next phase 0 edge, in s.
+
+    Phase 0 takes its first edge after `after`, and every later phase its
+    first edge after the one before, so a phase that moves past its
+    neighbour shows up as a broken order in pair_errors_ps.
+    """
+    if len(waves) != PHASES:
+        raise ValueError(f"{len(waves)} phase waveforms, {PHASES} needed")
+    after = float(after)
+    if not math.isfinite(after):
+        raise ValueError(f"start time must be finite, got {after}")
+    edges = []
+    start = after
+    for index in range(PHASES + 1):
+        phase = index % PHASES
+        times = measure.crossings(t, waves[phase], level, sense)
+        later = times[times > start]
+        if later.size == 0:
+            raise ValueError(f"phase {phase} has no {sense} edge after "
+                             f"{start:.6e} s")
+        edges.append(later[0])
+        start = later[0]
+    return np.array(edges)
+
+
+def pair_errors_ps(edges):
+    """Spacing error of pairs 0 to 7 in ps, and the period in s.
+
+    Pair k runs from phase k to phase k + 1 (pair 7 to the next phase 0), and
+    its error is its spacing less an eighth of the period, so the errors of
+    one cycle sum to zero. A late phase k gives pair k - 1 a positive error.
+    """
+    edges = np.asarray(edges, dtype=float)
+    if edges.shape != (PHASES + 1,):
+        raise ValueError(f"{edges.size} edge times, {PHASES + 1} needed")
+    if not np.all(np.isfinite(edges)):
+        raise ValueError("edge times hold NaN or infinite values")
+    spacing = np.diff(edges)
+    period = edges[-1] - edges[0]
+    if period <= 0 or np.any(spacing <= 0) or np.any(spacing >= 2 * period / PHASES):
+        raise ValueError("phase order broken: spacings "
+                         + ", ".join(f"{1e12 * s:.2f}" for s in spacing) + " ps")
+    return (spacing - period / PHASES) * 1e12, period
+
+
+def worst_error(errors):
+    """Largest |error| and its index in the array."""
+    errors = np.asarray(errors, dtype=float)
+    if errors.size == 0:
+        raise ValueError("no spacing errors")
+    if not np.all(np.isfinite(errors)):
+        raise ValueError("spacing errors hold NaN or infinite values")
+    index = np.unravel_index(int(np.argmax(np.abs(errors))), errors.shape)
+    return float(abs(errors[index])), tuple(int(i) for i in index)
+
+
+def pooled_sigma(errors):
+    """Sigma over seeds (axis 0), pooled over every other index.
+
+    Each pair keeps its own mean, so a systematic error that is the same in
+    every seed does not count.
+    """
+    errors = np.asarray(errors, dtype=float)
+    if errors.ndim < 1 or errors.shape[0] < 2:
+        raise ValueError("a sigma needs two or more seeds")
+    if not np.all(np.isfinite(errors)):
+        raise ValueError("spacing errors hold NaN or infinite values")
+    variance = np.var(errors, axis=0, ddof=1)
+    return float(np.sqrt(np.mean(variance)))
+
+
+def input_slopes(t, v, level, swing, after):
+    """Mean rising and falling slope in mV/ps through level +- 5% of swing.
+
+    Only crossings after `after` count.
+    """
+    step = 0.05 * float(swing)
+    if not step > 0:
+        raise ValueError(f"swing must be positive, got {swing}")
+    slopes = {}
+    for sense in SENSES:
+        middle = measure.crossings(t, v, level, sense)
+        middle = middle[middle > after]
+        low = measure.crossings(t, v, level - step, sense)
+        high = measure.crossings(t, v, level + step, sense)
+        values = []
+        for tm in middle:
+            below = low[np.argmin(np.abs(low - tm))]
+            above = high[np.argmin(np.abs(high - tm))]
+            width = above - below if sense == "rise" else below - above
+            if width <= 0 or abs(below - tm) > abs(width) or abs(above - tm) > abs(width):
+                raise ValueError(f"{sense} edge at {tm:.6e} s is not monotonic "
+                                 "through its threshold")
+            values.append(2 * step * 1e3 / (width * 1e12))
+        if not values:
+            raise ValueError(f"no {sense} edge after {after:.6e} s")
+        slopes[sense] = float(np.mean(values))
+    return slopes
+
+
+@dataclass
+class Spacing:
+    ring: np.ndarray        # [sense, pair] at the ring outputs
+    buffer: np.ndarray      # [sense, pair] at the phase buffer outputs
+    lanes: np.ndarray       # [lane, sense, pair] at the far taps
+    frequency_hz: float
+
+
+def spacing(wave, level, after):
+    """Pair errors of one cycle at each level of the path.
+
+    Senses are named by the tap edge. The phase buffers invert, so a rising
+    tap edge comes from a falling ring output. The buffer cycle starts after
+    the ring's phase 0 edge and the tap cycle after the buffer's, so the
+    same edge is followed through the path.
+    """
+    t = wave["time"]
+    ring = np.zeros((len(SENSES), PHASES))
+    buffer = np.zeros_like(ring)
+    lanes = np.zeros((len(LANES), len(SENSES), PHASES))
+    periods = []
+    for s, sense in enumerate(SENSES):
+        edges = phase_edges(t, [wave[f"v({node})"] for node in RING_NODES], level,
+                            OPPOSITE[sense], after)
+        ring[s], period = pair_errors_ps(edges)
+        periods.append(period)
+        edges = phase_edges(t, [wave[f"v({node})"] for node in BUFFER_NODES], level,
+                            sense, edges[0])
+        buffer[s], _ = pair_errors_ps(edges)
+        for l, lane in enumerate(LANES):
+            lane_edges = phase_edges(t, [wave[f"v({node})"] for node in LANE_NODES[lane]],
+                                     level, sense, edges[0])
+            lanes[l, s], _ = pair_errors_ps(lane_edges)
+    return Spacing(ring, buffer, lanes, 1 / float(np.mean(periods)))
+
+
+def shares(results):
+    """Pooled sigma of the ring core, the phase buffers and the spine with taps."""
+    ring = np.array([r.ring for r in results])
+    buffer = np.array([r.buffer for r in results])
+    lanes = np.array([r.lanes for r in results])
+    return {
+        "ring": pooled_sigma(ring),
+        "buffer": pooled_sigma(buffer - ring),
+        "spine": pooled_sigma(lanes - buffer[:, None]),
+        "pair": pooled_sigma(lanes),
+    }
+
+
+def share_from_shifts(shifts, copies):
+    """Per-pair sigma of a group from one copy's single-device shifts.
+
+    shifts holds, for each device of one copy, the change of the eight pair
+    errors (per sense) under one sigma of offset. With copies identical
+    copies spread round the ring, the variance summed over pairs is copies
+    times that of one copy, and each pair carries an eighth of it.
+    """
+    shifts = np.asarray(shifts, dtype=float)
+    if shifts.ndim != 3 or shifts.shape[2] != PHASES or shifts.shape[0] == 0:
+        raise ValueError(f"shifts of shape {shifts.shape}, [device, sense, "
+                         f"{PHASES}] needed")
+    if not np.all(np.isfinite(shifts)):
+        raise ValueError("shifts hold NaN or infinite values")
+    if int(copies) != copies or copies < 1:
+        raise ValueError(f"copies must be a positive integer, got {copies}")
+    per_sense = np.sum(shifts ** 2, axis=(0, 2))
+    return float(np.sqrt(copies / PHASES * np.mean(per_sense)))
+
+
+# ----------------------------------------------------------------------------
+# Flattened transistor names
+# ----------------------------------------------------------------------------
+
+def logical_lines(text):
+    """Lines with continuations joined and comments removed, lower case."""
+    lines = []
+    for raw in text.splitlines():
+        line = raw.split("$")[0].split(";")[0].rstrip()
+        stripped = line.strip()
+        if not stripped or stripped.startswith("*"):
+            continue
+        if stripped.startswith("+"):
+            if not lines:
+                raise ValueError(f"continuation with nothing before it: {raw!r}")
+            lines[-1] += " " + stripped[1:].strip()
+        else:
+            lines.append(stripped)
+    return [line.lower() for line in lines]
+
+
+def subcircuits(text):
+    """Body lines of every .subckt in text, by name."""
+    found, name, body = {}, None, []
+    for line in logical_lines(text):
+        words = line.split()
+        if words[0] == ".subckt":
+            if name is not None:
+                raise ValueError(f"subcircuit {words[1]} opens inside {name}")
+            name, body = words[1], []
+        elif words[0] == ".ends":
+            if name is None:
+                raise ValueError(".ends without .subckt")
+            found[name] = body
+            name = None
+        elif name is not None:
+            body.append(line)
+    if name is not None:
+        raise ValueError(f"subcircuit {name} has no .ends")
+    return found
+
+
+def transistors(lines, library, path=()):
+    """Flattened ngspice names of every N device under lines, with their model.
+
+    A device N1 in instance X2 of instance X1 is named n.x1.x2.n1.
+    """
+    found = []
+    for line in lines:
+        words = line.split()
+        kind = words[0][0]
+        if kind == "n":
+            if len(words) < 6:
+                raise ValueError(f"transistor line too short: {line!r}")
+            name = ".".join(("n",) + path + (words[0],)) if path else words[0]
+            found.append((name, words[5]))
+        elif kind == "x":
+            plain = [word for word in words[1:] if "=" not in word]
+            if not plain:
+                raise ValueError(f"instance without a subcircuit: {line!r}")
+            cell = plain[-1]
+            if cell not in library:
+                raise ValueError(f"instance {words[0]} of unknown subcircuit {cell}")
+            found += transistors(library[cell], library, path + (words[0],))
+    return found
+
+
+def offset_devices(deck_text, library):
+    """Transistors of the ring, the spine and the lane loads of the deck."""
+    top = [line for line in logical_lines(deck_text)
+           if line.startswith("x") and OFFSET_PARENTS.match(line.split()[0])]
+    devices = transistors(top, library)
+    if not devices:
+        raise ValueError("no transistor to offset in the deck")
+    other = [name for name, model in devices if model not in OFFSET_MODELS]
+    if other:
+        raise ValueError(f"{other[0]} is not of a model that delvtrand was checked on")
+    names = [name for name, _ in devices]
+    if len(set(names)) != len(names):
+        raise ValueError("a flattened transistor name repeats")
+    return sorted(names)
+
+
+def library_text(corner):
+    """The leaves from the netlist, the parents and the lane load."""
+    parts = [corner.netlist.read_text()]
+    parts += [(ROOT / "cells" / f"{name}.sp").read_text() for name in PARENTS]
+    parts.append(PI_LOAD.read_text())
+    return "\n".join(parts)
+
+
+def seed_offsets(devices, seed):
+    """One independent offset of SIGMA_V per device, in sorted name order."""
+    generator = np.random.default_rng(seed)
+    return dict(zip(devices, generator.normal(0.0, SIGMA_V, len(devices))))
+
+
+# ----------------------------------------------------------------------------
+# Run control
+# ----------------------------------------------------------------------------
+
+@dataclass
+class Plan:
+    vdd: float
+    band: int = -1          # -1 scans the bands at half supply
+    vstart: float = 0.0
+    kvco: float = KVCO_GUESS
+    period: float = 1 / F_TARGET
+    step: float = STEP_S
+    offsets: dict = field(default_factory=dict)
+
+
+def band_bits(band):
+    return {f"band{bit}": (band >> bit) & 1 for bit in range(3)}
+
+
+def probes():
+    nodes = RING_NODES + BUFFER_NODES + [n for lane in LANES for n in LANE_NODES[lane]]
+    nodes += SLOPE_NODES
+    return [f"v({node})" for node in dict.fromkeys(nodes)]
+
+
+# A stop on "time = t" can be missed when the step lands a rounding error
+# away from t, and the run then goes on to its end, where a resume starts it
+# again from zero. Each stop is therefore a window of 1.5 steps from t, which
+# an accepted time point must fall in, and the arrival is checked.
+ADVANCE = """
+  let tlate = tnext + {window_steps}*{step:.3e}
+  stop when time ge $&tnext when time lt $&tlate
+  {start}
+  let tnow = time[length(time) - 1]
+  let resumes = 0
+  while tnow < tnext - 1e-13
+    if $sim_status = 1
+      echo "error: transient aborted at $&tnow s"
+      quit 1
+    end
+    let resumes = resumes + 1
+    if resumes > 1000
+      echo "error: no stop reached near $&tnext s"
+      quit 1
+    end
+    let tbefore = tnow
+    resume
+    let tnow = time[length(time) - 1]
+    if tnow <= tbefore
+      echo "error: no progress after $&tbefore s"
+      quit 1
+    end
+  end
+  if tnow > tlate
+    echo "error: run passed its stop at $&tnext s and reached $&tnow s"
+    quit 1
+  end
+"""
+
+SERVO = """
+save {probes}
+let vc = {vstart:.6f}
+let kv = {kvco:.6e}
+let pest = {period:.6e}
+let tnext = {start_s:.6e}
+let tchange = 0
+let steps = 0
+let vprev = 0
+let fprev = 0
+let band = {band}
+let scanning = {scanning}
+let fband = 0
+let converged = 0
+{first_advance}
+while converged = 0
+
+* period of the last ring cycle, from its last two rising crossings
+  let wave = {node}
+  let count = length(wave)
+  let above = wave gt {half:.6f}
+  let index = vector(count - 1)
+  let marks = ((above[1,count-1] - above[0,count-2]) gt 0)*(index + 1)
+  let ib = vecmax(marks)
+  let ia = vecmax(marks*(marks lt ib))
+  if ia < 1
+    echo "error: no ring cycle before $&tnow s"
+    quit 1
+  end
+  let i0 = ib - 1
+  let tb = time[$&i0] + ({half:.6f} - wave[$&i0])*(time[$&ib] - time[$&i0])/(wave[$&ib] - wave[$&i0])
+  let i0 = ia - 1
+  let ta = time[$&i0] + ({half:.6f} - wave[$&i0])*(time[$&ia] - time[$&i0])/(wave[$&ia] - wave[$&i0])
+  let pest = tb - ta
+  let f = 1/pest
+  let dwell = {servo_dwell}
+  let moved = 0
+
+* band scan at half supply, from the fastest band down
+  if scanning = 1
+    echo "scan $&band $&f"
+    let moved = 1
+    if f < {target:.6e} | band = 7
+      let scanning = 0
+      let moved = 0
+      if band > 0 & fband - {target:.6e} < {target:.6e} - f
+        let band = band - 1
+        let pest = 1/fband
+        let moved = 1
+      end
+    else
+      let fband = f
+      let band = band + 1
+      let pest = 1.2*pest
+    end
+    if moved = 1
+      let bit = band - 2*floor(band/2)
+      let vbit = bit*{vdd}
+      alter vb0 dc = $&vbit
+      let bit = floor(band/2) - 2*floor(band/4)
+      let vbit = bit*{vdd}
+      alter vb1 dc = $&vbit
+      let bit = floor(band/4)
+      let vbit = bit*{vdd}
+      alter vb2 dc = $&vbit
+      let tchange = tnow
+      let dwell = {scan_dwell}
+    end
+  end
+
+* secant step of vctrl
+  if scanning = 0 & moved = 0
+    echo "servo $&steps $&vc $&f"
+    if abs(f/{target:.6e} - 1) < {tolerance}
+      let converged = 1
+    else
+      if steps >= {steps}
+        let converged = 2
+      else
+        if steps > 0 & abs(vc - vprev) > 1e-6
+          let slope = (f - fprev)/(vc - vprev)
+          if slope > 0.1*kv & slope < 10*kv
+            let kv = slope
+          end
+        end
+        let vprev = vc
+        let fprev = f
+        let vc = vc + ({target:.6e} - f)/kv
+        if vc < 0.05
+          let vc = 0.05
+        end
+        if vc > {vtop:.6f}
+          let vc = {vtop:.6f}
+        end
+        alter vctrl dc = $&vc
+        let tchange = tnow
+        let steps = steps + 1
+      end
+    end
+  end
+
+  if converged = 0
+    let tnext = tnow + dwell*pest
+{advance}
+  end
+end
+
+* settled cycles at every node from the window on
+let window = tchange + 0.3*pest
+if window < {start_s:.6e}
+  let window = {start_s:.6e}
+end
+let tend = window + {record}*pest
+if tend > tnow
+  let tnext = tend
+{advance}
+end
+echo "band_used = $&band"
+echo "vctrl_v = $&vc"
+echo "servo_converged = $&converged"
+echo "window_s = $&window"
+echo "planned_end_s = $&tend"
+echo "end_s = $&tnow"
+wrdata wave.txt {probes}
+.endc
+"""
+
+
+def control(plan):
+    """Control block: offsets, band scan if asked, servo to F_TARGET, record.
+
+    The servo reads the period of the last ring cycle at each stop and moves
+    vctrl by a secant step. Stops fall on simulated time and the steps are
+    counted, so no guard depends on the machine.
+    """
+    lines = [".control", "* offsets and their read-back"]
+    for name, value in plan.offsets.items():
+        lines.append(f"alter {name} delvtrand = {value:.7e}")
+    for name in plan.offsets:
+        lines.append(f"let applied = @{name}[delvtrand]")
+        lines.append(f'echo "offset {name} $&applied"')
+    advance = {"window_steps": STOP_WINDOW, "step": plan.step}
+    first = ADVANCE.format(
+        start=f"tran {plan.step:.3e} {TRAN_LIMIT_S:.3e} 0 {plan.step:.3e} uic", **advance)
+    servo = SERVO.format(
+        probes=" ".join(probes()), vstart=plan.vstart, kvco=plan.kvco,
+        period=plan.period, start_s=START_S, band=max(plan.band, 0),
+        scanning=1 if plan.band < 0 else 0, first_advance=first,
+        advance=ADVANCE.format(start="resume", **advance),
+        node=f"v({RING_NODES[0]})",
+        half=plan.vdd / 2, servo_dwell=SERVO_DWELL, target=F_TARGET,
+        vdd=plan.vdd, scan_dwell=SCAN_DWELL, tolerance=SERVO_TOLERANCE,
+        steps=SERVO_STEPS, vtop=plan.vdd - 0.05, record=RECORD_PERIODS)
+    return "\n".join(lines) + servo
+
+
+def deck(corner, plan):
+    params = band_bits(max(plan.band, 0))
+    params["vstart"] = f"{plan.vstart:.6f}"
+    return spice.assemble(corner, DECK, params, control(plan))
+
+
+# ----------------------------------------------------------------------------
+# Runs and their logs
+# ----------------------------------------------------------------------------
+
+@dataclass
+class Run:
+    spacing: Spacing
+    band: int
+    vctrl: float
+    servo: list             # (vctrl, frequency) at each reading
+    scan: list              # (band, frequency) at half supply
+    wave: dict
+    window: float
+
+
+def read_log(text, plan):
+    """Servo, scan and offset lines of one run, checked against the plan."""
+    servo, scan, applied = [], [], {}
+    for line in text.splitlines():
+        words = line.split()
+        if len(words) == 4 and words[0] == "servo":
+            servo.append((float(words[2]), float(words[3])))
+        elif len(words) == 3 and words[0] == "scan":
+            scan.append((int(float(words[1])), float(words[2])))
+        elif len(words) == 3 and words[0] == "offset":
+            applied[words[1]] = float(words[2])
+    for name, value in plan.offsets.items():
+        if name not in applied:
+            raise SimulationError(f"offset of {name} was not read back")
+        if abs(applied[name] - value) > 1e-6 * max(1.0, abs(value) / SIGMA_V):
+            raise SimulationError(f"{name} holds delvtrand {applied[name]} "
+                                  f"against {value}")
+    if not servo:
+        raise SimulationError("the servo made no reading")
+    found = spice.figures(text)
+    names = ["band_used", "vctrl_v", "window_s", "planned_end_s", "end_s"]
+    band, vctrl, window, planned, reached = spice.require(found, names, "mismatch run")
+    if reached < planned - 1e-15:
+        raise SimulationError(f"run stopped at {reached:.4e} s of {planned:.4e} s")
+    return servo, scan, int(band), vctrl, window
+
+
+def finish_run(plan, folder, text):
+    """Spacing of one finished run, after its log, record and frequency checks."""
+    servo, scan, band, vctrl, window = read_log(text, plan)
+    wave = measure.read_wrdata(folder / "wave.txt", probes())
+    if wave["time"][-1] < window + RECORD_PERIODS / F_TARGET * 0.9:
+        raise SimulationError(f"{folder.name}: record ends at {wave['time'][-1]:.4e} s")
+    result = spacing(wave, plan.vdd / 2, window)
+    error = result.frequency_hz / F_TARGET - 1
+    if abs(error) > FREQUENCY_TOLERANCE:
+        raise SimulationError(f"{folder.name}: ring at {result.frequency_hz / 1e9:.5f} GHz "
+                              f"after {len(servo)} servo readings")
+    usable = (0.18, plan.vdd - 0.18)
+    if not usable[0] <= vctrl <= usable[1]:
+        raise SimulationError(f"{folder.name}: vctrl {vctrl:.4f} V lies outside "
+                              f"{usable[0]} to {usable[1]:.3f} V")
+    return Run(result, band, vctrl, servo, scan, wave, window)
+
+
+def run_all(corner, jobs):
+    """Runs (name, plan) jobs, RUNS_AT_ONCE at a time, and returns Run by name."""
+    pending = list(jobs)
+    active, results = [], {}
+    while pending or active:
+        while pending and len(active) < RUNS_AT_ONCE:
+            name, plan = pending.pop(0)
+            folder = corner.folder / name
+            handle = spice.start(deck(corner, plan), folder)
+            active.append((name, plan, folder, handle))
+        done = [job for job in active if job[3][0].poll() is not None]
+        if not done:
+            time.sleep(0.2)
+            continue
+        for job in done:
+            active.remove(job)
+            name, plan, folder, handle = job
+            try:
+                text = spice.finish(handle)
+                results[name] = finish_run(plan, folder, text)
+            except (SimulationError, ValueError) as error:
+                for other in active:
+                    process, log, _ = other[3]
+                    process.kill()
+                    process.wait()
+                    log.close()
+                raise SimulationError(f"{name}: {error}") from None
+    return results
+
+
+def offset_check(corner):
+    """Current change of one nmos and one pmos under +20 mV of delvtrand."""
+    text = spice.run(spice.assemble(corner, CHECK_DECK), corner.folder / "offset_check")
+    found = spice.figures(text)
+    n_pct, p_pct = spice.require(found, ["offset_current_n_pct", "offset_current_p_pct"],
+                                 "offset check")
+    for label, value in (("nmos", n_pct), ("pmos", p_pct)):
+        if value < MIN_CURRENT_PCT:
+            raise SimulationError(f"+20 mV of delvtrand moved the {label} current "
+                                  f"by {value:.2f}% only")
+    return n_pct, p_pct
+
+
+def nominal_plan(corner, step=STEP_S):
+    return Plan(vdd=corner.vdd, band=-1, vstart=corner.vdd / 2, step=step)
+
+
+def kvco_from_servo(servo):
+    """Slope of the two servo readings farthest apart in vctrl, in Hz/V."""
+    if len(servo) < 2:
+        return KVCO_GUESS
+    volts = np.array([v for v, _ in servo])
+    freqs = np.array([f for _, f in servo])
+    low, high = int(np.argmin(volts)), int(np.argmax(volts))
+    if volts[high] - volts[low] < 1e-4:
+        return KVCO_GUESS
+    slope = (freqs[high] - freqs[low]) / (volts[high] - volts[low])
+    return slope if slope > 0 else KVCO_GUESS
+
+
+def seeded_plan(corner, nominal, offsets, step=STEP_S):
+    return Plan(vdd=corner.vdd, band=nominal.band, vstart=nominal.vctrl,
+                kvco=kvco_from_servo(nominal.servo), period=1 / F_TARGET,
+                step=step, offsets=offsets)
+
+
+# ----------------------------------------------------------------------------
+# Mismatch bench
+# ----------------------------------------------------------------------------
+
+def mismatch_step(corner):
+    """Largest time step at this corner.
+
+    At ff the run stops with a time step too small within the first ns at
+    2 ps, from the kit's NaN at a bias that a Newton step visits, and runs
+    through at 1 ps.
+    """
+    return FAST_STEP_S if corner.process == "ff" else STEP_S
+
+
+def mismatch_mode(corner):
+    started = time.process_time()
+    step = mismatch_step(corner)
+
+    # offsets reach the device model
+    n_pct, p_pct = offset_check(corner)
+    print(f"offset_current_n_pct = {n_pct:.2f}")
+    print(f"offset_current_p_pct = {p_pct:.2f}")
+
+    devices = offset_devices(DECK.read_text(), subcircuits(library_text(corner)))
+    print(f"offset_devices = {len(devices)}")
+
+    # band and lock point without offsets
+    nominal = run_all(corner, [("nominal", nominal_plan(corner, step))])["nominal"]
+    print(f"step_ps = {step * 1e12:.1f}")
+    print(f"band = {nominal.band}")
+    print(f"nominal_error_ps = {worst_error(nominal.spacing.lanes)[0]:.3f}")
+
+    # seeds
+    jobs = [(f"seed_{seed}", seeded_plan(corner, nominal, seed_offsets(devices, seed), step))
+            for seed in SEEDS]
+    runs = run_all(corner, jobs)
+    results = [runs[name].spacing for name, _ in jobs]
+
+    lanes = np.array([r.lanes for r in results])
+    worst, index = worst_error(lanes)
+    per_seed = [worst_error(r.lanes)[0] for r in results]
+    sigma = shares(results)
+    frequency = [abs(r.frequency_hz / F_TARGET - 1) for r in results]
+    vctrl = [runs[name].vctrl for name, _ in jobs]
+
+    # table of seeds
+    rows = ["seed,worst_ps,vctrl_v,frequency_ghz,servo_readings"]
+    for (name, _), seed, worst_seed in zip(jobs, SEEDS, per_seed):
+        run = runs[name]
+        rows.append(f"{seed},{worst_seed:.3f},{run.vctrl:.5f},"
+                    f"{run.spacing.frequency_hz / 1e9:.5f},{len(run.servo)}")
+    (corner.folder / "seeds.csv").write_text("\n".join(rows) + "\n")
+
+    # figures
+    print(f"seeds = {len(results)}")
+    print(f"worst_seed = {SEEDS[index[0]]}")
+    print(f"worst_lane = {LANES[index[1]]}")
+    print(f"worst_pair = {index[3]}")
+    print(f"worst_edge_rising = {1 if SENSES[index[2]] == 'rise' else 0}")
+    print(f"seed_worst_min_ps = {min(per_seed):.3f}")
+    print(f"seed_worst_max_ps = {max(per_seed):.3f}")
+    print(f"spacing_sigma_ps = {sigma['pair']:.3f}")
+    print(f"ring_sigma_ps = {sigma['ring']:.3f}")
+    print(f"buffer_sigma_ps = {sigma['buffer']:.3f}")
+    print(f"spine_sigma_ps = {sigma['spine']:.3f}")
+    print(f"frequency_error_max_pct = {100 * max(frequency):.4f}")
+    print(f"vctrl_min_v = {min(vctrl):.4f}")
+    print(f"vctrl_max_v = {max(vctrl):.4f}")
+    print(f"spacing_error_ps = {worst:.3f}")
+    print(f"cpu_s = {time.process_time() - started + spice.child_cpu_s():.1f}")
+
+
+# ----------------------------------------------------------------------------
+# Sensitivity bench
+# ----------------------------------------------------------------------------
+
+# Restoring stages of phase 0 on the way to lane 0, with their devices and
+# input nodes. The divider buffer and the lane load only load the path.
+STAGES = [
+    ("ring_stage",  "n.xring.xst1.",      None,                 ["xring.r4p", "xring.r4n"]),
+    ("phase_buf",   "n.xring.xpb0.",      None,                 ["xring.r1p"]),
+    ("divider_buf", "n.xring.xdb0.",      None,                 ["ph0"]),
+    ("rep1_in",     "n.xspine.xrep_w0a.", ("nmp1", "nmn1"),     ["ph0"]),
+    ("rep1_out",    "n.xspine.xrep_w0a.", ("nmp2", "nmn2"),     ["xspine.xrep_w0a.mid"]),
+    ("rep2_in",     "n.xspine.xrep_w0b.", ("nmp1", "nmn1"),     ["xspine.w0a"]),
+    ("rep2_out",    "n.xspine.xrep_w0b.", ("nmp2", "nmn2"),     ["xspine.xrep_w0b.mid"]),
+    ("tap_in",      "n.xspine.xtap_l0p0.", ("nmp1", "nmn1"),    ["xspine.w0b"]),
+    ("tap_out",     "n.xspine.xtap_l0p0.", ("nmp2", "nmn2"),    ["xspine.xtap_l0p0.mid"]),
+    ("lane_load",   "n.xpi00.",           None,                 ["l0p0"]),
+]
+GROUPS = {"ring": (("ring_stage",), 4),
+          "buffer": (("phase_buf", "divider_buf"), 8),
+          "spine": (("rep1_in", "rep1_out", "rep2_in", "rep2_out", "tap_in",
+                     "tap_out", "lane_load"), 8)}
+BUDGET_PS = {"ring": 0.6, "buffer": 0.3, "spine": 0.8}   # plan, section 6
+SLOPE_NODES = [node for stage in STAGES for node in stage[3]]
+
+
+def stage_devices(devices):
+    found = {}
+    for name, prefix, only, _ in STAGES:
+        chosen = [d for d in devices if d.startswith(prefix)
+                  and (only is None or d[len(prefix):] in only)]
+        if not chosen:
+            raise SimulationError(f"no device of {name} under {prefix}")
+        found[name] = chosen
+    return found
+
+
+def group_errors(result, group):
+    """Pair errors [sense, pair] that a group's devices move, at lane 0."""
+    if group == "ring":
+        return result.ring
+    if group == "buffer":
+        return result.buffer - result.ring
+    return result.lanes[0] - result.buffer
+
+
+def sensitivity_mode(corner):
+    started = time.process_time()
+    offset_check(corner)
+    devices = offset_devices(DECK.read_text(), subcircuits(library_text(corner)))
+    stages = stage_devices(devices)
+
+    # The shifts are differences of two runs, and at 2 ps steps each run
+    # carries about 0.3 ps of step error at the taps, so these runs take 0.5 ps.
+    nominal = run_all(corner, [("nominal", nominal_plan(corner, FINE_STEP_S))])["nominal"]
+    print(f"band = {nominal.band}")
+    print(f"vctrl_v = {nominal.vctrl:.4f}")
+
+    # one device at a time
+    jobs = [(device.replace(".", "_"),
+             seeded_plan(corner, nominal, {device: SIGMA_V}, FINE_STEP_S))
+            for stage in stages.values() for device in stage]
+    runs = run_all(corner, jobs)
+
+    # shifts, slopes and shares by stage
+    level = corner.vdd / 2
+    table = ["| Stage | Device | Shift at lane 0 (ps) | Share of the stage (ps) "
+             "| Input slope rise, fall (mV/ps) |",
+             "|---|---|---|---|---|"]
+    group_shifts = {group: [] for group in GROUPS}
+    for name, _, _, nodes in STAGES:
+        group = next(g for g, (members, _) in GROUPS.items() if name in members)
+        copies = GROUPS[group][1]
+        slopes = [input_slopes(nominal.wave["time"], nominal.wave[f"v({node})"],
+                               level, corner.vdd, nominal.window) for node in nodes]
+        rise = float(np.mean([s["rise"] for s in slopes]))
+        fall = float(np.mean([s["fall"] for s in slopes]))
+        print(f"slope_{name}_rise_mv_per_ps = {rise:.2f}")
+        print(f"slope_{name}_fall_mv_per_ps = {fall:.2f}")
+
+        shifts = []
+        for device in stages[name]:
+            result = runs[device.replace(".", "_")].spacing
+            shift = group_errors(result, group) - group_errors(nominal.spacing, group)
+            shifts.append(shift)
+            at_lane = result.lanes[0] - nominal.spacing.lanes[0]
+            label = device.split(".")[-1]
+            largest = float(np.max(np.abs(at_lane)))
+            print(f"shift_{name}_{label}_ps = {largest:.3f}")
+            table.append(f"| {name} | {label} | {largest:.3f} | | |")
+        share = share_from_shifts(shifts, copies)
+        group_shifts[group] += shifts
+        print(f"share_{name}_ps = {share:.3f}")
+        table.append(f"| {name} | all | | {share:.3f} | {rise:.1f}, {fall:.1f} |")
+
+    # groups against the budget
+    table += ["", "| Share | Sigma per pair (ps) | Budget (ps) |", "|---|---|---|"]
+    total = 0.0
+    for group, (_, copies) in GROUPS.items():
+        sigma = share_from_shifts(group_shifts[group], copies)
+        total += sigma ** 2
+        print(f"sens_{group}_sigma_ps = {sigma:.3f}")
+        table.append(f"| {group} | {sigma:.3f} | {BUDGET_PS[group]} |")
+    print(f"sens_total_sigma_ps = {math.sqrt(total):.3f}")
+    table.append(f"| total | {math.sqrt(total):.3f} | "
+                 f"{math.sqrt(sum(b ** 2 for b in BUDGET_PS.values())):.2f} |")
+    (corner.folder / "sensitivity.md").write_text("\n".join(table) + "\n")
+    print(f"cpu_s = {time.process_time() - started + spice.child_cpu_s():.1f}")
+
+
+def main():
+    parser = argparse.ArgumentParser(description="kobringspine mismatch benches")
+    parser.add_argument("mode", choices=["mismatch", "sensitivity"])
+    mode = parser.parse_args().mode
+    corner = spice.Corner.from_environment()
+    try:
+        {"mismatch": mismatch_mode, "sensitivity": sensitivity_mode}[mode](corner)
+    except (SimulationError, ValueError, OSError) as error:
+        print(f"{mode} bench failed: {error}", file=sys.stderr)
+        return 1
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

@@ -1,0 +1,351 @@
+# ============================================================================
+# test_mismatch.py  Known-answer tests of the phase-spacing measurements
+# ============================================================================
+
+from pathlib import Path
+
+import numpy as np
+import pytest
+
+from model import mismatch as mm
+from model.spice import SimulationError
+
+CASES  = Path(__file__).resolve().parent / "cases" / "mismatch"
+VDD    = 0.7
+PERIOD = 250e-12
+STEP   = PERIOD / 8
+EDGE   = 10e-12
+GRID   = np.arange(0, 1.2e-9, 0.1e-12)
+
+
+def clock(rise, fall, t=GRID, rise_time=EDGE, fall_time=EDGE, period=PERIOD):
+    """Trapezoidal clock whose mid-supply crossings fall at rise + n period
+    and fall + n period."""
+    points = []
+    for n in range(-1, int(t[-1] / period) + 2):
+        r, f = rise + n * period, fall + n * period
+        points += [(r - rise_time / 2, 0), (r + rise_time / 2, VDD),
+                   (f - fall_time / 2, VDD), (f + fall_time / 2, 0)]
+    points.sort()
+    times, values = zip(*points)
+    return np.interp(t, times, values)
+
+
+def phases(rise_ps=None, fall_ps=None, delay=0.0, invert=False):
+    """Eight clocks k steps apart, each edge moved by its own offset in ps."""
+    rise_ps = np.zeros(8) if rise_ps is None else np.asarray(rise_ps, float)
+    fall_ps = np.zeros(8) if fall_ps is None else np.asarray(fall_ps, float)
+    waves = []
+    for k in range(8):
+        rise = 100e-12 + delay + k * STEP + rise_ps[k] * 1e-12
+        fall = rise - rise_ps[k] * 1e-12 + PERIOD / 2 + fall_ps[k] * 1e-12
+        if invert:
+            rise, fall = fall, rise
+        waves.append(clock(rise, fall))
+    return waves
+
+
+def late(phase, ps):
+    offsets = np.zeros(8)
+    offsets[phase] = ps
+    return offsets
+
+
+# ----------------------------------------------------------------------------
+# Edges and pair errors
+# ----------------------------------------------------------------------------
+
+def test_pair_errors_known_answer():
+    waves = phases(rise_ps=[0, 2, 0, 0, -1, 0, 0, 0])
+    edges = mm.phase_edges(GRID, waves, VDD / 2, "rise", 0.3e-9)
+    errors, period = mm.pair_errors_ps(edges)
+    assert period == pytest.approx(PERIOD, abs=1e-15)
+    assert errors == pytest.approx([2, -2, 0, -1, 1, 0, 0, 0], abs=1e-3)
+    assert errors.sum() == pytest.approx(0, abs=1e-9)
+
+
+def test_late_phase_seven_moves_the_wrapping_pair():
+    edges = mm.phase_edges(GRID, phases(rise_ps=late(7, 3)), VDD / 2, "rise", 0.3e-9)
+    errors, _ = mm.pair_errors_ps(edges)
+    assert errors == pytest.approx([0, 0, 0, 0, 0, 0, 3, -3], abs=1e-3)
+
+
+def test_rising_and_falling_edges_kept_apart():
+    waves = phases(rise_ps=late(1, 2), fall_ps=late(5, -3))
+    rise, _ = mm.pair_errors_ps(mm.phase_edges(GRID, waves, VDD / 2, "rise", 0.3e-9))
+    fall, _ = mm.pair_errors_ps(mm.phase_edges(GRID, waves, VDD / 2, "fall", 0.3e-9))
+    assert rise == pytest.approx([2, -2, 0, 0, 0, 0, 0, 0], abs=1e-3)
+    assert fall == pytest.approx([0, 0, 0, 0, -3, 3, 0, 0], abs=1e-3)
+
+
+def test_edges_start_after_the_window():
+    edges = mm.phase_edges(GRID, phases(), VDD / 2, "rise", 0.36e-9)
+    assert edges[0] == pytest.approx(100e-12 + 2 * PERIOD, abs=1e-15)
+    assert np.diff(edges) == pytest.approx(np.full(8, STEP), abs=1e-15)
+
+
+def test_phase_past_its_neighbour_fails():
+    edges = mm.phase_edges(GRID, phases(rise_ps=late(3, 40)), VDD / 2, "rise", 0.3e-9)
+    with pytest.raises(ValueError, match="order"):
+        mm.pair_errors_ps(edges)
+
+
+def test_missing_phase_fails():
+    waves = phases()
+    waves[4] = np.zeros_like(GRID)
+    with pytest.raises(ValueError):
+        mm.phase_edges(GRID, waves, VDD / 2, "rise", 0.3e-9)
+
+
+def test_record_too_short_fails():
+    with pytest.raises(ValueError, match="no rise edge"):
+        mm.phase_edges(GRID, phases(), VDD / 2, "rise", 1.1e-9)
+
+
+@pytest.mark.parametrize("count", [7, 9])
+def test_wrong_phase_count_fails(count):
+    waves = (phases() * 2)[:count]
+    with pytest.raises(ValueError, match="phase waveforms"):
+        mm.phase_edges(GRID, waves, VDD / 2, "rise", 0.3e-9)
+
+
+def test_nan_in_a_waveform_fails():
+    waves = phases()
+    waves[2] = waves[2].copy()
+    waves[2][5000] = np.nan
+    with pytest.raises(ValueError, match="NaN"):
+        mm.phase_edges(GRID, waves, VDD / 2, "rise", 0.3e-9)
+
+
+@pytest.mark.parametrize("edges", [np.arange(8.0), np.r_[np.arange(8.0), np.nan]])
+def test_garbled_edge_list_fails(edges):
+    with pytest.raises(ValueError):
+        mm.pair_errors_ps(edges * STEP)
+
+
+# ----------------------------------------------------------------------------
+# One cycle followed through ring, phase buffers and taps
+# ----------------------------------------------------------------------------
+
+def path_wave():
+    """Ring outputs, inverted phase buffers 16 ps later, taps 32 ps later.
+
+    Ring phase 2 falls 1.5 ps late (a rising tap edge), buffer 3 adds 2 ps to
+    its rising edge, and the lane 3 tap of phase 6 adds -1 ps to its falling
+    edge.
+    """
+    wave = {"time": GRID}
+    ring = phases(fall_ps=late(2, 1.5))
+    buffer = phases(rise_ps=late(2, 1.5) + late(3, 2), delay=PERIOD / 2 + 16e-12)
+    for k in range(8):
+        wave[f"v({mm.RING_NODES[k]})"] = ring[k]
+        wave[f"v({mm.BUFFER_NODES[k]})"] = buffer[k]
+    lane0 = phases(rise_ps=late(2, 1.5) + late(3, 2), delay=PERIOD / 2 + 48e-12)
+    lane3 = phases(rise_ps=late(2, 1.5) + late(3, 2), fall_ps=late(6, -1),
+                   delay=PERIOD / 2 + 48e-12)
+    for k in range(8):
+        wave[f"v({mm.LANE_NODES[0][k]})"] = lane0[k]
+        wave[f"v({mm.LANE_NODES[3][k]})"] = lane3[k]
+    return wave
+
+
+def test_spacing_follows_the_path():
+    result = mm.spacing(path_wave(), VDD / 2, 0.3e-9)
+    rise, fall = mm.SENSES.index("rise"), mm.SENSES.index("fall")
+    ring_late = [0, 1.5, -1.5, 0, 0, 0, 0, 0]
+    assert result.ring[rise] == pytest.approx(ring_late, abs=1e-3)
+    assert result.ring[fall] == pytest.approx(np.zeros(8), abs=1e-3)
+    assert result.buffer[rise] - result.ring[rise] == pytest.approx(
+        [0, 0, 2, -2, 0, 0, 0, 0], abs=1e-3)
+    assert result.lanes[0] == pytest.approx(result.buffer, abs=1e-3)
+    lane3 = mm.LANES.index(3)
+    assert result.lanes[lane3, fall] - result.buffer[fall] == pytest.approx(
+        [0, 0, 0, 0, 0, -1, 1, 0], abs=1e-3)
+    assert result.frequency_hz == pytest.approx(1 / PERIOD, rel=1e-9)
+
+
+def test_shares_of_the_path():
+    base = path_wave()
+    results = [mm.spacing(base, VDD / 2, 0.3e-9)]
+    shifted = dict(base)
+    shifted[f"v({mm.LANE_NODES[0][4]})"] = phases(
+        rise_ps=late(2, 1.5) + late(3, 2) + late(4, 2), fall_ps=late(4, 2),
+        delay=PERIOD / 2 + 48e-12)[4]
+    results.append(mm.spacing(shifted, VDD / 2, 0.3e-9))
+    sigma = mm.shares(results)
+    assert sigma["ring"] == pytest.approx(0, abs=1e-3)
+    assert sigma["buffer"] == pytest.approx(0, abs=1e-3)
+
+    # pairs 3 and 4 of lane 0 move by 2 ps in both senses between the two
+    # seeds: a sigma of sqrt(2) each over 2 of 32 pair errors
+    expected = np.sqrt(2 * 2 * np.sqrt(2) ** 2 / 32)
+    assert sigma["spine"] == pytest.approx(expected, rel=1e-3)
+    assert sigma["pair"] == pytest.approx(expected, rel=1e-3)
+
+
+# ----------------------------------------------------------------------------
+# Worst, sigma and shares
+# ----------------------------------------------------------------------------
+
+def test_worst_error_either_order():
+    first = np.array([[2.0, -4.5], [4.4, 1.0]])
+    assert mm.worst_error(first) == (4.5, (0, 1))
+    assert mm.worst_error(first[::-1]) == (4.5, (1, 1))
+    assert mm.worst_error(-first.T) == (4.5, (1, 0))
+
+
+@pytest.mark.parametrize("errors", [[], [1.0, np.nan]])
+def test_worst_error_garbled(errors):
+    with pytest.raises(ValueError):
+        mm.worst_error(errors)
+
+
+def test_pooled_sigma_known_answer():
+    errors = np.array([[1.0, 3.0], [-1.0, -3.0]])
+    assert mm.pooled_sigma(errors) == pytest.approx(np.sqrt(10))
+
+    # an error common to every seed is systematic, not sigma
+    assert mm.pooled_sigma(errors + [5.0, -7.0]) == pytest.approx(np.sqrt(10))
+
+
+@pytest.mark.parametrize("errors", [[[1.0, 2.0]], [[1.0, np.nan], [2.0, 3.0]]])
+def test_pooled_sigma_garbled(errors):
+    with pytest.raises(ValueError):
+        mm.pooled_sigma(errors)
+
+
+def test_share_from_one_chain():
+    # a chain that delays phase 1 by 1 ps: pairs 0 and 1 move by +1 and -1
+    shifts = [[[1, -1, 0, 0, 0, 0, 0, 0]] * 2]
+    assert mm.share_from_shifts(shifts, 8) == pytest.approx(np.sqrt(2))
+    assert mm.share_from_shifts(shifts, 4) == pytest.approx(1.0)
+
+
+def test_share_agrees_with_pooled_sigma():
+    rng = np.random.default_rng(7)
+    delays = rng.normal(0, 1.0, (4000, 8))
+    errors = np.roll(delays, -1, axis=1) - delays
+    assert mm.pooled_sigma(errors) == pytest.approx(np.sqrt(2), rel=0.03)
+    one = np.zeros((1, 1, 8))
+    one[0, 0, [7, 0]] = [1, -1]
+    assert mm.share_from_shifts(one, 8) == pytest.approx(np.sqrt(2))
+
+
+@pytest.mark.parametrize("shifts, copies", [
+    (np.zeros((1, 2, 7)), 8), (np.zeros((0, 2, 8)), 8), (np.zeros((1, 2, 8)), 0),
+    (np.full((1, 2, 8), np.nan), 8)])
+def test_share_garbled(shifts, copies):
+    with pytest.raises(ValueError):
+        mm.share_from_shifts(shifts, copies)
+
+
+def test_input_slopes_known_answer():
+    wave = clock(300e-12, 420e-12, rise_time=10e-12, fall_time=20e-12)
+    slopes = mm.input_slopes(GRID, wave, VDD / 2, VDD, 0.2e-9)
+    assert slopes["rise"] == pytest.approx(70.0, rel=1e-3)
+    assert slopes["fall"] == pytest.approx(35.0, rel=1e-3)
+
+
+def test_input_slopes_flat_fails():
+    with pytest.raises(ValueError):
+        mm.input_slopes(GRID, np.full(GRID.size, VDD), VDD / 2, VDD, 0.2e-9)
+
+
+# ----------------------------------------------------------------------------
+# Flattened names, offsets and run logs
+# ----------------------------------------------------------------------------
+
+def library():
+    return mm.subcircuits((CASES / "cells.sp").read_text())
+
+
+def test_flattened_names():
+    names = mm.offset_devices((CASES / "deck.sp").read_text(), library())
+    assert names == sorted([
+        "n.xring.xc1.xa.nmp", "n.xring.xc1.xa.nmn", "n.xring.xc1.xb.nmp",
+        "n.xring.xc1.xb.nmn", "n.xring.nsw", "n.xspine.xa.nmp", "n.xspine.xa.nmn",
+        "n.xspine.xb.nmp", "n.xspine.xb.nmn", "n.xpi07.nmp", "n.xpi07.nmn"])
+
+
+def test_unknown_subcircuit_fails():
+    text = (CASES / "deck.sp").read_text().replace("pair", "pairs")
+    with pytest.raises(ValueError, match="unknown subcircuit"):
+        mm.offset_devices(text, library())
+
+
+def test_other_model_fails():
+    text = (CASES / "cells.sp").read_text().replace("nmos_lvt nfin=4", "nmos_slvt nfin=4")
+    with pytest.raises(ValueError, match="n.xring.nsw"):
+        mm.offset_devices((CASES / "deck.sp").read_text(), mm.subcircuits(text))
+
+
+def test_unclosed_subcircuit_fails():
+    text = (CASES / "cells.sp").read_text().replace(".ends pair", "")
+    with pytest.raises(ValueError, match="no .ends"):
+        mm.subcircuits(text)
+
+
+def test_seed_offsets():
+    names = [f"n.x{k}" for k in range(4000)]
+    first = mm.seed_offsets(names, 101)
+    assert first == mm.seed_offsets(names, 101)
+    values = np.array(list(first.values()))
+    assert np.std(values) == pytest.approx(0.02, rel=0.05)
+    assert abs(np.mean(values)) < 0.002
+    other = np.array(list(mm.seed_offsets(names, 102).values()))
+    assert abs(np.corrcoef(values, other)[0, 1]) < 0.1
+
+
+def plan(**offsets):
+    return mm.Plan(vdd=VDD, offsets={"n.xring.xst1.nmna": 0.0123456789,
+                                     "n.xspine.xrep_w0a.nmp1": -0.0201234,
+                                     **offsets})
+
+
+def test_read_log():
+    servo, scan, band, vctrl, window = mm.read_log((CASES / "run.log").read_text(), plan())
+    assert scan == [(0, 5.32457e9), (1, 4.43553e9), (2, 3.78419e9)]
+    assert servo[-1] == (0.381846, 3.99813e9)
+    assert len(servo) == 3
+    assert (band, vctrl, window) == (2, 0.381846, 2.54934e-9)
+
+
+def test_read_log_offset_not_applied():
+    with pytest.raises(SimulationError, match="holds delvtrand"):
+        mm.read_log((CASES / "run.log").read_text(),
+                    plan(**{"n.xring.xst1.nmna": -0.0123456789}))
+
+
+def test_read_log_offset_not_read_back():
+    with pytest.raises(SimulationError, match="not read back"):
+        mm.read_log((CASES / "run.log").read_text(), plan(**{"n.xpi00.nmp": 0.01}))
+
+
+@pytest.mark.parametrize("old, new, message", [
+    ("\nend_s = 3.16934E-09", "\nend_s = 2.1E-09", "stopped"),
+    ("window_s = 2.54934E-09\n", "", "window_s"),
+    ("servo 0", "serve 0", None),
+])
+def test_read_log_garbled(old, new, message):
+    text = (CASES / "run.log").read_text()
+    if message is None:
+        text = "\n".join(line for line in text.splitlines() if not line.startswith("servo"))
+    else:
+        text = text.replace(old, new)
+    with pytest.raises(SimulationError, match=message or "no reading"):
+        mm.read_log(text, plan())
+
+
+def test_kvco_from_servo():
+    servo = [(0.35, 3.7842e9), (0.393161, 4.07667e9), (0.381846, 3.99813e9)]
+    assert mm.kvco_from_servo(servo) == pytest.approx(
+        (4.07667e9 - 3.7842e9) / (0.393161 - 0.35))
+    assert mm.kvco_from_servo(servo[:1]) == mm.KVCO_GUESS
+
+
+def test_control_applies_and_reads_back_every_offset():
+    text = mm.control(plan())
+    for name, value in plan().offsets.items():
+        assert f"alter {name} delvtrand = {value:.7e}" in text
+        assert f"@{name}[delvtrand]" in text
+    assert "uic" in text and "wrdata wave.txt" in text

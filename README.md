@@ -33,57 +33,46 @@ the model or the schematic. Nothing is drawn yet, so no figure comes from an
 extracted layout. The limits are the specification's.
 
 The table below gives the worst figure of each row at each corner, from the
-runs of `make test` (bench named in the last column). Model rows take the
-worst of N = 14, 16 and 18.
+runs of `signoff sim` on the benches of `make test` (bench named in the last
+column). Model rows take the worst of N = 14, 16 and 18. The loop rows come
+from the settling run: the PLL on transistors with every phase buffer loaded
+by its first spine stage, started 50 ps off lock from an operating point of
+bias, pump and filter, 10 reference cycles to settle and 16 measured.
 
 | Row | Limit | tt | ss | ff | Run, source |
 |---|---|---|---|---|---|
-| range_low | at most 3.5 GHz | 1.910 | 1.152 | 3.093 | ring bench, schematic |
-| range_high | at least 4.5 GHz | 6.450 | 4.903 | 8.047 | ring bench, schematic |
-| band_overlap | at least 20% | 79.4 | 51.1 | 109.6 | ring bench, schematic |
+| range_low | at most 3.5 GHz | 1.911 | 1.151 | 3.097 | ring bench, schematic |
+| range_high | at least 4.5 GHz | 6.477 | 4.914 | 8.095 | ring bench, schematic |
+| band_overlap | at least 20% | 77.7 | 50.5 | 107.5 | ring bench, schematic |
 | divider_margin | at least 15% | 150 or more | 150 or more | 150 or more | divider bench, schematic (its sweep ends at 2.5 times the ring's top) |
-| bandwidth | 5 to 12 MHz | 7.93 to 9.43 | 9.11 to 10.01 | 7.33 to 7.80 | model bench, model |
-| peaking | at most 1.5 dB | 1.04 | 0.70 | **1.62 (missed)** | model bench, model |
-| floquet_trimmed | at most 0.98 | 0.9661 | 0.9781 | 0.9311 | model bench, model |
-| floquet_range | below 0.9999 | 0.9703 | 0.9797 | 0.9504 | model bench, model (pump 1.0 to 2.5 times trimmed) |
+| bandwidth | 5 to 12 MHz | 9.79 to 10.61 | 9.95 to 10.30 | 9.74 to 10.52 | model bench, model |
+| peaking | at most 1.5 dB | 0.88 | 0.66 | 1.27 | model bench, model |
+| floquet_trimmed | at most 0.98 | 0.9671 | 0.9782 | 0.9397 | model bench, model |
+| floquet_range | below 0.9999 | 0.9705 | 0.9797 | 0.9528 | model bench, model (pump 1.0 to 2.5 times trimmed) |
 | lock_time | at most 3 us | 1.124 | 1.124 | 1.124 | model bench, model of the logic's steps |
 | jitter | at most 5 ps | not built | | | |
-| lock_typical | at most 10 ps | not locked | | | loop bench, schematic (whole loop on transistors) |
-| lock_typical_count | 0 | not locked | | | loop bench, schematic |
-| lock_corners_sign | 1 | see datasheet | no figure | no figure | loop bench, schematic (ss and ff end without a figure, see `signoff/pending`) |
-| lock_corners_count | 0 | not locked | no figure | no figure | loop bench, schematic |
-| model_agreement | at most 20% | not locked | | | loop bench, schematic against model |
-| reference_spur | at most -30 dBc | | no figure | | loop bench, schematic |
-| power | at most 18 mW | see datasheet | | | loop bench, schematic |
-| phase_spacing | at most 4 ps | not built | | | |
+| lock_typical | at most 10 ps | 1.36 | | | loop bench, schematic |
+| lock_typical_count | 0 | 0 | | | loop bench, schematic |
+| lock_corners | at most 10 ps | 1.36 | 3.05 | 3.51 | loop bench, schematic |
+| lock_corners_count | 0 | 0 | 0 | 0 | loop bench, schematic |
+| lock_corners_sign | 1 | 1 | 1 | 1 | loop bench, schematic |
+| model_agreement | at most 20% | 3.6 | 2.7 | 5.1 | loop bench, schematic against model |
+| reference_spur | at most -30 dBc | -65.5 | -67.9 | -54.9 | loop bench, schematic |
+| power | at most 18 mW | 7.02 | | | loop bench, schematic (five reference cycles of the whole IP with spine and lane taps) |
+| phase_spacing | at most 4 ps | **14.86 (missed)** | | | mismatch bench, schematic (30 seeds) |
 
-The project's own block rows, from the same runs, are listed next.
+The loop bench also prints the free-running frequency just before the loop
+closes, which lay 0.0068% (tt), 0.0036% (ss) and 0.0064% (ff) from 4.0 GHz,
+and the CPU time of each corner: 2039 s at tt with the whole-IP power run
+beside the settling run, 1376 s at ss and 1451 s at ff.
 
-| Row | Limit | tt | ss | ff | Run, source |
-|---|---|---|---|---|---|
-| pump_mismatch | at most 2% | 0.90 | 1.03 | 0.97 | pump bench, schematic |
-| pump_output_resistance | at least 100 kOhm | 756 | 283 | 904 | pump bench, schematic |
-| pfd_reset_pulse | at least 30 ps | 39.2 | 52.3 | 31.3 | pfd bench, schematic |
-| pfd_enable | 0 pulses | 0 | 0 | 0 | pfd bench, schematic |
-| bias_startup | 1 | 1 | 1 | 1 | bias bench, schematic |
-| ring_startup | 0 failures | 0 | 0 | 0 | ring bench, schematic |
-| divider_counts | 0 errors | 0 | 0 | 0 | divider bench, schematic |
-| divider_self_start | 0 failures | 0 | 0 | 0 | divider bench, schematic |
-| ota_gain | at least 35 dB | 65.9 | 59.8 | 68.9 | ota bench, schematic |
-| ota_gain_range | at least 35 dB | 62.4 | 55.9 | 65.7 | ota bench, schematic (output at 0.18 V) |
-| ota_gain_range_high | at least 35 dB | 60.6 | 53.1 | 64.7 | ota bench, schematic (output at vdd - 0.18 V) |
-| preset_hold | at most 1 mV | 0.080 | 0.120 | **did not run** | hold bench, schematic |
-
-The loop bench at tt ran in about 50 CPU minutes, against the 30 minutes
-planned (see `signoff/pending`).
-
-Rows not met yet, and parts not built yet, are listed in `signoff/pending`
-with their reasons.
+The project's own block rows, from the same benches, are listed in the
+datasheet.
 
 ## Use
 
 Two commands set up a fresh machine and run everything. The first runs the
-whole loop on transistors at the typical corner and prints its figures. The
+loop on transistors at the typical corner and prints its figures. The
 second runs the unit tests and the whole sign-off run.
 
 ```
@@ -97,9 +86,13 @@ support, the ASAP7 kit under `$PDK_ROOT` and the sign-off command.
 
 | Target | Does |
 |---|---|
-| `make loop` | Whole loop on transistors at tt (`signoff sim ... loop`) |
+| `make loop` | Settling run of the loop on transistors at tt, with the whole-IP power run (`signoff sim ... loop`) |
 | `make test` | pytest, then `signoff run signoff/kobringspine.toml`, then the open items |
-| `make slice` | CPU time of 20 ns of the whole loop deck at 5 ps and 1 ps steps |
+| `make slice` | CPU time of 20 ns of the settling deck at 5 ps and 1 ps steps |
+| `make lock-full` | Whole IP on transistors from the settling run's start, every corner (outside CI) |
+| `make crossings` | Block benches at the crossings of the ranges (outside CI) |
+| `make sensitivity` | One 20 mV offset at a time on a ring stage, a phase buffer and a far chain (outside CI) |
+| `make wire2` | Benches again with every wire load doubled (outside CI) |
 
 ## Sign-off
 
