@@ -194,6 +194,12 @@ where the ring ran at 4.0074 GHz, so the preset moved to 0.3821 V. Power
 comes from five reference cycles of the whole IP with spine and lane taps
 (lane loads on their own supply), started in lock beside the settling run.
 
+The settling run at tt is plotted in ``doc/lock_tt.png`` (loop bench,
+schematic, and the model from the state at the close), which
+``doc/make_plots.py`` makes from the run's output.
+
+.. image:: lock_tt.png
+
 6.4 Block rows of the project
 -----------------------------
 
