@@ -12,7 +12,7 @@ kbs_bias start-up and bias point
 * ----------------------------------------------------------------------------
 
 .subckt enbuf vdd vss in out
-Nmp1 mid in  vdd vdd pmos_lvt nfin=2 l=21n
+Nmp1 mid in  vdd vdd pmos_lvt nfin=2 l=21n   $ logic buffer of the sequencer
 Nmn1 mid in  vss vss nmos_lvt nfin=2 l=21n
 Nmp2 out mid vdd vdd pmos_lvt nfin=2 l=21n
 Nmn2 out mid vss vss nmos_lvt nfin=2 l=21n
@@ -31,6 +31,7 @@ Cwout out vss {0.15f*wire_scale}
 Vsupa  vdda 0 pwl(0 0 100n {vdd})
 Vena   ensa 0 pwl(0 0 100n {vdd})
 Rena   ensa enia 50
+Cwenia enia 0    {0.15f*wire_scale}
 Xbufa  vdda 0 enia ena enbuf
 Xbiasa vdda 0 ena vbna vbpa vbnca vbpca kbs_bias
 Vpuma  vpa  0 pwl(0 0 100n {vdd})
@@ -42,7 +43,16 @@ Xpumpa vpa 0 ena 0 vpa 0 vpa refa refa 0 vpa 0 0 vpa 0
 Vsupb  vddb 0 pwl(0 0 100n {vdd})
 Venb   ensb 0 pwl(0 0 150n 0 150.02n {vdd} 250n {vdd} 250.02n 0 350n 0 350.02n {vdd})
 Renb   ensb enib 50
+Cwenib enib 0    {0.15f*wire_scale}
 Xbufb  vddb 0 enib enb enbuf
+
+* Breakpoints a few ps apart hold the step near 1 ps through each en edge
+* and the 100 ps after it. With the 100 ps step limit alone, the step grew
+* to several ps inside an edge at ff and the kit model returned NaN there.
+Vstep1 step1 0 PULSE(0 1 149.995n 2p 2p 1p 5p 21)
+Vstep2 step2 0 PULSE(0 1 249.995n 2p 2p 1p 5p 21)
+Vstep3 step3 0 PULSE(0 1 349.995n 2p 2p 1p 5p 21)
+
 Xbiasb vddb 0 enb vbnb vbpb vbncb vbpcb kbs_bias
 Vpumb  vpb  0 pwl(0 0 100n {vdd})
 Vrefb  refb 0 pwl(0 0 100n {vdd/2})
@@ -55,10 +65,10 @@ Xbiasr vddr 0 vddr vbnr vbpr vbncr vbpcr kbs_bias
 
 * reference probes on their own supplies
 Vprn  pn  0 {vdd/2}
-Nprn  pn  vbna 0 0 nmos_lvt nfin=2 l=42n
+Nprn  pn  vbna 0 0 nmos_lvt nfin=2 l=42n     $ the 10 uA device that vbn is defined for
 Vprp  vpp 0 {vdd}
 Vprpd pp  0 {vdd/2}
-Nprp  pp  vbpa vpp vpp pmos_lvt nfin=2 l=42n
+Nprp  pp  vbpa vpp vpp pmos_lvt nfin=2 l=42n  $ the 10 uA device that vbp is defined for
 
 * ----------------------------------------------------------------------------
 * Analysis

@@ -85,8 +85,9 @@ Cring_e7 ringe7 0 {20f*wire_scale}
 Xring_div2   ringvdd 0 ringdivclk ringq ringqb kbs_div2
 Xring_div789 ringvdd 0 ringq ringmsel ringband ringfb ringdivout kbs_div789
 Xring_pfd    ringvdd 0 ringband ringband ringfb ringup ringupb ringdn ringdnb kbs_pfd
-Nring_logp   ringlogic ringdivout ringvdd ringvdd pmos_lvt nfin=2 l=21n
+Nring_logp   ringlogic ringdivout ringvdd ringvdd pmos_lvt nfin=2 l=21n   $ logic counter input
 Nring_logn   ringlogic ringdivout 0       0       nmos_lvt nfin=2 l=21n
+Cring_logic  ringlogic 0 {0.15f*wire_scale}
 
 * unbalance one stage so that the ring leaves its symmetric start
 .ic v(xring.r1p)={vdd} v(xring.r1n)=0
@@ -111,6 +112,9 @@ Vmsel0 msel0src 0 {msel0v*vdd}
 Rmsel0 msel0src msel0 50
 Vmsel1 msel1src 0 {msel1v*vdd}
 Rmsel1 msel1src msel1 50
+Cwin    in    0 {0.15f*wire_scale}
+Cwmsel0 msel0 0 {0.15f*wire_scale}
+Cwmsel1 msel1 0 {0.15f*wire_scale}
 
 Xbuf    vaux 0 in divclk kbs_phase_buf
 Xdiv2   vdd  0 divclk q qb kbs_div2
@@ -118,8 +122,9 @@ Xdiv789 vdd  0 q msel0 msel1 fb div_clk kbs_div789
 
 * loads: detector held off, logic input
 Xpfd    vaux 0 0 0 fb up upb dn dnb kbs_pfd
-Nlogp   logic div_clk vaux vaux pmos_lvt nfin=2 l=21n
+Nlogp   logic div_clk vaux vaux pmos_lvt nfin=2 l=21n   $ logic counter input
 Nlogn   logic div_clk 0    0    nmos_lvt nfin=2 l=21n
+Cwlogic logic 0 {0.15f*wire_scale}
 
 * Forced start. div2 starts with q low so that its first divclk edge is the
 * counter's first clock, and every node that a clock edge samples is set to
@@ -219,8 +224,8 @@ let failures = 0
 let power    = 0
 let best     = -1
 let run      = 0
-let step     = 3
-let phase    = 1
+let step     = 6
+let phase    = 2
 let check    = 0
 let done     = 0
 let kind     = 0
@@ -330,29 +335,16 @@ while done eq 0
     let failures = failures + (good eq 0)
   end
 
-  * Sweep: up from 1.15 times the ring's top while M = 8 counts, down from
-  * 1.00 if 1.15 fails, then the other two moduli at the result. A failure
-  * there moves the result one step down.
-  if (kind eq 2)*(phase eq 1)
+  * Sweep: down from 2.5 times the ring's top until M = 8 counts, then the
+  * other two moduli at that point. A failure there moves the result one
+  * step down. Starting at the top needs a single sweep run wherever the
+  * divider passes there.
+  if (kind eq 2)*(phase eq 2)
     if good
-      let best = step
-      let step = step + 1
-      if step gt 6
-        let step  = 6
-        let phase = 3
-      end
+      let best  = step
+      let phase = 3
     else
-      let step  = step - 1
-      let phase = 2 + (best ge 0)
-    end
-  else
-    if (kind eq 2)*(phase eq 2)
-      if good
-        let best  = step
-        let phase = 3
-      else
-        let step = step - 1
-      end
+      let step = step - 1
     end
   end
   if kind eq 3

@@ -6,6 +6,7 @@ kobringspine loop filter OTA testbench
 .include cells/kbs_bias.sp
 .include cells/kbs_cp.sp
 .include cells/kbs_lf.sp
+.include cells/kbs_ring_stage.sp
 
 .option method=trap
 
@@ -16,6 +17,7 @@ kobringspine loop filter OTA testbench
 Vbias  vddb  0 {vdd}
 Vlf    vddlf 0 {vdd}
 Vcp    vddcp 0 {vdd}
+Vring  vddr  0 {vdd}
 Vol    vddol 0 {vdd}
 
 * ----------------------------------------------------------------------------
@@ -30,10 +32,15 @@ Xbias vddb 0 vddb vbn vbp vbnc vbpc kbs_bias
 
 Vpresrc presrc 0 PWL(0 0 2n 0 2.02n {vdd})
 Rpre    presrc preset 50
+Vstep   step   0      PULSE(0 1 1.995n 2p 2p 1p 5p 21)   $ step guard, see the transient
 Vensrc  ensrc  0 {vdd}
 Ren     ensrc  en 50
 Vvssrc  vssrc  0 0
 Rvsel   vssrc  vsel 50
+
+Cwpreset preset 0 {0.15f*wire_scale}
+Cwen     en     0 {0.15f*wire_scale}
+Cwvsel   vsel   0 {0.15f*wire_scale}
 
 * ----------------------------------------------------------------------------
 * Integrator connection
@@ -41,16 +48,20 @@ Rvsel   vssrc  vsel 50
 
 Xlp vddlf 0 in vctrl vref preset vsel en vbn vbp kbs_lf
 
-* pump enabled and idle, all legs on
+* pump idle with all legs on, held off during preset as the logic holds it
 * Its replica follower takes vdd/2 from a source of its own, because the
 * loop-gain stimulus on vref would otherwise reach in through the dump node.
 Vhigh  high   0 {vdd}
+Vcpen  cpen   0 0
 Vrefcp vrefcp 0 {vdd/2}
-Xcp vddcp 0 high 0 high 0 high in vrefcp high high high high high high
+Xcp vddcp 0 cpen 0 high 0 high in vrefcp high high high high high high
 +   vbn vbp vbnc vbpc kbs_cp
 
-* ring footers
-Cring vctrl 0 1f
+* ring footers, four stages held static
+Xst1 vddr 0 vctrl 0 high sp1 sn1 0 0 0 kbs_ring_stage
+Xst2 vddr 0 vctrl 0 high sp2 sn2 0 0 0 kbs_ring_stage
+Xst3 vddr 0 vctrl 0 high sp3 sn3 0 0 0 kbs_ring_stage
+Xst4 vddr 0 vctrl 0 high sp4 sn4 0 0 0 kbs_ring_stage
 
 * The 1 Mohm path sets the integrator's DC point against leakage into in,
 * and is open next to R1 C1 for every frequency of interest. The 1 F
@@ -66,6 +77,11 @@ Cinj  inj vref 1
 * ----------------------------------------------------------------------------
 * Open-loop copy, inverting input driven
 * ----------------------------------------------------------------------------
+
+* The copy's output carries no ring footers. Its figures are taken at DC,
+* where the footers draw only gate leakage, and with them on this output the
+* transient at ff needed about 20 Newton iterations a step and did not end
+* within 20 CPU minutes.
 
 Xol vddol 0 inol vctrlol vrefol preol vsel en vbn vbp kbs_lf
 Vpreol preol 0 0
@@ -83,6 +99,7 @@ let supply = v(vddlf)
 let vref_v = v(vref)
 let vhigh_step_mv = 1000*(v(xlp.vhigh)-v(vref))
 let power_uw = -1e6*i(vlf)*supply
+set vsupply = "$&supply"
 let level = supply/2
 set vmid = "$&level"
 let level = supply-0.18
@@ -100,8 +117,12 @@ echo "power_uw = $&power_uw"
 * ----------------------------------------------------------------------------
 
 * The transient runs ahead of the sweeps. Run after them, the ff corner
-* stalled on steps of a few fs.
-tran 1p 100n 0 5p
+* stalled on steps of a few fs. Step limits of 1, 5, 20 and 50 ps gave the
+* same settling time at ss within 1 ps, so the largest is used. Vstep's
+* breakpoints hold the step near 1 ps through the preset edge, because a
+* step of several ps inside a fast edge can make the kit model return NaN
+* at ff.
+tran 1p 100n 0 50p
 let tend = time[length(time)-1]
 let error = abs(v(vctrl)-v(vref))
 meas tran preset_edge when v(preset)=$vmid rise=1
@@ -115,10 +136,12 @@ if tend > 99.9e-9
 end
 
 * ----------------------------------------------------------------------------
-* Transfer curve and output range
+* Transfer curve and output range, pump enabled from here on
 * ----------------------------------------------------------------------------
 
-dc vinol $sweeplow $sweephigh 20u
+alter vcpen dc = $vsupply
+
+dc vinol $sweeplow $sweephigh 50u
 let slope = deriv(v(vctrlol))
 let slope_db = db(abs(slope))
 meas dc out_high_v find v(vctrlol) when slope_db=30 rise=1

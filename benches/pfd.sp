@@ -3,6 +3,7 @@ kobringspine phase-frequency detector testbench
 * pfd.sp  Gain, reset pulse, skew and power of kbs_pfd
 * ============================================================================
 
+.include cells/kbs_bias.sp
 .include cells/kbs_pfd.sp
 .include cells/kbs_cp.sp
 
@@ -30,9 +31,11 @@ Vpump  vddp   0 {vdd}
 
 Vref   refsrc 0 PULSE(0 {vdd} 1n 20p 20p 1980p 4n)
 Rref   refsrc ref 50
+Cwref  ref    0   {20f*wire_scale}     $ 100 um route from the macro edge
 
 Ven    ensrc  0 PWL(0 0 {enrise} 0 {enrise+20p} {vdd})
 Ren    ensrc  en  50
+Cwen   en     0   {0.15f*wire_scale}
 
 * inverted, since the divider stand-in inverts
 Vfb    fbsrc  0 PWL(0 {vdd}
@@ -44,10 +47,12 @@ Vfb    fbsrc  0 PWL(0 {vdd}
 + {(21000+5+fbshift)*1e-12} {vdd} {(21020+5+fbshift)*1e-12} 0 {(23000+5+fbshift)*1e-12} 0 {(23020+5+fbshift)*1e-12} {vdd}
 + {(25000-5+fbshift)*1e-12} {vdd} {(25020-5+fbshift)*1e-12} 0)
 Rfb    fbsrc  fbdrv 50
+Cwfbdrv fbdrv 0   {0.15f*wire_scale}
 
 * divider output stage
-Nmp_fb fb fbdrv vddf vddf pmos_lvt nfin=4 l=21n
+Nmp_fb fb fbdrv vddf vddf pmos_lvt nfin=4 l=21n   $ output inverter of kbs_div789
 Nmn_fb fb fbdrv 0    0    nmos_lvt nfin=4 l=21n
+Cwfb   fb 0     {0.15f*wire_scale}
 
 * ----------------------------------------------------------------------------
 * Detector and pump
@@ -55,20 +60,11 @@ Nmn_fb fb fbdrv 0    0    nmos_lvt nfin=4 l=21n
 
 Xpfd vdd 0 en ref fb up upb dn dnb kbs_pfd
 
-* pump at code 18, out held at vref
+* pump at code 18 on its own supply with its bias, out held at vref
 Vvref  vref   0 {vdd/2}
 Vout   out    0 {vdd/2}
+Xbias vddp 0 vddp vbn vbp vbnc vbpc kbs_bias
 Xcp vddp 0 vddp up upb dn dnb out vref 0 vddp 0 0 vddp 0 vbn vbp vbnc vbpc kbs_cp
-
-* pump bias, 10 uA references
-Ibn     vddp vbn  10u
-Ibnc    vddp vbnc 10u
-Ibp     vbp  0    10u
-Ibpc    vbpc 0    10u
-Nmn_bn  vbn  vbn  0    0    nmos_lvt nfin=2 l=42n
-Nmn_bnc vbnc vbnc 0    0    nmos_lvt nfin=1 l=84n
-Nmp_bp  vbp  vbp  vddp vddp pmos_lvt nfin=2 l=42n
-Nmp_bpc vbpc vbpc vddp vddp pmos_lvt nfin=1 l=84n
 
 * ----------------------------------------------------------------------------
 * Measurement

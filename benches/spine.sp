@@ -29,41 +29,49 @@ Vpi   vddpi 0 {vdd}
 
 Vsrc0  src0 0     PULSE(0 {vdd} 100p 20p 20p 105p 250p)
 Rsrc0  src0 in0   50
+Cwin0  in0  0     {0.15f*wire_scale}
 Xbuf0  vddph 0 in0 ph0  kbs_phase_buf
 Xdiv0  vddph 0 ph0 div0 kbs_phase_buf
 
 Vsrc1  src1 0     PULSE(0 {vdd} {100p+1*31.25p} 20p 20p 105p 250p)
 Rsrc1  src1 in1   50
+Cwin1  in1  0     {0.15f*wire_scale}
 Xbuf1  vddph 0 in1 ph1  kbs_phase_buf
 Xdiv1  vddph 0 ph1 div1 kbs_phase_buf
 
 Vsrc2  src2 0     PULSE(0 {vdd} {100p+2*31.25p} 20p 20p 105p 250p)
 Rsrc2  src2 in2   50
+Cwin2  in2  0     {0.15f*wire_scale}
 Xbuf2  vddph 0 in2 ph2  kbs_phase_buf
 Xdiv2  vddph 0 ph2 div2 kbs_phase_buf
 
 Vsrc3  src3 0     PULSE(0 {vdd} {100p+3*31.25p} 20p 20p 105p 250p)
 Rsrc3  src3 in3   50
+Cwin3  in3  0     {0.15f*wire_scale}
 Xbuf3  vddph 0 in3 ph3  kbs_phase_buf
 Xdiv3  vddph 0 ph3 div3 kbs_phase_buf
 
 Vsrc4  src4 0     PULSE(0 {vdd} {100p+4*31.25p} 20p 20p 105p 250p)
 Rsrc4  src4 in4   50
+Cwin4  in4  0     {0.15f*wire_scale}
 Xbuf4  vddph 0 in4 ph4  kbs_phase_buf
 Xdiv4  vddph 0 ph4 div4 kbs_phase_buf
 
 Vsrc5  src5 0     PULSE(0 {vdd} {100p+5*31.25p} 20p 20p 105p 250p)
 Rsrc5  src5 in5   50
+Cwin5  in5  0     {0.15f*wire_scale}
 Xbuf5  vddph 0 in5 ph5  kbs_phase_buf
 Xdiv5  vddph 0 ph5 div5 kbs_phase_buf
 
 Vsrc6  src6 0     PULSE(0 {vdd} {100p+6*31.25p} 20p 20p 105p 250p)
 Rsrc6  src6 in6   50
+Cwin6  in6  0     {0.15f*wire_scale}
 Xbuf6  vddph 0 in6 ph6  kbs_phase_buf
 Xdiv6  vddph 0 ph6 div6 kbs_phase_buf
 
 Vsrc7  src7 0     PULSE(0 {vdd} {100p+7*31.25p} 20p 20p 105p 250p)
 Rsrc7  src7 in7   50
+Cwin7  in7  0     {0.15f*wire_scale}
 Xbuf7  vddph 0 in7 ph7  kbs_phase_buf
 Xdiv7  vddph 0 ph7 div7 kbs_phase_buf
 

@@ -7,18 +7,18 @@
 
 * control inverters
 Nmp_enb  enb     en      vdd   vdd pmos_lvt nfin=1   l=21n  $ minimum, gate loads only
-Nmn_enb  enb     en      vss   vss nmos_lvt nfin=1   l=21n
-Nmp_vsb  vselb   vsel    vdd   vdd pmos_lvt nfin=1   l=21n
-Nmn_vsb  vselb   vsel    vss   vss nmos_lvt nfin=1   l=21n
-Nmp_prb  presetb preset  vdd   vdd pmos_lvt nfin=1   l=21n
-Nmn_prb  presetb preset  vss   vss nmos_lvt nfin=1   l=21n
+Nmn_enb  enb     en      vss   vss nmos_lvt nfin=1   l=21n  $ minimum
+Nmp_vsb  vselb   vsel    vdd   vdd pmos_lvt nfin=1   l=21n  $ minimum, drives two switch gates
+Nmn_vsb  vselb   vsel    vss   vss nmos_lvt nfin=1   l=21n  $ minimum
+Nmp_prb  presetb preset  vdd   vdd pmos_lvt nfin=1   l=21n  $ minimum, preset changes only between counts
+Nmn_prb  presetb preset  vss   vss nmos_lvt nfin=1   l=21n  $ minimum
 
 * local bias
 * The tail and the output sink need a gate well below vbn to stay saturated
 * at 0.13 V, so vbp feeds a wide low-density diode of their own and vbn is
 * not used.
 Nmp_bias pbias   vbp     vdd   vdd pmos_lvt nfin=4   l=42n  $ 20 uA from the 10 uA unit
-Nmp_bsw  nbias   enb     pbias vdd pmos_lvt nfin=8   l=21n  $ 70 mV drop at 20 uA
+Nmp_bsw  nbias   enb     pbias vdd pmos_lvt nfin=8   l=21n  $ 70 to 80 mV drop at 20 uA
 Nmn_dio  nbias   nbias   vss   vss nmos_lvt nfin=20  l=42n  $ 1 uA a fin, vdsat near 0.1 V
 Nmn_off  nbias   enb     vss   vss nmos_lvt nfin=1   l=21n  $ holds the gate line low only
 
@@ -26,15 +26,15 @@ Nmn_off  nbias   enb     vss   vss nmos_lvt nfin=1   l=21n  $ holds the gate lin
 * The pair runs in weak inversion at 0.15 uA a fin, so its sources sit near
 * 0.14 V with the gates at vdd/2, which leaves the tail its headroom.
 Nmn_in1  d1      in      tail  vss nmos_lvt nfin=200 l=42n  $ 2 L for offset and flicker
-Nmn_in2  o1      ref     tail  vss nmos_lvt nfin=200 l=42n
+Nmn_in2  o1      ref     tail  vss nmos_lvt nfin=200 l=42n  $ matches Nmn_in1
 Nmn_tail tail    nbias   vss   vss nmos_lvt nfin=60  l=42n  $ 60 uA
 Nmp_ld1  d1      d1      vdd   vdd pmos_lvt nfin=30  l=42n  $ 1 uA a fin
-Nmp_ld2  o1      d1      vdd   vdd pmos_lvt nfin=30  l=42n
+Nmp_ld2  o1      d1      vdd   vdd pmos_lvt nfin=30  l=42n  $ matches Nmp_ld1
 
 * output stage
 Nmp_drv  out     o1      vdd   vdd pmos_lvt nfin=200 l=42n  $ 200 uA at the density of the loads
-Nmn_snk  out     nbias   vss   vss nmos_lvt nfin=200 l=42n  $ 200 uA, near the largest trimmed pump current
-Cc       o1      cz      {150f*cscale}                      $ unity gain above 300 MHz at ss
+Nmn_snk  out     nbias   vss   vss nmos_lvt nfin=200 l=42n  $ 200 uA, over 2.5 times the largest trimmed pump current
+Cc       o1      cz      {150f*cscale}                      $ 69 degrees of phase margin at ss
 Rz       cz      out     {1k*rscale}                        $ zero in the left half plane
 
 * references, vhigh 60 mV above vref at 0.7 V
@@ -44,10 +44,10 @@ Rbot     vref    vss     {10k*rscale}
 
 * reference select, vsel high picks vhigh
 Nmn_srf  ref     vselb   vref  vss nmos_lvt nfin=4   l=21n  $ 2 kohm with the pmos, below the divider's 5 kohm
-Nmp_srf  ref     vsel    vref  vdd pmos_lvt nfin=4   l=21n
-Nmn_shi  ref     vsel    vhigh vss nmos_lvt nfin=4   l=21n
-Nmp_shi  ref     vselb   vhigh vdd pmos_lvt nfin=4   l=21n
-Cref     ref     vss     {1p*cscale}                        $ filters the divider's noise, 7 ns
+Nmp_srf  ref     vsel    vref  vdd pmos_lvt nfin=4   l=21n  $ pair of Nmn_srf
+Nmn_shi  ref     vsel    vhigh vss nmos_lvt nfin=4   l=21n  $ as the vref switch
+Nmp_shi  ref     vselb   vhigh vdd pmos_lvt nfin=4   l=21n  $ as the vref switch
+Cref     ref     vss     {2p*cscale}                        $ filters the divider's noise, 14 ns
 
 * loop filter
 R1       out     mid     {r1*rscale}
@@ -62,7 +62,7 @@ C3       vctrl   vss     {c3*cscale}
 
 * preset, shorts C1
 Nmn_pre  mid     preset  in    vss nmos_lvt nfin=60  l=21n  $ 30 pF to 1 mV in 42 ns at ss
-Nmp_pre  mid     presetb in    vdd pmos_lvt nfin=60  l=21n
+Nmp_pre  mid     presetb in    vdd pmos_lvt nfin=60  l=21n  $ pair of Nmn_pre
 
 * wire
 Cwenb     enb     vss {0.15f*wire_scale}

@@ -209,20 +209,19 @@ Row                      Limit           tt      ss      ff         Run
 pump_mismatch            <= 2 %          0.29    1.18    0.23       pump bench
 pump_output_resistance   >= 100 kOhm     2049    1011    1794       pump bench
 detector_offset          <= 5 ps         2.13    2.27    2.58       detector bench
-pfd_reset_pulse          >= 30 ps        39.2    52.3    31.3       pfd bench
+pfd_reset_pulse          >= 30 ps        39.3    52.5    31.4       pfd bench
 pfd_enable               0 pulses        0       0       0          pfd bench
 bias_startup             1               1       1       1          bias bench
 ring_startup             0 failures      0       0       0          ring bench
 divider_counts           0 errors        0       0       0          divider bench
 divider_self_start       0 failures      0       0       0          divider bench
-ota_gain                 >= 35 dB        65.9    59.8    68.9       ota bench
-ota_gain_range           >= 35 dB        62.4    55.9    65.7       ota bench
-ota_gain_range_high      >= 35 dB        60.6    53.1    64.7       ota bench
-preset_hold              <= 1 mV         0.080   0.120   no run     hold bench
+ota_gain                 >= 35 dB        65.6    59.0    68.8       ota bench
+ota_gain_range           >= 35 dB        62.1    55.2    65.5       ota bench
+ota_gain_range_high      >= 35 dB        60.1    51.8    64.5       ota bench
+preset_hold              <= 1 mV         0.086   0.149   0.057      hold bench
 =======================  ==============  ======  ======  =========  ==============
 
-Every figure of this table is from the schematic. The hold bench stops at ff
-with a time step too small at the reference pin.
+Every figure of this table is from the schematic.
 
 The detector bench drives detector, pump (code 26) and filter with a
 reference and an fb whose spacing moves by 4 ps a cycle from -14 to +34 ps,

@@ -118,6 +118,18 @@ and with gear. With reltol = 1e-4 the loop deck passed its first 0.6 ns,
 and the loop bench sets that tolerance at ff, but the whole run still
 stopped at 5.1 ns at the same pin. The hold bench stops there too. Not fixed.
 
+The cause was found later. Every node turns NaN inside a fast edge, and
+ngspice then names the first free node. A deck of the fb driver and the
+detector's input inverter alone (five devices, 50 ohm, 20 ps edges) stopped
+the same way at every corner at step limits of 5 ps and more, and ran at 1
+and 2 ps. With the gate-tunnelling current turned off (igcmod = 0) in copies
+of the kit's model cards it ran at every corner with trap and gear at 100
+and 500 ps, and with that current left on in any single device it stopped
+again. The NaN therefore comes from that part of the BSIM-CMG evaluation, at
+a step of several ps inside an edge. Where it strikes moves with any change
+of step, edge or load. The settling run and the loop bench's block runs use
+2 ps at every corner and reached their end at ff.
+
 3.7 Control voltage moved during the open-loop start
 ----------------------------------------------------
 
@@ -297,6 +309,35 @@ nominal alignment.
   tap, because each of the six inverter stages keeps 0.25 to 0.4 ps under a
   20 mV offset per instance. The spine's share is 1.65 ps with the ring's
   6-fin phase buffer against 0.8 ps, so the phase-spacing row stays open.
+
+4.6 Loop filter and its benches
+-------------------------------
+
+* The hold bench at ff stopped 12.5 ps into the first fb edge (3.6). Its fb
+  net and every 50 ohm input net of the block benches lacked the wire load.
+  Every bench net now carries 0.15 fF times wire_scale and the reference pin
+  its 20 fF route. The hold bench still stopped at ff at step limits of 100
+  and 200 ps (15th fb edge). At 50 ps it ran 1.02 us at every corner, and at
+  ff also with the fb edges moved by 70 ps, with doubled wire and with gear.
+  The bias bench stopped at ff on its second en edge after the pump's
+  redesign. The bias and OTA benches, which have few fast edges, now hold the
+  step near 1 ps through each edge with the breakpoints of an unconnected
+  pulse source. A retry inside a deck can't help, because signoff voids a
+  run in which a transient aborts.
+* The hold bench took 15 CPU minutes at ss with a 5 ps step limit over
+  1.2 us. It runs 1.02 us at 50 ps in 3 to 4 CPU minutes at every corner.
+* The hold and OTA benches loaded vctrl with an ideal 1 fF for the ring's
+  footers. Both now load it with four kbs_ring_stage instances held static.
+  With footers also on the OTA bench's open-loop copy, the transient at ff
+  needed about 20 Newton iterations a step and did not end within 20 CPU
+  minutes. That copy gives DC gains, where the footers draw only gate
+  leakage, so it carries none.
+* The switch of the filter's local bias (Nmp_bsw) had 2 fins and dropped
+  0.17 to 0.21 V at 20 uA, not the 50 mV of its comment, and the OTA tail ran
+  at 44 to 62 uA against 60 uA. With 8 fins it drops 70 to 80 mV and the
+  tail runs at 51 to 65 uA.
+* The divider bench swept up from 1.15 to 2.5 times the ring's top in four
+  runs. It now starts at 2.5 times and steps down only on a failure.
 
 5. Mismatch bench
 =================
