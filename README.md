@@ -67,7 +67,8 @@ and the CPU time of each corner: 2039 s at tt with the whole-IP power run
 beside the settling run, 1376 s at ss and 1451 s at ff.
 
 The project's own block rows, from the same benches, are listed in the
-datasheet.
+datasheet. The whole `make test` on a clean clone took 37 minutes of wall
+time and 181 CPU minutes on 8 cores, as `.ci/run` prints.
 
 ## Use
 
