@@ -9,7 +9,7 @@ CONFIG  := signoff/kobringspine.toml
 TT      := tt_0p70v_25c
 RUNPATH := PATH=$(CURDIR)/$(VENV)/bin:$$PATH
 
-.PHONY: setup loop test unit signoff pending slice lock-full wire2 sensitivity plots clean
+.PHONY: setup loop test unit signoff pending slice lock-full wire2 sensitivity plots clean crossings
 
 # ----------------------------------------------------------------------------
 # Set-up
@@ -68,6 +68,45 @@ wire2: setup
 # one 20 mV offset at a time on a ring stage, a phase buffer and a far chain
 sensitivity: setup
 	$(RUNPATH) signoff sim $(CONFIG) sensitivity --corner $(TT)
+
+# block benches at the crossings of process, temperature and passives, two
+# runs at a time, each timed on its own
+crossings: SHELL := /bin/bash
+crossings: CROSSINGS := ss_0p665v_m20c ff_0p665v_105c ss_0p665v_105c_rc0p8 ff_0p735v_m20c_rc1p2
+crossings: BLOCKS := ring divider pfd pump bias ota hold detector spine
+crossings: setup
+	rm -rf build/crossings build/crossings.txt
+	mkdir -p build/crossings
+	for corner in $(CROSSINGS); do for bench in $(BLOCKS); do echo $$bench $$corner; done; done | \
+	xargs -P 2 -L 1 bash -c 'run=build/crossings/$$1.$$2; TIMEFORMAT="%U %S"; \
+	  { time $(RUNPATH) signoff sim studies/crossings.toml $$1 --corner $$2 --out $$run > $$run.log 2>&1; \
+	    echo $$? > $$run.rc; } 2> $$run.cpu' crossing
+
+# signoff's summary cuts long figure lists, so every figure is taken from the
+# run's own log, and none from a run that signoff voided
+	@failed=0; total=0; \
+	for corner in $(CROSSINGS); do for bench in $(BLOCKS); do \
+	  run=build/crossings/$$bench.$$corner; \
+	  echo "# signoff sim studies/crossings.toml $$bench --corner $$corner (schematic)"; \
+	  cat $$run.log; \
+	  if head -1 $$run.log | grep -q -E "^$$bench $$corner: [A-Za-z_][A-Za-z0-9_]*="; then \
+	    grep -h -E '^[A-Za-z_][A-Za-z0-9_]* = [-+0-9.eE]+$$' $$run/spec/$$bench/$$corner/run.log | \
+	      sed "s/^/$$bench $$corner: /"; \
+	  else \
+	    echo "$$bench $$corner: run voided, no figure taken"; \
+	  fi; \
+	  cpu=$$(awk '{ printf "%.1f", $$1 + $$2 }' $$run.cpu); \
+	  total=$$(awk -v a=$$total -v b=$$cpu 'BEGIN { printf "%.1f", a + b }'); \
+	  echo "$$bench $$corner: cpu_s = $$cpu"; \
+	  if [ "$$(cat $$run.rc)" != 0 ] || grep -q -E '^row [^,]*, (not|un|miss)' $$run.log; then \
+	    echo "$$bench $$corner: FAILED (signoff sim exit $$(cat $$run.rc))"; failed=1; \
+	  fi; \
+	  echo; \
+	done; done > build/crossings.txt; \
+	echo "crossings: cpu_s = $$total" >> build/crossings.txt; \
+	grep -E 'FAILED|^crossings:' build/crossings.txt; \
+	echo "figures in build/crossings.txt"; \
+	exit $$failed
 
 # datasheet plots from the last sign-off run
 plots: setup
