@@ -109,8 +109,9 @@ that everything that failed is listed in `signoff/pending`.
 | Folder | Contents |
 |---|---|
 | `cells` | One subcircuit a file: ten leaf cells and the parents kbs_ring, kbs_spine, kbs_pll, kbs_top |
-| `benches` | ngspice decks of the block benches, the loop deck and the development deck |
+| `benches` | ngspice decks of the block benches, the settling and whole-IP loop decks, the mismatch deck and the development deck |
 | `model` | Loop model, waveform measurements and the model and loop bench script |
 | `signoff` | Locked limits copy, configuration, open items |
+| `studies` | Configuration of the crossings run outside CI |
 | `tests` | pytest, `tests/cases` for own inputs |
 | `doc` | Datasheet, design review table, design notes |
