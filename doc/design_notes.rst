@@ -206,16 +206,17 @@ gain, and prints both frequencies.
 
 With the settling run started cleanly, the loop locked at tt but settled
 about three times slower than the model, and still sat 12 ps off after 26
-reference cycles. A bench of detector, pump and filter with a fixed phase
-error (fb 40 ps late, code 26) showed why. The OTA can't follow a pump
+reference cycles. A development deck of detector, pump and filter with a
+fixed phase error (fb 40 ps late, code 26), not kept in the project, showed
+why; the detector bench now measures the same charge. The OTA can't follow a pump
 pulse of 40 to 80 ps, so the virtual ground fell by 90 mV on every pulse,
 which is outside the linear range of its weak-inversion input pair. The
 proportional bump on vctrl was half of Q R1, and the net charge per cycle
 was 0.84 of the pump current times the error. A 200 fF capacitor now holds
 the virtual ground (within 7 mV of a pulse), and 100 fF across R1 keeps the
-OTA loop flat with it (the pole of R1 and Cf lies near 340 MHz, a small-
-signal check of the filter's transimpedance gave 3 to 4 degrees of extra
-lag at 10 MHz). The same bench then gave a charge of 26.5 uA times the
+OTA loop flat with it (the pole of R1 and Cf lies near 340 MHz, and a
+small-signal calculation of the filter's transimpedance with a single-pole
+OTA gave 3 to 4 degrees of extra lag at 10 MHz). The same bench then gave a charge of 26.5 uA times the
 error, against 26.3 uA of pump current, and a zero crossing 3 ps from the
 nominal alignment.
 

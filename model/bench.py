@@ -333,7 +333,7 @@ def power_deck(corner, band, trim, N, nodes, tclose, folder):
     return deck, tstop
 
 
-def checked(name, text, tstop, folder=None):
+def checked(name, text, tstop):
     found = spice.figures(text)
     reached, = spice.require(found, ["tstop_reached"], name)
     if reached < tstop - 1e-12:
