@@ -9,7 +9,7 @@ CONFIG  := signoff/kobringspine.toml
 TT      := tt_0p70v_25c
 RUNPATH := PATH=$(CURDIR)/$(VENV)/bin:$$PATH
 
-.PHONY: setup loop test unit signoff pending slice lock-full wire2 sensitivity plots clean crossings
+.PHONY: setup loop test unit signoff pending slice lock-full wire2 sensitivity plots clean crossings logic pll-cases
 
 # ----------------------------------------------------------------------------
 # Set-up
@@ -20,6 +20,9 @@ setup: $(VENV)/.installed
 $(VENV)/.installed: requirements.txt
 	@command -v ngspice >/dev/null || { echo "ngspice is not installed"; exit 1; }
 	@command -v signoff >/dev/null || { echo "signoff is not installed"; exit 1; }
+	@for tool in verilator iverilog vvp; do \
+	  command -v $$tool >/dev/null || { echo "$$tool is not installed"; exit 1; }; \
+	done
 	$(PYTHON) -m venv $(VENV)
 	$(PY) -m pip install --quiet --disable-pip-version-check -r requirements.txt
 	touch $@
@@ -46,6 +49,19 @@ signoff: setup
 pending:
 	@echo "Open items (signoff/pending):"
 	@cat signoff/pending
+
+# ----------------------------------------------------------------------------
+# Calibration logic: testbench cases and reset test
+# ----------------------------------------------------------------------------
+
+logic: setup
+	$(RUNPATH) signoff sim $(CONFIG) logic
+	$(RUNPATH) signoff sim $(CONFIG) reset
+
+# parameter files of the logic testbench, from the model bench at tt
+pll-cases: setup
+	$(RUNPATH) signoff sim $(CONFIG) model --corner $(TT)
+	$(PY) tests/cases/make_pll_cases.py build/signoff/kobringspine.sim.model/spec/model/$(TT)/pll_params.txt
 
 # ----------------------------------------------------------------------------
 # Studies outside CI

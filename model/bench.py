@@ -16,8 +16,10 @@ import numpy as np
 
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
 
+from model import logic                     # noqa: E402
 from model import loop_model as lm          # noqa: E402
 from model import measure                   # noqa: E402
+from model import pll_params                # noqa: E402
 from model import spice                     # noqa: E402
 from model.spice import ROOT, SimulationError   # noqa: E402
 
@@ -25,7 +27,8 @@ FREF          = lm.FREF_HZ
 N_CHANNELS    = (14, 16, 18)
 MSEL          = {14: (0, 0), 16: (1, 0), 18: (0, 1)}   # (msel0, msel1)
 LOOP_N        = 16
-USABLE_MARGIN = 0.18      # usable control range: 0.18 V to vdd - 0.18 V
+WINDOW_NUM    = 17        # usable prediction: 17/6 table steps from vref
+WINDOW_DEN    = 6
 STEP_PS       = 50.0      # reference moved early when the loop closes
 SETTLE_CYCLES = 10        # reference cycles allowed for settling
 MEASURED      = 16        # reference cycles measured after settling
@@ -106,19 +109,25 @@ def gain_table(blocks):
     return table
 
 
-def choose_band(table, N, blocks, vdd):
-    """Band whose predicted lock voltage lies nearest vref, inside the usable range."""
-    target = lm.TABLE_CYCLES * N / lm.TABLE_N
+def choose_band(table, N):
+    """Band whose predicted lock voltage lies nearest vref, by the logic's rule.
+
+    The prediction is vref + (T - C_ref) / (C_high - C_ref) table steps, with
+    T = 2048 N / 16. The logic accepts at most 17/6 steps either way (vref
+    +- 0.17 V at the nominal 60 mV step), and the lower band wins a tie.
+    """
+    target = lm.TABLE_CYCLES * N // lm.TABLE_N
     best = None
-    for band, (count_ref, count_high) in table.items():
-        if count_high - count_ref <= 0:
+    for band in sorted(table):
+        count_ref, count_high = table[band]
+        difference = count_high - count_ref
+        if difference <= 0:
             continue
-        v_lock = blocks.vref + (target - count_ref) / (count_high - count_ref) \
-            * (blocks.vhigh - blocks.vref)
-        if not USABLE_MARGIN <= v_lock <= vdd - USABLE_MARGIN:
+        distance = abs(target - count_ref)
+        if distance * WINDOW_DEN > difference * WINDOW_NUM:
             continue
-        if best is None or abs(v_lock - blocks.vref) < abs(best[1] - blocks.vref):
-            best = (band, v_lock)
+        if best is None or distance * best[2] < best[1] * difference:
+            best = (band, distance, difference)
     if best is None:
         raise SimulationError(f"no band predicts lock inside the usable range at N = {N}")
     return best[0]
@@ -133,20 +142,34 @@ def filter_values(corner):
 
 def loop_parameters(corner, blocks, N, K):
     table = gain_table(blocks)
-    band = choose_band(table, N, blocks, corner.vdd)
+    band = choose_band(table, N)
     trim = lm.trim_code(K, N, *table[band])
+    return band, trim, parameters_for(corner, blocks, N, band, trim)
+
+
+def parameters_for(corner, blocks, N, band, trim):
     values = filter_values(corner)
-    params = lm.LoopParameters(
+    return lm.LoopParameters(
         N=N, Icp=trim * blocks.i_unit,
         R1=values["r1"], C1=values["c1"], R3=values["r3"], C3=values["c3"],
         A0=blocks.A0, Rout=blocks.Rout, vref=blocks.vref,
         curve=blocks.curves[band])
-    return band, trim, params
 
 
 # ----------------------------------------------------------------------------
 # Model mode
 # ----------------------------------------------------------------------------
+
+def write_pll_params(path, corner, blocks):
+    """Fitted parameters of this corner for the behavioural PLL of the logic."""
+    values = filter_values(corner)
+    defaults = lm.LoopParameters()
+    pll_params.write(path, blocks.curves, fref=FREF, vdd=corner.vdd,
+                     vref=blocks.vref, vhigh=blocks.vhigh, i_unit=blocks.i_unit,
+                     r1=values["r1"], c1=values["c1"], r3=values["r3"],
+                     c3=values["c3"], a0=blocks.A0, rout=blocks.Rout,
+                     t_reset=defaults.t_reset, dn_ratio=defaults.dn_ratio)
+
 
 def model_mode(corner):
     blocks = read_blocks(run_blocks(corner))
@@ -155,8 +178,22 @@ def model_mode(corner):
     print(f"ota_gain = {blocks.A0:.2f}")
     values = filter_values(corner)
     print(f"epsilon_rad_s = {lm.epsilon(blocks.A0, blocks.Rout, values['r1'], values['c1']):.2f}")
+
+    # codes and lock time from the RTL around the behavioural PLL
+    params_file = corner.folder / "pll_params.txt"
+    write_pll_params(params_file, corner, blocks)
+    folder = corner.folder / "logic"
+    folder.mkdir(exist_ok=True)
+    codes, failed = logic.corner_codes(params_file, folder)
+    print(f"logic_corner_failures = {failed}")
+
     for N in N_CHANNELS:
-        band, trim, params = loop_parameters(corner, blocks, N, K)
+        band, trim = int(codes[f"band_n{N}"]), int(codes[f"trim_n{N}"])
+        own_band, own_trim, _ = loop_parameters(corner, blocks, N, K)
+        if (own_band, own_trim) != (band, trim):
+            print(f"note: N = {N}: the logic chose band {band} trim {trim}, "
+                  f"the model's own rule band {own_band} trim {own_trim}")
+        params = parameters_for(corner, blocks, N, band, trim)
         kvco = params.curve.kvco(params.v_lock)
         print(f"band_n{N} = {band}")
         print(f"trim_n{N} = {trim}")
@@ -169,7 +206,8 @@ def model_mode(corner):
         print(f"floquet_trimmed = {lm.floquet_trimmed(params):.6f}")
         print(f"floquet_max = {lm.floquet_max(params):.6f}")
         if N == 18:
-            print(f"lock_time_us = {lm.lock_time_us(params):.4f}")
+            print(f"lock_time_model_us = {lm.lock_time_us(params):.4f}")
+    print(f"lock_time_us = {codes['lock_time_us']:.4f}")
     print(f"cpu_s = {time.process_time() + spice.child_cpu_s():.1f}")
 
 

@@ -1,0 +1,97 @@
+# ============================================================================
+# test_logic_units.py  Trim divider and reset test of the calibration logic
+# ============================================================================
+
+import random
+import re
+import shutil
+import subprocess
+from pathlib import Path
+
+import pytest
+
+from model import loop_model as lm
+from model.logic import ROOT, RTL, LogicError, reset_mode
+
+
+def icarus(tmp_path, sources, name):
+    if shutil.which("iverilog") is None:
+        pytest.fail("iverilog is not installed")
+    image = tmp_path / f"{name}.vvp"
+    subprocess.run(["iverilog", "-g2012", "-o", str(image), *map(str, sources)],
+                   check=True, capture_output=True)
+    return image
+
+
+# ----------------------------------------------------------------------------
+# Trim divider
+# ----------------------------------------------------------------------------
+
+def test_trim_divider_matches_the_model_rule(tmp_path):
+    generator = random.Random(7)
+    vectors = [(329, 16, 184), (329, 18, 2), (1023, 18, 1), (1, 14, 16383),
+               (700, 16, 182), (329, 14, 300), (100, 16, 64), (96, 16, 64)]
+    vectors += [(generator.randrange(1, 1024), generator.choice((14, 16, 18)),
+                 generator.randrange(1, 600)) for _ in range(150)]
+    (tmp_path / "vectors.txt").write_text(
+        "".join(f"{k} {n} {d}\n" for k, n, d in vectors))
+    image = icarus(tmp_path, [ROOT / "tb" / "kbs_cal_trim_tb.sv",
+                              ROOT / "rtl" / "kbs_cal_trim.sv"], "trim")
+    run = subprocess.run(["vvp", "-n", str(image), f"+vectors={tmp_path / 'vectors.txt'}"],
+                         capture_output=True, text=True, check=True)
+    results = {}
+    for line in run.stdout.splitlines():
+        match = re.match(r"trim (\d+) (\d+) (\d+) = (\d+)", line)
+        if match:
+            k, n, d, code = map(int, match.groups())
+            results[(k, n, d)] = code
+    assert len(results) == len(set(vectors))
+    for (k, n, d), code in results.items():
+        assert code == lm.trim_code(k, n, 0, d), (k, n, d)
+
+
+def test_trim_rounds_half_up_and_clips():
+    # 100 * 16 / 64 = 25 exactly, 96 * 16 / 64 = 24, 2 * 18 / 8 = 4.5 goes up
+    assert lm.trim_code(100, 16, 0, 64) == 25
+    assert lm.trim_code(96, 16, 0, 64) == 24
+    assert lm.trim_code(2, 18, 0, 8) == 5
+    assert lm.trim_code(1023, 18, 0, 1) == 63
+    assert lm.trim_code(1, 14, 0, 16383) == 1
+
+
+# ----------------------------------------------------------------------------
+# Reset test
+# ----------------------------------------------------------------------------
+
+def test_reset_test_passes_the_logic(tmp_path, capsys):
+    reset_mode(tmp_path)
+    assert capsys.readouterr().out.strip() == "unknown_outputs = 0"
+
+
+def test_reset_test_catches_a_flop_without_reset(tmp_path, capsys, monkeypatch):
+    # Deliberate test bug: the lock output of the detector loses its reset.
+    source = (ROOT / "rtl" / "kbs_cal_lock_detector.sv").read_text()
+    patched = source.replace("      lock         <= 1'b0;\n      unlock_event <= 1'b0;\n    end else begin",
+                             "      unlock_event <= 1'b0;\n    end else begin", 1)
+    assert patched != source
+    copy = tmp_path / "rtl"
+    copy.mkdir()
+    for path in RTL:
+        (copy / path.name).write_text(path.read_text())
+    (copy / "kbs_cal_lock_detector.sv").write_text(
+        "// Deliberate test bug: lock is left out of the reset.\n" + patched)
+    monkeypatch.setattr("model.logic.RTL", sorted(copy.glob("kbs_cal*.sv")))
+    reset_mode(tmp_path)
+    count = int(capsys.readouterr().out.strip().split("=")[1])
+    assert count >= 1
+
+
+def test_reset_test_without_its_line_fails(tmp_path, monkeypatch):
+    bench = tmp_path / "tb"
+    bench.mkdir()
+    text = (ROOT / "tb" / "kbs_cal_reset_tb.sv").read_text()
+    (bench / "kbs_cal_reset_tb.sv").write_text(
+        text.replace('$display("unknown_outputs = %0d", unknown_outputs);', ""))
+    monkeypatch.setattr("model.logic.ROOT", tmp_path)
+    with pytest.raises(LogicError):
+        reset_mode(tmp_path)
