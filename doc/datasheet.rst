@@ -18,7 +18,7 @@ layout.
 ========
 
 The top cell kbs_top has the ports below. The codes and enables are driven by
-the calibration logic, which is not built yet, and are held by sources in the
+the calibration logic (section 8), and are held by sources in the transistor
 benches.
 
 =====================  =========  ===========================================
@@ -33,7 +33,7 @@ pump_en                input      PFD and pump enable, low whenever preset is
 preset, vsel           input      C1 short, and vref (low) or vhigh (high)
                                   as the filter's reference
 b0, b1, b2             input      band code, 0 fastest, 7 slowest
-trim0 .. trim5         input      pump current, code times 4 uA
+trim0 .. trim5         input      pump current, code times the pump unit
 msel0, msel1           input      divider modulus, see section 4
 div_clk                output     divided clock to the logic's Gray counter
 l0p0 .. l3p7           output     eight phases at each of lanes 0 to 3
@@ -137,24 +137,31 @@ frequency, so its margin is a lower bound.
 
 The model bench runs the ring, OTA and pump benches at the corner, fits each
 band with a tanh, takes epsilon from the OTA gain and the pump's output
-resistance, and chooses band and trim as the logic does. Its figures are
-given below over N = 14, 16 and 18.
+resistance, and takes band and trim from the RTL of the logic, run around a
+behavioural PLL with the corner's fitted parameters (section 8). Its figures
+are given below over N = 14, 16 and 18.
 
 =================  ============  =============  ==============  =============
 Row                Limit         tt             ss              ff
 =================  ============  =============  ==============  =============
-bandwidth          5 to 12 MHz   9.79 to 10.61  9.95 to 10.30   9.74 to 10.52
-peaking            <= 1.5 dB     0.82 to 0.88   0.64 to 0.66    1.19 to 1.27
-floquet_trimmed    <= 0.98       0.9664-0.9671  0.9781-0.9782   0.9354-0.9397
-floquet_range      < 0.9999      0.9704-0.9705  0.9797          0.9523-0.9528
-lock_time          <= 3 us       1.124          1.124           1.124
-Trim code          (1 to 63)     25 to 27       25 to 28        29 to 30
-Sampled bandwidth  (MHz)         10.01 to 10.88 10.12 to 10.47  10.03 to 10.88
-Sampled peaking    (dB)          0.79 to 0.85   0.62 to 0.64    1.13 to 1.21
+bandwidth          5 to 12 MHz   9.79 to 10.61  9.53 to 10.30   9.74 to 10.80
+peaking            <= 1.5 dB     0.82 to 0.88   0.64 to 0.68    1.16 to 1.27
+floquet_trimmed    <= 0.98       0.9664-0.9671  0.9780-0.9782   0.9354-0.9408
+floquet_range      < 0.9999      0.9704-0.9705  0.9797          0.9523-0.9529
+lock_time          <= 3 us       1.146          1.274           1.274
+Trim code          (1 to 63)     25 to 27       24 to 28        29 to 30
+Sampled bandwidth  (MHz)         10.01 to 10.88 9.68 to 10.47   10.03 to 11.18
+Sampled peaking    (dB)          0.79 to 0.85   0.62 to 0.66    1.10 to 1.21
 epsilon            (< 1e4 rad/s) 8.5            30.7            8.4
 =================  ============  =============  ==============  =============
 
-The rows bandwidth and peaking are the continuous-time figures of the
+Every figure of this table is from ``signoff sim`` of the bench ``model``
+(model, fitted to the schematic's block benches). lock_time is the time from
+the write of N = 18 to lock in the RTL (Verilator) around the behavioural PLL
+with the corner's fits. The model's own rule for the codes gave one trim code
+more at ss and N = 16 and one less at ff and N = 18, where the logic's counts
+of the behavioural PLL fall on the other side of a rounding step. The rows
+bandwidth and peaking are the continuous-time figures of the
 closed loop. The sampled figures beside them come from the loop linearised
 over one reference period, whose poles are the Floquet multipliers; that
 bandwidth lies 2 to 5% above the continuous one.
@@ -189,7 +196,8 @@ CPU time                 (s)           2039     1376     1451
 =======================  ============  =======  =======  =======
 
 Every figure of this table is from the schematic (``signoff sim`` of the
-bench ``loop``). At tt the fitted curve predicted 4.000 GHz at 0.3832 V,
+bench ``loop``). The bench takes band and trim from the model's own rule,
+which at ss gives trim 25 where the logic's counts give 24 (section 6.2). At tt the fitted curve predicted 4.000 GHz at 0.3832 V,
 where the ring ran at 4.0074 GHz, so the preset moved to 0.3821 V. Power
 comes from five reference cycles of the whole IP with spine and lane taps
 (lane loads on their own supply), started in lock beside the settling run.
@@ -286,3 +294,116 @@ kbs_tap           4        16/24-fin lane tap
 kbs_ring          92       four stages and sixteen phase buffers
 kbs_spine         256      32 repeaters and 32 taps with 64 wire capacitors
 ================  =======  ====================================================
+
+
+8. Calibration logic
+====================
+
+The calibration logic (rtl/, top module kbs_cal) runs on the reference
+clock. After reset it starts the bias, counts the ring's bands against the
+reference, chooses a band for the target N, trims the pump to the measured
+oscillator gain, closes the loop and watches lock. The divider output
+div_clk drives only a 14-bit Gray counter. Its value is sampled on the
+falling reference edge through two flip-flops, half a period from the locked
+edge.
+
+8.1 Sequence
+------------
+
+The steps of a cold start are listed below. The loop stays open with vctrl
+preset until the close, and the PFD and pump enables are low whenever preset
+is high, because both come from one flip-flop.
+
+==============  ==================================================  ===========
+Step            Action                                              Ref. cycles
+==============  ==================================================  ===========
+Start-up        bias_en, then lf_en with vctrl preset to vref       64 + 16
+Gain table      at N = 16, every band at vref and at vhigh, 16      16 x 2064
+                settling cycles and a 2048-cycle count each
+Band choice     band whose predicted lock voltage lies nearest      8
+                vref and within 17/6 table steps (0.17 V at the
+                nominal 60 mV step); a rising band only
+Confirm         128-cycle count at vref and the target N, within    136
+                2 counts of C_ref / N
+Trim            round(K N / (C_high - C_ref)), half up, 1 to 63     8
+Close           preset released, PFD and pump enabled, one edge     1
+Lock            4 windows of 32 cycles that count exactly 32        128
+==============  ==================================================  ===========
+
+A write of N repeats the steps from the band choice with the table in hand.
+A failed confirm, a loss of lock (any window off by one or more) and no lock
+within 2048 cycles of the close are failed tries, each followed by a new
+gain table, since a drifted ring would make the old table choose the same
+band again. The third failed try sets cal_fail and leaves the loop open at
+vref, and so does a band choice that finds no band. The try count clears
+after 8192 cycles of lock, at a start and at a write of N.
+
+8.2 Registers
+-------------
+
+The register block is an 8-bit port on the reference clock with the
+registers below. It takes writes from the third reference edge after reset.
+A write to an unused address, with a reserved bit set, with msel 11, with a
+band above 7, a trim of 0 or above 63, a window count of 0 or high TARGET
+bits above bit 1 is dropped whole and sets write_error.
+
+=======  ========  ===================================================  =====
+Address  Register  Fields                                               Reset
+=======  ========  ===================================================  =====
+0        CTRL      start (0), msel (2:1), manual (3), clear_fail (4)    0x02
+1        STATUS    lock (0), cal_busy (1), cal_fail (2),                read
+                   write_error (3)
+2        BAND      band code, used in manual mode; reads the band in    0x00
+                   use
+3        TRIM      trim code, used in manual mode; reads the trim in    0x10
+                   use
+4        TARGET_L  K, bits 7:0                                          0x49
+5        LOCKCFG   window (1:0: 16, 32, 64, 128 cycles), lock windows   0x31
+                   (4:2), unlock windows (7:5)
+6        TARGET_H  K, bits 9:8                                          0x01
+=======  ========  ===================================================  =====
+
+start and clear_fail act once when written as 1. start counts a new table.
+clear_fail clears cal_fail and write_error and leaves the loop open until a
+start or a write of N. In manual mode the loop runs closed with the BAND and
+TRIM codes and no search.
+
+8.3 Verification
+----------------
+
+The self-checking testbench (tb/kbs_cal_tb.sv) closes the logic around a
+behavioural PLL (tb/kbs_pll_model.sv). That model takes a parameter file of
+a corner's fits, all eight tanh curves, the pump unit and the filter, and
+steps the model's equations from event to event, as the Python loop model
+does. A pytest (tests/test_pll_model.py) runs both from one start for 40
+cycles of a closed-loop step, where they agreed within 0.0005 ps, the 1 fs
+time grid, and must agree within 0.5 ps or 1% of the step. The cases are listed below. The parameter files are the
+fits of the model bench at tt and made-up bands of 1.5 and 3 GHz/V. Every
+case also asserts that the PFD and pump enables are low whenever preset is
+high.
+
+===================  ===========================================================
+Case                 Check
+===================  ===========================================================
+cold_n14, 16, 18     lock at N, vctrl inside 0.18 V to vdd - 0.18 V, trim equal
+                     to round(K N / dC) of the logic's own table
+step_16_18           N written from 16 to 18 in lock, lock time within 3 us
+no_band              every band at half frequency, cal_fail, loop open at vref,
+                     recovery after clear_fail and start
+midway, offset       target midway between two bands' vref points, and 0.15 V
+                     from one, at N = 14 and 18, fitted, 1.5 and 3 GHz/V bands
+short_target         oscillator 0.2% short of 4.5 GHz, lock drops at the first
+                     slip, the search runs again, cal_fail after three tries
+start_phases         1.5 GHz/V, N = 18, four seeded start phases, trim within
+                     one code of K N over the exact count difference
+drift                ring 8% slower after calibration, then a write of N, the
+                     table is counted again, lock without cal_fail
+target_above_255     K = 700 over both TARGET addresses
+registers            every kind of dropped write, manual mode, back to search
+===================  ===========================================================
+
+The bench (``signoff sim`` of the bench ``logic``, RTL in Verilator) ran 25
+cases with no failed check, in 73 CPU s. The reset test (bench ``reset``,
+Icarus) watches every output bit at every reference edge from the first edge
+in reset, through a reset with the divider stopped and a second reset in the
+middle of the gain table, and found no unknown output.

@@ -383,3 +383,64 @@ whose shifts of 0.1 to 0.4 ps are differences of two runs, use 0.5 ps.
 At ff the mismatch deck stopped with a time step too small at 0.58 ns,
 naming b0, the first free node, as the hold and loop benches did. The
 mismatch run uses a 1 ps maximum step at ff.
+
+6. Calibration logic and its testbench
+======================================
+
+6.1 Register writes lost after reset
+------------------------------------
+
+The first cold starts at N = 14 and 18 locked at N = 16, and a TARGET
+written after reset had no effect. The testbench wrote the port on the
+first reference edge after rst_n rose, while the reset synchroniser still
+held the register block in reset for two more edges. The port takes writes
+from the third reference edge after reset, which the datasheet states, and
+the testbench waits four edges.
+
+6.2 Enumerated state from a conditional
+---------------------------------------
+
+Icarus 13 refused ``state <= cond ? FAIL : TABLE_SETTLE`` with "requires an
+explicit cast", also with casts on both arms. The search writes such states
+with if and else.
+
+6.3 Behavioural PLL stuck at a rail
+-----------------------------------
+
+Cases with made-up bands stopped with Verilator's "Inactive region did not
+converge". The filter output sat within 1e-12 V of a rail, and the time to
+reach it came out below the 1 fs grid, so the model planned the same instant
+again and again. A rail closer than one grid step is now stepped over by
+1 fs.
+
+6.4 Test settings read before the parameter file
+------------------------------------------------
+
+The frequency ceiling of the slip case and the scale of the band-placement
+cases were computed at time 0 from a reference frequency and band curves
+that the model had not read yet, so they came out 0 and NaN. Those cases now
+wait 1 ps first.
+
+6.5 Slip seen before the model counted it
+-----------------------------------------
+
+In the slip case lock dropped about 100 ns before the model's slip counter
+moved, and the check failed. The counter compares rising reference edges
+with divider edges, while the logic samples its count on the falling edge,
+so it sees the divider edge cross half a period earlier. The case now takes
+the slip where the divider edge wraps past half a period, and lock drops 26
+reference cycles after it.
+
+6.6 Behavioural PLL in two simulators
+-------------------------------------
+
+The first event loop waited on ``fork #(delay); @(inputs); join_any`` and
+``disable fork``, which ran in quadratic time in Verilator 5.046 (8.5 CPU
+minutes for 100 000 waits). Each timer now runs in ``join_none``, tagged
+with a plan number, and only the newest one wakes the loop, so a cold start
+of 40 000 cycles takes 0.3 s. Icarus 13 reads the string ``"\r"`` as the
+letter r, so the parameter reader tests characters by their codes, and its
+``$sscanf`` differs from Verilator's on short lines, so the reader splits
+each line into words itself. The vc closed form was regrouped so that it
+takes one exponential a node and no term grows as 1/eps, which halved the
+time of a closed-loop cycle in Icarus.

@@ -35,28 +35,37 @@ run or test that covers it. A cover marked *pending* is listed in
      - high
      - Band chosen by its predicted lock voltage inside 0.18 V to
        vdd - 0.18 V, confirmed by one 128-cycle count.
-     - Logic bench cases (pending). The model bench already chooses bands by
-       this rule.
+     - Logic bench (rows logic_bench, logic_cases): the target midway
+       between two bands and 0.15 V from a band's vref point at N = 14 and
+       18, with the fitted tt bands and made-up bands of 1.5 and 3 GHz/V,
+       each locking without cal_fail, and the search without a band. The
+       model bench takes its bands from the RTL.
    * - DR3
      - A loop slipping one cycle in 2 us kept lock asserted.
      - high
      - Lock after 4 windows of exactly 32, unlock on any window off by one,
        count sampled half a period from the locked edge.
-     - Logic bench with a slipping behavioural PLL (pending).
+     - Logic bench case ``short_target``: the behavioural PLL held 0.2%
+       short of 4.5 GHz passes four exact windows, lock drops within the
+       window of the first slip, the search runs again and cal_fail follows
+       the third try.
    * - DR4
      - With preset high the pump still drove R1, holding vctrl 80 mV off
        vref during the search.
      - high
      - kbs_pfd and kbs_cp get an enable, held low whenever preset is high.
      - Bench ``hold`` (vctrl within 1 mV of vref for 1 us at trim 63, fb at
-       222 MHz); logic assertion (pending).
+       222 MHz); an assertion in every logic bench case that the PFD and
+       pump enables are low whenever preset is high.
    * - DR5
      - Two 256-cycle counts resolved the gain to a few counts, moving the
        trim by -27 to +44%.
      - high
      - 2048-cycle counts at N = 16, trim = round(K N / (C_high - C_ref)).
-     - Model bench computes the trim from such counts; logic bench at
-       1.5 GHz/V and N = 18 (pending).
+     - Logic bench case ``start_phases`` at 1.5 GHz/V and N = 18, four
+       seeded start phases, the trim within one code of K N over the exact
+       count difference; unit test of the trim divider against the model's
+       rule (158 vectors); model rows computed with the RTL's codes.
    * - DR6
      - The whole transistor loop did not fit 30 minutes a corner.
      - high
@@ -77,7 +86,8 @@ run or test that covers it. A cover marked *pending* is listed in
      - 1.0 ps sigma per pair (ring 0.5, phase buffer 0.3, spine 0.8), equal
        loads on all eight phase buffers.
      - Phase buffers loaded equally in kbs_ring; spine sensitivity deck
-       ``benches/spine_sens.sp``; mismatch bench (pending).
+       ``benches/spine_sens.sp``; mismatch bench in CI (row phase_spacing,
+       measured and pending).
 
 2. Cases from the second reading
 ================================
@@ -100,7 +110,9 @@ its status.
        forever.
      - Recount the bands after a loss of lock or a failed Confirm, and count
        no lock within a set time after Close as a failed try.
-     - Logic and its drift case (pending).
+     - Logic bench case ``drift``: the ring 8% slower after calibration,
+       then an N write; the table is counted again and the loop locks
+       without cal_fail.
    * - R2
      - Both outputs of stages 1 and 3 high and of stages 2 and 4 low is a
        consistent state of the four-stage ring, and a weak latch can hold it.
@@ -223,7 +235,9 @@ their cover. A cover marked *pending* is listed in ``signoff/pending``.
      - K near 269 overflowed an 8-bit TARGET.
      - high
      - TARGET is 10 bits over two addresses.
-     - Logic bench case with K above 255 (pending).
+     - Logic bench case ``target_above_255``: K = 700 written over both
+       addresses, the trim equal to round(K N / dC) of the logic's own
+       table. The reset value of K is 329.
    * - AR5
      - Averaging could not reach the spacing budget.
      - high

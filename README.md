@@ -5,8 +5,9 @@ macro on ASAP7 low-threshold FinFETs. A charge-pump ring PLL multiplies a
 250 MHz reference to 3.5, 4.0 or 4.5 GHz (N = 14, 16 or 18) and gives eight
 phases 45 degrees apart. A repeated inverter spine carries them from the middle
 of the macro to the phase interpolators of four half-rate receive lanes. The
-circuits are hand-written SPICE for ngspice, and the loop is judged by a Python
-model through the Floquet multipliers of its locked cycle.
+circuits are hand-written SPICE for ngspice, the calibration logic is
+SystemVerilog, and the loop is judged by a Python model through the Floquet
+multipliers of its locked cycle.
 
 ## Block diagram
 
@@ -45,11 +46,11 @@ bias, pump and filter, 10 reference cycles to settle and 16 measured.
 | range_high | at least 4.5 GHz | 6.477 | 4.914 | 8.095 | ring bench, schematic |
 | band_overlap | at least 20% | 77.7 | 50.5 | 107.5 | ring bench, schematic |
 | divider_margin | at least 15% | 150 or more | 150 or more | 150 or more | divider bench, schematic (its sweep ends at 2.5 times the ring's top) |
-| bandwidth | 5 to 12 MHz | 9.79 to 10.61 | 9.95 to 10.30 | 9.74 to 10.52 | model bench, model |
-| peaking | at most 1.5 dB | 0.88 | 0.66 | 1.27 | model bench, model |
-| floquet_trimmed | at most 0.98 | 0.9671 | 0.9782 | 0.9397 | model bench, model |
-| floquet_range | below 0.9999 | 0.9705 | 0.9797 | 0.9528 | model bench, model (pump 1.0 to 2.5 times trimmed) |
-| lock_time | at most 3 us | 1.124 | 1.124 | 1.124 | model bench, model of the logic's steps |
+| bandwidth | 5 to 12 MHz | 9.79 to 10.61 | 9.53 to 10.30 | 9.74 to 10.80 | model bench, model with the RTL's band and trim |
+| peaking | at most 1.5 dB | 0.88 | 0.68 | 1.27 | model bench, model with the RTL's band and trim |
+| floquet_trimmed | at most 0.98 | 0.9671 | 0.9782 | 0.9408 | model bench, model with the RTL's band and trim |
+| floquet_range | below 0.9999 | 0.9705 | 0.9797 | 0.9529 | model bench, model (pump 1.0 to 2.5 times trimmed) |
+| lock_time | at most 3 us | 1.146 | 1.274 | 1.274 | model bench, RTL in Verilator around the behavioural PLL with the corner's fits |
 | jitter | at most 5 ps | not built | | | |
 | lock_typical | at most 10 ps | 1.36 | | | loop bench, schematic |
 | lock_typical_count | 0 | 0 | | | loop bench, schematic |
@@ -60,6 +61,9 @@ bias, pump and filter, 10 reference cycles to settle and 16 measured.
 | reference_spur | at most -30 dBc | -65.5 | -67.9 | -54.9 | loop bench, schematic |
 | power | at most 18 mW | 7.02 | | | loop bench, schematic (five reference cycles of the whole IP with spine and lane taps) |
 | phase_spacing | at most 4 ps | **14.86 (missed)** | | | mismatch bench, schematic (30 seeds) |
+| logic_bench | 0 failed checks | 0 | | | logic bench, RTL in Verilator around the behavioural PLL |
+| logic_cases | at least 4 | 25 | | | logic bench |
+| logic_reset | 0 unknown outputs | 0 | | | reset test, RTL in Icarus |
 
 The loop bench also prints the free-running frequency just before the loop
 closes, which lay 0.0068% (tt), 0.0036% (ss) and 0.0064% (ff) from 4.0 GHz,
@@ -83,7 +87,8 @@ make test
 
 `make setup` (called by both) makes a Python environment in `.venv` with the
 packages of `requirements.txt`. The machine must have ngspice 45 with OSDI
-support, the ASAP7 kit under `$PDK_ROOT` and the sign-off command.
+support, the ASAP7 kit under `$PDK_ROOT`, Verilator 5, Icarus Verilog 13 and
+the sign-off command.
 
 | Target | Does |
 |---|---|
@@ -91,6 +96,8 @@ support, the ASAP7 kit under `$PDK_ROOT` and the sign-off command.
 | `make test` | pytest, then `signoff run signoff/kobringspine.toml`, then the open items |
 | `make slice` | CPU time of 20 ns of the settling deck at 5 ps and 1 ps steps |
 | `make lock-full` | Whole IP on transistors from the settling run's start, every corner (outside CI) |
+| `make logic` | Logic testbench cases and reset test |
+| `make pll-cases` | Model bench at tt, then the logic testbench's parameter files from its fits |
 | `make crossings` | Block benches at the crossings of the ranges (outside CI) |
 | `make sensitivity` | One 20 mV offset at a time on a ring stage, a phase buffer and a far chain (outside CI) |
 | `make wire2` | Benches again with every wire load doubled (outside CI) |
@@ -110,7 +117,9 @@ that everything that failed is listed in `signoff/pending`.
 |---|---|
 | `cells` | One subcircuit a file: ten leaf cells and the parents kbs_ring, kbs_spine, kbs_pll, kbs_top |
 | `benches` | ngspice decks of the block benches, the settling and whole-IP loop decks, the mismatch deck and the development deck |
-| `model` | Loop model, waveform measurements and the model and loop bench script |
+| `model` | Loop model, waveform measurements, the model and loop bench script and the logic bench script |
+| `rtl` | Calibration logic, one SystemVerilog module a file |
+| `tb` | Logic testbench, behavioural PLL, reset test |
 | `signoff` | Locked limits copy, configuration, open items |
 | `studies` | Configuration of the crossings run outside CI |
 | `tests` | pytest, `tests/cases` for own inputs |
