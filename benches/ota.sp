@@ -122,7 +122,14 @@ echo "power_uw = $&power_uw"
 * breakpoints hold the step near 1 ps through the preset edge, because a
 * step of several ps inside a fast edge can make the kit model return NaN
 * at ff.
+*
+* The 1 F injection capacitor is cut to 1 aF for the transient and restored
+* after it. With trap, the 1 F held every step after the preset edge near
+* 0.15 ps at about 30 Newton iterations (ff, 0.665 V, 105 C), and the run
+* did not end in 30 minutes.
+alter cinj capacitance = 1e-18
 tran 1p 100n 0 50p
+alter cinj capacitance = 1
 let tend = time[length(time)-1]
 let error = abs(v(vctrl)-v(vref))
 meas tran preset_edge when v(preset)=$vmid rise=1

@@ -26,6 +26,14 @@ Cwout out vss {0.15f*wire_scale}
 Vdd   vdd 0 {vdd}
 Xbias vdd 0 vdd vbn vbp vbnc vbpc kbs_bias
 
+* Every new trim code of a sweep sends the solver back to gmin stepping from
+* zero volts, and at ss -20 C and at ff -20 C with slow passives that failed
+* on vbn, where the bias core also has a zero-current state. vbn and vbp are
+* therefore seeded with the bench's own first operating point, which itself
+* starts from vdd/2.
+.param vbnseed={vdd/2} vbpseed={vdd/2}
+.nodeset v(vbn)={vbnseed} v(vbp)={vbpseed}
+
 * virtual ground held by the ammeter, reference at vdd/2
 Vout out  0 {vdd/2}
 Vref vref 0 {vdd/2}
@@ -67,6 +75,14 @@ Xcp vdd 0 en up upb dn dnb out vref trim0 trim1 trim2 trim3 trim4 trim5
 * ----------------------------------------------------------------------------
 
 .control
+
+* bias seed
+op
+let seed = v(vbn)
+alterparam vbnseed = $&seed
+let seed = v(vbp)
+alterparam vbpseed = $&seed
+reset
 
 op
 let vsup = v(vdd)

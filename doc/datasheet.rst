@@ -273,6 +273,42 @@ frequency at 5.09 GHz against 5.15 GHz. ``make wire2`` runs the ring,
 divider, spine and model benches so at tt.
 
 
+6.7 Crossings
+-------------
+
+The block benches were run once more at the crossings of the ranges that CI
+does not run, from ``make crossings`` (studies/crossings.toml, schematic). The
+table gives the figure of each row there. Columns are ss at 0.665 V and
+-20 C, ff at 0.665 V and 105 C, ss at 0.665 V and 105 C with passives 20%
+low, and ff at 0.735 V and -20 C with passives 20% high.
+
+=====================  ===========  =========  =========  =========  =========
+Row                    Limit        ss, -20 C  ff, 105 C  ss, fast   ff, slow
+                                                          passives   passives
+=====================  ===========  =========  =========  =========  =========
+range_low (GHz)        <= 3.5       1.228      2.449      1.493      2.468
+range_high (GHz)       >= 4.5       5.551      6.434      4.917      8.094
+band_overlap (%)       >= 20        80.0       119.5      112.5      47.2
+ring_startup           0            0          0          0          0
+divider_margin (%)     >= 15        >= 150     >= 150     >= 150     >= 150
+divider_counts         0            0          0          0          0
+pfd_reset_pulse (ps)   >= 30        46.04      39.47      52.47      31.36
+pump_mismatch (%)      <= 2         0.135      0.941      1.132      0.373
+pump_rout (kOhm)       >= 100       2875       753        363        1905
+ota_gain (dB)          >= 35        68.67      58.82      57.26      70.09
+preset_hold (mV)       <= 1         0.094      0.124      0.229      0.035
+detector_offset (ps)   <= 5         1.64       2.59       2.46       2.55
+bias_startup           1            1          1          1          1
+=====================  ===========  =========  =========  =========  =========
+
+The first whole run met every row except where a bench could not run. The
+pump bench found no operating point at the two cold crossings and the OTA
+bench passed the 30-minute limit at ff, 105 C. Both benches were mended
+(design notes, sections 4.4 and 4.6) and run again alone at the four
+crossings, and the pump and OTA figures above come from those runs. The
+other rows are from the whole run. The spine bench has no row and ran at
+every crossing.
+
 7. Blocks
 =========
 

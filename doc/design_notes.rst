@@ -301,6 +301,17 @@ nominal alignment.
   (16 and 24 fins, 20 mV at code 63 at ss) bring it to 2.1 ps, with a
   detector gain of 26.4 uA at code 26 against 26.3 uA of pump current.
 
+* The pump bench found no DC operating point at ss, -20 C and at ff, -20 C
+  with 1.2 times the passives, so mismatch and output resistance gave no
+  value. Every new trim code of the DC sweeps sent ngspice back to gmin
+  stepping from zero volts, and gmin stepping, source stepping and the
+  transient start then failed on vbn, where the bias core also has a
+  zero-current state. vbn and vbp are now seeded by a ``.nodeset`` taken from
+  the bench's own first operating point, which starts from vdd/2, and the
+  bench meets its rows at all seven corners. Seeding vbnc and vbpc as well
+  failed at ss, 105 C, and a gshunt of 1e-12 or 1e-15 S failed at two and
+  five of the seven corners, so neither is used.
+
 4.5 Spine
 ---------
 
@@ -339,6 +350,14 @@ nominal alignment.
   tail runs at 51 to 65 uA.
 * The divider bench swept up from 1.15 to 2.5 times the ring's top in four
   runs. It now starts at 2.5 times and steps down only on a failure.
+
+* The OTA bench at ff, 0.665 V, 105 C with 0.8 times the passives passed
+  signoff's 30 minutes in its preset transient. The 1 F capacitor that
+  injects the loop-gain stimulus at vref held every trap step after the
+  preset edge near 0.15 ps at about 30 Newton iterations. It is now cut to
+  1 aF for the transient and restored for the loop-gain run. The transient
+  ends in 34 CPU s at that corner (1738 s before at ff, -20 C with 1.2 times
+  the passives), and the settling time moves by 2 ps at most elsewhere.
 
 5. Mismatch bench
 =================

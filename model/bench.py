@@ -37,6 +37,7 @@ OPEN_S        = 8e-9      # open-loop start of the ring and dividers
 FREE_WINDOW_S = 3e-9      # free-running ring measured over the last 3 ns
 FREE_CYCLES   = 8         # ring cycles of that measurement
 STEP_S        = 2e-12     # largest time step, as in the ring bench
+FAST_STEP_S   = 1e-12     # whole IP at ff
 
 
 # ----------------------------------------------------------------------------
@@ -394,6 +395,12 @@ def loop_mode(corner, swaps=None, blocks=None, whole=False):
     K = round(lm.trim_constant())
     band, trim, params = loop_parameters(corner, blocks, LOOP_N, K)
     target = LOOP_N * FREF
+
+    # The whole IP stops with a time step too small within its first ns at
+    # ff at 2 ps, as the mismatch deck does. The free pass below measures the
+    # ring at the step in use, so the preset follows the smaller step.
+    tstep = FAST_STEP_S if whole and corner.process == "ff" else STEP_S
+    print(f"step_ps = {tstep * 1e12:.1f}")
     kvco = params.curve.kvco(params.v_lock)
     print(f"band = {band}")
     print(f"trim = {trim}")
@@ -402,7 +409,7 @@ def loop_mode(corner, swaps=None, blocks=None, whole=False):
     # free-running ring at the fitted preset, and the preset it implies
     nodes = operating_point(corner, trim, params.v_lock, corner.folder / "op_fit")
     deck, tstop = settle_deck(corner, band, trim, LOOP_N, nodes, OPEN_S, 0, STEP_PS,
-                              corner.folder / "free", enable=False, **layout)
+                              corner.folder / "free", enable=False, tstep=tstep, **layout)
     found = checked("free", spice.run(deck, corner.folder / "free"), tstop)
     free_fit = 1 / found["free_period_s"]
     print(f"free_running_fit_predicted_ghz = {params.curve.frequency(params.v_lock) / 1e9:.5f}")
@@ -414,7 +421,7 @@ def loop_mode(corner, swaps=None, blocks=None, whole=False):
     nodes = operating_point(corner, trim, vpreset, corner.folder / "op")
     cycles = SETTLE_CYCLES + MEASURED
     deck, tstop = settle_deck(corner, band, trim, LOOP_N, nodes, OPEN_S, cycles, STEP_PS,
-                              corner.folder / "settle", **layout)
+                              corner.folder / "settle", tstep=tstep, **layout)
     jobs = [("settle", deck, corner.folder / "settle")]
     if corner.name.startswith("tt") and swaps is None and not whole:
         power, power_stop = power_deck(corner, band, trim, LOOP_N, nodes, OPEN_S,
