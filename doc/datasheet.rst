@@ -206,6 +206,28 @@ The settling run at tt is plotted in ``doc/lock_tt.png`` (loop bench,
 schematic, and the model from the state at the close), which
 ``doc/make_plots.py`` makes from the run's output.
 
+``make lock-full`` runs the same start and settling with the whole IP on
+transistors, the spine and the lane loads included, outside CI. Its results
+are given below (``signoff sim`` of the bench ``lockfull``, schematic).
+
+=======================  ============  =======  =======  ============
+Figure                   Limit         tt       ss       ff
+=======================  ============  =======  =======  ============
+Free-running error       (< 0.1 %)     -0.0068  0.0040   see below
+phase_error_ps           <= 10 ps      1.41     3.09
+count_error              0             0        0
+correction_sign          1             1        1
+step_mismatch_pct        <= 20 %       3.74     2.72
+spur_dbc                 <= -30 dBc    -65.6    -67.9
+power_mw                 <= 18 mW      7.02     5.17
+CPU time                 (s)           2733     2514
+=======================  ============  =======  =======  ============
+
+At ff the first run, at a 2 ps maximum step, stopped at 0.51 ns with a time
+step too small (named at the reference input), as the mismatch deck had at
+ff. The bench now runs the whole IP at ff with a 1 ps maximum step, and its
+open start measures the ring at that step, so the preset follows it.
+
 .. image:: lock_tt.png
 
 6.4 Block rows of the project

@@ -69,8 +69,13 @@ def child_cpu_s():
 # Builds
 # ----------------------------------------------------------------------------
 
-def build_bench(folder):
-    """Verilator build of the testbench, the behavioural PLL and the RTL."""
+def build_bench(folder, optimise=True):
+    """Verilator build of the testbench, the behavioural PLL and the RTL.
+
+    Without optimise the C++ is compiled at -O0, which builds in about 60%
+    of the time and runs about seven times slower, the better choice for
+    the one short case of a corner.
+    """
     for tool in ("verilator", "make", "g++"):
         if shutil.which(tool) is None:
             raise LogicError(f"{tool} is not installed")
@@ -78,6 +83,7 @@ def build_bench(folder):
     sources = [ROOT / "tb" / "kbs_cal_tb.sv", ROOT / "tb" / "kbs_pll_model.sv", *RTL]
     command = ["verilator", "--binary", "--timing", "-O2", "-Wno-fatal",
                "--top-module", "kbs_cal_tb", "--build-jobs", "1",
+               *([] if optimise else ["-MAKEFLAGS", "OPT_FAST=-O0 OPT_SLOW=-O0 OPT_GLOBAL=-O0"]),
                "-Mdir", str(folder / "obj"), "-o", "kbs_cal_tb",
                *map(str, sources)]
     run = subprocess.run(command, capture_output=True, text=True)
@@ -168,7 +174,7 @@ def reset_mode(folder):
 
 def corner_codes(params, folder):
     """Bands, trims and the 16 to 18 lock time that the RTL gives at a corner."""
-    binary = build_bench(folder)
+    binary = build_bench(folder, optimise=False)
     checks, failed, figures = run_case(binary, "corner", params, folder)
     needed = ["band_n14", "band_n16", "band_n18", "trim_n14", "trim_n16",
               "trim_n18", "lock_time_us"]
