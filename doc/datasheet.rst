@@ -71,7 +71,9 @@ msel1 msel0    M    N   Output
 
 Each band bit switches in 1C, 2C or 4C on every ring stage output, so band 0
 is the fastest. The usable control range is 0.18 V to vdd - 0.18 V. It is
-used for range and overlap in the ring bench and for the band choice.
+used for range and overlap in the ring bench. The logic's band choice counts
+it as 17/6 table steps either side of vref, which is that range at the
+nominal supply and 60 mV step (section 8.1).
 
 5. Loop
 =======

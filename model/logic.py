@@ -4,6 +4,8 @@
 # ============================================================================
 
 import argparse
+import fcntl
+import hashlib
 import os
 import re
 import resource
@@ -69,28 +71,41 @@ def child_cpu_s():
 # Builds
 # ----------------------------------------------------------------------------
 
-def build_bench(folder, optimise=True):
+def build_bench(cache=None):
     """Verilator build of the testbench, the behavioural PLL and the RTL.
 
-    Without optimise the C++ is compiled at -O0, which builds in about 60%
-    of the time and runs about seven times slower, the better choice for
-    the one short case of a corner.
+    The binary takes the corner's parameters at run time, so one build serves
+    the logic bench and the model bench at every corner. It is kept under a
+    name made from the sources and the Verilator version, and a lock lets the
+    first of several runs build it while the others wait.
     """
     for tool in ("verilator", "make", "g++"):
         if shutil.which(tool) is None:
             raise LogicError(f"{tool} is not installed")
-    folder = Path(folder)
     sources = [ROOT / "tb" / "kbs_cal_tb.sv", ROOT / "tb" / "kbs_pll_model.sv", *RTL]
-    command = ["verilator", "--binary", "--timing", "-O2", "-Wno-fatal",
-               "--top-module", "kbs_cal_tb", "--build-jobs", "1",
-               *([] if optimise else ["-MAKEFLAGS", "OPT_FAST=-O0 OPT_SLOW=-O0 OPT_GLOBAL=-O0"]),
-               "-Mdir", str(folder / "obj"), "-o", "kbs_cal_tb",
-               *map(str, sources)]
-    run = subprocess.run(command, capture_output=True, text=True)
-    (folder / "build.log").write_text(run.stdout + run.stderr)
+    options = ["--binary", "--timing", "-O2", "-Wno-fatal", "--top-module",
+               "kbs_cal_tb", "--build-jobs", "1"]
+    version = subprocess.run(["verilator", "--version"], capture_output=True,
+                             text=True).stdout
+    digest = hashlib.sha256((version + " ".join(options)).encode())
+    for path in sources:
+        digest.update(path.name.encode() + b"\0" + path.read_bytes())
+    folder = Path(cache or ROOT / "build" / "logic") / digest.hexdigest()[:16]
+    folder.mkdir(parents=True, exist_ok=True)
     binary = folder / "obj" / "kbs_cal_tb"
-    if run.returncode != 0 or not binary.exists():
-        raise LogicError(f"Verilator build failed, see {folder / 'build.log'}")
+
+    with open(folder / "lock", "w") as lock:
+        fcntl.flock(lock, fcntl.LOCK_EX)
+        if binary.exists():
+            return binary
+        command = ["verilator", *options, "-Mdir", str(folder / "obj"),
+                   "-o", "kbs_cal_tb", *map(str, sources)]
+        run = subprocess.run(command, capture_output=True, text=True)
+        (folder / "build.log").write_text(run.stdout + run.stderr)
+        if run.returncode != 0 or not binary.exists():
+            if binary.exists():
+                binary.unlink()
+            raise LogicError(f"Verilator build failed, see {folder / 'build.log'}")
     return binary
 
 
@@ -122,7 +137,7 @@ def run_case(binary, name, params, folder, seed=1):
 
 def bench_mode(folder, jobs):
     started = time.process_time()
-    binary = build_bench(folder)
+    binary = build_bench()
 
     def one(item):
         name, params, seed = item
@@ -174,7 +189,7 @@ def reset_mode(folder):
 
 def corner_codes(params, folder):
     """Bands, trims and the 16 to 18 lock time that the RTL gives at a corner."""
-    binary = build_bench(folder, optimise=False)
+    binary = build_bench()
     checks, failed, figures = run_case(binary, "corner", params, folder)
     needed = ["band_n14", "band_n16", "band_n18", "trim_n14", "trim_n16",
               "trim_n18", "lock_time_us"]
