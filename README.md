@@ -67,12 +67,12 @@ bias, pump and filter, 10 reference cycles to settle and 16 measured.
 
 The loop bench also prints the free-running frequency just before the loop
 closes, which lay 0.0068% (tt), 0.0036% (ss) and 0.0064% (ff) from 4.0 GHz,
-and the CPU time of each corner: 2039 s at tt with the whole-IP power run
-beside the settling run, 1376 s at ss and 1451 s at ff.
+and the CPU time of each corner: 2256 s at tt with the whole-IP power run
+beside the settling run, 1462 s at ss and 1597 s at ff in the last CI run.
 
 The project's own block rows, from the same benches, are listed in the
-datasheet. The whole `make test` on a clean clone took 37 minutes of wall
-time and 181 CPU minutes on 8 cores, as `.ci/run` prints.
+datasheet. The whole `make test` on a clean clone took 31 minutes of wall
+time and 171 CPU minutes on 8 cores, as `.ci/run` prints.
 
 ## Use
 
