@@ -222,8 +222,9 @@ their cover. A cover marked *pending* is listed in ``signoff/pending``.
      - high
      - A corner whose settling run does not fit 30 CPU minutes would run
        16 transistor cycles started 5 ps off lock.
-     - No corner needs it: the loop bench took 2039 CPU s at tt with the
-       power run beside the settling run, 1376 s at ss and 1451 s at ff.
+     - No corner needs it: in the last CI run the loop bench took 2256 CPU s
+       at tt with the power run beside the settling run, 1462 s at ss and
+       1597 s at ff.
    * - AR3
      - A 0.1% frequency error at the close adds up to 19.5 ps to the step.
      - high
