@@ -212,23 +212,27 @@ schematic, and the model from the state at the close), which
 transistors, the spine and the lane loads included, outside CI. Its results
 are given below (``signoff sim`` of the bench ``lockfull``, schematic).
 
-=======================  ============  =======  =======  ============
+=======================  ============  =======  =======  =======
 Figure                   Limit         tt       ss       ff
-=======================  ============  =======  =======  ============
-Free-running error       (< 0.1 %)     -0.0068  0.0040   see below
-phase_error_ps           <= 10 ps      1.41     3.09
-count_error              0             0        0
-correction_sign          1             1        1
-step_mismatch_pct        <= 20 %       3.74     2.72
-spur_dbc                 <= -30 dBc    -65.6    -67.9
-power_mw                 <= 18 mW      7.02     5.17
-CPU time                 (s)           2733     2514
-=======================  ============  =======  =======  ============
+=======================  ============  =======  =======  =======
+Maximum step             (ps)          2        2        1
+Free-running error       (< 0.1 %)     -0.0068  0.0040   0.0172
+phase_error_ps           <= 10 ps      1.41     3.09     5.17
+count_error              0             0        0        0
+correction_sign          1             1        1        1
+step_mismatch_pct        <= 20 %       3.74     2.72     4.81
+spur_dbc                 <= -30 dBc    -65.6    -67.9    -53.0
+power_mw                 <= 18 mW      7.02     5.17     9.72
+CPU time                 (s)           2733     2514     4569
+=======================  ============  =======  =======  =======
 
 At ff the first run, at a 2 ps maximum step, stopped at 0.51 ns with a time
 step too small (named at the reference input), as the mismatch deck had at
-ff. The bench now runs the whole IP at ff with a 1 ps maximum step, and its
-open start measures the ring at that step, so the preset follows it.
+ff. The bench runs the whole IP at ff with a 1 ps maximum step. Its open
+start measured the ring at 3.9872 GHz at the fitted preset, 0.32% below the
+ring bench's 2 ps fit, as trap's step error predicts, and moved the preset
+by 2.5 mV. The whole IP locks at every corner, with phase errors within 1.7 ps of
+the settling run's.
 
 .. image:: lock_tt.png
 

@@ -70,6 +70,11 @@ closes, which lay 0.0068% (tt), 0.0036% (ss) and 0.0064% (ff) from 4.0 GHz,
 and the CPU time of each corner: 2256 s at tt with the whole-IP power run
 beside the settling run, 1462 s at ss and 1597 s at ff in the last CI run.
 
+`make lock-full` runs the same settling with the whole IP on transistors,
+spine and lane loads included, outside CI. It locked at every corner, with
+phase errors of 1.41 ps (tt), 3.09 ps (ss) and 5.17 ps (ff, at a 1 ps step),
+counts of 0 and corrections of the right sign (bench `lockfull`, schematic).
+
 The project's own block rows, from the same benches, are listed in the
 datasheet. The whole `make test` on a clean clone took 31 minutes of wall
 time and 171 CPU minutes on 8 cores, as `.ci/run` prints.
