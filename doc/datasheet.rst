@@ -231,8 +231,8 @@ step too small (named at the reference input), as the mismatch deck had at
 ff. The bench runs the whole IP at ff with a 1 ps maximum step. Its open
 start measured the ring at 3.9872 GHz at the fitted preset, 0.32% below the
 ring bench's 2 ps fit, as trap's step error predicts, and moved the preset
-by 2.5 mV. The whole IP locks at every corner, with phase errors within 1.7 ps of
-the settling run's.
+by 2.5 mV. The whole IP locks at every corner, with phase errors within
+1.7 ps of the settling run's.
 
 .. image:: lock_tt.png
 
