@@ -220,6 +220,18 @@ OTA gave 3 to 4 degrees of extra lag at 10 MHz). The same bench then gave a char
 error, against 26.3 uA of pump current, and a zero crossing 3 ps from the
 nominal alignment.
 
+3.14 Whole IP stopped at ff
+---------------------------
+
+``make lock-full`` at ff stopped 0.51 ns into its open start with a time
+step too small, named at the reference input, at the 2 ps maximum step that
+the settling run uses. The cause is the kit model's NaN inside fast edges
+(section 3.6), which the whole IP with spine and lane loads meets at 2 ps
+as the mismatch deck does. The whole IP runs at 1 ps at ff. Its open start
+measured the ring 0.32% slower than the 2 ps fit predicts, and the preset
+was moved by 2.5 mV from that measurement, so the loop still closed 0.017%
+from 4.0 GHz.
+
 4. Blocks
 =========
 
@@ -448,7 +460,9 @@ moved, and the check failed. The counter compares rising reference edges
 with divider edges, while the logic samples its count on the falling edge,
 so it sees the divider edge cross half a period earlier. The case now takes
 the slip where the divider edge wraps past half a period, and lock drops 26
-reference cycles after it.
+reference cycles after it. The first version of the case also waited for
+cal_fail in a loop with no bound, which never ended while the ceiling was
+not applied. Every wait of the testbench is now bounded by reference cycles.
 
 6.6 Behavioural PLL in two simulators
 -------------------------------------

@@ -185,8 +185,10 @@ def model_mode(corner):
     write_pll_params(params_file, corner, blocks)
     folder = corner.folder / "logic"
     folder.mkdir(exist_ok=True)
-    codes, failed = logic.corner_codes(params_file, folder)
-    print(f"logic_corner_failures = {failed}")
+    try:
+        codes = logic.corner_codes(params_file, folder)
+    except logic.LogicError as error:
+        raise SimulationError(str(error)) from error
 
     for N in N_CHANNELS:
         band, trim = int(codes[f"band_n{N}"]), int(codes[f"trim_n{N}"])

@@ -8,7 +8,6 @@ import fcntl
 import hashlib
 import os
 import re
-import resource
 import shutil
 import subprocess
 import sys
@@ -17,7 +16,10 @@ import time
 from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
-ROOT = Path(__file__).resolve().parent.parent
+sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
+
+from model.spice import ROOT, child_cpu_s   # noqa: E402
+
 RTL = sorted((ROOT / "rtl").glob("kbs_cal*.sv"))
 CASES = ROOT / "tests" / "cases"
 
@@ -60,11 +62,6 @@ FIGURE = re.compile(r"^([a-z_0-9]+) = ([-+0-9.eE]+)$")
 
 class LogicError(RuntimeError):
     pass
-
-
-def child_cpu_s():
-    usage = resource.getrusage(resource.RUSAGE_CHILDREN)
-    return usage.ru_utime + usage.ru_stime
 
 
 # ----------------------------------------------------------------------------
@@ -188,15 +185,21 @@ def reset_mode(folder):
 
 
 def corner_codes(params, folder):
-    """Bands, trims and the 16 to 18 lock time that the RTL gives at a corner."""
+    """Bands, trims and the 16 to 18 lock time that the RTL gives at a corner.
+
+    A failed check of the case (no lock, vctrl outside the usable range, a
+    trim off the logic's own rule, the PFD on under preset) fails the corner.
+    """
     binary = build_bench()
     checks, failed, figures = run_case(binary, "corner", params, folder)
+    if failed:
+        raise LogicError(f"corner case failed {failed} of {checks} checks, see {folder}")
     needed = ["band_n14", "band_n16", "band_n18", "trim_n14", "trim_n16",
               "trim_n18", "lock_time_us"]
     missing = [name for name in needed if name not in figures]
     if missing:
         raise LogicError("corner case printed no " + ", ".join(missing))
-    return figures, failed
+    return figures
 
 
 def main():

@@ -95,3 +95,26 @@ def test_reset_test_without_its_line_fails(tmp_path, monkeypatch):
     monkeypatch.setattr("model.logic.ROOT", tmp_path)
     with pytest.raises(LogicError):
         reset_mode(tmp_path)
+
+
+# ----------------------------------------------------------------------------
+# Codes of a corner
+# ----------------------------------------------------------------------------
+
+def test_corner_codes_of_the_fitted_tt_file(tmp_path):
+    from model.logic import corner_codes
+    codes = corner_codes(ROOT / "tests" / "cases" / "pll_fit_tt.txt", tmp_path)
+    assert (codes["band_n16"], codes["trim_n16"]) == (2, 26)
+    assert 1.0 < codes["lock_time_us"] < 3.0
+
+
+def test_corner_without_a_band_fails(tmp_path):
+    # every band at half frequency: no band reaches 3.5 GHz
+    from model import pll_params
+    from model.loop_model import TanhCurve
+    from model.logic import corner_codes
+    curves, settings = pll_params.read(ROOT / "tests" / "cases" / "pll_fit_tt.txt")
+    slow = {band: TanhCurve(c.f0 / 2, c.df / 2, c.v0, c.vs) for band, c in curves.items()}
+    pll_params.write(tmp_path / "slow.txt", slow, **settings)
+    with pytest.raises(LogicError):
+        corner_codes(tmp_path / "slow.txt", tmp_path)
