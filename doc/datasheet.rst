@@ -194,7 +194,7 @@ step_mismatch_pct        <= 20 %       3.6      2.7      5.1
 spur_dbc                 <= -30 dBc    -65.5    -67.9    -54.9
 Static offset            (ps)          -0.37    -2.65    -2.89
 power_mw                 <= 18 mW      7.02
-CPU time                 (s)           2256     1462     1597
+CPU time                 (s)           1868     1227     1361
 =======================  ============  =======  =======  =======
 
 Every figure of this table is from the schematic (``signoff sim`` of the

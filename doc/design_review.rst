@@ -222,9 +222,9 @@ their cover. A cover marked *pending* is listed in ``signoff/pending``.
      - high
      - A corner whose settling run does not fit 30 CPU minutes would run
        16 transistor cycles started 5 ps off lock.
-     - No corner needs it: in the last CI run the loop bench took 2256 CPU s
-       at tt with the power run beside the settling run, 1462 s at ss and
-       1597 s at ff.
+     - No corner needs it: in the CI run of commit 6ee884f the loop bench
+       took 1868 CPU s at tt with the power run beside the settling run,
+       1227 s at ss and 1361 s at ff.
    * - AR3
      - A 0.1% frequency error at the close adds up to 19.5 ps to the step.
      - high

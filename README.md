@@ -67,8 +67,9 @@ bias, pump and filter, 10 reference cycles to settle and 16 measured.
 
 The loop bench also prints the free-running frequency just before the loop
 closes, which lay 0.0068% (tt), 0.0036% (ss) and 0.0064% (ff) from 4.0 GHz,
-and the CPU time of each corner: 2256 s at tt with the whole-IP power run
-beside the settling run, 1462 s at ss and 1597 s at ff in the last CI run.
+and the CPU time of each corner: 1868 s at tt with the whole-IP power run
+beside the settling run, 1227 s at ss and 1361 s at ff in the clean-clone
+CI run of commit 6ee884f.
 
 `make lock-full` runs the same settling with the whole IP on transistors,
 spine and lane loads included, outside CI. It locked at every corner, with
@@ -76,8 +77,9 @@ phase errors of 1.41 ps (tt), 3.09 ps (ss) and 5.17 ps (ff, at a 1 ps step),
 counts of 0 and corrections of the right sign (bench `lockfull`, schematic).
 
 The project's own block rows, from the same benches, are listed in the
-datasheet. The whole `make test` on a clean clone took 31 minutes of wall
-time and 171 CPU minutes on 8 cores, as `.ci/run` prints.
+datasheet. The whole `make test` on a clean clone of commit 6ee884f took
+28 minutes of wall time and 150 CPU minutes on 8 cores, as `.ci/run` prints.
+The run before it, on a more loaded machine, took 171 CPU minutes.
 
 ## Use
 
