@@ -75,11 +75,40 @@ slice: setup
 lock-full: setup
 	$(RUNPATH) signoff sim $(CONFIG) lockfull
 
-# block benches again with all wire loads doubled
+# every bench again with all wire loads doubled, at each corner, a few runs at
+# a time, each timed on its own; the table goes into the datasheet
+wire2: SHELL := /bin/bash
+wire2: WIRE2_CORNERS := tt_0p70v_25c ss_0p665v_105c ff_0p735v_m20c
+wire2: WIRE2_BENCHES := loop mismatch model ring divider pfd pump bias ota hold detector spine
+wire2: WIRE2_JOBS := 5
 wire2: setup
-	for bench in ring divider spine model; do \
-	  $(RUNPATH) signoff sim $(CONFIG) $$bench --corner $(TT) --at wire_scale=2 || exit 1; \
-	done
+	mkdir -p build/wire2
+	for bench in $(WIRE2_BENCHES); do for corner in $(WIRE2_CORNERS); do \
+	  rm -rf build/wire2/$$bench.$$corner build/wire2/$$bench.$$corner.*; echo $$bench $$corner; done; done | \
+	xargs -P $(WIRE2_JOBS) -L 1 bash -c 'run=build/wire2/$$1.$$2; TIMEFORMAT="%U %S"; \
+	  { time $(RUNPATH) signoff sim $(CONFIG) $$1 --corner $$2 --at wire_scale=2 --out $$run > $$run.log 2>&1; \
+	    echo $$? > $$run.rc; } 2> $$run.cpu' wire2
+
+# every run in build/wire2 goes into the summary, earlier ones of benches not
+# named this time too
+	@failed=0; total=0; \
+	for rc in build/wire2/*.rc; do \
+	  run=$${rc%.rc}; name=$${run##*/}; bench=$${name%%.*}; corner=$${name#*.}; \
+	  echo "# signoff sim $(CONFIG) $$bench --corner $$corner --at wire_scale=2 (schematic)"; \
+	  cat $$run.log; \
+	  cpu=$$(awk '{ printf "%.1f", $$1 + $$2 }' $$run.cpu); \
+	  total=$$(awk -v a=$$total -v b=$$cpu 'BEGIN { printf "%.1f", a + b }'); \
+	  echo "$$bench $$corner: cpu_s = $$cpu"; \
+	  if [ "$$(cat $$rc)" != 0 ] || grep -q -E '^row [^,]*, (not|un|miss)' $$run.log; then \
+	    echo "$$bench $$corner: FAILED (signoff sim exit $$(cat $$rc))"; failed=1; \
+	  fi; \
+	  echo; \
+	done > build/wire2.txt; \
+	echo "wire2: cpu_s = $$total" >> build/wire2.txt; \
+	grep -E 'FAILED|^wire2:' build/wire2.txt; \
+	$(PY) doc/make_wire_table.py || failed=1; \
+	echo "figures in build/wire2.txt, table in doc/wire_table.rst"; \
+	exit $$failed
 
 # one 20 mV offset at a time on a ring stage, a phase buffer and a far chain
 sensitivity: setup

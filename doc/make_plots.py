@@ -2,10 +2,11 @@
 # ============================================================================
 # make_plots.py  Datasheet plots from the last sign-off run
 # ============================================================================
-# Writes doc/tuning_tt.png (ring bench, schematic) and doc/lock_tt.png (loop
-# bench, schematic, with the model's step response) from the runs that
-# `make test` leaves in build/signoff/kobringspine, or else from those of
-# `signoff sim` of the same bench.
+# Writes doc/tuning_tt.png (ring bench, schematic, at wire_scale 1 and, from
+# `make wire2`, 2) and doc/lock_tt.png (loop bench, schematic, with the
+# model's step response) from the runs that `make test` leaves in
+# build/signoff/kobringspine, or else from those of `signoff sim` of the same
+# bench.
 
 import sys
 from pathlib import Path
@@ -32,21 +33,38 @@ def run_folder(bench):
     raise SystemExit(f"no run of bench {bench} at {CORNER} under {BUILD}")
 
 
-def tuning():
-    found = spice.figures((run_folder("ring") / "run.log").read_text())
+WIRE2_RING = ROOT / "build" / "wire2" / f"ring.{CORNER}" / "spec" / "ring" / CORNER
+
+
+def curves(log):
+    found = spice.figures(log.read_text())
     points = sorted(int(key[2:]) for key in found if key.startswith("v_"))
+    if not points:
+        raise SystemExit(f"no tuning points in {log}")
     volts = [found[f"v_{i}"] for i in points]
+    return volts, [[found[f"f_b{band}_{i}"] for i in points] for band in range(8)]
+
+
+def tuning():
+    if not (WIRE2_RING / "run.log").is_file():
+        raise SystemExit(f"no ring run at wire_scale 2 in {WIRE2_RING}, run make wire2")
+    volts, bands = curves(run_folder("ring") / "run.log")
+    volts2, bands2 = curves(WIRE2_RING / "run.log")
     figure, axes = plt.subplots(figsize=(5, 3.6), dpi=100)
+    colours = plt.rcParams["axes.prop_cycle"].by_key()["color"]
     for band in range(8):
-        axes.plot(volts, [found[f"f_b{band}_{i}"] for i in points], marker=".",
+        axes.plot(volts, bands[band], marker=".", color=colours[band],
                   label=f"band {band}")
+        axes.plot(volts2, bands2[band], linestyle="--", linewidth=0.8,
+                  color=colours[band])
     vdd = 0.7
     axes.axvspan(0.18, vdd - 0.18, color="0.92", zorder=0)
     for target in (3.5, 4.0, 4.5):
-        axes.axhline(target, color="0.6", linewidth=0.8, linestyle="--")
+        axes.axhline(target, color="0.6", linewidth=0.8, linestyle=":")
     axes.set_xlabel("vctrl (V)")
     axes.set_ylabel("frequency (GHz)")
-    axes.set_title("Ring tuning, tt, schematic (ring bench)", fontsize=9)
+    axes.set_title("Ring tuning, tt, schematic (ring bench), dashed: wire_scale 2",
+                   fontsize=9)
     axes.legend(fontsize=6, ncol=2)
     figure.tight_layout()
     figure.savefig(ROOT / "doc" / "tuning_tt.png")
