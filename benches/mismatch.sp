@@ -12,6 +12,7 @@ kobringspine ring and spine with threshold mismatch
 .include cells/kbs_tap.sp
 .include cells/kbs_ring.sp
 .include cells/kbs_spine.sp
+.include cells/kbs_phase_avg.sp
 .include benches/kbs_pi_load.sp
 
 .option method=trap

@@ -1,12 +1,13 @@
 kobringspine clock spine with lane taps at 4 GHz
 * ============================================================================
-* spine.sp  Spine delay, edges, duty, spacing and power
+* spine.sp  Spine delay, swing, slope, duty, spacing and power
 * ============================================================================
 
 .include cells/kbs_phase_buf.sp
 .include cells/kbs_rep.sp
 .include cells/kbs_tap.sp
 .include cells/kbs_spine.sp
+.include cells/kbs_phase_avg.sp
 .include benches/kbs_pi_load.sp
 
 .option method=trap
@@ -125,34 +126,37 @@ Xpi37 vddpi 0 l3p7 kbs_pi_load
 * ----------------------------------------------------------------------------
 * Analysis and figures
 * ----------------------------------------------------------------------------
-* Edges are taken after 0.9 ns, from half a phase step (15.6 ps) ahead of the
-* lane 0 phase 0 edge, so every tap is caught in the same cycle. The step is
-* held to 0.5 ps because a tap edge takes about 1.2 ps. At 1 ps the slew
-* reads 18% high, and at 5 ps more than twice its value.
+* Edges are taken after 1.4 ns, from half a phase step (15.6 ps) ahead of the
+* lane 0 phase 0 edge, so every tap is caught in the same cycle. The mean
+* level of the taps settles slowly on the averaging ring's capacitors, so the
+* window opens late enough for it at every corner. The step is held to
+* 0.5 ps, because a 2 ps step moves the spacing at the taps by about 0.3 ps.
+* The slope is taken between 48% and 52% of the supply, where the
+* interpolator switches.
 
 .control
-set tstop = 1.6n
+set tstop = 2.1n
 tran 0.5p $tstop 0 0.5p
 
 let tlast = time[length(time)-1]
-if tlast < 1.599n
+if tlast < 2.099n
   echo "error: transient ended at $&tlast"
   quit 1
 end
 
 let vsupply = v(vdd)[0]
 let vmid = 0.5*vsupply
-let vlow = 0.2*vsupply
-let vhigh = 0.8*vsupply
+let vbelow = 0.48*vsupply
+let vabove = 0.52*vsupply
 set vmid = "$&vmid"
-set vlow = "$&vlow"
-set vhigh = "$&vhigh"
+set vbelow = "$&vbelow"
+set vabove = "$&vabove"
 let period = 250p
 let step = 31.25p
 
 * power of spine and taps over two cycles
 let isupply = 0
-meas tran isupply avg i(Vdd) from=0.75n to=1.25n > /dev/null
+meas tran isupply avg i(Vdd) from=1.25n to=1.75n > /dev/null
 if isupply >= 0
   echo "error: supply current not measured"
   quit 1
@@ -164,13 +168,13 @@ let t_ph_rise = 0
 let t_ph_fall = 0
 let t_far_rise = 0
 let t_far_fall = 0
-meas tran t_ph_rise when v(ph0)=$vmid rise=1 td=0.9n > /dev/null
+meas tran t_ph_rise when v(ph0)=$vmid rise=1 td=1.4n > /dev/null
 set tref = "$&t_ph_rise"
 meas tran t_ph_fall when v(ph0)=$vmid fall=1 td=$tref > /dev/null
 meas tran t_far_rise when v(l0p0)=$vmid rise=1 td=$tref > /dev/null
 set tref = "$&t_ph_fall"
 meas tran t_far_fall when v(l0p0)=$vmid fall=1 td=$tref > /dev/null
-if t_ph_rise < 0.9n | t_ph_fall < 0.9n | t_far_rise < 0.9n | t_far_fall < 0.9n
+if t_ph_rise < 1.4n | t_ph_fall < 1.4n | t_far_rise < 1.4n | t_far_fall < 1.4n
   echo "error: delay edges not found"
   quit 1
 end
@@ -185,38 +189,54 @@ end
 let twindow = t_far_rise - 0.5*step
 set twindow = "$&twindow"
 
-* edges and duty at lanes 0 and 3
-let slew_far_ps = 0
+* swing, slope at the crossing and duty at lanes 0 and 3
+let tcycle = twindow + period
+set tcycle = "$&tcycle"
+let swing_far_mv = 1e4
+let slope_far_mv_per_ps = 1e4
+let center_far_mv = 0
 let duty_far_pct = 50
 foreach node l0p0 l0p1 l0p2 l0p3 l0p4 l0p5 l0p6 l0p7 l3p0 l3p1 l3p2 l3p3 l3p4 l3p5 l3p6 l3p7
   let tr_$node = 0
   let tf = 0
   let tn = 0
-  let r20 = 0
-  let r80 = 0
-  let f80 = 0
-  let f20 = 0
+  let vtop = 0
+  let vbottom = 0
+  let r1 = 0
+  let r2 = 0
+  let f1 = 0
+  let f2 = 0
+  meas tran vtop max v($node) from=$twindow to=$tcycle > /dev/null
+  meas tran vbottom min v($node) from=$twindow to=$tcycle > /dev/null
   meas tran tr_$node when v($node)=$vmid rise=1 td=$twindow > /dev/null
   let first = tr_$node
   set tedge = "$&first"
-  meas tran r20 when v($node)=$vlow rise=1 td=$twindow > /dev/null
-  meas tran r80 when v($node)=$vhigh rise=1 td=$twindow > /dev/null
+  meas tran r1 when v($node)=$vbelow rise=1 td=$twindow > /dev/null
+  meas tran r2 when v($node)=$vabove rise=1 td=$twindow > /dev/null
   meas tran tf when v($node)=$vmid fall=1 td=$tedge > /dev/null
-  meas tran f80 when v($node)=$vhigh fall=1 td=$tedge > /dev/null
-  meas tran f20 when v($node)=$vlow fall=1 td=$tedge > /dev/null
+  meas tran f2 when v($node)=$vabove fall=1 td=$tedge > /dev/null
+  meas tran f1 when v($node)=$vbelow fall=1 td=$tedge > /dev/null
   set tedge = "$&tf"
   meas tran tn when v($node)=$vmid rise=1 td=$tedge > /dev/null
-  if first < twindow | r20 < twindow | r80 < r20 | tf < first | f80 < first | f20 < f80 | tn < tf
+  if vtop <= vbottom | first < twindow | r1 < twindow | r2 <= r1 | tf < first | f2 < first | f1 <= f2 | tn < tf
     echo "error: edges of $node not found"
     quit 1
   end
-  let slew = 1e12*(r80 - r20)
-  if slew > slew_far_ps
-    let slew_far_ps = slew
+  let swing = 1e3*(vtop - vbottom)
+  if swing < swing_far_mv
+    let swing_far_mv = swing
   end
-  let slew = 1e12*(f20 - f80)
-  if slew > slew_far_ps
-    let slew_far_ps = slew
+  let center = 1e3*(0.5*(vtop + vbottom) - vmid)
+  if abs(center) > abs(center_far_mv)
+    let center_far_mv = center
+  end
+  let slope = 1e3*(vabove - vbelow)/(1e12*(r2 - r1))
+  if slope < slope_far_mv_per_ps
+    let slope_far_mv_per_ps = slope
+  end
+  let slope = 1e3*(vabove - vbelow)/(1e12*(f1 - f2))
+  if slope < slope_far_mv_per_ps
+    let slope_far_mv_per_ps = slope
   end
   let duty = 100*(tf - first)/(tn - first)
   if abs(duty - 50) > abs(duty_far_pct - 50)
@@ -243,7 +263,9 @@ end
 let spacing_error_ps = floor(1000*spacing_error_ps + 0.5)/1000
 
 print delay_far_ps
-print slew_far_ps
+print swing_far_mv
+print center_far_mv
+print slope_far_mv_per_ps
 print duty_far_pct
 print spacing_error_ps
 print power_mw

@@ -7,6 +7,7 @@ kobringspine spine offset sensitivity, one far chain
 .include cells/kbs_rep.sp
 .include cells/kbs_tap.sp
 .include cells/kbs_spine.sp
+.include cells/kbs_phase_avg.sp
 .include benches/kbs_pi_load.sp
 
 .option method=trap
@@ -20,27 +21,35 @@ Vbuf  vddph 0 {vdd}
 Vpi   vddpi 0 {vdd}
 
 * ----------------------------------------------------------------------------
-* Phase 0 at 4 GHz, other phases held low
+* Eight phases at 4 GHz, 50 ohm and 20 ps edges
 * ----------------------------------------------------------------------------
-* Only the west chain of phase 0 is offset, so the other phases stay still
-* and the run takes fewer steps. Their buffers and taps still load the spine.
+* Every phase runs, since the averaging ring at the taps mixes each lane 0
+* phase with its neighbours. Only the west chain of phase 0 is offset.
 
 Vsrc0  src0 0     PULSE(0 {vdd} 100p 20p 20p 105p 250p)
 Rsrc0  src0 in0   50
-Vsrc1  src1 0     0
+Cwin0  in0  0     {0.15f*wire_scale}
+Vsrc1  src1 0     PULSE(0 {vdd} {100p+1*31.25p} 20p 20p 105p 250p)
 Rsrc1  src1 in1   50
-Vsrc2  src2 0     0
+Cwin1  in1  0     {0.15f*wire_scale}
+Vsrc2  src2 0     PULSE(0 {vdd} {100p+2*31.25p} 20p 20p 105p 250p)
 Rsrc2  src2 in2   50
-Vsrc3  src3 0     0
+Cwin2  in2  0     {0.15f*wire_scale}
+Vsrc3  src3 0     PULSE(0 {vdd} {100p+3*31.25p} 20p 20p 105p 250p)
 Rsrc3  src3 in3   50
-Vsrc4  src4 0     0
+Cwin3  in3  0     {0.15f*wire_scale}
+Vsrc4  src4 0     PULSE(0 {vdd} {100p+4*31.25p} 20p 20p 105p 250p)
 Rsrc4  src4 in4   50
-Vsrc5  src5 0     0
+Cwin4  in4  0     {0.15f*wire_scale}
+Vsrc5  src5 0     PULSE(0 {vdd} {100p+5*31.25p} 20p 20p 105p 250p)
 Rsrc5  src5 in5   50
-Vsrc6  src6 0     0
+Cwin5  in5  0     {0.15f*wire_scale}
+Vsrc6  src6 0     PULSE(0 {vdd} {100p+6*31.25p} 20p 20p 105p 250p)
 Rsrc6  src6 in6   50
-Vsrc7  src7 0     0
+Cwin6  in6  0     {0.15f*wire_scale}
+Vsrc7  src7 0     PULSE(0 {vdd} {100p+7*31.25p} 20p 20p 105p 250p)
 Rsrc7  src7 in7   50
+Cwin7  in7  0     {0.15f*wire_scale}
 
 Xbuf0  vddph 0 in0 ph0  kbs_phase_buf
 Xdiv0  vddph 0 ph0 div0 kbs_phase_buf
@@ -120,13 +129,16 @@ Nchk  chkd chkg 0 0 nmos_lvt nfin=2 l=21n
 * Analysis and figures
 * ----------------------------------------------------------------------------
 * Each device of the west chain of phase 0 (both repeaters and the lane 0 tap)
-* is offset by 20 mV in turn, and the first lane 0 edges after 0.35 ns are
-* compared with the run without offset. The spacing of two phases takes two
-* independent chains, so its sigma is the root sum of squares times sqrt(2).
+* is offset by 20 mV in turn, and the eight lane 0 edges of one cycle after
+* 0.9 ns are compared with the run without offset. An offset moves its own
+* phase and, through the averaging ring, its neighbours, so the shifts are
+* taken as pair errors. With one such chain on each of the eight phases, the
+* sigma per pair is the root of the sum of squares over devices and pairs.
 
 .control
 set offset = 0.02
-set tstop = 0.65n
+set tstop = 1.2n
+set nodes = ( l0p0 l0p1 l0p2 l0p3 l0p4 l0p5 l0p6 l0p7 )
 
 op
 let ichk = -i(Vchkd)
@@ -144,22 +156,29 @@ end
 * run without offset
 tran 0.5p $tstop 0 0.5p
 let tlast = time[length(time)-1]
-if tlast < 0.649n
+if tlast < 1.199n
   echo "error: transient ended at $&tlast"
   quit 1
 end
 let vmid = 0.5*v(vdd)[0]
 set vmid = "$&vmid"
-let t_rise = 0
-let t_fall = 0
-meas tran t_rise when v(l0p0)=$vmid rise=1 td=0.35n > /dev/null
-meas tran t_fall when v(l0p0)=$vmid fall=1 td=0.35n > /dev/null
-if t_rise < 0.35n | t_fall < 0.35n
-  echo "error: lane 0 edges not found"
-  quit 1
+set baseplot = $curplot
+let base_rise = vector(8)
+let base_fall = vector(8)
+let k = 0
+foreach node $nodes
+  let t_rise = 0
+  let t_fall = 0
+  meas tran t_rise when v($node)=$vmid rise=1 td=0.9n > /dev/null
+  meas tran t_fall when v($node)=$vmid fall=1 td=0.9n > /dev/null
+  if t_rise < 0.9n | t_fall < 0.9n
+    echo "error: edges of $node not found"
+    quit 1
+  end
+  let base_rise[$&k] = t_rise
+  let base_fall[$&k] = t_fall
+  let k = k + 1
 end
-set t_rise0 = "$&t_rise"
-set t_fall0 = "$&t_fall"
 
 * one device at a time
 set sum_rise = 0
@@ -174,32 +193,52 @@ foreach cell xrep_w0a xrep_w0b xtap_l0p0
     end
     tran 0.5p $tstop 0 0.5p
     let tlast = time[length(time)-1]
-    if tlast < 0.649n
+    if tlast < 1.199n
       echo "error: transient ended at $&tlast"
       quit 1
     end
-    let t_rise = 0
-    let t_fall = 0
-    meas tran t_rise when v(l0p0)=$vmid rise=1 td=0.35n > /dev/null
-    meas tran t_fall when v(l0p0)=$vmid fall=1 td=0.35n > /dev/null
-    if t_rise < 0.35n | t_fall < 0.35n
-      echo "error: lane 0 edges not found"
-      quit 1
+    let base_rise = {$baseplot}.base_rise
+    let base_fall = {$baseplot}.base_fall
+    let shift_rise = vector(8)
+    let shift_fall = vector(8)
+    let k = 0
+    foreach node $nodes
+      let t_rise = 0
+      let t_fall = 0
+      meas tran t_rise when v($node)=$vmid rise=1 td=0.9n > /dev/null
+      meas tran t_fall when v($node)=$vmid fall=1 td=0.9n > /dev/null
+      if t_rise < 0.9n | t_fall < 0.9n
+        echo "error: edges of $node not found"
+        quit 1
+      end
+      let shift_rise[$&k] = 1e12*(t_rise - base_rise[k])
+      let shift_fall[$&k] = 1e12*(t_fall - base_fall[k])
+      let k = k + 1
     end
-    let shift_rise = 1e12*(t_rise - $t_rise0)
-    let shift_fall = 1e12*(t_fall - $t_fall0)
-    echo "shift_{$cell}_{$device}_rise_ps = $&shift_rise"
-    echo "shift_{$cell}_{$device}_fall_ps = $&shift_fall"
-    let sum = $sum_rise + shift_rise^2
-    set sum_rise = "$&sum"
-    let sum = $sum_fall + shift_fall^2
-    set sum_fall = "$&sum"
+    let largest = vecmax(abs(shift_rise))
+    if vecmax(abs(shift_fall)) > largest
+      let largest = vecmax(abs(shift_fall))
+    end
+    echo "shift_{$cell}_{$device}_ps = $&largest"
+    let sum_rise = $sum_rise
+    let sum_fall = $sum_fall
+    let k = 0
+    while k < 8
+      let next = k + 1 - 8*floor((k + 1)/8)
+      let step_rise = shift_rise[next] - shift_rise[k]
+      let step_fall = shift_fall[next] - shift_fall[k]
+      let sum_rise = sum_rise + step_rise*step_rise
+      let sum_fall = sum_fall + step_fall*step_fall
+      let k = k + 1
+    end
+    set sum_rise = "$&sum_rise"
+    set sum_fall = "$&sum_fall"
     alter n.xspine.{$cell}.{$device} delvtrand = 0
   end
 end
 
-let sigma_chain_rise_ps = sqrt(2*$sum_rise)
-let sigma_chain_fall_ps = sqrt(2*$sum_fall)
+let sigma_chain_rise_ps = sqrt($sum_rise)
+let sigma_chain_fall_ps = sqrt($sum_fall)
 let sigma_chain_ps = sigma_chain_rise_ps
 if sigma_chain_fall_ps > sigma_chain_rise_ps
   let sigma_chain_ps = sigma_chain_fall_ps

@@ -5,11 +5,11 @@
 .subckt kbs_rep vdd vss in out
 
 * input stage
-Nmp1 mid in  vdd vdd pmos_lvt nfin=32 l=21n   $ 3.8 fF input, sharp edge into the driver
-Nmn1 mid in  vss vss nmos_lvt nfin=32 l=21n
+Nmp1 mid in  vdd vdd pmos_lvt nfin=24 l=21n   $ 2.9 fF, keeps the phase buffer at fanout 4
+Nmn1 mid in  vss vss nmos_lvt nfin=24 l=21n
 
 * segment driver
-Nmp2 out mid vdd vdd pmos_lvt nfin=96 l=21n   $ 5 ps edge on 20 fF of wire, repeater and tap
+Nmp2 out mid vdd vdd pmos_lvt nfin=96 l=21n   $ fanout 4 from the input stage, 5 ps edge on 20 fF of wire
 Nmn2 out mid vss vss nmos_lvt nfin=96 l=21n
 
 * wire

@@ -199,17 +199,83 @@ def spacing(wave, level, after):
     return Spacing(ring, buffer, lanes, 1 / float(np.mean(periods)))
 
 
+def circulate(kernel, errors):
+    """Pair errors [..., sense, pair] carried through a kernel [sense, pair].
+
+    Pair p of the result is the sum over j of kernel[j] times pair p - j of
+    the input, so a kernel of [1, 0, ...] leaves the errors as they are.
+    """
+    kernel = np.asarray(kernel, dtype=float)
+    errors = np.asarray(errors, dtype=float)
+    if kernel.shape != (len(SENSES), PHASES) or errors.shape[-2:] != kernel.shape:
+        raise ValueError(f"kernel of shape {kernel.shape} on errors of shape "
+                         f"{errors.shape}")
+    carried = np.zeros_like(errors)
+    for j in range(PHASES):
+        carried += kernel[:, j, None] * np.roll(errors, j, axis=-1)
+    return carried
+
+
+def averaging_kernel(lanes, buffer):
+    """Kernel [sense, pair] that carries the buffer pair errors to the taps.
+
+    lanes holds [seed, lane, sense, pair] and buffer [seed, sense, pair].
+    Averaging at the taps mixes each phase with its neighbours, so the taps
+    no longer repeat the buffer errors one for one. The kernel is fitted by
+    least squares over seeds and lanes, with each pair's mean taken out.
+    The spine's own errors come from other devices than the buffers', so
+    they do not bias the fit.
+    """
+    lanes = np.asarray(lanes, dtype=float)
+    buffer = np.asarray(buffer, dtype=float)
+    if (buffer.ndim != 3 or buffer.shape[1:] != (len(SENSES), PHASES)
+            or lanes.ndim != 4 or lanes.shape[0] != buffer.shape[0]
+            or lanes.shape[2:] != buffer.shape[1:]):
+        raise ValueError(f"lanes of shape {lanes.shape} and buffer of shape "
+                         f"{buffer.shape} do not match")
+    if buffer.shape[0] < 2:
+        raise ValueError("a kernel needs two or more seeds")
+    if not (np.all(np.isfinite(lanes)) and np.all(np.isfinite(buffer))):
+        raise ValueError("spacing errors hold NaN or infinite values")
+    lanes = lanes - lanes.mean(axis=0)
+    buffer = buffer - buffer.mean(axis=0)
+    kernel = np.zeros((len(SENSES), PHASES))
+    for s in range(len(SENSES)):
+        rows, targets = [], []
+        for seed in range(buffer.shape[0]):
+            shifted = np.array([np.roll(buffer[seed, s], j) for j in range(PHASES)]).T
+            for lane in range(lanes.shape[1]):
+                rows.append(shifted)
+                targets.append(lanes[seed, lane, s])
+        kernel[s] = np.linalg.lstsq(np.vstack(rows), np.concatenate(targets),
+                                    rcond=None)[0]
+    return kernel
+
+
 def shares(results):
-    """Pooled sigma of the ring core, the phase buffers and the spine with taps."""
+    """Pooled sigma of the ring core, the phase buffers and the spine with taps.
+
+    ring and buffer are taken where they arise (ring outputs, buffer outputs
+    less ring). The spine is what the taps add to the buffer errors carried
+    through the averaging kernel. The ring and buffer shares as they reach
+    the taps, and the averaging factor on the ring's share, come from the
+    same kernel.
+    """
     ring = np.array([r.ring for r in results])
     buffer = np.array([r.buffer for r in results])
     lanes = np.array([r.lanes for r in results])
-    return {
+    kernel = averaging_kernel(lanes, buffer)
+    found = {
         "ring": pooled_sigma(ring),
         "buffer": pooled_sigma(buffer - ring),
-        "spine": pooled_sigma(lanes - buffer[:, None]),
+        "spine": pooled_sigma(lanes - circulate(kernel, buffer)[:, None]),
         "pair": pooled_sigma(lanes),
+        "ring_at_taps": pooled_sigma(circulate(kernel, ring)),
+        "buffer_at_taps": pooled_sigma(circulate(kernel, buffer - ring)),
     }
+    found["averaging"] = (found["ring_at_taps"] / found["ring"]
+                          if found["ring"] > 0 else None)
+    return found
 
 
 def share_from_shifts(shifts, copies):
@@ -741,6 +807,11 @@ def mismatch_mode(corner):
     print(f"ring_sigma_ps = {sigma['ring']:.3f}")
     print(f"buffer_sigma_ps = {sigma['buffer']:.3f}")
     print(f"spine_sigma_ps = {sigma['spine']:.3f}")
+    if sigma["averaging"] is None:
+        raise SimulationError("the ring share is zero, so no averaging factor")
+    print(f"ring_at_taps_sigma_ps = {sigma['ring_at_taps']:.3f}")
+    print(f"buffer_at_taps_sigma_ps = {sigma['buffer_at_taps']:.3f}")
+    print(f"averaging_factor = {sigma['averaging']:.3f}")
     print(f"frequency_error_max_pct = {100 * max(frequency):.4f}")
     print(f"vctrl_min_v = {min(vctrl):.4f}")
     print(f"vctrl_max_v = {max(vctrl):.4f}")
@@ -786,7 +857,7 @@ def stage_devices(devices):
 
 
 def group_errors(result, group):
-    """Pair errors [sense, pair] that a group's devices move, at lane 0."""
+    """Pair errors [sense, pair] that a group's devices move where they arise."""
     if group == "ring":
         return result.ring
     if group == "buffer":
@@ -812,12 +883,13 @@ def sensitivity_mode(corner):
             for stage in stages.values() for device in stage]
     runs = run_all(corner, jobs)
 
-    # shifts, slopes and shares by stage
+    # shifts, slopes and shares by stage, as they reach the lane 0 taps
     level = corner.vdd / 2
-    table = ["| Stage | Device | Shift at lane 0 (ps) | Share of the stage (ps) "
+    table = ["| Stage | Device | Shift at lane 0 (ps) | Share at the taps (ps) "
              "| Input slope rise, fall (mV/ps) |",
              "|---|---|---|---|---|"]
-    group_shifts = {group: [] for group in GROUPS}
+    lane_shifts = {group: [] for group in GROUPS}
+    own_shifts = {group: [] for group in GROUPS}
     for name, _, _, nodes in STAGES:
         group = next(g for g, (members, _) in GROUPS.items() if name in members)
         copies = GROUPS[group][1]
@@ -831,28 +903,32 @@ def sensitivity_mode(corner):
         shifts = []
         for device in stages[name]:
             result = runs[device.replace(".", "_")].spacing
-            shift = group_errors(result, group) - group_errors(nominal.spacing, group)
-            shifts.append(shift)
+            own_shifts[group].append(group_errors(result, group)
+                                     - group_errors(nominal.spacing, group))
             at_lane = result.lanes[0] - nominal.spacing.lanes[0]
+            shifts.append(at_lane)
             label = device.split(".")[-1]
             largest = float(np.max(np.abs(at_lane)))
             print(f"shift_{name}_{label}_ps = {largest:.3f}")
             table.append(f"| {name} | {label} | {largest:.3f} | | |")
         share = share_from_shifts(shifts, copies)
-        group_shifts[group] += shifts
+        lane_shifts[group] += shifts
         print(f"share_{name}_ps = {share:.3f}")
         table.append(f"| {name} | all | | {share:.3f} | {rise:.1f}, {fall:.1f} |")
 
-    # groups against the budget
-    table += ["", "| Share | Sigma per pair (ps) | Budget (ps) |", "|---|---|---|"]
+    # groups against the budget, where they arise and at the taps
+    table += ["", "| Share | Sigma where it arises (ps) | Sigma at the taps (ps) "
+              "| Budget (ps) |", "|---|---|---|---|"]
     total = 0.0
     for group, (_, copies) in GROUPS.items():
-        sigma = share_from_shifts(group_shifts[group], copies)
+        own = share_from_shifts(own_shifts[group], copies)
+        sigma = share_from_shifts(lane_shifts[group], copies)
         total += sigma ** 2
+        print(f"sens_{group}_own_sigma_ps = {own:.3f}")
         print(f"sens_{group}_sigma_ps = {sigma:.3f}")
-        table.append(f"| {group} | {sigma:.3f} | {BUDGET_PS[group]} |")
+        table.append(f"| {group} | {own:.3f} | {sigma:.3f} | {BUDGET_PS[group]} |")
     print(f"sens_total_sigma_ps = {math.sqrt(total):.3f}")
-    table.append(f"| total | {math.sqrt(total):.3f} | "
+    table.append(f"| total | | {math.sqrt(total):.3f} | "
                  f"{math.sqrt(sum(b ** 2 for b in BUDGET_PS.values())):.2f} |")
     (corner.folder / "sensitivity.md").write_text("\n".join(table) + "\n")
     print(f"cpu_s = {time.process_time() - started + spice.child_cpu_s():.1f}")

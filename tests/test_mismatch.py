@@ -183,6 +183,116 @@ def test_shares_of_the_path():
     assert sigma["pair"] == pytest.approx(expected, rel=1e-3)
 
 
+def averaged(errors, weights):
+    """Pair errors [..., sense, pair] mixed with neighbours: weights[0] on the
+    pair itself, weights[1] on the pair before and weights[2] on the one after."""
+    errors = np.asarray(errors, float)
+    return (weights[0] * errors + weights[1] * np.roll(errors, 1, axis=-1)
+            + weights[2] * np.roll(errors, -1, axis=-1))
+
+
+def random_path(seeds=30, weights=(1.0, 0.0, 0.0), spine=0.5, seed=7):
+    """Ring, buffer and lane pair errors of a linear path with averaging at
+    the taps, each source a zero-sum set of pair errors."""
+    generator = np.random.default_rng(seed)
+
+    def pairs(*shape, sigma=1.0):
+        edges = generator.normal(0, sigma, shape + (8,))
+        return np.roll(edges, -1, axis=-1) - edges
+
+    ring = pairs(seeds, 2, sigma=3.0)
+    buffer = ring + pairs(seeds, 2)
+    lanes = averaged(buffer[:, None] + pairs(seeds, 2, 2, sigma=spine), weights)
+    return ring, buffer, lanes
+
+
+def test_circulate_known_answer():
+    errors = np.zeros((2, 8))
+    errors[0, 3], errors[1, 7] = 2.0, -1.0
+    kernel = np.zeros((2, 8))
+    kernel[:, 0], kernel[:, 1], kernel[:, 7] = 0.5, 0.25, 0.125
+    carried = mm.circulate(kernel, errors)
+    assert carried[0] == pytest.approx([0, 0, 0.25, 1.0, 0.5, 0, 0, 0])
+    assert carried[1] == pytest.approx([-0.25, 0, 0, 0, 0, 0, -0.125, -0.5])
+
+
+def test_kernel_recovers_the_averaging():
+    weights = (0.5, 0.3, 0.2)
+    ring, buffer, lanes = random_path(weights=weights)
+    kernel = mm.averaging_kernel(lanes, buffer)
+    # pair errors sum to zero, so the kernel is fixed up to a constant
+    centred = kernel - kernel.mean(axis=1, keepdims=True)
+    expected = np.zeros(8)
+    expected[0], expected[1], expected[7] = weights
+    expected -= expected.mean()
+    assert centred[0] == pytest.approx(expected, abs=0.03)
+    assert centred[1] == pytest.approx(expected, abs=0.03)
+
+
+def test_kernel_tells_the_direction_of_the_mixing():
+    _, buffer, lanes = random_path(weights=(0.6, 0.4, 0.0))
+    forward = mm.averaging_kernel(lanes, buffer)
+    _, buffer, lanes = random_path(weights=(0.6, 0.0, 0.4))
+    backward = mm.averaging_kernel(lanes, buffer)
+    assert forward[0, 1] - forward[0, 7] == pytest.approx(0.4, abs=0.03)
+    assert backward[0, 7] - backward[0, 1] == pytest.approx(0.4, abs=0.03)
+
+
+def test_shares_without_averaging():
+    ring, buffer, lanes = random_path(spine=0.5)
+    results = [mm.Spacing(r, b, l, 4e9) for r, b, l in zip(ring, buffer, lanes)]
+    sigma = mm.shares(results)
+    assert sigma["averaging"] == pytest.approx(1.0, abs=0.02)
+    assert sigma["ring_at_taps"] == pytest.approx(sigma["ring"], rel=0.02)
+    assert sigma["spine"] == pytest.approx(pooled_lane_sigma(lanes - buffer[:, None]),
+                                           rel=0.05)
+
+
+def test_shares_with_averaging():
+    # a kernel of 0.5, 0.25, 0.25 passes sqrt(0.125) of the pair errors of
+    # independent edges
+    ring, buffer, lanes = random_path(weights=(0.5, 0.25, 0.25), spine=0.5)
+    results = [mm.Spacing(r, b, l, 4e9) for r, b, l in zip(ring, buffer, lanes)]
+    sigma = mm.shares(results)
+    assert sigma["averaging"] == pytest.approx(np.sqrt(0.125), rel=0.1)
+    assert sigma["ring_at_taps"] < 0.7 * sigma["ring"]
+    spine_alone = averaged(lanes - averaged(buffer[:, None], (0.5, 0.25, 0.25)),
+                           (1, 0, 0))
+    assert sigma["spine"] == pytest.approx(pooled_lane_sigma(spine_alone), rel=0.05)
+    # lanes less the plain buffer errors would charge the averaged-out ring
+    # error to the spine
+    assert pooled_lane_sigma(lanes - buffer[:, None]) > 3 * sigma["spine"]
+
+
+def pooled_lane_sigma(errors):
+    return mm.pooled_sigma(np.asarray(errors))
+
+
+@pytest.mark.parametrize("lanes_shape, buffer_shape", [
+    ((30, 2, 2, 8), (30, 2, 7)),
+    ((30, 2, 2, 8), (29, 2, 8)),
+    ((30, 2, 8), (30, 2, 8)),
+    ((1, 2, 2, 8), (1, 2, 8)),
+])
+def test_kernel_garbled_shapes(lanes_shape, buffer_shape):
+    with pytest.raises(ValueError):
+        mm.averaging_kernel(np.zeros(lanes_shape), np.zeros(buffer_shape))
+
+
+def test_kernel_nan_fails():
+    ring, buffer, lanes = random_path()
+    lanes[3, 1, 0, 5] = np.nan
+    with pytest.raises(ValueError):
+        mm.averaging_kernel(lanes, buffer)
+
+
+def test_circulate_garbled():
+    with pytest.raises(ValueError):
+        mm.circulate(np.zeros((2, 7)), np.zeros((2, 8)))
+    with pytest.raises(ValueError):
+        mm.circulate(np.zeros((2, 8)), np.zeros((3, 8)))
+
+
 # ----------------------------------------------------------------------------
 # Worst, sigma and shares
 # ----------------------------------------------------------------------------
