@@ -9,7 +9,7 @@ CONFIG  := signoff/kobringspine.toml
 TT      := tt_0p70v_25c
 RUNPATH := PATH=$(CURDIR)/$(VENV)/bin:$$PATH
 
-.PHONY: setup loop test unit signoff pending slice lock-full wire2 sensitivity plots clean crossings logic pll-cases
+.PHONY: setup loop test unit signoff pending slice lock-full wire2 sensitivity finscaled plots clean crossings logic pll-cases
 
 # ----------------------------------------------------------------------------
 # Set-up
@@ -113,6 +113,11 @@ wire2: setup
 # one 20 mV offset at a time on a ring stage, a phase buffer and a far chain
 sensitivity: setup
 	$(RUNPATH) signoff sim $(CONFIG) sensitivity --corner $(TT)
+
+# the mismatch run with offsets scaled by the square root of the fin count, a
+# study that never stands for the phase-spacing row
+finscaled: setup
+	$(RUNPATH) signoff sim $(CONFIG) finscaled --corner $(TT)
 
 # block benches at the crossings of process, temperature and passives, two
 # runs at a time, each timed on its own

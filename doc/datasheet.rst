@@ -349,14 +349,15 @@ kbs_bias          17       beta multiplier with start-up, 10 uA unit
 kbs_pfd           66       tri-state PFD, static flip-flops, delayed reset
 kbs_cp            102      cascoded steering pump, 1 uA unit, six binary legs, dump follower
 kbs_lf            23       two-stage OTA, R1 C1, R3 C3, Cin and Cf, reference divider
-kbs_ring_stage    15       pseudo-differential stage, latch, footer, 3 bands
-kbs_phase_buf     2        inverter of 6 n and 6 p fins
+kbs_ring_stage    18       multipath stage: main and feed-forward inverters, latch, 3 bands
+kbs_phase_buf     2        inverter of 16 n and 16 p fins
 kbs_div2          13       TSPC divide-by-2
 kbs_div789        73       twisted-ring counter dividing by 7, 8 or 9
-kbs_rep           4        32/96-fin repeater for one segment
-kbs_tap           4        16/24-fin lane tap
-kbs_ring          92       four stages and sixteen phase buffers
-kbs_spine         256      32 repeaters and 32 taps with 64 wire capacitors
+kbs_rep           4        24/96-fin repeater for one segment
+kbs_tap           4        16-fin input, 16p/12n driver behind 2 kOhm
+kbs_phase_avg     0        eight 2 kOhm resistors between adjacent phases, 40 fF a phase
+kbs_ring          178      eight stages, shared footer, sixteen phase buffers
+kbs_spine         256      32 repeaters, 32 taps, 64 wire capacitors, 4 averaging rings
 ================  =======  ====================================================
 
 

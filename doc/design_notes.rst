@@ -257,6 +257,29 @@ from 4.0 GHz.
 * The tuning ramp read 1% low in the steep part of the curve from the ramp
   lag. Each cycle is now placed 17 ps (scaled by the corner's speed) earlier.
 
+* The first ring's stages each had their own footer near threshold at the
+  lock point, and the ring core kept 4.04 ps of spacing sigma per pair under
+  one 20 mV offset a device (mismatch bench, 30 seeds). The ring is now eight
+  multipath stages of 22.5 degrees (5.6).
+* With every stage on one shared footer the tuning span f(vdd - 0.18 V) /
+  f(0.18 V) stayed near 1.2, because the footer voltage is the low level of
+  the taps and the start-up check needs 0.8 vdd of differential swing at
+  0.18 V. No band code gave both the range and 20% overlap with the band
+  capacitors spread by 20% over corners. Only the stages between the taps
+  sit on the footer now, so the taps keep the full swing and the span is 1.3
+  to 1.35.
+* A stage must return all of its pull-downs to one node. A device on the
+  footer whose output is held low by a device to vss clamps the footer to
+  vss, as in the first trial of tied tails.
+* A four-stage multipath ring kept about 2 ps of ring sigma at 4 GHz in a
+  study of the ring alone (8 seeds), since its nodes moved at about 11 mV/ps
+  and each 20 mV offset shifted a node by 0.5 to 1.1 ps. Eight stages with
+  taps on every second stage raised the tap slope to 24 to 30 mV/ps.
+* A 300-fin minimum-length footer pulled its node to 30 mV by 0.4 V, so the
+  curves were flat above 0.41 V and rose at 10 to 12 GHz/V at the lock
+  points. The mismatch servo then chose a band at tt that topped out at
+  3.97 GHz. A 160-fin 2 L footer spreads the tuning over the usable range.
+
 4.2 Divider
 -----------
 
@@ -333,6 +356,32 @@ from 4.0 GHz.
   tap, because each of the six inverter stages keeps 0.25 to 0.4 ps under a
   20 mV offset per instance. The spine's share is 1.65 ps with the ring's
   6-fin phase buffer against 0.8 ps, so the phase-spacing row stays open.
+
+* The 6-fin phase buffer drove two 32-fin repeater inputs and one buffer at
+  a fanout near 12, so its output edges were 19 and 26 mV/ps and the first
+  repeater stage kept 1.45 ps of the spacing sigma. The buffer is now 16 fins
+  a side and the repeater input 24 fins, a fanout of 4. The edges are 53 and
+  55 mV/ps and the spine's share fell from 1.73 to 1.26 ps (mismatch bench,
+  30 seeds). The buffer's own share stayed at 1.36 ps, because its input was
+  the first ring's 10 mV/ps rising edge.
+* With equal n and p fins in the tap driver, a study of one lane with ideal
+  sources put the averaged taps 44 mV below vdd/2. The source resistance is
+  now set by a 2 kOhm resistor behind a 16p/12n driver, and the taps sit
+  within 5 mV of vdd/2 at every corner (spine bench).
+* The averaging ring at the taps cut the first ring's share only to 0.94 of
+  itself, against 0.67 predicted from single-edge shifts. The ring's errors
+  move complementary phases apart, so most of their power lies in the first
+  and third spatial harmonics of the eight phases, which a ring of equal
+  resistors between neighbours attenuates least. The slow tap edges also
+  turn duty errors into crossing errors through the mean level.
+* A weak 5p/4n tap driver into a 1 kOhm ring averaged more (factor 0.81,
+  sigma 3.62 ps), but its own share rose to 1.35 ps, and at ss its taps sat
+  33 mV below vdd/2 with a 35% duty cycle and needed over 2 ns to settle. It
+  was not kept.
+* The 20 to 80% slew could no longer be measured at the taps, which swing
+  0.23 to 0.40 V about vdd/2. The spine bench now gives the swing, the mean
+  level and the slope between 48 and 52% of the supply, with the window
+  opened at 1.4 ns, after the mean level of the taps has settled.
 
 4.6 Loop filter and its benches
 -------------------------------
@@ -414,6 +463,31 @@ whose shifts of 0.1 to 0.4 ps are differences of two runs, use 0.5 ps.
 At ff the mismatch deck stopped with a time step too small at 0.58 ns,
 naming b0, the first free node, as the hold and loop benches did. The
 mismatch run uses a 1 ps maximum step at ff.
+
+5.6 Window inside the footer's settling
+---------------------------------------
+
+With the multipath ring one seed at tt recorded its cycles at 3.99458 GHz,
+0.135% below the target, although the servo's last reading was 4.00076 GHz.
+The recording window opened 0.3 periods after the last control step, while
+the shared footer node, with its 200 fF, still moved the frequency. The
+window now opens one period after the last step.
+
+5.7 Footer turn-on and the loop's bandwidth
+-------------------------------------------
+
+With the first footer of the multipath ring (160 fins, no source resistor)
+the tuning curves rose steeply between about 0.24 and 0.46 V and were flat
+outside. At ss the lock point of 4.0 GHz fell on the flat foot of band 0
+(0.264 V, 3.2 GHz/V against a 6.0 GHz/V secant in the gain table), and the
+model bench gave 4.67 MHz of bandwidth against 5 MHz. At ff the lock points
+of 4.5 GHz sat on the steepest part, and the bandwidth was 12.35 MHz against
+12 MHz. Weaker footers (100 fins, or 2 L doubled) lost band overlap at ss
+(18.5%), and a smaller fixed footer raised the peaking at ff to 2.8 dB. A
+100 ohm source resistor under a 200-fin footer, with a 12-fin fixed device,
+spreads the turn-on over the usable range. The model bench then gives 9.2
+to 10.8 MHz and at most 1.34 dB at ss and ff, and the ring bench 47% of
+overlap at ss.
 
 6. Calibration logic and its testbench
 ======================================

@@ -46,6 +46,7 @@ KVCO_GUESS      = 5e9       # Hz/V, first step of the nominal run only
 SCAN_DWELL      = 3.3       # periods in each band of the scan
 SERVO_DWELL     = 2.3       # periods after each control voltage step
 RECORD_PERIODS  = 2.5       # periods recorded from the window on
+SETTLE_PERIODS  = 1.0       # after the last control step, before the window
 STOP_WINDOW     = 1.5       # steps of each stop window
 TRAN_LIMIT_S    = 40e-9     # stops end every run well before this
 RUNS_AT_ONCE    = 2
@@ -381,6 +382,32 @@ def offset_devices(deck_text, library):
     return sorted(names)
 
 
+def device_fins(deck_text, library):
+    """Fin count of every transistor that offset_devices names."""
+    top = [line for line in logical_lines(deck_text)
+           if line.startswith("x") and OFFSET_PARENTS.match(line.split()[0])]
+    return fins_under(top, library)
+
+
+def fins_under(lines, library, path=()):
+    found = {}
+    for line in lines:
+        words = line.split()
+        if words[0][0] == "n":
+            name = ".".join(("n",) + path + (words[0],)) if path else words[0]
+            fins = [word.split("=", 1)[1] for word in words if word.startswith("nfin=")]
+            if len(fins) != 1:
+                raise ValueError(f"transistor without one nfin: {line!r}")
+            value = float(fins[0])
+            if not value >= 1 or value != int(value):
+                raise ValueError(f"fin count {fins[0]!r} of {name} is not a whole number")
+            found[name] = int(value)
+        elif words[0][0] == "x":
+            cell = [word for word in words[1:] if "=" not in word][-1]
+            found.update(fins_under(library[cell], library, path + (words[0],)))
+    return found
+
+
 def library_text(corner):
     """The leaves from the netlist, the parents and the lane load."""
     parts = [corner.netlist.read_text()]
@@ -389,10 +416,17 @@ def library_text(corner):
     return "\n".join(parts)
 
 
-def seed_offsets(devices, seed):
-    """One independent offset of SIGMA_V per device, in sorted name order."""
+def seed_offsets(devices, seed, fins=None):
+    """One independent offset of SIGMA_V per device, in sorted name order.
+
+    With fins given, each offset is scaled by one over the square root of the
+    device's fin count, for the fin-scaled study only.
+    """
     generator = np.random.default_rng(seed)
-    return dict(zip(devices, generator.normal(0.0, SIGMA_V, len(devices))))
+    values = generator.normal(0.0, SIGMA_V, len(devices))
+    if fins is not None:
+        values = values / np.sqrt([fins[device] for device in devices])
+    return dict(zip(devices, values))
 
 
 # ----------------------------------------------------------------------------
@@ -562,7 +596,7 @@ while converged = 0
 end
 
 * settled cycles at every node from the window on
-let window = tchange + 0.3*pest
+let window = tchange + {settle}*pest
 if window < {start_s:.6e}
   let window = {start_s:.6e}
 end
@@ -606,7 +640,8 @@ def control(plan):
         node=f"v({RING_NODES[0]})",
         half=plan.vdd / 2, servo_dwell=SERVO_DWELL, target=F_TARGET,
         vdd=plan.vdd, scan_dwell=SCAN_DWELL, tolerance=SERVO_TOLERANCE,
-        steps=SERVO_STEPS, vtop=plan.vdd - 0.05, record=RECORD_PERIODS)
+        steps=SERVO_STEPS, vtop=plan.vdd - 0.05, record=RECORD_PERIODS,
+        settle=SETTLE_PERIODS)
     return "\n".join(lines) + servo
 
 
@@ -756,7 +791,7 @@ def mismatch_step(corner):
     return FAST_STEP_S if corner.process == "ff" else STEP_S
 
 
-def mismatch_mode(corner):
+def mismatch_mode(corner, scaled=False):
     started = time.process_time()
     step = mismatch_step(corner)
 
@@ -765,8 +800,12 @@ def mismatch_mode(corner):
     print(f"offset_current_n_pct = {n_pct:.2f}")
     print(f"offset_current_p_pct = {p_pct:.2f}")
 
-    devices = offset_devices(DECK.read_text(), subcircuits(library_text(corner)))
+    library = subcircuits(library_text(corner))
+    devices = offset_devices(DECK.read_text(), library)
+    fins = device_fins(DECK.read_text(), library) if scaled else None
     print(f"offset_devices = {len(devices)}")
+    if scaled:
+        print("study = 1")
 
     # band and lock point without offsets
     nominal = run_all(corner, [("nominal", nominal_plan(corner, step))])["nominal"]
@@ -775,7 +814,7 @@ def mismatch_mode(corner):
     print(f"nominal_error_ps = {worst_error(nominal.spacing.lanes)[0]:.3f}")
 
     # seeds
-    jobs = [(f"seed_{seed}", seeded_plan(corner, nominal, seed_offsets(devices, seed), step))
+    jobs = [(f"seed_{seed}", seeded_plan(corner, nominal, seed_offsets(devices, seed, fins), step))
             for seed in SEEDS]
     runs = run_all(corner, jobs)
     results = [runs[name].spacing for name, _ in jobs]
@@ -824,9 +863,11 @@ def mismatch_mode(corner):
 # ----------------------------------------------------------------------------
 
 # Restoring stages of phase 0 on the way to lane 0, with their devices and
-# input nodes. The divider buffer and the lane load only load the path.
+# input nodes. The divider buffer and the lane load only load the path. The
+# ring repeats as four copies of a tuned stage and the tap stage after it.
 STAGES = [
-    ("ring_stage",  "n.xring.xst1.",      None,                 ["xring.r4p", "xring.r4n"]),
+    ("ring_hidden", "n.xring.xst1.",      None,                 ["xring.r4p", "xring.r4n"]),
+    ("ring_tap",    "n.xring.xst2.",      None,                 ["xring.h1p", "xring.h1n"]),
     ("phase_buf",   "n.xring.xpb0.",      None,                 ["xring.r1p"]),
     ("divider_buf", "n.xring.xdb0.",      None,                 ["ph0"]),
     ("rep1_in",     "n.xspine.xrep_w0a.", ("nmp1", "nmn1"),     ["ph0"]),
@@ -837,7 +878,7 @@ STAGES = [
     ("tap_out",     "n.xspine.xtap_l0p0.", ("nmp2", "nmn2"),    ["xspine.xtap_l0p0.mid"]),
     ("lane_load",   "n.xpi00.",           None,                 ["l0p0"]),
 ]
-GROUPS = {"ring": (("ring_stage",), 4),
+GROUPS = {"ring": (("ring_hidden", "ring_tap"), 4),
           "buffer": (("phase_buf", "divider_buf"), 8),
           "spine": (("rep1_in", "rep1_out", "rep2_in", "rep2_out", "tap_in",
                      "tap_out", "lane_load"), 8)}
@@ -936,11 +977,13 @@ def sensitivity_mode(corner):
 
 def main():
     parser = argparse.ArgumentParser(description="kobringspine mismatch benches")
-    parser.add_argument("mode", choices=["mismatch", "sensitivity"])
+    parser.add_argument("mode", choices=["mismatch", "finscaled", "sensitivity"])
     mode = parser.parse_args().mode
     corner = spice.Corner.from_environment()
     try:
-        {"mismatch": mismatch_mode, "sensitivity": sensitivity_mode}[mode](corner)
+        {"mismatch": mismatch_mode,
+         "finscaled": lambda corner: mismatch_mode(corner, scaled=True),
+         "sensitivity": sensitivity_mode}[mode](corner)
     except (SimulationError, ValueError, OSError) as error:
         print(f"{mode} bench failed: {error}", file=sys.stderr)
         return 1

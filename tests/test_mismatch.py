@@ -459,3 +459,31 @@ def test_control_applies_and_reads_back_every_offset():
         assert f"alter {name} delvtrand = {value:.7e}" in text
         assert f"@{name}[delvtrand]" in text
     assert "uic" in text and "wrdata wave.txt" in text
+
+
+# ----------------------------------------------------------------------------
+# Fin-scaled study
+# ----------------------------------------------------------------------------
+
+def test_device_fins_follow_the_flattened_names():
+    text = (CASES / "deck.sp").read_text()
+    fins = mm.device_fins(text, library())
+    assert sorted(fins) == mm.offset_devices(text, library())
+    assert fins["n.xring.nsw"] == 4
+    assert fins["n.xpi07.nmp"] == 2
+
+
+def test_fin_scaled_offsets_shrink_by_the_root_of_the_fins():
+    names = ["n.xa", "n.xb", "n.xc"]
+    plain = mm.seed_offsets(names, 101)
+    scaled = mm.seed_offsets(names, 101, {"n.xa": 1, "n.xb": 4, "n.xc": 16})
+    assert scaled["n.xa"] == pytest.approx(plain["n.xa"])
+    assert scaled["n.xb"] == pytest.approx(plain["n.xb"] / 2)
+    assert scaled["n.xc"] == pytest.approx(plain["n.xc"] / 4)
+
+
+def test_fin_count_missing_or_garbled_fails():
+    for bad in ("nmos_lvt l=21n", "nmos_lvt nfin=2.5 l=21n", "nmos_lvt nfin=0 l=21n"):
+        text = (CASES / "cells.sp").read_text().replace("nmos_lvt nfin=4 l=21n", bad)
+        with pytest.raises(ValueError):
+            mm.device_fins((CASES / "deck.sp").read_text(), mm.subcircuits(text))
