@@ -7,6 +7,7 @@ kobringspine preset hold testbench
 .include cells/kbs_pfd.sp
 .include cells/kbs_cp.sp
 .include cells/kbs_lf.sp
+.include cells/kbs_ring_stage.sp
 
 .option method=trap
 
@@ -16,6 +17,7 @@ kobringspine preset hold testbench
 
 Vdd   vdd  0 {vdd}
 Vdrv  vddf 0 {vdd}
+Vring vddr 0 {vdd}
 
 * ----------------------------------------------------------------------------
 * Reference at 250 MHz and fb at 222 MHz, 50 ohm and 20 ps edges
@@ -75,11 +77,11 @@ Xcp   vdd 0 pump_en up upb dn dnb vg vref trim0 trim1 trim2 trim3 trim4 trim5
 +     vbn vbp vbnc vbpc kbs_cp
 Xlf   vdd 0 vg vctrl vref preset vsel lf_en vbn vbp kbs_lf
 
-* ring load: vctrl drives only the gate of the shared footer in kbs_ring,
-* copied here with its size, so that the ring does not run in this bench
-Nft   tail vctrl fs 0 nmos_lvt nfin=200 l=42n   $ same as Nft of kbs_ring
-Rdeg  fs 0 {100*rscale}
-Cwtail tail 0 {0.15f*wire_scale}
+* ring footers, four stages held static
+Xst1 vddr 0 vctrl 0 vddr sp1 sn1 0 0 0 kbs_ring_stage
+Xst2 vddr 0 vctrl 0 vddr sp2 sn2 0 0 0 kbs_ring_stage
+Xst3 vddr 0 vctrl 0 vddr sp3 sn3 0 0 0 kbs_ring_stage
+Xst4 vddr 0 vctrl 0 vddr sp4 sn4 0 0 0 kbs_ring_stage
 
 .control
 set noaskquit

@@ -104,7 +104,5 @@ Xpi37 vddpi 0 l3p7 kbs_pi_load
 
 .ic v(xring.r1p)={vdd} v(xring.r1n)={vdd} v(xring.r2p)=0     v(xring.r2n)=0
 +   v(xring.r3p)={vdd} v(xring.r3n)={vdd} v(xring.r4p)=0     v(xring.r4n)=0
-+   v(xring.h1p)=0     v(xring.h1n)=0     v(xring.h2p)=0     v(xring.h2n)=0
-+   v(xring.h3p)=0     v(xring.h3n)=0     v(xring.h4p)=0     v(xring.h4n)=0
 
 .end

@@ -6,6 +6,7 @@ kobringspine loop filter OTA testbench
 .include cells/kbs_bias.sp
 .include cells/kbs_cp.sp
 .include cells/kbs_lf.sp
+.include cells/kbs_ring_stage.sp
 
 .option method=trap
 
@@ -16,6 +17,7 @@ kobringspine loop filter OTA testbench
 Vbias  vddb  0 {vdd}
 Vlf    vddlf 0 {vdd}
 Vcp    vddcp 0 {vdd}
+Vring  vddr  0 {vdd}
 Vol    vddol 0 {vdd}
 
 * ----------------------------------------------------------------------------
@@ -55,11 +57,11 @@ Vrefcp vrefcp 0 {vdd/2}
 Xcp vddcp 0 cpen 0 high 0 high in vrefcp high high high high high high
 +   vbn vbp vbnc vbpc kbs_cp
 
-* ring load: vctrl drives only the gate of the shared footer in kbs_ring,
-* copied here with its size, so that the ring does not run in this bench
-Nft   tail vctrl fs 0 nmos_lvt nfin=200 l=42n   $ same as Nft of kbs_ring
-Rdeg  fs 0 {100*rscale}
-Cwtail tail 0 {0.15f*wire_scale}
+* ring footers, four stages held static
+Xst1 vddr 0 vctrl 0 high sp1 sn1 0 0 0 kbs_ring_stage
+Xst2 vddr 0 vctrl 0 high sp2 sn2 0 0 0 kbs_ring_stage
+Xst3 vddr 0 vctrl 0 high sp3 sn3 0 0 0 kbs_ring_stage
+Xst4 vddr 0 vctrl 0 high sp4 sn4 0 0 0 kbs_ring_stage
 
 * The 1 Mohm path sets the integrator's DC point against leakage into in,
 * and is open next to R1 C1 for every frequency of interest. The 1 F

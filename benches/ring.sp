@@ -124,8 +124,6 @@ Xdiv   vload 0 divclk q qb kbs_div2
 * common-mode power-up state, no differential kick
 .ic v(xring.r1p)={vdd} v(xring.r1n)={vdd} v(xring.r2p)=0     v(xring.r2n)=0
 +   v(xring.r3p)={vdd} v(xring.r3n)={vdd} v(xring.r4p)=0     v(xring.r4n)=0
-+   v(xring.h1p)=0     v(xring.h1n)=0     v(xring.h2p)=0     v(xring.h2n)=0
-+   v(xring.h3p)=0     v(xring.h3n)=0     v(xring.h4p)=0     v(xring.h4n)=0
 
 .control
 
@@ -146,13 +144,13 @@ Xdiv   vload 0 divclk q qb kbs_div2
 * so each cycle is placed at the control voltage 17 ps (scaled by the corner
 * speed) before its middle.
 
-compose fnominal   values 6.19e9 5.23e9 4.53e9 4.00e9 3.58e9 3.24e9 2.87e9 2.64e9
+compose fnominal   values 5.45e9 4.52e9 3.86e9 3.37e9 2.98e9 2.67e9 2.42e9 2.22e9
 compose startband  values 0 0 7 7
 compose startsel   values 0 1 0 1
 compose firstband  values 0 0 3 6
 compose bandcount  values 0 3 3 2
-let fstart0  = 5.05e9
-let ncycles  = 10
+let fstart0  = 4.69e9
+let ncycles  = 9
 let tstartv  = 1.2e-9
 let tlongv   = 2e-9
 let tholdv   = 0.2e-9

@@ -257,28 +257,13 @@ from 4.0 GHz.
 * The tuning ramp read 1% low in the steep part of the curve from the ramp
   lag. Each cycle is now placed 17 ps (scaled by the corner's speed) earlier.
 
-* The first ring's stages each had their own footer near threshold at the
-  lock point, and the ring core kept 4.04 ps of spacing sigma per pair under
-  one 20 mV offset a device (mismatch bench, 30 seeds). The ring is now eight
-  multipath stages of 22.5 degrees (5.6).
-* With every stage on one shared footer the tuning span f(vdd - 0.18 V) /
-  f(0.18 V) stayed near 1.2, because the footer voltage is the low level of
-  the taps and the start-up check needs 0.8 vdd of differential swing at
-  0.18 V. No band code gave both the range and 20% overlap with the band
-  capacitors spread by 20% over corners. Only the stages between the taps
-  sit on the footer now, so the taps keep the full swing and the span is 1.3
-  to 1.35.
-* A stage must return all of its pull-downs to one node. A device on the
-  footer whose output is held low by a device to vss clamps the footer to
-  vss, as in the first trial of tied tails.
-* A four-stage multipath ring kept about 2 ps of ring sigma at 4 GHz in a
-  study of the ring alone (8 seeds), since its nodes moved at about 11 mV/ps
-  and each 20 mV offset shifted a node by 0.5 to 1.1 ps. Eight stages with
-  taps on every second stage raised the tap slope to 24 to 30 mV/ps.
-* A 300-fin minimum-length footer pulled its node to 30 mV by 0.4 V, so the
-  curves were flat above 0.41 V and rose at 10 to 12 GHz/V at the lock
-  points. The mismatch servo then chose a band at tt that topped out at
-  3.97 GHz. A 160-fin 2 L footer spreads the tuning over the usable range.
+* With the 16-fin phase buffers the ring bench at ss stopped with "band 6
+  has no cycle near 0.1 V". The bench paces each ramp at eight cycles of the
+  band's nominal frequency, and the heavier load slowed band 6 enough that
+  the first cycle on the ramp came after 0.16 V. Each ramp now holds nine
+  cycles. With ten or twelve cycles the bench stopped at ff with a time step
+  too small at b0 (the NaN of the ff model, 3.6), and with nine it runs at
+  every corner.
 
 4.2 Divider
 -----------
@@ -464,30 +449,85 @@ At ff the mismatch deck stopped with a time step too small at 0.58 ns,
 naming b0, the first free node, as the hold and loop benches did. The
 mismatch run uses a 1 ps maximum step at ff.
 
-5.6 Window inside the footer's settling
----------------------------------------
+5.6 Attempts on the phase-spacing row
+-------------------------------------
 
-With the multipath ring one seed at tt recorded its cycles at 3.99458 GHz,
-0.135% below the target, although the servo's last reading was 4.00076 GHz.
-The recording window opened 0.3 periods after the last control step, while
-the shared footer node, with its 200 fF, still moved the frequency. The
-window now opens one period after the last step.
+Three design attempts were made on the row (worst of 480 pair errors at
+lanes 0 and 3, at most 4 ps). Each figure below is from the mismatch bench at
+tt (schematic, 30 seeds). Shares are sigma per pair, with the ring and buffer
+shares as they reach the taps where the taps average.
 
-5.7 Footer turn-on and the loop's bandwidth
--------------------------------------------
+=====================================  =======  =====  =====  ======  =====
+Design                                 Worst    Sigma  Ring   Buffer  Spine
+=====================================  =======  =====  =====  ======  =====
+First ring and spine                   14.857   4.79   4.04   1.78    1.73
+1a. Phase buffer and repeater input    13.842   4.44   3.95   1.36    1.26
+    at fanout 4
+1b. 1a with averaging rings at the     12.753   3.98   3.69   1.13    0.95
+    lane taps (kept)
+2. Multipath ring, first spine         9.258    2.69   1.17   1.55    1.80
+3. Multipath ring with 1b              5.119    1.53   0.94   0.79    0.93
+=====================================  =======  =====  =====  ======  =====
 
-With the first footer of the multipath ring (160 fins, no source resistor)
-the tuning curves rose steeply between about 0.24 and 0.46 V and were flat
-outside. At ss the lock point of 4.0 GHz fell on the flat foot of band 0
-(0.264 V, 3.2 GHz/V against a 6.0 GHz/V secant in the gain table), and the
-model bench gave 4.67 MHz of bandwidth against 5 MHz. At ff the lock points
-of 4.5 GHz sat on the steepest part, and the bandwidth was 12.35 MHz against
-12 MHz. Weaker footers (100 fins, or 2 L doubled) lost band overlap at ss
-(18.5%), and a smaller fixed footer raised the peaking at ff to 2.8 dB. A
-100 ohm source resistor under a 200-fin footer, with a 12-fin fixed device,
-spreads the turn-on over the usable range. The model bench then gives 9.2
-to 10.8 MHz and at most 1.34 dB at ss and ff, and the ring bench 47% of
-overlap at ss.
+The averaging rings cut the first ring's share only to 0.94 of itself
+(section 4.5). A weak 5p/4n tap driver into a 1 kOhm ring averaged
+more (sigma 3.62 ps, worst 13.07 ps), but its own share rose to 1.35 ps and
+its taps sat 33 mV low at ss with a 35% duty cycle, so it was not kept.
+
+The multipath ring has eight pseudo-differential stages of 22.5 degrees.
+Every node is driven by the stage before and by a feed-forward inverter from
+two stages back, so one stage's offsets are shared with its neighbours, and
+the four stages between the taps return to one footer driven by vctrl. Its
+ring share is 1.17 ps against 4.04 ps, because the taps move at 24 to 30
+mV/ps against 10 mV/ps and every node averages two stages. It is not in the
+design, for two reasons found in the loop's benches.
+
+* With a plain 160-fin footer the tuning curves rose steeply between about
+  0.24 and 0.46 V and were flat outside. At ss the lock point of 4.0 GHz fell
+  on the flat foot of band 0, and the model bench gave 4.67 MHz of bandwidth
+  against 5 MHz. At ff it gave 12.35 MHz against 12 MHz. A 100 ohm source
+  resistor under a 200-fin footer spread the turn-on, and the model bench
+  then gave 9.2 to 10.8 MHz and at most 1.34 dB at ss and ff.
+* The ring settles over about 1 ns after a change of its control voltage or
+  from its start, mostly through its footer node. The ring bench reads the
+  tuning curves on a 2.2 ns ramp, and read band 2 at tt at 0.35 V as
+  3.84 GHz, where a run at a fixed control voltage gives 4.09 GHz. A footer
+  capacitor of 20 fF instead of 200 fF left the fixed-voltage frequency
+  unchanged and moved the ramp's reading only to 3.93 GHz. The loop's preset
+  came from those curves, so the settling run at tt started 0.86% off after
+  its open-loop refinement and had not settled by its last 16 cycles (phase
+  error 147.6 ps, model agreement 24.0%, CI run of the multipath design).
+  The mismatch bench's servo met the same settling.
+
+A ring bench that reads each grid point after the ring has settled, and
+model and loop benches fitted to it, are needed before the multipath ring
+can stand in the loop.
+
+The floor of the kept design follows from the sensitivity bench (``make
+sensitivity``, tt, schematic), which offsets one device by 20 mV at a time.
+One offset moves a restoring stage's threshold by about 14 mV, so its share
+is about 14 mV over its input slope.
+
+=====================  ====================  ===============
+Stage                  Input slope (mV/ps)   Share (ps)
+=====================  ====================  ===============
+Ring stage             10.4 rise, 56.2 fall  3.94
+Phase buffer           10.3 rise, 56.1 fall  0.83
+First repeater, input  51.5, 56.1            0.52
+First repeater, out    54.6, 65.5            0.36
+Second repeater, input 83.8, 92.5            0.43
+Second repeater, out   59.3, 74.5            0.32
+Tap input              92.2, 100.5           0.23
+Tap driver             157.8, 182.5          0.27
+=====================  ====================  ===============
+
+The ring stage's share alone is over three times the 1.2 ps of sigma that
+the row allows. It comes from the ring's 10 mV/ps rising edge, which a
+four-stage ring with an unstarved 168-fin pull-up and a latch cannot steepen
+without losing its tuning range, and no averaging after the ring can remove
+it (section 4.5). The row therefore stays open with the first ring.
+With the multipath ring the sum came to 1.53 ps, within about 30% of what
+the row needs.
 
 6. Calibration logic and its testbench
 ======================================

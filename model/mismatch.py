@@ -46,7 +46,7 @@ KVCO_GUESS      = 5e9       # Hz/V, first step of the nominal run only
 SCAN_DWELL      = 3.3       # periods in each band of the scan
 SERVO_DWELL     = 2.3       # periods after each control voltage step
 RECORD_PERIODS  = 2.5       # periods recorded from the window on
-SETTLE_PERIODS  = 1.0       # after the last control step, before the window
+SETTLE_PERIODS  = 0.3       # after the last control step, before the window
 STOP_WINDOW     = 1.5       # steps of each stop window
 TRAN_LIMIT_S    = 40e-9     # stops end every run well before this
 RUNS_AT_ONCE    = 2
@@ -863,11 +863,9 @@ def mismatch_mode(corner, scaled=False):
 # ----------------------------------------------------------------------------
 
 # Restoring stages of phase 0 on the way to lane 0, with their devices and
-# input nodes. The divider buffer and the lane load only load the path. The
-# ring repeats as four copies of a tuned stage and the tap stage after it.
+# input nodes. The divider buffer and the lane load only load the path.
 STAGES = [
-    ("ring_hidden", "n.xring.xst1.",      None,                 ["xring.r4p", "xring.r4n"]),
-    ("ring_tap",    "n.xring.xst2.",      None,                 ["xring.h1p", "xring.h1n"]),
+    ("ring_stage",  "n.xring.xst1.",      None,                 ["xring.r4p", "xring.r4n"]),
     ("phase_buf",   "n.xring.xpb0.",      None,                 ["xring.r1p"]),
     ("divider_buf", "n.xring.xdb0.",      None,                 ["ph0"]),
     ("rep1_in",     "n.xspine.xrep_w0a.", ("nmp1", "nmn1"),     ["ph0"]),
@@ -878,7 +876,7 @@ STAGES = [
     ("tap_out",     "n.xspine.xtap_l0p0.", ("nmp2", "nmn2"),    ["xspine.xtap_l0p0.mid"]),
     ("lane_load",   "n.xpi00.",           None,                 ["l0p0"]),
 ]
-GROUPS = {"ring": (("ring_hidden", "ring_tap"), 4),
+GROUPS = {"ring": (("ring_stage",), 4),
           "buffer": (("phase_buf", "divider_buf"), 8),
           "spine": (("rep1_in", "rep1_out", "rep2_in", "rep2_out", "tap_in",
                      "tap_out", "lane_load"), 8)}
