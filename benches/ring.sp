@@ -150,7 +150,7 @@ compose startsel   values 0 1 0 1
 compose firstband  values 0 0 3 6
 compose bandcount  values 0 3 3 2
 let fstart0  = 4.69e9
-let ncycles  = 9
+let ncycles  = 8
 let tstartv  = 1.2e-9
 let tlongv   = 2e-9
 let tholdv   = 0.2e-9
