@@ -9,10 +9,11 @@ kobringspine is the receive clock of a four-lane, 8 Gb/s-per-lane
 serial-link macro on ASAP7 low-threshold FinFETs. A charge-pump ring PLL
 locks to a 250 MHz reference at 3.5, 4.0 or 4.5 GHz and gives eight phases,
 45 degrees apart. An inverter-repeater spine carries them from the middle of
-the macro to the phase interpolators of four half-rate lanes. Every figure in
-this datasheet comes from a schematic simulation or from the loop model, as
-each table says. Nothing is drawn, so no figure comes from an extracted
-layout.
+the macro to the phase interpolators of four half-rate lanes, where a ring of
+resistors between adjacent phases averages the spacing errors of the spine.
+Every figure in this datasheet comes from a schematic simulation or from the
+loop model, as each table says. Nothing is drawn, so no figure comes from an
+extracted layout.
 
 2. Ports
 ========
@@ -125,7 +126,8 @@ divider_margin     >= 15 %       >= 150    >= 150    >= 150    divider bench, sc
 
 The tuning curves at tt are plotted in ``doc/tuning_tt.png`` (ring bench,
 schematic), which ``doc/make_plots.py`` generates from the run of
-``make test``. The shaded span is the usable control range.
+``make test``, and dashed from that of ``make wire2`` with every wire load
+doubled. The shaded span is the usable control range.
 
 .. image:: tuning_tt.png
 
@@ -146,23 +148,23 @@ are given below over N = 14, 16 and 18.
 =================  ============  =============  ==============  =============
 Row                Limit         tt             ss              ff
 =================  ============  =============  ==============  =============
-bandwidth          5 to 12 MHz   9.79 to 10.61  9.53 to 10.30   9.74 to 10.80
-peaking            <= 1.5 dB     0.82 to 0.88   0.64 to 0.68    1.16 to 1.27
-floquet_trimmed    <= 0.98       0.9664-0.9671  0.9780-0.9782   0.9354-0.9408
-floquet_range      < 0.9999      0.9704-0.9705  0.9797          0.9523-0.9529
-lock_time          <= 3 us       1.146          1.274           1.274
-Trim code          (1 to 63)     25 to 27       24 to 28        29 to 30
-Sampled bandwidth  (MHz)         10.01 to 10.88 9.68 to 10.47   10.03 to 11.18
-Sampled peaking    (dB)          0.79 to 0.85   0.62 to 0.66    1.10 to 1.21
+bandwidth          5 to 12 MHz   9.78 to 10.61  9.95 to 10.30   9.74 to 10.51
+peaking            <= 1.5 dB     0.82 to 0.88   0.64 to 0.66    1.19 to 1.27
+floquet_trimmed    <= 0.98       0.9664-0.9671  0.9781-0.9782   0.9354-0.9397
+floquet_range      < 0.9999      0.9704-0.9705  0.9797          0.9523-0.9528
+lock_time          <= 3 us       1.274          1.274           1.274
+Trim code          (1 to 63)     25 to 27       25 to 28        29 to 30
+Sampled bandwidth  (MHz)         10.01 to 10.88 10.11 to 10.47  10.03 to 10.88
+Sampled peaking    (dB)          0.79 to 0.85   0.62 to 0.64    1.12 to 1.21
 epsilon            (< 1e4 rad/s) 8.5            30.7            8.4
 =================  ============  =============  ==============  =============
 
-Every figure of this table is from ``signoff sim`` of the bench ``model``
-(model, fitted to the schematic's block benches). lock_time is the time from
+Every figure of this table is from the bench ``model`` in the CI run of
+commit b5df760 (model, fitted to the schematic's block benches). lock_time is the time from
 the write of N = 18 to lock in the RTL (Verilator) around the behavioural PLL
-with the corner's fits. The model's own rule for the codes gave one trim code
-more at ss and N = 16 and one less at ff and N = 18, where the logic's counts
-of the behavioural PLL fall on the other side of a rounding step. The rows
+with the corner's fits. The model's own rule for the codes can differ from
+the logic by one trim code, where the logic's counts of the behavioural PLL
+fall on the other side of a rounding step. The rows
 bandwidth and peaking are the continuous-time figures of the
 closed loop. The sampled figures beside them come from the loop linearised
 over one reference period, whose poles are the Floquet multipliers; that
@@ -185,22 +187,22 @@ the first edge's error measured at the close.
 =======================  ============  =======  =======  =======
 Figure                   Limit         tt       ss       ff
 =======================  ============  =======  =======  =======
-Band, trim               (code)        2, 26    0, 25    5, 29
-Free-running error       (< 0.1 %)     -0.0068  0.0036   0.0064
-phase_error_ps           <= 10 ps      1.36     3.05     3.51
+Band, trim               (code)        2, 26    0, 24    5, 29
+Free-running error       (< 0.1 %)     -0.0004  0.0108   0.0140
+phase_error_ps           <= 10 ps      1.69     4.26     4.57
 count_error              0             0        0        0
 correction_sign          1             1        1        1
-step_mismatch_pct        <= 20 %       3.6      2.7      5.1
-spur_dbc                 <= -30 dBc    -65.5    -67.9    -54.9
-Static offset            (ps)          -0.37    -2.65    -2.89
-power_mw                 <= 18 mW      7.02
-CPU time                 (s)           1868     1227     1361
+step_mismatch_pct        <= 20 %       3.65     2.81     5.09
+spur_dbc                 <= -30 dBc    -62.9    -66.2    -53.5
+Static offset            (ps)          -1.27    -3.78    -3.91
+power_mw                 <= 18 mW      8.11
+CPU time                 (s)           2304     1608     1731
 =======================  ============  =======  =======  =======
 
-Every figure of this table is from the schematic (``signoff sim`` of the
-bench ``loop``). The bench takes band and trim from the model's own rule,
-which at ss gives trim 25 where the logic's counts give 24 (section 6.2). At tt the fitted curve predicted 4.000 GHz at 0.3832 V,
-where the ring ran at 4.0074 GHz, so the preset moved to 0.3821 V. Power
+Every figure of this table is from the schematic (the bench ``loop`` in the
+CI run of the commit that set the 6-fin phase buffer back, on a loaded
+machine, so the CPU times are high). The bench takes band and trim from the
+model's own rule (section 6.2). Power
 comes from five reference cycles of the whole IP with spine and lane taps
 (lane loads on their own supply), started in lock beside the settling run.
 
@@ -210,7 +212,9 @@ schematic, and the model from the state at the close), which
 
 ``make lock-full`` runs the same start and settling with the whole IP on
 transistors, the spine and the lane loads included, outside CI. Its results
-are given below (``signoff sim`` of the bench ``lockfull``, schematic).
+are given below (``signoff sim`` of the bench ``lockfull``, schematic). They
+were run with the first spine, before the lane taps' averaging rings and the
+24-fin repeater inputs, and have not been run again since.
 
 =======================  ============  =======  =======  =======
 Figure                   Limit         tt       ss       ff
@@ -272,34 +276,82 @@ The mismatch bench puts one 20 mV sigma threshold offset on every
 transistor instance of the ring, the spine and the lane loads (30 fixed
 seeds at tt), sets vctrl so that the ring runs at 4.0 GHz in each seed, and
 measures every adjacent spacing at lanes 0 and 3 on rising and falling
-edges. The row misses by nearly four times.
+edges. The row misses by about three times. The shares are sigma per pair,
+where each arises and, for the ring and the buffers, as it reaches the taps
+through the averaging rings.
+
+=============================  ===========  ==============================
+Figure                         tt           Run, source
+=============================  ===========  ==============================
+phase_spacing (<= 4 ps)        13.026       mismatch bench, schematic
+Worst of a seed (ps)           5.49-13.03   mismatch bench, schematic
+Sigma per pair (ps)            4.16         mismatch bench, schematic
+Ring core (at the taps, ps)    4.04 (3.79)  mismatch bench, schematic
+Phase buffers (at the taps)    1.63 (1.34)  mismatch bench, schematic
+Spine and taps (ps)            1.15         mismatch bench, schematic
+Averaging on the ring share    0.94         mismatch bench, schematic
+=============================  ===========  ==============================
+
+The design was made in three recorded attempts (design notes, section 5.6).
+Fanout-4 phase buffers and repeater inputs gave 13.84 ps, and averaging
+rings at the lane taps on top of them 12.75 ps. The design keeps the
+averaging rings and the 24-fin repeater inputs with the first 6-fin phase
+buffer, because the 16-fin buffer moved the ring's curves so that the
+loop's bandwidth missed at ss. An eight-stage
+multipath ring cut the ring core's share from 4.04 to 1.17 ps (9.26 ps with
+the first spine, 5.12 ps with the present one), but the ring bench's ramp
+misread its tuning by 6%, so the loop's preset started off and the loop at
+tt did not settle in its run. It is not in the design. The sensitivity
+bench (``make sensitivity``, run with the 16-fin buffer) gives the floor. A
+ring stage keeps 3.94 ps on its 10.4 mV/ps rising input, three times the
+1.2 ps of sigma per pair that the row allows, while every later stage keeps
+0.23 to 0.83 ps.
+
+As a study, and never as the row, ``make finscaled`` scales each offset by
+one over the square root of the device's fin count from 20 mV at one fin.
+It gives 2.102 ps for the worst pair (0.82 to 2.10 ps a seed), 0.57 ps of
+sigma per pair, and 0.33, 0.52 and 0.23 ps for the ring, the buffers and
+the spine (schematic, tt, 30 seeds).
+
+Each lane tap drives its interpolator input through 2 kOhm into the ring of
+2 kOhm resistors, with 40 fF a phase. The table below gives the swing and
+the slope at the interpolator input (spine bench, ``signoff sim``,
+schematic, 48 to 52% of the supply) and the power of the spine and the
+taps. The spine bench drives the phase buffers from 50 ohm sources with
+20 ps edges, so its duty cycle is that of the spine alone.
 
 =========================  ========  ========  ========
 Figure                     tt        ss        ff
 =========================  ========  ========  ========
-phase_spacing (<= 4 ps)    14.86     18.39     13.51
-Sigma per pair (ps)        4.79      5.75      4.16
-Ring core share (ps)       4.04      4.73      3.60
-Phase buffer share (ps)    1.78      2.01      1.76
-Spine and tap share (ps)   1.73      2.40      1.31
+Swing, peak to peak (mV)   311       232       401
+Mean level - vdd/2 (mV)    -3.2      -9.8      -0.5
+Slope at vdd/2 (mV/ps)     2.94      2.06      4.31
+Duty cycle (%)             48.8      45.6      49.8
+Spine and taps (mW)        4.09      3.44      4.92
 =========================  ========  ========  ========
-
-Only tt holds the row. The slow and fast columns come from the same bench
-run once at those corners (schematic). The sensitivity bench, which offsets
-one device by 20 mV at a time at tt, gives 4.01 ps for a ring stage (its
-latch nmos and input pmos 2.2 to 2.5 ps each, on a 10.2 mV/ps rising input
-edge), 1.34 ps for a phase buffer and 1.71 ps for the spine and tap, against
-a budget of 0.6, 0.3 and 0.8 ps.
 
 6.6 Doubled wire loads
 ----------------------
 
-The datasheet does not yet give every row with wire_scale = 2. One bench was
-run that way: the divider bench at ss (``signoff sim --at wire_scale=2``,
-schematic) kept its counts and a margin of 150% or more, with the ring's top
-frequency at 5.09 GHz against 5.15 GHz. ``make wire2`` runs the ring,
-divider, spine and model benches so at tt.
+``make wire2`` runs every bench at each corner with every wire load doubled
+(``signoff sim --at wire_scale=2``, schematic), and
+``doc/make_wire_table.py`` sets its rows beside those of the CI run at
+wire_scale = 1. The margin is the distance to the nearer limit in the row's
+unit, positive when met, and the move is the second margin less the first.
+The logic's rows carry no wire load and are left out. The jitter is not
+built yet.
 
+Every row that is met with the estimated wire loads is also met with them
+doubled. The largest moves are the power at tt (8.11 to 9.43 mW), the phase
+error of the loop at ss (4.26 to 5.47 ps), the top of the range at ss
+(4.92 to 4.86 GHz) and the PFD's reset pulse, which grows by 5 to 11 ps.
+phase_spacing misses at both loads (13.03 and 12.92 ps). The mismatch bench
+at ss and doubled wire stopped in one seed (seed 110, no rising edge of
+phase 0 after 2.62 ns), which is outside the row's corner. The wire-1
+figures are those of the CI run of commit b5df760, and the wire-2 figures
+those of ``make wire2`` on the same design.
+
+.. include:: wire_table.rst
 
 6.7 Crossings
 -------------
@@ -349,14 +401,14 @@ kbs_bias          17       beta multiplier with start-up, 10 uA unit
 kbs_pfd           66       tri-state PFD, static flip-flops, delayed reset
 kbs_cp            102      cascoded steering pump, 1 uA unit, six binary legs, dump follower
 kbs_lf            23       two-stage OTA, R1 C1, R3 C3, Cin and Cf, reference divider
-kbs_ring_stage    18       multipath stage: main and feed-forward inverters, latch, 3 bands
-kbs_phase_buf     2        inverter of 16 n and 16 p fins
+kbs_ring_stage    15       pseudo-differential stage, latch, footer, 3 bands
+kbs_phase_buf     2        inverter of 6 n and 6 p fins
 kbs_div2          13       TSPC divide-by-2
 kbs_div789        73       twisted-ring counter dividing by 7, 8 or 9
 kbs_rep           4        24/96-fin repeater for one segment
 kbs_tap           4        16-fin input, 16p/12n driver behind 2 kOhm
 kbs_phase_avg     0        eight 2 kOhm resistors between adjacent phases, 40 fF a phase
-kbs_ring          178      eight stages, shared footer, sixteen phase buffers
+kbs_ring          92       four stages and sixteen phase buffers
 kbs_spine         256      32 repeaters, 32 taps, 64 wire capacitors, 4 averaging rings
 ================  =======  ====================================================
 

@@ -257,14 +257,6 @@ from 4.0 GHz.
 * The tuning ramp read 1% low in the steep part of the curve from the ramp
   lag. Each cycle is now placed 17 ps (scaled by the corner's speed) earlier.
 
-* With the 16-fin phase buffers the ring bench at ss stopped with "band 6
-  has no cycle near 0.1 V". The bench paces each ramp at eight cycles of the
-  band's nominal frequency, and the heavier load slowed band 6 enough that
-  the first cycle on the ramp came after 0.16 V. Each ramp now holds nine
-  cycles. With ten or twelve cycles the bench stopped at ff with a time step
-  too small at b0 (the NaN of the ff model, 3.6), and with nine it runs at
-  every corner.
-
 4.2 Divider
 -----------
 
@@ -344,11 +336,18 @@ from 4.0 GHz.
 
 * The 6-fin phase buffer drove two 32-fin repeater inputs and one buffer at
   a fanout near 12, so its output edges were 19 and 26 mV/ps and the first
-  repeater stage kept 1.45 ps of the spacing sigma. The buffer is now 16 fins
-  a side and the repeater input 24 fins, a fanout of 4. The edges are 53 and
-  55 mV/ps and the spine's share fell from 1.73 to 1.26 ps (mismatch bench,
-  30 seeds). The buffer's own share stayed at 1.36 ps, because its input was
-  the first ring's 10 mV/ps rising edge.
+  repeater stage kept 1.45 ps of the spacing sigma. A 16-fin buffer into
+  24-fin repeater inputs, a fanout of 4, steepened the edges to 53 and
+  55 mV/ps and cut the spine's share from 1.73 to 1.26 ps (mismatch bench,
+  30 seeds). Its input slowed the ring, though, and the ring bench at ss
+  then stopped with "band 6 has no cycle near 0.1 V" (its ramps are paced at
+  eight cycles of each band's nominal frequency). Nine cycles ran at every
+  corner, while ten and twelve stopped at ff with a time step too small at
+  b0 (3.6). The model bench then chose band 0 for 3.5 GHz at ss, where the
+  lock point fell on the foot of the curve, and gave 4.04 MHz of bandwidth
+  against 5 MHz (model bench at ss, schematic). The phase buffer is back at
+  6 fins, the ramps at eight cycles, and the repeater input stays at 24
+  fins.
 * With equal n and p fins in the tap driver, a study of one lane with ideal
   sources put the averaged taps 44 mV below vdd/2. The source resistance is
   now set by a 2 kOhm resistor behind a 16p/12n driver, and the taps sit
@@ -464,10 +463,16 @@ First ring and spine                   14.857   4.79   4.04   1.78    1.73
 1a. Phase buffer and repeater input    13.842   4.44   3.95   1.36    1.26
     at fanout 4
 1b. 1a with averaging rings at the     12.753   3.98   3.69   1.13    0.95
-    lane taps (kept)
+    lane taps
 2. Multipath ring, first spine         9.258    2.69   1.17   1.55    1.80
 3. Multipath ring with 1b              5.119    1.53   0.94   0.79    0.93
+1c. 1b with the 6-fin phase buffer     13.026   4.16   3.79   1.34    1.15
+    (the design)
 =====================================  =======  =====  =====  ======  =====
+
+Design 1c keeps the averaging rings and the 24-fin repeater inputs of 1b,
+and the first 6-fin phase buffer, because the 16-fin buffer moved the
+ring's curves so that the loop's bandwidth missed at ss (section 4.5).
 
 The averaging rings cut the first ring's share only to 0.94 of itself
 (section 4.5). A weak 5p/4n tap driver into a 1 kOhm ring averaged
@@ -503,10 +508,10 @@ A ring bench that reads each grid point after the ring has settled, and
 model and loop benches fitted to it, are needed before the multipath ring
 can stand in the loop.
 
-The floor of the kept design follows from the sensitivity bench (``make
-sensitivity``, tt, schematic), which offsets one device by 20 mV at a time.
-One offset moves a restoring stage's threshold by about 14 mV, so its share
-is about 14 mV over its input slope.
+The floor follows from the sensitivity bench (``make sensitivity``, tt,
+schematic), which offsets one device by 20 mV at a time. It was run on
+design 1b. One offset moves a restoring stage's threshold by about 14 mV, so
+its share is about 14 mV over its input slope.
 
 =====================  ====================  ===============
 Stage                  Input slope (mV/ps)   Share (ps)
@@ -525,7 +530,8 @@ The ring stage's share alone is over three times the 1.2 ps of sigma that
 the row allows. It comes from the ring's 10 mV/ps rising edge, which a
 four-stage ring with an unstarved 168-fin pull-up and a latch cannot steepen
 without losing its tuning range, and no averaging after the ring can remove
-it (section 4.5). The row therefore stays open with the first ring.
+it (section 4.5). The row therefore stays open with the first ring, and
+design 1c keeps a larger phase-buffer share than 1b.
 With the multipath ring the sum came to 1.53 ps, within about 30% of what
 the row needs.
 

@@ -191,10 +191,17 @@ their cover. A cover marked *pending* is listed in ``signoff/pending``.
    * - RV6
      - Phase spacing missed by four times.
      - high
-     - Measured now: 14.9 ps worst of 480 pairs at tt, 4.79 ps sigma per
-       pair (ring core 4.04, phase buffers 1.78, spine and taps 1.73 ps).
-       The redesign of ring and spine is later work.
-     - Mismatch bench at tt in CI (row phase_spacing, pending).
+     - Three recorded attempts (design notes, section 5.6), worst of 480
+       pairs at tt: fanout-4 phase buffers and repeater inputs 13.84 ps;
+       averaging rings at the lane taps, kept, 12.75 ps; an eight-stage
+       multipath ring 9.26 ps with the first spine and 5.12 ps with the
+       averaging rings, not in the design because the ring bench's ramp
+       misread its tuning by 6% and the loop at tt did not settle. The
+       design keeps the averaging rings with the 6-fin phase buffer, and
+       the row stays open with 13.03 ps. The fin-scaled study gives
+       2.10 ps.
+     - Mismatch bench at tt in CI (row phase_spacing, pending);
+       ``make finscaled`` for the study.
    * - RV7
      - At 6.7 GHz/V the resistor noise alone is about 1.5 ps.
      - medium
@@ -242,7 +249,11 @@ their cover. A cover marked *pending* is listed in ``signoff/pending``.
    * - AR5
      - Averaging could not reach the spacing budget.
      - high
-     - Every restoring stage's input slope is counted. At tt the ring
-       stage's share is 4.01 ps with a 10.2 mV/ps rising input, the phase
-       buffer's 1.34 ps on the same edge, and the spine and tap's 1.71 ps.
-     - Sensitivity bench, ``make sensitivity``.
+     - Every restoring stage's input slope is counted, and averaging sits
+       only at the lane taps, where no restoring stage follows. At tt, with
+       the 16-fin phase buffer, the ring stage keeps 3.94 ps on a 10.4 mV/ps
+       rising input, the phase buffer 0.83 ps on the same edge, and the
+       repeaters and taps 0.23 to 0.52 ps each on 51 to 183 mV/ps. The
+       rings at the taps cut the ring's share only to 0.94 of itself.
+     - Sensitivity bench, ``make sensitivity``; spine bench prints the
+       swing and slope at the interpolator input.

@@ -33,7 +33,8 @@ def run_folder(bench):
     raise SystemExit(f"no run of bench {bench} at {CORNER} under {BUILD}")
 
 
-WIRE2_RING = ROOT / "build" / "wire2" / f"ring.{CORNER}" / "spec" / "ring" / CORNER
+WIRE2_RING = (ROOT / "build" / "wire2" / f"ring.{CORNER}" / "spec" / "ring"
+              / f"{CORNER}_wire_scale_2.0")
 
 
 def curves(log):

@@ -46,30 +46,30 @@ bias, pump and filter, 10 reference cycles to settle and 16 measured.
 | range_high | at least 4.5 GHz | 6.477 | 4.914 | 8.095 | ring bench, schematic |
 | band_overlap | at least 20% | 77.7 | 50.5 | 107.5 | ring bench, schematic |
 | divider_margin | at least 15% | 150 or more | 150 or more | 150 or more | divider bench, schematic (its sweep ends at 2.5 times the ring's top) |
-| bandwidth | 5 to 12 MHz | 9.79 to 10.61 | 9.53 to 10.30 | 9.74 to 10.80 | model bench, model with the RTL's band and trim |
-| peaking | at most 1.5 dB | 0.88 | 0.68 | 1.27 | model bench, model with the RTL's band and trim |
-| floquet_trimmed | at most 0.98 | 0.9671 | 0.9782 | 0.9408 | model bench, model with the RTL's band and trim |
-| floquet_range | below 0.9999 | 0.9705 | 0.9797 | 0.9529 | model bench, model (pump 1.0 to 2.5 times trimmed) |
-| lock_time | at most 3 us | 1.146 | 1.274 | 1.274 | model bench, RTL in Verilator around the behavioural PLL with the corner's fits |
+| bandwidth | 5 to 12 MHz | 9.78 to 10.61 | 9.95 to 10.30 | 9.74 to 10.51 | model bench, model with the RTL's band and trim |
+| peaking | at most 1.5 dB | 0.88 | 0.66 | 1.27 | model bench, model with the RTL's band and trim |
+| floquet_trimmed | at most 0.98 | 0.9664 | 0.9782 | 0.9396 | model bench, model with the RTL's band and trim |
+| floquet_range | below 0.9999 | 0.9704 | 0.9797 | 0.9527 | model bench, model (pump 1.0 to 2.5 times trimmed) |
+| lock_time | at most 3 us | 1.274 | 1.274 | 1.274 | model bench, RTL in Verilator around the behavioural PLL with the corner's fits |
 | jitter | at most 5 ps | not built | | | |
-| lock_typical | at most 10 ps | 1.36 | | | loop bench, schematic |
+| lock_typical | at most 10 ps | 1.69 | | | loop bench, schematic |
 | lock_typical_count | 0 | 0 | | | loop bench, schematic |
-| lock_corners | at most 10 ps | 1.36 | 3.05 | 3.51 | loop bench, schematic |
+| lock_corners | at most 10 ps | 1.69 | 4.26 | 4.57 | loop bench, schematic |
 | lock_corners_count | 0 | 0 | 0 | 0 | loop bench, schematic |
 | lock_corners_sign | 1 | 1 | 1 | 1 | loop bench, schematic |
-| model_agreement | at most 20% | 3.6 | 2.7 | 5.1 | loop bench, schematic against model |
-| reference_spur | at most -30 dBc | -65.5 | -67.9 | -54.9 | loop bench, schematic |
-| power | at most 18 mW | 7.02 | | | loop bench, schematic (five reference cycles of the whole IP with spine and lane taps) |
-| phase_spacing | at most 4 ps | **14.86 (missed)** | | | mismatch bench, schematic (30 seeds) |
+| model_agreement | at most 20% | 3.65 | 2.81 | 5.09 | loop bench, schematic against model |
+| reference_spur | at most -30 dBc | -62.9 | -66.2 | -53.5 | loop bench, schematic |
+| power | at most 18 mW | 8.11 | | | loop bench, schematic (five reference cycles of the whole IP with spine and lane taps) |
+| phase_spacing | at most 4 ps | **13.03 (missed)** | | | mismatch bench, schematic (30 seeds) |
 | logic_bench | 0 failed checks | 0 | | | logic bench, RTL in Verilator around the behavioural PLL |
 | logic_cases | at least 4 | 25 | | | logic bench |
 | logic_reset | 0 unknown outputs | 0 | | | reset test, RTL in Icarus |
 
 The loop bench also prints the free-running frequency just before the loop
-closes, which lay 0.0068% (tt), 0.0036% (ss) and 0.0064% (ff) from 4.0 GHz,
-and the CPU time of each corner: 1868 s at tt with the whole-IP power run
-beside the settling run, 1227 s at ss and 1361 s at ff in the clean-clone
-CI run of commit 6ee884f.
+closes, which lay 0.0004% (tt), 0.0108% (ss) and 0.0140% (ff) from 4.0 GHz,
+and the CPU time of each corner: 2304 s at tt with the whole-IP power run
+beside the settling run, 1608 s at ss and 1731 s at ff in the clean-clone
+CI run of commit b5df760, made on a machine loaded by other runs.
 
 `make lock-full` runs the same settling with the whole IP on transistors,
 spine and lane loads included, outside CI. It locked at every corner, with
@@ -107,7 +107,8 @@ the sign-off command.
 | `make pll-cases` | Model bench at tt, then the logic testbench's parameter files from its fits |
 | `make crossings` | Block benches at the crossings of the ranges (outside CI) |
 | `make sensitivity` | One 20 mV offset at a time on a ring stage, a phase buffer and a far chain (outside CI) |
-| `make wire2` | Benches again with every wire load doubled (outside CI) |
+| `make finscaled` | Mismatch run with offsets scaled by the square root of the fin count, a study (outside CI) |
+| `make wire2` | Every bench at each corner with every wire load doubled, and the datasheet's wire-load table (outside CI) |
 
 ## Sign-off
 
