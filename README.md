@@ -25,7 +25,9 @@ multipliers of its locked cycle.
 
 The OTA integrator inverts, so the pump sinks current from the virtual ground
 on up and vctrl rises when the reference leads. The oscillator frequency rises
-with vctrl.
+with vctrl. At each lane the eight taps drive the interpolator inputs through
+2 kOhm into a ring of resistors between adjacent phases (kbs_phase_avg),
+which averages the spacing errors of the spine.
 
 ## Results
 
@@ -74,12 +76,14 @@ CI run of commit b5df760, made on a machine loaded by other runs.
 `make lock-full` runs the same settling with the whole IP on transistors,
 spine and lane loads included, outside CI. It locked at every corner, with
 phase errors of 1.41 ps (tt), 3.09 ps (ss) and 5.17 ps (ff, at a 1 ps step),
-counts of 0 and corrections of the right sign (bench `lockfull`, schematic).
+counts of 0 and corrections of the right sign (bench `lockfull`, schematic),
+with the first spine, before the averaging rings at the lane taps.
 
 The project's own block rows, from the same benches, are listed in the
-datasheet. The whole `make test` on a clean clone of commit 6ee884f took
-28 minutes of wall time and 150 CPU minutes on 8 cores, as `.ci/run` prints.
-The run before it, on a more loaded machine, took 171 CPU minutes.
+datasheet. The whole `make test` on a clean clone of commit b5df760 took
+46 minutes of wall time and 176 CPU minutes on 8 cores shared with other
+runs, as `.ci/run` prints. That of commit 6ee884f took 28 minutes and 150
+CPU minutes on a quieter machine.
 
 ## Use
 
@@ -123,7 +127,7 @@ that everything that failed is listed in `signoff/pending`.
 
 | Folder | Contents |
 |---|---|
-| `cells` | One subcircuit a file: ten leaf cells and the parents kbs_ring, kbs_spine, kbs_pll, kbs_top |
+| `cells` | One subcircuit a file: eleven leaf cells and the parents kbs_ring, kbs_spine, kbs_pll, kbs_top |
 | `benches` | ngspice decks of the block benches, the settling and whole-IP loop decks, the mismatch deck and the development deck |
 | `model` | Loop model, waveform measurements, the model and loop bench script and the logic bench script |
 | `rtl` | Calibration logic, one SystemVerilog module a file |
