@@ -347,8 +347,8 @@ error of the loop at ss (4.26 to 5.47 ps), the top of the range at ss
 (4.92 to 4.86 GHz) and the PFD's reset pulse, which grows by 5 to 11 ps.
 phase_spacing misses at both loads (13.03 and 12.92 ps). The mismatch bench
 at ss and doubled wire stopped in one seed (seed 110, no rising edge of
-phase 0 after 2.62 ns), and at ff it had not finished when this table was
-made. Both are outside the row's corner. The wire-1
+phase 0 after 2.62 ns), and the run at ff was stopped before it ended, so
+neither gives a figure. Both lie outside the row's corner. The wire-1
 figures are those of the CI run of commit b5df760, and the wire-2 figures
 those of ``make wire2`` on the same design.
 
