@@ -145,19 +145,19 @@ resistance, and takes band and trim from the RTL of the logic, run around a
 behavioural PLL with the corner's fitted parameters (section 8). Its figures
 are given below over N = 14, 16 and 18.
 
-=================  ============  =============  ==============  =============
-Row                Limit         tt             ss              ff
-=================  ============  =============  ==============  =============
-bandwidth          5 to 12 MHz   9.78 to 10.61  9.95 to 10.30   9.74 to 10.51
-peaking            <= 1.5 dB     0.82 to 0.88   0.64 to 0.66    1.19 to 1.27
-floquet_trimmed    <= 0.98       0.9664-0.9671  0.9781-0.9782   0.9354-0.9397
-floquet_range      < 0.9999      0.9704-0.9705  0.9797          0.9523-0.9528
-lock_time          <= 3 us       1.274          1.274           1.274
-Trim code          (1 to 63)     25 to 27       25 to 28        29 to 30
-Sampled bandwidth  (MHz)         10.01 to 10.88 10.11 to 10.47  10.03 to 10.88
-Sampled peaking    (dB)          0.79 to 0.85   0.62 to 0.64    1.12 to 1.21
-epsilon            (< 1e4 rad/s) 8.5            30.7            8.4
-=================  ============  =============  ==============  =============
+==================  ==============  ===============  ===============  ===============
+Row                 Limit           tt               ss               ff
+==================  ==============  ===============  ===============  ===============
+bandwidth           5 to 12 MHz     9.78 to 10.61    9.95 to 10.30    9.74 to 10.51
+peaking             <= 1.5 dB       0.82 to 0.88     0.64 to 0.66     1.19 to 1.27
+floquet_trimmed     <= 0.98         0.9664-0.9671    0.9781-0.9782    0.9354-0.9397
+floquet_range       < 0.9999        0.9704-0.9705    0.9797           0.9523-0.9528
+lock_time           <= 3 us         1.274            1.274            1.274
+Trim code           (1 to 63)       25 to 27         25 to 28         29 to 30
+Sampled bandwidth   (MHz)           10.01 to 10.88   10.11 to 10.47   10.03 to 10.88
+Sampled peaking     (dB)            0.79 to 0.85     0.62 to 0.64     1.12 to 1.21
+epsilon             (< 1e4 rad/s)   8.5              30.7             8.4
+==================  ==============  ===============  ===============  ===============
 
 Every figure of this table is from the bench ``model`` in the CI run of
 commit b5df760 (model, fitted to the schematic's block benches). lock_time is the time from

@@ -460,14 +460,11 @@ shares as they reach the taps where the taps average.
 Design                                 Worst    Sigma  Ring   Buffer  Spine
 =====================================  =======  =====  =====  ======  =====
 First ring and spine                   14.857   4.79   4.04   1.78    1.73
-1a. Phase buffer and repeater input    13.842   4.44   3.95   1.36    1.26
-    at fanout 4
-1b. 1a with averaging rings at the     12.753   3.98   3.69   1.13    0.95
-    lane taps
+1a. Fanout-4 phase buffer              13.842   4.44   3.95   1.36    1.26
+1b. 1a with averaging rings at taps    12.753   3.98   3.69   1.13    0.95
 2. Multipath ring, first spine         9.258    2.69   1.17   1.55    1.80
 3. Multipath ring with 1b              5.119    1.53   0.94   0.79    0.93
-1c. 1b with the 6-fin phase buffer     13.026   4.16   3.79   1.34    1.15
-    (the design)
+1c. 1b with 6-fin buffer (the design)  13.026   4.16   3.79   1.34    1.15
 =====================================  =======  =====  =====  ======  =====
 
 Design 1c keeps the averaging rings and the 24-fin repeater inputs of 1b,
@@ -513,18 +510,18 @@ schematic), which offsets one device by 20 mV at a time. It was run on
 design 1b. One offset moves a restoring stage's threshold by about 14 mV, so
 its share is about 14 mV over its input slope.
 
-=====================  ====================  ===============
-Stage                  Input slope (mV/ps)   Share (ps)
-=====================  ====================  ===============
-Ring stage             10.4 rise, 56.2 fall  3.94
-Phase buffer           10.3 rise, 56.1 fall  0.83
-First repeater, input  51.5, 56.1            0.52
-First repeater, out    54.6, 65.5            0.36
-Second repeater, input 83.8, 92.5            0.43
-Second repeater, out   59.3, 74.5            0.32
-Tap input              92.2, 100.5           0.23
-Tap driver             157.8, 182.5          0.27
-=====================  ====================  ===============
+=======================  ====================  ==========
+Stage                    Input slope (mV/ps)   Share (ps)
+=======================  ====================  ==========
+Ring stage               10.4 rise, 56.2 fall  3.94
+Phase buffer             10.3 rise, 56.1 fall  0.83
+First repeater, input    51.5, 56.1            0.52
+First repeater, out      54.6, 65.5            0.36
+Second repeater, input   83.8, 92.5            0.43
+Second repeater, out     59.3, 74.5            0.32
+Tap input                92.2, 100.5           0.23
+Tap driver               157.8, 182.5          0.27
+=======================  ====================  ==========
 
 The ring stage's share alone is over three times the 1.2 ps of sigma that
 the row allows. It comes from the ring's 10 mV/ps rising edge, which a
