@@ -342,7 +342,7 @@ def subcircuits(text):
 
 
 def transistors(lines, library, path=()):
-    """Flattened ngspice names of every N device under lines, with their model.
+    """Flattened ngspice names of every N device under lines, with its model and words.
 
     A device N1 in instance X2 of instance X1 is named n.x1.x2.n1.
     """
@@ -354,7 +354,7 @@ def transistors(lines, library, path=()):
             if len(words) < 6:
                 raise ValueError(f"transistor line too short: {line!r}")
             name = ".".join(("n",) + path + (words[0],)) if path else words[0]
-            found.append((name, words[5]))
+            found.append((name, words[5], words))
         elif kind == "x":
             plain = [word for word in words[1:] if "=" not in word]
             if not plain:
@@ -373,10 +373,10 @@ def offset_devices(deck_text, library):
     devices = transistors(top, library)
     if not devices:
         raise ValueError("no transistor to offset in the deck")
-    other = [name for name, model in devices if model not in OFFSET_MODELS]
+    other = [name for name, model, _ in devices if model not in OFFSET_MODELS]
     if other:
         raise ValueError(f"{other[0]} is not of a model that delvtrand was checked on")
-    names = [name for name, _ in devices]
+    names = [name for name, _, _ in devices]
     if len(set(names)) != len(names):
         raise ValueError("a flattened transistor name repeats")
     return sorted(names)
@@ -386,25 +386,15 @@ def device_fins(deck_text, library):
     """Fin count of every transistor that offset_devices names."""
     top = [line for line in logical_lines(deck_text)
            if line.startswith("x") and OFFSET_PARENTS.match(line.split()[0])]
-    return fins_under(top, library)
-
-
-def fins_under(lines, library, path=()):
     found = {}
-    for line in lines:
-        words = line.split()
-        if words[0][0] == "n":
-            name = ".".join(("n",) + path + (words[0],)) if path else words[0]
-            fins = [word.split("=", 1)[1] for word in words if word.startswith("nfin=")]
-            if len(fins) != 1:
-                raise ValueError(f"transistor without one nfin: {line!r}")
-            value = float(fins[0])
-            if not value >= 1 or value != int(value):
-                raise ValueError(f"fin count {fins[0]!r} of {name} is not a whole number")
-            found[name] = int(value)
-        elif words[0][0] == "x":
-            cell = [word for word in words[1:] if "=" not in word][-1]
-            found.update(fins_under(library[cell], library, path + (words[0],)))
+    for name, _, words in transistors(top, library):
+        fins = [word.split("=", 1)[1] for word in words if word.startswith("nfin=")]
+        if len(fins) != 1:
+            raise ValueError(f"transistor {name} without one nfin")
+        value = float(fins[0])
+        if not value >= 1 or value != int(value):
+            raise ValueError(f"fin count {fins[0]!r} of {name} is not a whole number")
+        found[name] = int(value)
     return found
 
 
