@@ -52,6 +52,11 @@ BENCH_CASES = [
     ("start_phases", GAIN_1P5, 3),
     ("start_phases", GAIN_1P5, 4),
     ("drift", MEASURED, 1),
+    ("drift_slow_2", MEASURED, 1),
+    ("drift_slow_3", MEASURED, 1),
+    ("drift_fast_2", MEASURED, 1),
+    ("drift_fast_3", MEASURED, 1),
+    ("drift_no_band", MEASURED, 1),
     ("target_above_255", MEASURED, 1),
     ("registers", MEASURED, 1),
 ]
@@ -158,6 +163,8 @@ def bench_mode(folder, jobs):
             print(f"note: {label}: {checks} checks, {failed} failed")
             if name == "step_16_18" and "lock_time_us" in figures:
                 print(f"step_lock_time_us = {figures['lock_time_us']:.4f}")
+            if name.startswith("drift") and "lock_time_us" in figures:
+                print(f"{name}_lock_time_us = {figures['lock_time_us']:.4f}")
     print(f"failures = {failures}")
     print(f"cases = {cases}")
     print(f"cpu_s = {time.process_time() - started + child_cpu_s():.1f}")

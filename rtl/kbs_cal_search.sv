@@ -47,10 +47,11 @@ module kbs_cal_search #(
   localparam int WINDOW_NUM = 17;
   localparam int WINDOW_DEN = 6;
   localparam int PRODUCT    = 2 * COUNT_WIDTH;
+  localparam int FRACTION   = 12;                  // ratio bits below the point
 
   typedef enum logic [3:0] {
     WAIT, TABLE_SETTLE, TABLE_COUNT, CHOOSE, CONFIRM_SETTLE, CONFIRM_COUNT,
-    TRIM, CLOSE, TRACK, FAIL, HALT, MANUAL
+    SCALE_RATIO, SCALE_TABLE, TRIM, CLOSE, TRACK, FAIL, HALT, MANUAL
   } state_t;
 
   state_t                 state;
@@ -75,6 +76,10 @@ module kbs_cal_search #(
   logic                   trim_done;
   logic [5:0]             trim_code;
 
+  logic                   rescaled;
+  logic                   ratio_done;
+  logic [FRACTION:0]      drift_ratio;
+
   // ------------------------------------------------------------------------
   // Divide ratio and band arithmetic
   // ------------------------------------------------------------------------
@@ -94,10 +99,19 @@ module kbs_cal_search #(
   wire                   cand_usable    = cand_rises &&
       (PRODUCT'(cand_distance) * WINDOW_DEN <= PRODUCT'(cand_difference) * WINDOW_NUM);
 
+  // The two products of the band choice also rescale the table, a band a
+  // cycle, so the rescale adds no multiplier.
+  wire                   scaling        = (state == SCALE_TABLE);
+  wire [COUNT_WIDTH-1:0] drift_factor   = COUNT_WIDTH'(drift_ratio);
+  wire [PRODUCT-1:0]     product_left   =
+      PRODUCT'(scaling ? cand_ref : cand_distance) *
+      PRODUCT'(scaling ? drift_factor : best_difference);
+  wire [PRODUCT-1:0]     product_right  =
+      PRODUCT'(scaling ? cand_high : best_distance) *
+      PRODUCT'(scaling ? drift_factor : cand_difference);
+
   // nearer vref: distance / difference below the best one's
-  wire                   cand_nearer    = !found ||
-      (PRODUCT'(cand_distance) * PRODUCT'(best_difference) <
-       PRODUCT'(best_distance) * PRODUCT'(cand_difference));
+  wire                   cand_nearer    = !found || product_left < product_right;
 
   // confirm: the 128-cycle count at the target N against C_ref / N
   wire [COUNT_WIDTH+4:0] confirm_scaled = (COUNT_WIDTH+5)'(counted) * ratio;
@@ -106,6 +120,43 @@ module kbs_cal_search #(
                                           confirm_scaled - confirm_ref :
                                           confirm_ref - confirm_scaled;
   wire                   confirm_ok     = confirm_error <= (COUNT_WIDTH+5)'(2 * ratio);
+
+  // A confirm off by less than 1/16 of the table is taken as drift of the
+  // supply or temperature and rescales the table, once a search. A larger
+  // error would also leave the bands' gains in doubt, so it recounts.
+  wire                   rescale_ok     = !rescaled &&
+                                          confirm_error < (confirm_ref >> 4);
+
+  // ------------------------------------------------------------------------
+  // Drift rescale
+  // ------------------------------------------------------------------------
+
+  // The divider takes the confirm count on the cycle that judged it, since
+  // the count moves on.
+  wire ratio_start = (state == CONFIRM_COUNT) && (cycles == 13'(CONFIRM_CYCLES - 1)) &&
+                     !confirm_ok && rescale_ok;
+
+  kbs_cal_ratio #(.COUNT_WIDTH(COUNT_WIDTH), .FRACTION(FRACTION)) u_ratio (
+    .clk       (clk),
+    .rst_n     (rst_n),
+    .start     (ratio_start),
+    .measured  (confirm_scaled[COUNT_WIDTH:0]),
+    .reference (count_ref[chosen_band]),
+    .done      (ratio_done),
+    .ratio     (drift_ratio)
+  );
+
+  // count times ratio, rounded half up and held at full scale
+  function automatic logic [COUNT_WIDTH-1:0] scaled_count(input logic [PRODUCT-1:0] product);
+    logic [PRODUCT-FRACTION:0] rounded;
+    rounded = (PRODUCT-FRACTION+1)'((product >> (FRACTION - 1)) + 1'b1) >> 1;
+    return (rounded >> COUNT_WIDTH) != '0 ? '1 : rounded[COUNT_WIDTH-1:0];
+  endfunction
+
+  // one write port into each half of the table
+  wire [COUNT_WIDTH-1:0] table_ref  = scaling ? scaled_count(product_left)  : counted;
+  wire [COUNT_WIDTH-1:0] table_high = scaling ? scaled_count(product_right) : counted;
+  wire [2:0]             table_band = scaling ? candidate : entry[3:1];
 
   kbs_cal_trim #(.COUNT_WIDTH(COUNT_WIDTH)) u_trim (
     .clk          (clk),
@@ -139,6 +190,7 @@ module kbs_cal_search #(
       chosen_band     <= '0;
       chosen_trim     <= 6'd1;
       trim_start      <= 1'b0;
+      rescaled        <= 1'b0;
       for (int b = 0; b < 8; b++) begin
         count_ref[b]  <= '0;
         count_high[b] <= '0;
@@ -157,9 +209,10 @@ module kbs_cal_search #(
           state <= CHOOSE;
         else
           state <= TABLE_SETTLE;
-        entry  <= '0;
-        found  <= 1'b0;
-        tries  <= '0;
+        entry    <= '0;
+        found    <= 1'b0;
+        tries    <= '0;
+        rescaled <= 1'b0;
 
       end else if (ready && start && state != MANUAL) begin
         cycles      <= '0;
@@ -169,10 +222,11 @@ module kbs_cal_search #(
         state       <= TABLE_SETTLE;
 
       end else if (n_write && table_valid && state != MANUAL) begin
-        cycles <= '0;
-        found  <= 1'b0;
-        tries  <= '0;
-        state  <= CHOOSE;
+        cycles   <= '0;
+        found    <= 1'b0;
+        tries    <= '0;
+        rescaled <= 1'b0;
+        state    <= CHOOSE;
 
       end else begin
         case (state)
@@ -196,14 +250,15 @@ module kbs_cal_search #(
           TABLE_COUNT: begin
             if (cycles == 13'(TABLE_CYCLES - 1)) begin
               if (entry[0])
-                count_high[entry[3:1]] <= counted;
+                count_high[table_band] <= table_high;
               else
-                count_ref[entry[3:1]]  <= counted;
+                count_ref[table_band]  <= table_ref;
               cycles <= '0;
               entry  <= entry + 1'b1;
               if (entry == 4'd15) begin
                 table_valid <= 1'b1;
                 found       <= 1'b0;
+                rescaled    <= 1'b0;
                 state       <= CHOOSE;
               end else begin
                 state <= TABLE_SETTLE;
@@ -224,6 +279,17 @@ module kbs_cal_search #(
               if (found || cand_usable) begin
                 chosen_band <= (cand_usable && cand_nearer) ? candidate : best_band;
                 state       <= CONFIRM_SETTLE;
+
+              // A rescaled table is good to about 1%, too coarse to rule out
+              // every band, so it is recounted before the search gives up.
+              end else if (rescaled) begin
+                tries       <= tries + 1'b1;
+                entry       <= '0;
+                table_valid <= 1'b0;
+                if (tries + 2'd1 >= 2'(MAX_TRIES))
+                  state <= FAIL;
+                else
+                  state <= TABLE_SETTLE;
               end else begin
                 state <= FAIL;
               end
@@ -244,6 +310,9 @@ module kbs_cal_search #(
               if (confirm_ok) begin
                 trim_start <= 1'b1;
                 state      <= TRIM;
+              end else if (rescale_ok) begin
+                rescaled <= 1'b1;
+                state    <= SCALE_RATIO;
               end else begin
                 tries       <= tries + 1'b1;
                 entry       <= '0;
@@ -253,6 +322,23 @@ module kbs_cal_search #(
                 else
                   state <= TABLE_SETTLE;
               end
+            end
+          end
+
+          // M / C of the chosen band, then every band times that ratio
+          SCALE_RATIO: begin
+            cycles <= '0;
+            if (ratio_done)
+              state <= SCALE_TABLE;
+          end
+
+          SCALE_TABLE: begin
+            count_ref[table_band]  <= table_ref;
+            count_high[table_band] <= table_high;
+            if (candidate == 3'd7) begin
+              cycles <= '0;
+              found  <= 1'b0;
+              state  <= CHOOSE;
             end
           end
 

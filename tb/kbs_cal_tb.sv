@@ -182,6 +182,14 @@ module kbs_cal_tb;
     return 14 + 2 * int'(msel);
   endfunction
 
+  // the logic's table, reference then high count of each band
+  task automatic read_table(output int entries [16]);
+    for (int b = 0; b < 8; b++) begin
+      entries[2 * b]     = int'(dut.u_search.count_ref[b]);
+      entries[2 * b + 1] = int'(dut.u_search.count_high[b]);
+    end
+  endtask
+
   // trim = round(K N / dC) with the exact counts of the chosen band
   function automatic real ideal_trim(input int target, input int n, input int band_code);
     real difference;
@@ -410,16 +418,20 @@ module kbs_cal_tb;
   endtask
 
   // Ring 8% slower after calibration. The old table is stale, so either the
-  // loop loses lock or the re-search after an N write fails its confirm, and
-  // either way the table must be counted again.
+  // loop loses lock or the confirm after an N write fails by more than the
+  // 1/16 that a rescale takes, and either way the table is counted again.
   task automatic case_drift();
     real lock_us;
     real lock_time_us;
     bit  locked;
     real at_us;
     int  recounts;
+    int  rescales;
+    int  unlocks;
     cold_start(16, 329, lock_us);
     recounts = 0;
+    rescales = 0;
+    unlocks  = 0;
     fork
       begin
         pll.freq_scale = 0.92;
@@ -432,12 +444,148 @@ module kbs_cal_tb;
           @(posedge clk);
           if (dut.u_search.table_valid === 1'b0)
             recounts++;
+          if (dut.u_search.state == dut.u_search.SCALE_RATIO && dut.u_search.ratio_done === 1'b1)
+            rescales++;
+          if (dut.unlock_event === 1'b1)
+            unlocks++;
         end
       end
     join_any
     disable fork;
     check(recounts > 0, "the table is counted again after the drift");
+    check(rescales == 0, "an 8% drift is not rescaled");
     check(cal_fail === 1'b0, "no cal_fail after the drift");
+    $display("lock_time_us = %0.4f", lock_time_us);
+    $display("rescales = %0d", rescales);
+    $display("unlocks = %0d", unlocks);
+  endtask
+
+  // Ring a few percent off its table after calibration, as a supply that
+  // settles some mV away does with the loop open, ramped in over 10 us so
+  // that the locked loop follows. The confirm after the N write fails once,
+  // the table is scaled by the confirm's own count, and the loop locks
+  // within the lock time with no new table. At 2% fast the confirm count
+  // can round into its window, so that case may pass without a rescale.
+  task automatic case_small_drift(input real scale, input bit must_rescale);
+    real lock_us;
+    real lock_time_us;
+    int  recounts;
+    int  rescales;
+    int  drops;
+    int  table_before [16];
+    int  table_after  [16];
+    int  off;
+    cold_start(16, 329, lock_us);
+    recounts     = 0;
+    rescales     = 0;
+    drops        = 0;
+    lock_time_us = -1.0;
+    fork
+      begin
+        for (int cycle = 1; cycle <= 3000; cycle++) begin
+          if (cycle <= 2500 && cycle % 50 == 0)
+            pll.freq_scale = 1.0 + (scale - 1.0) * cycle / 2500.0;
+          @(posedge clk);
+          if (lock !== 1'b1) drops++;
+        end
+        check(drops == 0, $sformatf("lock held through the drift (%0d cycles out)", drops));
+        read_table(table_before);
+        step_n(18, lock_time_us);
+      end
+      begin
+        while (1) begin
+          @(posedge clk);
+          if (dut.u_search.table_valid === 1'b0)
+            recounts++;
+          if (dut.u_search.state == dut.u_search.SCALE_RATIO && dut.u_search.ratio_done === 1'b1)
+            rescales++;
+        end
+      end
+    join_any
+    disable fork;
+    if (must_rescale)
+      check(rescales == 1, $sformatf("the table is scaled once (%0d)", rescales));
+    else
+      check(rescales <= 1, $sformatf("the table is scaled at most once (%0d)", rescales));
+    check(recounts == 0, "no new table");
+
+    // Every entry is its old count times the ratio, rounded, and follows the
+    // ring. The ratio comes from one 128-cycle count, which is good to one
+    // count in about 125, so 1.2% is allowed against the ring.
+    read_table(table_after);
+    off = 0;
+    for (int k = 0; k < 16; k++) begin
+      if (rescales == 1 && table_after[k] !=
+          (table_before[k] * int'(dut.u_search.drift_ratio) + 2048) / 4096)
+        off++;
+      if (rescales == 0 && table_after[k] != table_before[k])
+        off++;
+      if (rescales == 1 && (table_after[k] - table_before[k] * scale >
+                                0.012 * table_before[k] * scale + 1.0 ||
+                            table_before[k] * scale - table_after[k] >
+                                0.012 * table_before[k] * scale + 1.0))
+        off++;
+    end
+    check(off == 0, $sformatf("%0d table entries off the ring's drift of %0.3f", off, scale));
+    $display("state: %s band %0d reference %0d to %0d", case_name, band,
+             table_before[2 * band], table_after[2 * band]);
+    check(lock_time_us > 0.0 && lock_time_us <= 3.0,
+          $sformatf("lock time %0.3f us within 3 us", lock_time_us));
+    check(cal_fail === 1'b0, "no cal_fail after the drift");
+    $display("lock_time_us = %0.4f", lock_time_us);
+    $display("rescales = %0d", rescales);
+    $display("recounts = %0d", recounts);
+  endtask
+
+  // Band 0 placed so that its predicted lock voltage at N = 18 lies 0.16 V
+  // above vref, just inside the usable range, then the ring slowed 3%. The
+  // rescaled table has no band, so the table is counted again, which finds
+  // none either, and the search ends in cal_fail with the loop open.
+  task automatic case_drift_no_band();
+    real lock_us;
+    real at_us;
+    real f_ref;
+    real f_high;
+    real scale;
+    bit  locked;
+    int  recounts;
+    int  rescales;
+    #1;   // the PLL reads its parameter file at time 0
+    f_ref  = band_frequency(0, pll.vref);
+    f_high = band_frequency(0, pll.vhigh);
+    scale  = 18.0 * pll.fref / (f_ref + 0.16 / (pll.vhigh - pll.vref) * (f_high - f_ref));
+    pll.freq_scale = scale;
+    $display("state: %s band 0 scaled by %0.4f", case_name, scale);
+    cold_start(16, 329, lock_us);
+    recounts = 0;
+    rescales = 0;
+    fork
+      begin
+        for (int cycle = 1; cycle <= 3000; cycle++) begin
+          if (cycle <= 2500 && cycle % 50 == 0)
+            pll.freq_scale = scale * (1.0 - 0.03 * cycle / 2500.0);
+          @(posedge clk);
+        end
+        set_n(18);
+        run_cycles(6);
+        wait_lock_or_fail(3 * 40000, locked, at_us);
+      end
+      begin
+        while (1) begin
+          @(posedge clk);
+          if (dut.u_search.table_valid === 1'b0)
+            recounts++;
+          if (dut.u_search.state == dut.u_search.SCALE_RATIO && dut.u_search.ratio_done === 1'b1)
+            rescales++;
+        end
+      end
+    join_any
+    disable fork;
+    check(!locked && cal_fail === 1'b1, "no band at N = 18 sets cal_fail");
+    check(rescales == 1, $sformatf("the table is scaled once (%0d)", rescales));
+    check(recounts > 0, "the table is counted again before cal_fail");
+    run_cycles(200);
+    check(preset === 1'b1 && pfd_en === 1'b0, "loop left open");
   endtask
 
   // trim constant above 255
@@ -527,6 +675,11 @@ module kbs_cal_tb;
       "short_target":    case_short();
       "start_phases":    case_phases();
       "drift":           case_drift();
+      "drift_slow_2":    case_small_drift(0.98, 1'b1);
+      "drift_slow_3":    case_small_drift(0.97, 1'b1);
+      "drift_fast_2":    case_small_drift(1.02, 1'b0);
+      "drift_fast_3":    case_small_drift(1.03, 1'b1);
+      "drift_no_band":   case_drift_no_band();
       "target_above_255": case_target();
       "registers":       case_registers();
       default:           $fatal(1, "unknown case %s", case_name);

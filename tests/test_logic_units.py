@@ -60,6 +60,49 @@ def test_trim_rounds_half_up_and_clips():
 
 
 # ----------------------------------------------------------------------------
+# Drift ratio divider
+# ----------------------------------------------------------------------------
+
+def run_ratio(tmp_path, vectors):
+    (tmp_path / "vectors.txt").write_text("".join(f"{m} {c}\n" for m, c in vectors))
+    image = icarus(tmp_path, [ROOT / "tb" / "kbs_cal_ratio_tb.sv",
+                              ROOT / "rtl" / "kbs_cal_ratio.sv"], "ratio")
+    run = subprocess.run(["vvp", "-n", str(image), f"+vectors={tmp_path / 'vectors.txt'}"],
+                         capture_output=True, text=True, check=True)
+    results = {}
+    for line in run.stdout.splitlines():
+        match = re.match(r"ratio (\d+) (\d+) = (\d+) in (\d+)", line)
+        if match:
+            m, c, ratio, cycles = map(int, match.groups())
+            results[(m, c)] = (ratio, cycles)
+    return results
+
+
+def test_ratio_divider_gives_the_floor_of_m_over_c(tmp_path):
+    generator = random.Random(11)
+    vectors = [(2270, 2270), (2232, 2270), (2340, 2270), (4539, 2270), (1135, 2270),
+               (0, 1), (1, 1), (32767, 16384), (16383, 16383), (1, 16383)]
+    for _ in range(150):
+        c = generator.randrange(1, 16384)
+        vectors.append((generator.randrange(0, min(2 * c, 32768)), c))
+        vectors.append((min(2 * c - 1, max(0, c + generator.randrange(-c // 16, c // 16 + 1))), c))
+    results = run_ratio(tmp_path, vectors)
+    assert len(results) == len(set(vectors))
+    for (m, c), (ratio, cycles) in results.items():
+        assert ratio == (m << 12) // c, (m, c)
+        assert cycles == 14, (m, c)
+
+
+def test_ratio_known_answers(tmp_path):
+    # 2232 / 2270 is the 2% slow case's confirm against band 1, below 1.0;
+    # a swapped M and C would read 4165
+    results = run_ratio(tmp_path, [(2232, 2270), (2270, 2232), (3000, 2000)])
+    assert results[(2232, 2270)][0] == 4027
+    assert results[(2270, 2232)][0] == 4165
+    assert results[(3000, 2000)][0] == 6144
+
+
+# ----------------------------------------------------------------------------
 # Reset test
 # ----------------------------------------------------------------------------
 
