@@ -423,7 +423,9 @@ reference, chooses a band for the target N, trims the pump to the measured
 oscillator gain, closes the loop and watches lock. The divider output
 div_clk drives only a 14-bit Gray counter. Its value is sampled on the
 falling reference edge through two flip-flops, half a period from the locked
-edge.
+edge, converted to binary and registered on the next rising edge. Only the
+conversion sits in the half period, so the window arithmetic that follows
+has a whole reference period.
 
 8.1 Sequence
 ------------
@@ -449,12 +451,20 @@ Lock            4 windows of 32 cycles that count exactly 32        128
 ==============  ==================================================  ===========
 
 A write of N repeats the steps from the band choice with the table in hand.
-A failed confirm, a loss of lock (any window off by one or more) and no lock
-within 2048 cycles of the close are failed tries, each followed by a new
-gain table, since a drifted ring would make the old table choose the same
-band again. The third failed try sets cal_fail and leaves the loop open at
-vref, and so does a band choice that finds no band. The try count clears
-after 8192 cycles of lock, at a start and at a write of N.
+With the loop open for a confirm the ring moves by about 11 MHz per mV of
+supply, so a few mV of drift after calibration can fail the confirm. A
+confirm that misses by less than 1/16 therefore takes its own count as the
+chosen band's new reference count, scales both counts of every band by the
+same ratio (14 cycles of division and 8 of scaling) and chooses and
+confirms again, which adds 166 cycles (0.66 us). A second failed confirm, a
+miss of 1/16 or more, a loss of lock (any window off by one or more) and no
+lock within 2048 cycles of the close are failed tries, each followed by a
+new gain table, since a drifted ring would make the old table choose the
+same band again. A rescaled table that finds no band is also counted again
+before cal_fail is set. The third failed try sets cal_fail and leaves the
+loop open at vref, and so does a band choice on a counted table that finds
+no band. The try count clears after 8192 cycles of lock, at a start and at
+a write of N.
 
 8.2 Registers
 -------------
@@ -516,12 +526,35 @@ start_phases         1.5 GHz/V, N = 18, four seeded start phases, trim within
                      one code of K N over the exact count difference
 drift                ring 8% slower after calibration, then a write of N, the
                      table is counted again, lock without cal_fail
+drift_slow_2, 3      ring ramped 2% or 3% slower in lock at N = 16, then N
+                     written to 18: lock held through the ramp, no new table,
+                     lock within 3 us, every entry scaled by the same ratio
+                     and within 1.2% of the ring
+drift_fast_2, 3      the same with the ring 2% or 3% faster
+drift_no_band        band 0 at the edge of the usable range, ring 3% slower:
+                     the rescaled table finds no band, the table is counted
+                     again, cal_fail with the loop open
 target_above_255     K = 700 over both TARGET addresses
 registers            every kind of dropped write, manual mode, back to search
 ===================  ===========================================================
 
-The bench (``signoff sim`` of the bench ``logic``, RTL in Verilator) ran 25
-cases with no failed check, in 73 CPU s. The reset test (bench ``reset``,
+The bench (``signoff sim`` of the bench ``logic``, RTL in Verilator) ran 30
+cases with no failed check, in 50 CPU s with a fresh Verilator build. The
+lock times after the write of N are given below.
+
+==============  =========  =========================================
+Case            Lock (us)  Table
+==============  =========  =========================================
+step_16_18      1.274      as counted
+drift_slow_2    1.938      rescaled once (band 1 reference 2270 to 2232)
+drift_slow_3    1.938      rescaled once (2270 to 2213)
+drift_fast_2    1.146      as counted, the first confirm passed
+drift_fast_3    1.810      rescaled once (2270 to 2340)
+drift           133.818    counted again (8% drift, a miss above 1/16)
+==============  =========  =========================================
+
+With the rescale taken out of a copy of the logic, the 2% and 3% cases each
+counted the table again and locked after 133.8 to 133.9 us. The reset test (bench ``reset``,
 Icarus) watches every output bit at every reference edge from the first edge
 in reset, through a reset with the divider stopped and a second reset in the
 middle of the gain table, and found no unknown output.

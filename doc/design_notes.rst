@@ -594,3 +594,31 @@ letter r, so the parameter reader tests characters by their codes, and its
 each line into words itself. The vc closed form was regrouped so that it
 takes one exponential a node and no term grows as 1/eps, which halved the
 time of a closed-loop cycle in Icarus.
+
+6.7 Rescaled table that stopped the recount
+-------------------------------------------
+
+The first rescale after a failed confirm took any confirm count within a
+factor of 2 of the table. In the case of an 8% drift the loop held lock
+through the drift, so the write of N was rescaled and locked after 1.97 us
+with no new table, which hid a table whose curves no longer matched the
+ring. The rescale now applies only to a miss of less than 1/16, and the
+drift case checks that the table is counted again. A first version also
+had its own 14 by 13 multiplier and a 16-way read of the table, which added
+about 2040 cells (5639 to 7679 after yosys synth). The scaling now runs one
+band a cycle through the two multipliers of the band choice, for 491 cells
+more.
+
+6.8 Count path in half a reference period
+-----------------------------------------
+
+The count sampled on the falling reference edge went through the
+Gray-to-binary chain, a subtraction, a multiply by the divide ratio and a
+compare in the 2000 ps half period, and missed setup at the slow corner by
+about 750 ps (OpenSTA on the yosys netlist with the slow Liberty, 4000 ps
+clock, 5% derate). The binary count is now registered on the rising edge,
+and the path from the sample to that register kept 1161 ps of slack in the
+same check, with the arithmetic after it at 1879 ps. The extra cycle moved
+the lock after a write of N by one 32-cycle window (1.146 to 1.274 us), and
+two placement cases in which two bands tie within one count chose the other
+band or trim.
