@@ -9,7 +9,7 @@ CONFIG  := signoff/kobringspine.toml
 TT      := tt_0p70v_25c
 RUNPATH := PATH=$(CURDIR)/$(VENV)/bin:$$PATH
 
-.PHONY: setup loop test unit signoff pending slice lock-full wire2 sensitivity finscaled plots clean crossings logic pll-cases
+.PHONY: setup loop test unit signoff pending slice lock-full wire2 sensitivity pushing finscaled plots clean crossings logic pll-cases
 
 # ----------------------------------------------------------------------------
 # Set-up
@@ -31,7 +31,14 @@ $(VENV)/.installed: requirements.txt
 # Main job: the whole loop on transistors at the typical corner
 # ----------------------------------------------------------------------------
 
+# signoff prints nothing until the bench ends, so the target says first what
+# it runs and where the bench writes as it goes
+loop: LOOP_RUN := build/signoff/kobringspine.sim.loop/spec/loop/$(TT)
 loop: setup
+	@echo "loop: block benches, the logic's codes, then the settling run of the whole PLL"
+	@echo "loop: on transistors at $(TT) with the whole-IP power run beside it"
+	@echo "loop: about 15 minutes on 8 cores (about 25 CPU minutes), most of it in those two runs"
+	@echo "loop: figures as they come in $(LOOP_RUN)/command.log, ngspice logs in its settle and power folders"
 	$(RUNPATH) signoff sim $(CONFIG) loop --corner $(TT)
 
 # ----------------------------------------------------------------------------
@@ -113,6 +120,14 @@ wire2: setup
 # one 20 mV offset at a time on a ring stage, a phase buffer and a far chain
 sensitivity: setup
 	$(RUNPATH) signoff sim $(CONFIG) sensitivity --corner $(TT)
+
+# ring frequency and vctrl against the supply at each corner, one corner at a
+# time since each run takes three cores
+pushing: PUSHING_CORNERS := tt_0p70v_25c ss_0p665v_105c ff_0p735v_m20c
+pushing: setup
+	@failed=0; for corner in $(PUSHING_CORNERS); do \
+	  $(RUNPATH) signoff sim $(CONFIG) pushing --corner $$corner --out build/pushing/$$corner || failed=1; \
+	done; exit $$failed
 
 # the mismatch run with offsets scaled by the square root of the fin count, a
 # study that never stands for the phase-spacing row

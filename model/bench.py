@@ -172,6 +172,45 @@ def write_pll_params(path, corner, blocks):
                      t_reset=defaults.t_reset, dn_ratio=defaults.dn_ratio)
 
 
+def logic_codes(corner, blocks):
+    """Bands, trims and lock time of the RTL around the behavioural PLL
+    with this corner's fits. A failed logic case fails the bench."""
+    params_file = corner.folder / "pll_params.txt"
+    write_pll_params(params_file, corner, blocks)
+    folder = corner.folder / "logic"
+    folder.mkdir(parents=True, exist_ok=True)
+    try:
+        return logic.corner_codes(params_file, folder)
+    except logic.LogicError as error:
+        raise SimulationError(str(error)) from error
+
+
+def logic_code(codes, N):
+    """(band, trim) that the logic printed for N, checked as codes."""
+    found = []
+    for name, low, high in (("band", 0, 7), ("trim", lm.TRIM_MIN, lm.TRIM_MAX)):
+        key = f"{name}_n{N}"
+        if key not in codes:
+            raise SimulationError(f"the logic printed no {key}")
+        value = codes[key]
+        if not (math.isfinite(value) and value == int(value) and low <= value <= high):
+            raise SimulationError(f"the logic printed {key} = {value}, "
+                                  f"not a code from {low} to {high}")
+        found.append(int(value))
+    return tuple(found)
+
+
+def logic_parameters(corner, blocks, codes, N, K):
+    """Loop at N with the logic's codes, and a note where the model's own
+    rule would choose otherwise."""
+    band, trim = logic_code(codes, N)
+    own_band, own_trim, _ = loop_parameters(corner, blocks, N, K)
+    if (own_band, own_trim) != (band, trim):
+        print(f"note: N = {N}: the logic chose band {band} trim {trim}, "
+              f"the model's own rule band {own_band} trim {own_trim}")
+    return band, trim, parameters_for(corner, blocks, N, band, trim)
+
+
 def model_mode(corner):
     blocks = read_blocks(run_blocks(corner))
     K = round(lm.trim_constant())
@@ -180,23 +219,9 @@ def model_mode(corner):
     values = filter_values(corner)
     print(f"epsilon_rad_s = {lm.epsilon(blocks.A0, blocks.Rout, values['r1'], values['c1']):.2f}")
 
-    # codes and lock time from the RTL around the behavioural PLL
-    params_file = corner.folder / "pll_params.txt"
-    write_pll_params(params_file, corner, blocks)
-    folder = corner.folder / "logic"
-    folder.mkdir(exist_ok=True)
-    try:
-        codes = logic.corner_codes(params_file, folder)
-    except logic.LogicError as error:
-        raise SimulationError(str(error)) from error
-
+    codes = logic_codes(corner, blocks)
     for N in N_CHANNELS:
-        band, trim = int(codes[f"band_n{N}"]), int(codes[f"trim_n{N}"])
-        own_band, own_trim, _ = loop_parameters(corner, blocks, N, K)
-        if (own_band, own_trim) != (band, trim):
-            print(f"note: N = {N}: the logic chose band {band} trim {trim}, "
-                  f"the model's own rule band {own_band} trim {own_trim}")
-        params = parameters_for(corner, blocks, N, band, trim)
+        band, trim, params = logic_parameters(corner, blocks, codes, N, K)
         kvco = params.curve.kvco(params.v_lock)
         print(f"band_n{N} = {band}")
         print(f"trim_n{N} = {trim}")
@@ -383,6 +408,20 @@ def checked(name, text, tstop):
     return found
 
 
+def loop_codes(corner, blocks, from_logic=True):
+    """Band, trim and loop parameters at LOOP_N, printed with their source."""
+    K = round(lm.trim_constant())
+    if from_logic:
+        band, trim, params = logic_parameters(corner, blocks, logic_codes(corner, blocks),
+                                              LOOP_N, K)
+    else:
+        band, trim, params = loop_parameters(corner, blocks, LOOP_N, K)
+    print(f"band = {band}")
+    print(f"trim = {trim}")
+    print(f"codes_from_logic = {int(from_logic)}")
+    return band, trim, params
+
+
 def loop_mode(corner, swaps=None, blocks=None, whole=False):
     started = time.process_time()
     blocks = blocks or read_blocks(run_blocks(corner))
@@ -394,8 +433,9 @@ def loop_mode(corner, swaps=None, blocks=None, whole=False):
         present = [block for block in ("bias", "cp", "lf", "ring") if block in swaps]
         layout = {"source": swapped_deck(corner, swaps), "prefix": "",
                   "probes": DEV_PROBES, "present": present}
-    K = round(lm.trim_constant())
-    band, trim, params = loop_parameters(corner, blocks, LOOP_N, K)
+    # The development deck keeps the model's own rule, because its
+    # behavioural stand-ins are no corner that the logic calibrates.
+    band, trim, params = loop_codes(corner, blocks, from_logic=swaps is None)
     target = LOOP_N * FREF
 
     # The whole IP stops with a time step too small within its first ns at
@@ -404,8 +444,6 @@ def loop_mode(corner, swaps=None, blocks=None, whole=False):
     tstep = FAST_STEP_S if whole and corner.process == "ff" else STEP_S
     print(f"step_ps = {tstep * 1e12:.1f}")
     kvco = params.curve.kvco(params.v_lock)
-    print(f"band = {band}")
-    print(f"trim = {trim}")
     print(f"vpreset_fit_v = {params.v_lock:.5f}")
 
     # free-running ring at the fitted preset, and the preset it implies
@@ -486,7 +524,7 @@ def loop_mode(corner, swaps=None, blocks=None, whole=False):
 
 def slice_mode(corner):
     blocks = read_blocks(run_blocks(corner))
-    band, trim, params = loop_parameters(corner, blocks, LOOP_N, round(lm.trim_constant()))
+    band, trim, params = loop_codes(corner, blocks)
     nodes = operating_point(corner, trim, params.v_lock, corner.folder / "op")
     for label, step in (("5ps", 5e-12), ("1ps", 1e-12)):
         deck, tstop = settle_deck(corner, band, trim, LOOP_N, nodes, 20e-9, 0, STEP_PS,

@@ -259,6 +259,7 @@ class Transient:
         self.m_next = math.floor(self.x[2] / p.N - 0.5) + 1
 
         self.sections = [self.x.copy()]
+        self.segments = []                        # (span, pump current)
         self.ref_edges = []
         self.divider_index = []
         self.divider_edges = []
@@ -294,6 +295,7 @@ class Transient:
         v1, vc = self.filter_state(i, s)
         self.x = np.array([v1, vc, self.phase(i, s)])
         self.t += s
+        self.segments.append((s, i))
 
     def divider_crossing(self, i, s_max):
         """Time into the segment of the next divider edge, or None."""
@@ -385,6 +387,14 @@ class Transient:
 # is 25 as at 4 GHz) to hold that error well under 1e-6.
 STEPS = np.array([1e-7, 1e-7, 1e-7])
 
+# Resolution of the R3 C3 pole. A difference step moves the pump pulse by a
+# few as, and that pulse must act as an impulse on R3 C3, so R3 C3 must be at
+# least POLE_STEPS times the step. The 24-point phase quadrature integrates a
+# decay exp(-t / R3 C3) to 1e-14 over 60 time constants but only to 1e-4 over
+# 200, so a segment that follows a pump pulse may span at most SPAN_POLES.
+POLE_STEPS    = 1000
+SPAN_POLES    = 60
+
 
 def period_map(p, x):
     """State one reference period after the section x, PFD idle at both ends."""
@@ -430,6 +440,29 @@ def locked_state(p, iterations=20):
     raise RuntimeError("locked cycle not found (Newton did not converge)")
 
 
+def resolved_locked_state(p, step_s):
+    """Locked state of a loop whose R3 C3 pole the map resolves, else ValueError.
+
+    step_s is the largest time shift of a pump edge that a difference step
+    makes. The continuous-time routines (bandwidth_mhz, peaking_db) serve a
+    loop with a negligible third pole.
+    """
+    tau = p.R3 * p.C3
+    if tau < POLE_STEPS * step_s:
+        raise ValueError(f"R3 C3 = {tau:.3g} s is under {POLE_STEPS} difference "
+                         f"steps of {step_s:.3g} s, so the map cannot resolve "
+                         f"the third pole")
+    x = locked_state(p)
+    segments = Transient(p, x).run(1).segments
+    longest = max((span for (_, before), (span, _) in zip(segments, segments[1:])
+                   if before != 0), default=0.0)
+    if longest > SPAN_POLES * tau:
+        raise ValueError(f"a segment after a pump pulse spans {longest / tau:.0f} "
+                         f"times R3 C3 = {tau:.3g} s, over the {SPAN_POLES} that "
+                         f"the phase quadrature resolves")
+    return x
+
+
 def static_offset_ps(p):
     """Divider edge time minus reference edge time in lock, in ps."""
     run = Transient(p, locked_state(p)).run(1)
@@ -442,9 +475,11 @@ def floquet(p):
     They are the eigenvalues of the monodromy matrix of the one-period map,
     as in "Nonlinear Dynamics of Microwave Synthesizers: Stability and
     Noise", section III.B.2. The map holds the switching instants, found by
-    event detection, so its central differences include them.
+    event detection, so its central differences include them. A loop whose
+    third pole the map cannot resolve raises ValueError.
     """
-    multipliers = np.linalg.eigvals(jacobian(p, locked_state(p)))
+    x = resolved_locked_state(p, STEPS[2] / (p.N * p.fref))
+    multipliers = np.linalg.eigvals(jacobian(p, x))
     return multipliers[np.argsort(-np.abs(multipliers))]
 
 
@@ -514,9 +549,9 @@ def sampled_gain(p, f_hz):
     reference edge's advance in cycle k. The divider edge advances by
     phi / (N fref), so H(z) = c (zI - M)^-1 b / (N fref) with c = (0, 0, 1).
     """
-    x = locked_state(p)
-    M = jacobian(p, x)
     h = 1e-13
+    x = resolved_locked_state(p, max(h, STEPS[2] / (p.N * p.fref)))
+    M = jacobian(p, x)
     b = (Transient(p, x, ref_shift=h).run(1).sections[-1]
          - Transient(p, x, ref_shift=-h).run(1).sections[-1]) / (2 * h)
     f = np.atleast_1d(np.asarray(f_hz, dtype=float))

@@ -3,7 +3,9 @@
 # ============================================================================
 
 import math
+import tomllib
 from dataclasses import replace
+from pathlib import Path
 
 import numpy as np
 import pytest
@@ -11,13 +13,19 @@ from scipy.integrate import solve_ivp
 from scipy.optimize import brentq
 from scipy.linalg import expm
 
+from model import pll_params
 from model.loop_model import (LoopParameters, TanhCurve, Transient,
                               bandwidth_mhz, epsilon, filter_impedance,
                               fit_tanh, floquet, floquet_max,
-                              floquet_trimmed, gain_counts, lock_time_us,
-                              locked_state, peaking_db, period_map, rates,
+                              floquet_trimmed, gain_counts, jacobian,
+                              lock_time_us, locked_state, peaking_db,
+                              period_map, rates, sampled_gain,
                               static_offset_ps, step_response, trim_code,
                               trim_constant)
+
+ROOT = Path(__file__).resolve().parent.parent
+CASES = ROOT / "tests" / "cases"
+LIMITS = ROOT / "signoff" / "kobringspine.limits.toml"
 
 CURVE = TanhCurve(4.0e9, 0.6e9, 0.35, 0.3)      # 2 GHz/V at vref, N = 16
 
@@ -194,6 +202,101 @@ def test_floquet_max_picks_worst_in_both_orders():
     assert at_top > at_one
     assert floquet_max(high, [1.0, 2.5]) == at_top
     assert floquet_max(high, [2.5, 1.0]) == at_top
+
+
+# ----------------------------------------------------------------------------
+# Resolution of the third pole
+# ----------------------------------------------------------------------------
+
+def second_order(icp, tau):
+    """Ideal integrator, R3 C3 = tau."""
+    return LoopParameters(Icp=icp, C3=tau / 1.5e3, A0=math.inf, Rout=math.inf,
+                          curve=CURVE)
+
+
+def gardner_limit(p):
+    """Pump current at which the sampled second-order loop reaches -1.
+
+    Stability needs K < 4 / (T (T + 2 R1 C1)) with K = Icp Kvco / (N C1),
+    as in Gardner, "Charge-Pump Phase-Lock Loops" (IEEE Transactions on
+    Communications, 1980).
+    """
+    T = p.period
+    return 4 * p.N * p.C1 / (p.curve.kvco(p.vref) * T * (T + 2 * p.R1 * p.C1))
+
+
+def test_gardner_limit_hand_computed():
+    # 4 x 16 x 30 pF / (2 GHz/V x 4 ns x 286 ns)
+    assert gardner_limit(second_order(1e-6, 1e-12)) == pytest.approx(839.16e-6, rel=1e-4)
+
+
+@pytest.mark.parametrize("share, inside", [(0.99, True), (1.01, False)])
+def test_floquet_resolved_pole_matches_closed_form_at_minus_one(share, inside):
+    # R3 C3 = 1 ps: 40 time constants over the 40 ps reset overlap
+    p = second_order(1e-6, 1e-12)
+    p = replace(p, Icp=share * gardner_limit(p))
+    got = floquet(p)
+    expected = analytic_multipliers(p, 1 / p.C1, 1.0, 0.0)
+    assert np.max(np.abs(got - expected)) < 1e-4
+    assert got[0].real < -0.97 and abs(got[0].imag) < 1e-9
+    assert (abs(got[0]) < 1) == inside
+
+
+def test_floquet_refuses_third_pole_under_the_difference_step():
+    # 1.5 as against a 25 as step; unguarded, the map reads about 0.93 at -1
+    p = second_order(1e-6, 1.5e3 * 1e-21)
+    p = replace(p, Icp=gardner_limit(p))
+    for routine in (floquet, floquet_trimmed, floquet_max):
+        with pytest.raises(ValueError, match="difference steps"):
+            routine(p)
+    with pytest.raises(ValueError, match="difference steps"):
+        sampled_gain(p, [1e6])
+
+
+def test_floquet_refuses_third_pole_the_quadrature_misses():
+    # 0.1 ps: the 40 ps overlap spans 400 time constants
+    p = second_order(1e-6, 1e-13)
+    p = replace(p, Icp=gardner_limit(p))
+    unguarded = np.max(np.abs(np.linalg.eigvals(jacobian(p, locked_state(p)))))
+    assert unguarded < 0.99
+    with pytest.raises(ValueError, match="after a pump pulse spans 400 times"):
+        floquet(p)
+
+
+def corner_scales():
+    with open(LIMITS, "rb") as handle:
+        corners = tomllib.load(handle)["corner"]
+    return {corner["name"]: (corner["params"]["rscale"], corner["params"]["cscale"])
+            for corner in corners}
+
+
+def test_every_corner_is_resolved():
+    # every parameter file at every corner's passives, each N, trimmed and
+    # at the top of the pump sweep
+    scales = corner_scales()
+    assert len(scales) == 3
+    K = round(trim_constant())
+    cases = sorted(CASES.glob("pll_*.txt"))
+    assert len(cases) >= 4
+    checked = 0
+    for case in cases:
+        curves, settings = pll_params.read(case)
+        for rscale, cscale in scales.values():
+            scaled = dict(settings, r1=settings["r1"] * rscale, c1=settings["c1"] * cscale,
+                          r3=settings["r3"] * rscale, c3=settings["c3"] * cscale)
+            for N in (14, 16, 18):
+                reachable = [band for band, curve in curves.items()
+                             if curve.f0 - curve.df < N * settings["fref"] < curve.f0 + curve.df]
+                band = min(reachable, key=lambda band: abs(
+                    curves[band].voltage(N * settings["fref"]) - settings["vref"]))
+                counts = gain_counts(curves[band], settings["vref"], settings["fref"])
+                trim = trim_code(K, N, *counts)
+                p = pll_params.loop_parameters(curves, scaled, band, trim, N)
+                for factor in (1.0, 2.5):
+                    largest = floquet_trimmed(replace(p, Icp=factor * p.Icp))
+                    assert 0 < largest < 1
+                    checked += 1
+    assert checked == len(cases) * 3 * 3 * 2
 
 
 # ----------------------------------------------------------------------------
