@@ -201,8 +201,11 @@ CPU time                 (s)           2304     1608     1731
 
 Every figure of this table is from the schematic (the bench ``loop`` in the
 CI run of the commit that set the 6-fin phase buffer back, on a loaded
-machine, so the CPU times are high). The bench takes band and trim from the
-model's own rule (section 6.2). Power
+machine, so the CPU times are high). The bench takes band and trim for
+N = 16 from the logic's run at the corner (the RTL in Verilator around the
+behavioural PLL with the corner's fits, as in section 6.2), prints them
+with ``codes_from_logic = 1``, and prints a note where the model's own rule
+would differ. Power
 comes from five reference cycles of the whole IP with spine and lane taps
 (lane loads on their own supply), started in lock beside the settling run.
 
@@ -389,6 +392,51 @@ bench passed the 30-minute limit at ff, 105 C. Both benches were mended
 crossings, and the pump and OTA figures above come from those runs. The
 other rows are from the whole run. The spine bench has no row and ran at
 every crossing.
+
+6.8 Supply pushing
+------------------
+
+The supply reaches the oscillator by two paths: directly through the ring's
+unstarved pull-ups, and through vref, a divider of vdd that vctrl follows
+through the OTA. ``make pushing`` (bench ``pushing``, outside CI) measures
+both at every corner. The ring runs in the band and at the control voltage
+of 4.0 GHz, vctrl held by a source, with its supply stepped by 5 mV either
+side. The filter (kbs_bias, kbs_cp and kbs_lf, vctrl loaded by the ring's
+footers) is held at its locked operating point with the pump enabled and
+idle, and an .ac gives vctrl over vdd. A 1 GOhm resistor and a current
+source across C1 set that operating point. Its corner lies near 5 Hz, and
+a tenfold stiffer resistor moved no figure by more than 0.005%. No row is
+set on these figures. They size the regulated ring supply that follows the
+specification. The table gives the figures of the runs of
+``make pushing`` (schematic, and the ripple jitter from the model with the
+schematic's pushing).
+
+==========================================  ======  ======  ======
+Figure                                      tt      ss      ff
+==========================================  ======  ======  ======
+Band, trim at N = 16 (logic)                2, 26   0, 24   5, 29
+Direct pushing (MHz/mV)                     7.72    7.75    8.62
+Direct pushing, (df/f)/(dV/V)               1.35    1.29    1.58
+vctrl/vdd at 100 kHz                        0.504   0.504   0.504
+vctrl/vdd at 1 MHz                          0.502   0.499   0.503
+vctrl/vdd at 10 MHz                         0.369   0.285   0.439
+vctrl/vdd at 30 MHz                         0.146   0.071   0.246
+vctrl/vdd at 100 MHz                        0.030   0.089   0.035
+Both paths at 100 kHz, open loop (MHz/mV)   11.09   11.17   11.23
+Ripple of 1 mV peak at 1 MHz (ps rms)       26.7    35.5    22.3
+Ripple of 1 mV peak at 10 MHz (ps rms)      24.1    23.5    27.7
+==========================================  ======  ======  ======
+
+The ripple jitter is the output phase of the closed loop,
+E(s) 2 pi (K_direct + K_vco G(s)) V / s, with E = 1 - H the loop's error
+transfer at the corner's trimmed parameters, G the measured vctrl over vdd
+and K_vco the local slope of the band's fit at the lock voltage. With
+preset high, as during a confirm, vctrl over vdd is within 0.003 of the
+locked figures at every frequency, so an open loop moves by about 11 MHz a
+millivolt of supply. The direct path is the larger share (7.72 of
+11.09 MHz/mV at tt). A millivolt of ripple near the loop bandwidth costs
+about five times the jitter limit, so the ring needs a regulated supply and
+a filter reference that does not follow vdd.
 
 7. Blocks
 =========

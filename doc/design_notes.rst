@@ -26,6 +26,18 @@ finite gain (40 dB) settles its output at A0 / (1 + A0) of the charge that C1
 holds. The C1 node is now preset to vpreset (1 + 1 / A0), with A0 from the
 OTA bench, and the open loop ran at 3.998 GHz.
 
+1.3 Loop run with a code that the logic never gives
+---------------------------------------------------
+
+The loop bench chose band and trim by the model's own rule, which at ss gave
+trim 24 while the logic of that time gave 25, so the loop rows at ss were
+signed with a code that no product run makes. The loop, lockfull and slice
+modes now take the codes from the logic's run at the corner, as the model
+bench does, and a failed logic case fails the bench. A loop run at ss with
+the logic's trim 25 met every row (4.16 ps, count 0, sign 1, 2.94%,
+-66.1 dBc). After the count was registered on the rising edge the logic
+gives trim 24 at ss (ideal 24.48), the same as the model's rule.
+
 2. Loop model
 =============
 
@@ -58,6 +70,22 @@ ff is at least 1.4 times the unit at ss. The unit is now 1 uA, set by
 vdd - vref across a 35 kOhm resistor held by a small amplifier (0.81 of tt
 at ss, 1.31 at ff), and K is 329. Every trimmed code is 24 to 30, and the
 peaking at ff is 1.27 dB at most (model bench).
+
+2.4 Floquet multipliers with an unresolved third pole
+-----------------------------------------------------
+
+With C3 at 1e-21 F, a second-order loop at the pump current where its
+sampled map crosses -1 read a largest modulus of 0.93 instead of 1, with no
+error. The 25 as difference step of the monodromy matrix was not short
+beside R3 C3, so the pulse it made straddled the kink that the pulse width
+makes at lock, and the 24-point quadrature could not follow the fast
+R3 C3 decay over a whole segment. ``floquet()`` and ``sampled_gain()`` now
+refuse parameters where R3 C3 is less than 1000 difference steps, or where
+a segment after a pump pulse spans more than 60 R3 C3. The quadrature's
+error on a decaying exponential is about 1e-14 up to 60 time constants and
+2% at 400. With R3 C3 = 1 ps the same loop agrees with the closed form to
+3e-5. The project's loop has R3 C3 of 1.44 to 3.24 ns and segments after a
+pulse of 0.012 to 0.028 of it.
 
 3. Whole loop on transistors
 ============================
@@ -403,6 +431,21 @@ from 4.0 GHz.
   1 aF for the transient and restored for the loop-gain run. The transient
   ends in 34 CPU s at that corner (1738 s before at ff, -20 C with 1.2 times
   the passives), and the settling time moves by 2 ps at most elsewhere.
+
+4.7 Supply-pushing bench
+------------------------
+
+The first search for the filter's locked operating point stepped the
+holding current by a fixed share of the error and converged slowly,
+because the virtual ground also leaks through the pump's off switches and
+the OTA's input. It now takes secant steps. At ff the plain secant then
+overshot and left the OTA at a rail (vctrl 0.043 V against 0.359 V), and
+the bench failed. The secant is now kept inside a bracket once one is
+known. The ring's period also drifts slowly after its start, about 1 MHz
+over 22 ns at ss, probably while band 0's open switch nodes settle. The
+bench prints that drift (``push_drift_mhz``) and measures each supply step
+against the plateaus beside it, which keeps its error on the pushing
+figure under about 0.3%.
 
 5. Mismatch bench
 =================
