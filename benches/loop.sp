@@ -17,7 +17,6 @@ kobringspine whole loop on transistors
 .include cells/kbs_tap.sp
 .include cells/kbs_ring.sp
 .include cells/kbs_spine.sp
-.include cells/kbs_phase_avg.sp
 .include cells/kbs_pll.sp
 .include cells/kbs_top.sp
 .include benches/kbs_pi_load.sp

@@ -12,7 +12,6 @@ kobringspine ring and spine with threshold mismatch
 .include cells/kbs_tap.sp
 .include cells/kbs_ring.sp
 .include cells/kbs_spine.sp
-.include cells/kbs_phase_avg.sp
 .include benches/kbs_pi_load.sp
 
 .option method=trap
@@ -20,8 +19,11 @@ kobringspine ring and spine with threshold mismatch
 * ----------------------------------------------------------------------------
 * Supplies
 * ----------------------------------------------------------------------------
+* The spine and its taps have their own source, so Vsp carries their power
+* alone.
 
 Vdd   vdd   0 {vdd}
+Vsp   vddsp 0 {vdd}
 Vpi   vddpi 0 {vdd}
 
 * ----------------------------------------------------------------------------
@@ -50,7 +52,7 @@ Cwb2   b2    0 {0.15f*wire_scale}
 Xring  vdd 0 vctrl b0 b1 b2 ph0 ph1 ph2 ph3 ph4 ph5 ph6 ph7 divclk kbs_ring
 Xdiv   vdd 0 divclk q qb kbs_div2
 
-Xspine vdd 0 ph0 ph1 ph2 ph3 ph4 ph5 ph6 ph7
+Xspine vddsp 0 ph0 ph1 ph2 ph3 ph4 ph5 ph6 ph7
 +      l0p0 l0p1 l0p2 l0p3 l0p4 l0p5 l0p6 l0p7
 +      l1p0 l1p1 l1p2 l1p3 l1p4 l1p5 l1p6 l1p7
 +      l2p0 l2p1 l2p2 l2p3 l2p4 l2p5 l2p6 l2p7

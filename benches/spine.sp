@@ -7,7 +7,6 @@ kobringspine clock spine with lane taps at 4 GHz
 .include cells/kbs_rep.sp
 .include cells/kbs_tap.sp
 .include cells/kbs_spine.sp
-.include cells/kbs_phase_avg.sp
 .include benches/kbs_pi_load.sp
 
 .option method=trap
@@ -126,28 +125,28 @@ Xpi37 vddpi 0 l3p7 kbs_pi_load
 * ----------------------------------------------------------------------------
 * Analysis and figures
 * ----------------------------------------------------------------------------
-* Edges are taken after 1.4 ns, from half a phase step (15.6 ps) ahead of the
-* lane 0 phase 0 edge, so every tap is caught in the same cycle. The mean
-* level of the taps settles slowly on the averaging ring's capacitors, so the
-* window opens late enough for it at every corner. The step is held to
-* 0.5 ps, because a 2 ps step moves the spacing at the taps by about 0.3 ps.
-* The slope is taken between 48% and 52% of the supply, where the
-* interpolator switches.
+* Edges are taken after 0.9 ns, from half a phase step (15.6 ps) ahead of the
+* lane 0 phase 0 edge, so every tap is caught in the same cycle. The step is
+* held to 0.5 ps, because a 2 ps step moves the spacing at the taps by about
+* 0.3 ps. The slope is taken between 40% and 60% of the supply, as in the
+* whole-chain bench. The ideal sources leave out the ring's own duty error,
+* which the phase buffers' ratio corrects, so the duty cycle here is not the
+* product's.
 
 .control
-set tstop = 2.1n
+set tstop = 1.6n
 tran 0.5p $tstop 0 0.5p
 
 let tlast = time[length(time)-1]
-if tlast < 2.099n
+if tlast < 1.599n
   echo "error: transient ended at $&tlast"
   quit 1
 end
 
 let vsupply = v(vdd)[0]
 let vmid = 0.5*vsupply
-let vbelow = 0.48*vsupply
-let vabove = 0.52*vsupply
+let vbelow = 0.4*vsupply
+let vabove = 0.6*vsupply
 set vmid = "$&vmid"
 set vbelow = "$&vbelow"
 set vabove = "$&vabove"
@@ -156,7 +155,7 @@ let step = 31.25p
 
 * power of spine and taps over two cycles
 let isupply = 0
-meas tran isupply avg i(Vdd) from=1.25n to=1.75n > /dev/null
+meas tran isupply avg i(Vdd) from=0.85n to=1.35n > /dev/null
 if isupply >= 0
   echo "error: supply current not measured"
   quit 1
@@ -168,13 +167,13 @@ let t_ph_rise = 0
 let t_ph_fall = 0
 let t_far_rise = 0
 let t_far_fall = 0
-meas tran t_ph_rise when v(ph0)=$vmid rise=1 td=1.4n > /dev/null
+meas tran t_ph_rise when v(ph0)=$vmid rise=1 td=0.9n > /dev/null
 set tref = "$&t_ph_rise"
 meas tran t_ph_fall when v(ph0)=$vmid fall=1 td=$tref > /dev/null
 meas tran t_far_rise when v(l0p0)=$vmid rise=1 td=$tref > /dev/null
 set tref = "$&t_ph_fall"
 meas tran t_far_fall when v(l0p0)=$vmid fall=1 td=$tref > /dev/null
-if t_ph_rise < 1.4n | t_ph_fall < 1.4n | t_far_rise < 1.4n | t_far_fall < 1.4n
+if t_ph_rise < 0.9n | t_ph_fall < 0.9n | t_far_rise < 0.9n | t_far_fall < 0.9n
   echo "error: delay edges not found"
   quit 1
 end

@@ -7,7 +7,6 @@ kobringspine spine offset sensitivity, one far chain
 .include cells/kbs_rep.sp
 .include cells/kbs_tap.sp
 .include cells/kbs_spine.sp
-.include cells/kbs_phase_avg.sp
 .include benches/kbs_pi_load.sp
 
 .option method=trap
@@ -23,8 +22,8 @@ Vpi   vddpi 0 {vdd}
 * ----------------------------------------------------------------------------
 * Eight phases at 4 GHz, 50 ohm and 20 ps edges
 * ----------------------------------------------------------------------------
-* Every phase runs, since the averaging ring at the taps mixes each lane 0
-* phase with its neighbours. Only the west chain of phase 0 is offset.
+* Every phase runs, so that each lane 0 phase sees its neighbours' loads and
+* supply as in the spine. Only the west chain of phase 0 is offset.
 
 Vsrc0  src0 0     PULSE(0 {vdd} 100p 20p 20p 105p 250p)
 Rsrc0  src0 in0   50
@@ -131,9 +130,9 @@ Nchk  chkd chkg 0 0 nmos_lvt nfin=2 l=21n
 * Each device of the west chain of phase 0 (both repeaters and the lane 0 tap)
 * is offset by 20 mV in turn, and the eight lane 0 edges of one cycle after
 * 0.9 ns are compared with the run without offset. An offset moves its own
-* phase and, through the averaging ring, its neighbours, so the shifts are
-* taken as pair errors. With one such chain on each of the eight phases, the
-* sigma per pair is the root of the sum of squares over devices and pairs.
+* phase, and so the two pairs on either side of it, so the shifts are taken
+* as pair errors. With one such chain on each of the eight phases, the sigma
+* per pair is the root of the sum of squares over devices and pairs.
 
 .control
 set offset = 0.02

@@ -5,7 +5,7 @@
 .subckt kbs_rep vdd vss in out
 
 * input stage
-Nmp1 mid in  vdd vdd pmos_lvt nfin=24 l=21n   $ 2.9 fF, a light load on the 6-fin phase buffer
+Nmp1 mid in  vdd vdd pmos_lvt nfin=24 l=21n   $ 2.9 fF, a light load on the 12-fin phase buffer
 Nmn1 mid in  vss vss nmos_lvt nfin=24 l=21n
 
 * segment driver

@@ -179,13 +179,4 @@ Cseg_e7b1    e7b     vss   {10f*wire_scale}
 Cseg_e7b2    e7b     vss   {10f*wire_scale}
 Xtap_l3p7    vdd vss e7b   l3p7  kbs_tap
 
-* ----------------------------------------------------------------------------
-* Averaging at the interpolator inputs
-* ----------------------------------------------------------------------------
-
-Xavg_l0 vdd vss l0p0 l0p1 l0p2 l0p3 l0p4 l0p5 l0p6 l0p7 kbs_phase_avg
-Xavg_l1 vdd vss l1p0 l1p1 l1p2 l1p3 l1p4 l1p5 l1p6 l1p7 kbs_phase_avg
-Xavg_l2 vdd vss l2p0 l2p1 l2p2 l2p3 l2p4 l2p5 l2p6 l2p7 kbs_phase_avg
-Xavg_l3 vdd vss l3p0 l3p1 l3p2 l3p3 l3p4 l3p5 l3p6 l3p7 kbs_phase_avg
-
 .ends kbs_spine

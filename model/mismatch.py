@@ -45,17 +45,29 @@ FREQUENCY_TOLERANCE = 1e-3  # checked again on the measured cycle
 KVCO_GUESS      = 5e9       # Hz/V, first step of the nominal run only
 SCAN_DWELL      = 3.3       # periods in each band of the scan
 SERVO_DWELL     = 2.3       # periods after each control voltage step
-RECORD_PERIODS  = 2.5       # periods recorded from the window on
+RECORD_CYCLES   = 2         # ring cycles after the window, before the taps' delay
+RECORD_MARGIN   = 0.3       # periods past the last edge needed
+CHAIN_CYCLES    = 4         # more cycles of the whole-chain run
 SETTLE_PERIODS  = 0.3       # after the last control step, before the window
 STOP_WINDOW     = 1.5       # steps of each stop window
 TRAN_LIMIT_S    = 40e-9     # stops end every run well before this
 RUNS_AT_ONCE    = 2
 MIN_CURRENT_PCT = 5.0       # offset check: least current change for +20 mV
+PRINT_TOLERANCE_S = 1e-13   # times echoed by ngspice carry six digits
 
 RING_NODES   = ["xring.r1p", "xring.r2p", "xring.r3p", "xring.r4p",
                 "xring.r1n", "xring.r2n", "xring.r3n", "xring.r4n"]
 BUFFER_NODES = [f"ph{k}" for k in range(PHASES)]
 LANE_NODES   = {lane: [f"l{lane}p{k}" for k in range(PHASES)] for lane in LANES}
+SEGMENT_NODES = {name: [f"xspine.{side}{k}{segment}" for side in "we" for k in range(PHASES)]
+                 for name, segment in (("rep1", "a"), ("rep2", "b"))}
+SPINE_SUPPLY = "i(vsp)"
+# Phase 0 from a ring node to the far taps, one stage at a time: the ring
+# node falls when the taps rise, since the phase buffer inverts.
+DELAY_HOPS   = {"west": [("xring.r1p", "fall"), ("ph0", "rise"), ("l1p0", "rise"),
+                         ("l0p0", "rise")],
+                "east": [("xring.r1p", "fall"), ("ph0", "rise"), ("l2p0", "rise"),
+                         ("l3p0", "rise")]}
 OPPOSITE     = {"rise": "fall", "fall": "rise"}
 
 
@@ -164,6 +176,111 @@ def input_slopes(t, v, level, swing, after):
     return slopes
 
 
+# ----------------------------------------------------------------------------
+# Duty cycle, slope and levels of the whole chain
+# ----------------------------------------------------------------------------
+
+def whole_cycles(t, v, level, after):
+    """Rising crossings of level after `after` that bound whole cycles."""
+    rises = measure.crossings(t, v, level, "rise")
+    rises = rises[rises > float(after)]
+    if rises.size < 2:
+        raise ValueError(f"no whole cycle after {float(after):.6e} s")
+    return rises
+
+
+def duty_cycles(t, v, level, after):
+    """High time over period of each whole cycle after `after`, in %.
+
+    A cycle runs from one rising crossing of level to the next, and must hold
+    exactly one falling crossing. Cycles that differ in length by more than
+    a tenth point to a glitch.
+    """
+    rises = whole_cycles(t, v, level, after)
+    lengths = np.diff(rises)
+    if np.max(lengths) > 1.1 * np.min(lengths):
+        raise ValueError(f"cycle lengths {1e12 * np.min(lengths):.2f} to "
+                         f"{1e12 * np.max(lengths):.2f} ps differ")
+    falls = measure.crossings(t, v, level, "fall")
+    duties = []
+    for start, end in zip(rises[:-1], rises[1:]):
+        inside = falls[(falls > start) & (falls < end)]
+        if inside.size != 1:
+            raise ValueError(f"{inside.size} falling crossings in the cycle "
+                             f"from {start:.6e} s")
+        duties.append(100 * (inside[0] - start) / (end - start))
+    return np.array(duties)
+
+
+def edge_slopes(t, v, low, high, after):
+    """Slope of every edge through the band from low to high, in mV/ps.
+
+    Edges are found by their crossings of the band's middle after `after`.
+    Each one's time runs from its last crossing of the near band edge before
+    the middle to its first crossing of the far one after it, so an edge that
+    turns back inside the band fails.
+    """
+    low, high = float(low), float(high)
+    if not (math.isfinite(low) and math.isfinite(high) and low < high):
+        raise ValueError(f"band {low} to {high} V is empty")
+    middle = (low + high) / 2
+    slopes = {}
+    for sense in SENSES:
+        start, stop = (low, high) if sense == "rise" else (high, low)
+        starts = measure.crossings(t, v, start, sense)
+        stops = measure.crossings(t, v, stop, sense)
+        try:
+            turns = measure.crossings(t, v, middle, OPPOSITE[sense])
+        except ValueError:
+            turns = np.array([])
+        values = []
+        for crossing in measure.crossings(t, v, middle, sense):
+            if crossing <= after:
+                continue
+            before = starts[starts < crossing]
+            later = stops[stops > crossing]
+            if before.size == 0 or later.size == 0:
+                raise ValueError(f"{sense} edge at {crossing:.6e} s leaves the band "
+                                 "outside the record")
+            first, last = before[-1], later[0]
+            if np.any((turns > first) & (turns < last)):
+                raise ValueError(f"{sense} edge at {crossing:.6e} s turns back "
+                                 "inside the band")
+            values.append((high - low) * 1e3 / ((last - first) * 1e12))
+        if not values:
+            raise ValueError(f"no {sense} edge after {float(after):.6e} s")
+        slopes[sense] = np.array(values)
+    return slopes
+
+
+def levels(t, v, level, after):
+    """Lowest, highest and mean value over the whole cycles after `after`, in V."""
+    rises = whole_cycles(t, v, level, after)
+    t = np.asarray(t, dtype=float)
+    v = np.asarray(v, dtype=float)
+    start, end = rises[0], rises[-1]
+    inside = (t > start) & (t < end)
+    times = np.concatenate(([start], t[inside], [end]))
+    values = np.concatenate(([level], v[inside], [level]))
+    mean = float(np.trapezoid(values, times) / (end - start))
+    return float(np.min(values)), float(np.max(values)), mean
+
+
+def extreme(values, largest=False):
+    """Smallest (or largest) of named arrays, with the name that holds it."""
+    if not values:
+        raise ValueError("no values to compare")
+    found = None
+    for name, array in values.items():
+        array = np.asarray(array, dtype=float)
+        if array.size == 0 or not np.all(np.isfinite(array)):
+            raise ValueError(f"{name} holds no value, NaN or an infinite value")
+        value = float(np.max(array) if largest else np.min(array))
+        if found is None or (value > found[0] if largest else value < found[0]):
+            found = (value, name)
+    return found
+
+
 @dataclass
 class Spacing:
     ring: np.ndarray        # [sense, pair] at the ring outputs
@@ -221,8 +338,9 @@ def averaging_kernel(lanes, buffer):
     """Kernel [sense, pair] that carries the buffer pair errors to the taps.
 
     lanes holds [seed, lane, sense, pair] and buffer [seed, sense, pair].
-    Averaging at the taps mixes each phase with its neighbours, so the taps
-    no longer repeat the buffer errors one for one. The kernel is fitted by
+    A plain chain repeats the buffer errors one for one (a kernel of one on
+    the pair itself), while any averaging between phases on the way mixes
+    each phase with its neighbours. The kernel is fitted by
     least squares over seeds and lanes, with each pair's mean taken out.
     The spine's own errors come from other devices than the buffers', so
     they do not bias the fit.
@@ -432,6 +550,7 @@ class Plan:
     period: float = 1 / F_TARGET
     step: float = STEP_S
     offsets: dict = field(default_factory=dict)
+    cycles: int = RECORD_CYCLES
 
 
 def band_bits(band):
@@ -441,7 +560,28 @@ def band_bits(band):
 def probes():
     nodes = RING_NODES + BUFFER_NODES + [n for lane in LANES for n in LANE_NODES[lane]]
     nodes += SLOPE_NODES
-    return [f"v({node})" for node in dict.fromkeys(nodes)]
+    nodes += [node for path in DELAY_HOPS.values() for node, _ in path]
+    nodes += [node for group in SEGMENT_NODES.values() for node in group]
+    return [f"v({node})" for node in dict.fromkeys(nodes)] + [SPINE_SUPPLY]
+
+
+def record_end(window, period, delay, cycles=RECORD_CYCLES):
+    """Time by which the record holds every edge that spacing() reads.
+
+    The ring's phase 0 edge comes within a period of the window and its
+    cycle takes one more; the far taps repeat that cycle one ring-to-tap
+    delay later. Cycles past two only lengthen the record.
+    """
+    values = [float(window), float(period), float(delay)]
+    if not all(math.isfinite(value) for value in values):
+        raise ValueError(f"window, period and delay must be finite, got {values}")
+    if period <= 0 or delay < 0 or delay >= cycles * period:
+        raise ValueError(f"period {period:.4e} s and delay {delay:.4e} s do not fit "
+                         f"{cycles} cycles")
+    if cycles < RECORD_CYCLES or int(cycles) != cycles:
+        raise ValueError(f"a record needs {RECORD_CYCLES} or more whole cycles, "
+                         f"got {cycles}")
+    return window + (cycles + RECORD_MARGIN) * period + delay
 
 
 # A stop on "time = t" can be missed when the step lands a rounding error
@@ -585,12 +725,15 @@ while converged = 0
   end
 end
 
-* settled cycles at every node from the window on
+* ring-to-tap delay, one stage at a time, each less than a period
+{delay}
+* settled cycles at every node from the window on, until the far taps have
+* repeated them
 let window = tchange + {settle}*pest
 if window < {start_s:.6e}
   let window = {start_s:.6e}
 end
-let tend = window + {record}*pest
+let tend = window + {record}*pest + delay
 if tend > tnow
   let tnext = tend
 {advance}
@@ -599,11 +742,55 @@ echo "band_used = $&band"
 echo "vctrl_v = $&vc"
 echo "servo_converged = $&converged"
 echo "window_s = $&window"
+echo "period_s = $&pest"
+echo "delay_s = $&delay"
 echo "planned_end_s = $&tend"
 echo "end_s = $&tnow"
 wrdata wave.txt {probes}
 .endc
 """
+
+
+LAST_CROSSING = """
+  let wave = v({node})
+  let count = length(wave)
+  let above = wave gt {half:.6f}
+  let index = vector(count - 1)
+  let marks = ({change} gt 0)*(index + 1)
+  let ib = vecmax(marks)
+  if ib < 1
+    echo "error: no {sense} edge of {node} before $&tnow s"
+    quit 1
+  end
+  let i0 = ib - 1
+  let {name} = time[$&i0] + ({half:.6f} - wave[$&i0])*(time[$&ib] - time[$&i0])/(wave[$&ib] - wave[$&i0])
+"""
+
+
+def delay_block(half):
+    """Control lines that set delay to the longer ring-to-far-tap path.
+
+    Each stage's delay is its last edge less the last edge of the stage
+    before, taken modulo the period, so no stage may take a period.
+    """
+    lines, names = [], {}
+    for path in DELAY_HOPS.values():
+        for node, sense in path:
+            if node in names:
+                continue
+            names[node] = f"tl{len(names)}"
+            change = ("(above[1,count-1] - above[0,count-2])" if sense == "rise"
+                      else "(above[0,count-2] - above[1,count-1])")
+            lines.append(LAST_CROSSING.format(node=node, half=half, change=change,
+                                              sense=sense, name=names[node]))
+    lines.append("let delay = 0")
+    for side, path in DELAY_HOPS.items():
+        lines.append(f"let d{side} = 0")
+        for (first, _), (second, _) in zip(path[:-1], path[1:]):
+            lines.append(f"let hop = {names[second]} - {names[first]}")
+            lines.append(f"let d{side} = d{side} + hop - pest*floor(hop/pest)")
+        lines += [f"if d{side} > delay", f"  let delay = d{side}", "end"]
+    return "\n".join(lines)
 
 
 def control(plan):
@@ -630,8 +817,8 @@ def control(plan):
         node=f"v({RING_NODES[0]})",
         half=plan.vdd / 2, servo_dwell=SERVO_DWELL, target=F_TARGET,
         vdd=plan.vdd, scan_dwell=SCAN_DWELL, tolerance=SERVO_TOLERANCE,
-        steps=SERVO_STEPS, vtop=plan.vdd - 0.05, record=RECORD_PERIODS,
-        settle=SETTLE_PERIODS)
+        steps=SERVO_STEPS, vtop=plan.vdd - 0.05, record=plan.cycles + RECORD_MARGIN,
+        settle=SETTLE_PERIODS, delay=delay_block(plan.vdd / 2))
     return "\n".join(lines) + servo
 
 
@@ -654,10 +841,15 @@ class Run:
     scan: list              # (band, frequency) at half supply
     wave: dict
     window: float
+    delay: float
 
 
 def read_log(text, plan):
-    """Servo, scan and offset lines of one run, checked against the plan."""
+    """Servo, scan and offset lines of one run, checked against the plan.
+
+    The planned end must keep to record_end from the run's own period and
+    ring-to-tap delay, and the run must have reached it.
+    """
     servo, scan, applied = [], [], {}
     for line in text.splitlines():
         words = line.split()
@@ -675,19 +867,33 @@ def read_log(text, plan):
                                   f"against {value}")
     if not servo:
         raise SimulationError("the servo made no reading")
-    found = spice.figures(text)
-    names = ["band_used", "vctrl_v", "window_s", "planned_end_s", "end_s"]
-    band, vctrl, window, planned, reached = spice.require(found, names, "mismatch run")
-    if reached < planned - 1e-15:
-        raise SimulationError(f"run stopped at {reached:.4e} s of {planned:.4e} s")
+    band, vctrl, window, _, _ = record_figures(text, plan)
     return servo, scan, int(band), vctrl, window
+
+
+def record_figures(text, plan):
+    """Band, vctrl, window, ring-to-tap delay and planned end of one run."""
+    found = spice.figures(text)
+    names = ["band_used", "vctrl_v", "window_s", "period_s", "delay_s",
+             "planned_end_s", "end_s"]
+    band, vctrl, window, period, delay, planned, reached = spice.require(
+        found, names, "mismatch run")
+    needed = record_end(window, period, delay, plan.cycles)
+    # echo prints six digits, so the two ends may differ by rounding
+    if planned < needed - PRINT_TOLERANCE_S:
+        raise SimulationError(f"record planned to {planned:.5e} s, short of "
+                              f"{needed:.5e} s for a {1e12 * delay:.1f} ps delay")
+    if reached < planned - PRINT_TOLERANCE_S:
+        raise SimulationError(f"run stopped at {reached:.4e} s of {planned:.4e} s")
+    return band, vctrl, window, delay, planned
 
 
 def finish_run(plan, folder, text):
     """Spacing of one finished run, after its log, record and frequency checks."""
     servo, scan, band, vctrl, window = read_log(text, plan)
+    _, _, _, delay, planned = record_figures(text, plan)
     wave = measure.read_wrdata(folder / "wave.txt", probes())
-    if wave["time"][-1] < window + RECORD_PERIODS / F_TARGET * 0.9:
+    if wave["time"][-1] < planned - PRINT_TOLERANCE_S:
         raise SimulationError(f"{folder.name}: record ends at {wave['time'][-1]:.4e} s")
     result = spacing(wave, plan.vdd / 2, window)
     error = result.frequency_hz / F_TARGET - 1
@@ -698,7 +904,7 @@ def finish_run(plan, folder, text):
     if not usable[0] <= vctrl <= usable[1]:
         raise SimulationError(f"{folder.name}: vctrl {vctrl:.4f} V lies outside "
                               f"{usable[0]} to {usable[1]:.3f} V")
-    return Run(result, band, vctrl, servo, scan, wave, window)
+    return Run(result, band, vctrl, servo, scan, wave, window, delay)
 
 
 def run_all(corner, jobs):
@@ -744,8 +950,8 @@ def offset_check(corner):
     return n_pct, p_pct
 
 
-def nominal_plan(corner, step=STEP_S):
-    return Plan(vdd=corner.vdd, band=-1, vstart=corner.vdd / 2, step=step)
+def nominal_plan(corner, step=STEP_S, cycles=RECORD_CYCLES):
+    return Plan(vdd=corner.vdd, band=-1, vstart=corner.vdd / 2, step=step, cycles=cycles)
 
 
 def kvco_from_servo(servo):
@@ -845,6 +1051,83 @@ def mismatch_mode(corner, scaled=False):
     print(f"vctrl_min_v = {min(vctrl):.4f}")
     print(f"vctrl_max_v = {max(vctrl):.4f}")
     print(f"spacing_error_ps = {worst:.3f}")
+    print(f"cpu_s = {time.process_time() - started + spice.child_cpu_s():.1f}")
+
+
+# ----------------------------------------------------------------------------
+# Whole-chain bench
+# ----------------------------------------------------------------------------
+
+SLOPE_BAND = (0.4, 0.6)     # share of the supply through which slopes are taken
+
+
+def chain_figures(wave, vdd, after):
+    """Tap, spine and diagnosis figures of one run without offsets.
+
+    Every figure is taken over the whole cycles after `after`; the slope
+    through 40 to 60% of the supply, the duty cycle at half supply.
+    """
+    t = wave["time"]
+    level = vdd / 2
+    taps = {node: wave[f"v({node})"] for lane in LANES for node in LANE_NODES[lane]}
+    found = {}
+
+    # slope and duty at the far taps
+    low, high = (share * vdd for share in SLOPE_BAND)
+    slopes = {(node, sense): values for node, v in taps.items()
+              for sense, values in edge_slopes(t, v, low, high, after).items()}
+    for sense in SENSES:
+        found[f"tap_slope_{sense}_min_mv_per_ps"] = extreme(
+            {node: values for (node, s), values in slopes.items() if s == sense})
+    found["tap_slope_min_mv_per_ps"] = extreme(
+        {f"{node} {sense}": values for (node, sense), values in slopes.items()})
+    duties = {node: duty_cycles(t, v, level, after) for node, v in taps.items()}
+    found["tap_duty_min_pct"] = extreme(duties)
+    found["tap_duty_max_pct"] = extreme(duties, largest=True)
+
+    # levels at the far taps
+    measured = {node: levels(t, v, level, after) for node, v in taps.items()}
+    found["tap_low_max_mv"] = extreme({n: 1e3 * m[0] for n, m in measured.items()},
+                                      largest=True)
+    found["tap_high_min_mv"] = extreme({n: 1e3 * m[1] for n, m in measured.items()})
+    found["tap_swing_min_mv"] = extreme({n: 1e3 * (m[1] - m[0])
+                                         for n, m in measured.items()})
+    offsets = {n: 1e3 * (m[2] - level) for n, m in measured.items()}
+    found["tap_mean_min_mv"] = extreme(offsets)
+    found["tap_mean_max_mv"] = extreme(offsets, largest=True)
+
+    # duty along the path, for diagnosis
+    groups = {"ring": RING_NODES, "buffer": BUFFER_NODES, **SEGMENT_NODES}
+    for group, nodes in groups.items():
+        duties = {node: duty_cycles(t, wave[f"v({node})"], level, after) for node in nodes}
+        found[f"{group}_duty_min_pct"] = extreme(duties)
+        found[f"{group}_duty_max_pct"] = extreme(duties, largest=True)
+
+    # spine and tap power over whole ring cycles
+    rises = whole_cycles(t, wave[f"v({RING_NODES[0]})"], level, after)
+    found["spine_power_mw"] = (measure.power_mw(t, vdd, wave[SPINE_SUPPLY],
+                                                rises[0], rises[-1]), "vsp")
+    return found
+
+
+def chain_mode(corner):
+    started = time.process_time()
+    step = mismatch_step(corner)
+    plan = nominal_plan(corner, step, RECORD_CYCLES + CHAIN_CYCLES)
+    run = run_all(corner, [("chain", plan)])["chain"]
+    found = chain_figures(run.wave, corner.vdd, run.window)
+
+    print(f"step_ps = {step * 1e12:.1f}")
+    print(f"band = {run.band}")
+    print(f"vctrl_v = {run.vctrl:.4f}")
+    print(f"frequency_ghz = {run.spacing.frequency_hz / 1e9:.5f}")
+    print(f"delay_ps = {run.delay * 1e12:.2f}")
+    print(f"nominal_error_ps = {worst_error(run.spacing.lanes)[0]:.3f}")
+    rows = ["figure,value,where"]
+    for name, (value, where) in found.items():
+        print(f"{name} = {value:.3f}")
+        rows.append(f"{name},{value:.4f},{where}")
+    (corner.folder / "chain.csv").write_text("\n".join(rows) + "\n")
     print(f"cpu_s = {time.process_time() - started + spice.child_cpu_s():.1f}")
 
 
@@ -965,13 +1248,14 @@ def sensitivity_mode(corner):
 
 def main():
     parser = argparse.ArgumentParser(description="kobringspine mismatch benches")
-    parser.add_argument("mode", choices=["mismatch", "finscaled", "sensitivity"])
+    parser.add_argument("mode", choices=["mismatch", "finscaled", "sensitivity", "chain"])
     mode = parser.parse_args().mode
     corner = spice.Corner.from_environment()
     try:
         {"mismatch": mismatch_mode,
          "finscaled": lambda corner: mismatch_mode(corner, scaled=True),
-         "sensitivity": sensitivity_mode}[mode](corner)
+         "sensitivity": sensitivity_mode,
+         "chain": chain_mode}[mode](corner)
     except (SimulationError, ValueError, OSError) as error:
         print(f"{mode} bench failed: {error}", file=sys.stderr)
         return 1

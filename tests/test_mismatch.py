@@ -487,3 +487,175 @@ def test_fin_count_missing_or_garbled_fails():
         text = (CASES / "cells.sp").read_text().replace("nmos_lvt nfin=4 l=21n", bad)
         with pytest.raises(ValueError):
             mm.device_fins((CASES / "deck.sp").read_text(), mm.subcircuits(text))
+
+
+# ----------------------------------------------------------------------------
+# Duty cycle, slope and levels of the whole chain
+# ----------------------------------------------------------------------------
+
+def test_duty_cycle_known_answer():
+    wave = clock(100e-12, 200e-12, rise_time=10e-12, fall_time=20e-12)
+    duties = mm.duty_cycles(GRID, wave, VDD / 2, 0.2e-9)
+    assert duties.size == 3
+    assert duties == pytest.approx(np.full(3, 40.0), abs=1e-3)
+
+    # the complement is high for the other 60%
+    inverted = mm.duty_cycles(GRID, VDD - wave, VDD / 2, 0.2e-9)
+    assert inverted == pytest.approx(np.full(inverted.size, 60.0), abs=1e-3)
+    assert inverted.size == 2
+
+
+def test_duty_cycle_glitch_fails():
+    wave = clock(100e-12, 200e-12)
+    wave[(GRID > 0.63e-9) & (GRID < 0.64e-9)] = 0.0
+    with pytest.raises(ValueError, match="cycle"):
+        mm.duty_cycles(GRID, wave, VDD / 2, 0.2e-9)
+
+
+@pytest.mark.parametrize("after", [0.9e-9, 1.5e-9])
+def test_duty_cycle_without_a_whole_cycle_fails(after):
+    with pytest.raises(ValueError):
+        mm.duty_cycles(GRID, clock(100e-12, 200e-12), VDD / 2, after)
+
+
+def test_duty_cycle_garbled_fails():
+    wave = clock(100e-12, 200e-12)
+    wave[4000] = np.nan
+    with pytest.raises(ValueError, match="NaN"):
+        mm.duty_cycles(GRID, wave, VDD / 2, 0.2e-9)
+    with pytest.raises(ValueError):
+        mm.duty_cycles(GRID, np.full(GRID.size, VDD), VDD / 2, 0.2e-9)
+
+
+def test_edge_slopes_known_answer():
+    wave = clock(300e-12, 420e-12, rise_time=10e-12, fall_time=20e-12)
+    slopes = mm.edge_slopes(GRID, wave, 0.4 * VDD, 0.6 * VDD, 0.2e-9)
+    assert slopes["rise"] == pytest.approx(np.full(slopes["rise"].size, 70.0), rel=1e-3)
+    assert slopes["fall"] == pytest.approx(np.full(slopes["fall"].size, 35.0), rel=1e-3)
+    assert slopes["rise"].size == 4 and slopes["fall"].size == 4
+
+
+def test_edge_slopes_edge_turning_back_fails():
+    wave = clock(300e-12, 420e-12, rise_time=10e-12, fall_time=20e-12)
+    turn = (GRID > 0.5505e-9) & (GRID < 0.5515e-9)
+    wave[turn] = 0.3 * VDD
+    with pytest.raises(ValueError, match="turns back"):
+        mm.edge_slopes(GRID, wave, 0.4 * VDD, 0.6 * VDD, 0.2e-9)
+
+
+@pytest.mark.parametrize("low, high", [(0.6 * VDD, 0.4 * VDD), (0.5, 0.5), (np.nan, 0.5)])
+def test_edge_slopes_empty_band_fails(low, high):
+    with pytest.raises(ValueError, match="empty"):
+        mm.edge_slopes(GRID, clock(300e-12, 420e-12), low, high, 0.2e-9)
+
+
+def test_edge_slopes_flat_fails():
+    with pytest.raises(ValueError):
+        mm.edge_slopes(GRID, np.full(GRID.size, VDD / 2 + 0.01), 0.4 * VDD, 0.6 * VDD, 0.2e-9)
+
+
+def test_levels_known_answer():
+    low, high, mean = mm.levels(GRID, clock(100e-12, 200e-12), VDD / 2, 0.2e-9)
+    assert (low, high) == (pytest.approx(0.0), pytest.approx(VDD))
+    assert mean == pytest.approx(0.4 * VDD, rel=1e-3)
+
+
+def test_extreme_either_order():
+    values = {"l0p1": [50.2, 48.1], "l3p6": [47.9, 51.0], "l0p4": [53.4]}
+    assert mm.extreme(values) == (47.9, "l3p6")
+    assert mm.extreme(dict(reversed(values.items()))) == (47.9, "l3p6")
+    assert mm.extreme(values, largest=True) == (53.4, "l0p4")
+    assert mm.extreme(dict(reversed(values.items())), largest=True) == (53.4, "l0p4")
+
+
+@pytest.mark.parametrize("values", [{}, {"a": []}, {"a": [1.0], "b": [np.nan]}])
+def test_extreme_garbled_fails(values):
+    with pytest.raises(ValueError):
+        mm.extreme(values)
+
+
+def chain_wave(duty=None, rise_time=None):
+    """Every probe of the chain run: eight phases at each level, the lane taps
+    with their own duty cycle (%) and rise time (s) where given, and 1 mA
+    drawn from the spine supply."""
+    duty = duty or {}
+    rise_time = rise_time or {}
+    wave = {"time": GRID}
+    for k in range(8):
+        start = 100e-12 + k * STEP
+        for node in [mm.RING_NODES[k], mm.BUFFER_NODES[k]] + [
+                group[k + 8 * side] for group in mm.SEGMENT_NODES.values()
+                for side in (0, 1)]:
+            wave[f"v({node})"] = clock(start, start + PERIOD / 2)
+    for node in [n for lane in mm.LANES for n in mm.LANE_NODES[lane]] + ["l1p0", "l2p0"]:
+        start = 100e-12 + int(node[-1]) * STEP
+        wave[f"v({node})"] = clock(start, start + duty.get(node, 50.0) / 100 * PERIOD,
+                                   rise_time=rise_time.get(node, EDGE))
+    wave[mm.SPINE_SUPPLY] = np.full(GRID.size, -1e-3)
+    for name in mm.probes():
+        wave.setdefault(name, clock(100e-12, 100e-12 + PERIOD / 2))
+    return wave
+
+
+def test_chain_figures_pick_the_worst_tap():
+    wave = chain_wave(duty={"l3p5": 45.0, "l0p2": 55.0}, rise_time={"l0p6": 20e-12})
+    found = mm.chain_figures(wave, VDD, 0.2e-9)
+    assert found["tap_duty_min_pct"] == (pytest.approx(45.0, abs=1e-3), "l3p5")
+    assert found["tap_duty_max_pct"] == (pytest.approx(55.0, abs=1e-3), "l0p2")
+    assert found["tap_slope_rise_min_mv_per_ps"] == (pytest.approx(35.0, rel=1e-3), "l0p6")
+    assert found["tap_slope_fall_min_mv_per_ps"][0] == pytest.approx(70.0, rel=1e-3)
+    assert found["tap_slope_min_mv_per_ps"] == (pytest.approx(35.0, rel=1e-3), "l0p6 rise")
+    assert found["ring_duty_min_pct"][0] == pytest.approx(50.0, abs=1e-3)
+    assert found["tap_mean_min_mv"] == (pytest.approx(-0.05 * VDD * 1e3, rel=1e-2), "l3p5")
+    assert found["tap_swing_min_mv"][0] == pytest.approx(VDD * 1e3)
+    assert found["spine_power_mw"][0] == pytest.approx(VDD, rel=1e-9)
+
+
+def test_chain_figures_missing_node_fails():
+    wave = chain_wave()
+    del wave["v(l3p7)"]
+    with pytest.raises(KeyError):
+        mm.chain_figures(wave, VDD, 0.2e-9)
+
+
+# ----------------------------------------------------------------------------
+# End of each run
+# ----------------------------------------------------------------------------
+
+def test_record_end_known_answer():
+    assert mm.record_end(1e-9, 250e-12, 60e-12) == pytest.approx(
+        1e-9 + (2 + mm.RECORD_MARGIN) * 250e-12 + 60e-12, abs=1e-18)
+    # a longer ring-to-tap delay moves the end by as much
+    assert (mm.record_end(1e-9, 250e-12, 160e-12) - mm.record_end(1e-9, 250e-12, 60e-12)
+            == pytest.approx(100e-12, abs=1e-18))
+    assert mm.record_end(1e-9, 250e-12, 60e-12, cycles=6) == pytest.approx(
+        mm.record_end(1e-9, 250e-12, 60e-12) + 4 * 250e-12, abs=1e-18)
+
+
+@pytest.mark.parametrize("window, period, delay, cycles", [
+    (1e-9, 250e-12, -1e-12, 2), (1e-9, 0.0, 50e-12, 2), (1e-9, 250e-12, 500e-12, 2),
+    (np.nan, 250e-12, 50e-12, 2), (1e-9, 250e-12, 50e-12, 1), (1e-9, 250e-12, 50e-12, 2.5)])
+def test_record_end_garbled_fails(window, period, delay, cycles):
+    with pytest.raises(ValueError):
+        mm.record_end(window, period, delay, cycles)
+
+
+def test_read_log_record_short_of_the_delay_fails():
+    # RB5: seed 110 at ss with doubled wire ended before lane 3's phase 0
+    text = (CASES / "run.log").read_text().replace("delay_s = 4.47000E-11",
+                                                   "delay_s = 4.60000E-11")
+    with pytest.raises(SimulationError, match="short of"):
+        mm.read_log(text, plan())
+    text = (CASES / "run.log").read_text().replace("delay_s = 4.47000E-11\n", "")
+    with pytest.raises(SimulationError, match="delay_s"):
+        mm.read_log(text, plan())
+
+
+def test_control_ends_from_the_measured_delay():
+    text = mm.control(plan())
+    assert f"let tend = window + {2 + mm.RECORD_MARGIN}*pest + delay" in text
+    for path in mm.DELAY_HOPS.values():
+        for node, sense in path:
+            assert f"let wave = v({node})" in text
+    chain = mm.control(mm.Plan(vdd=VDD, cycles=mm.RECORD_CYCLES + mm.CHAIN_CYCLES))
+    assert f"{mm.RECORD_CYCLES + mm.CHAIN_CYCLES + mm.RECORD_MARGIN}*pest + delay" in chain
