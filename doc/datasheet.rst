@@ -9,8 +9,8 @@ kobringspine is the receive clock of a four-lane, 8 Gb/s-per-lane
 serial-link macro on ASAP7 low-threshold FinFETs. A charge-pump ring PLL
 locks to a 250 MHz reference at 3.5, 4.0 or 4.5 GHz and gives eight phases,
 45 degrees apart. An inverter-repeater spine carries them from the middle of
-the macro to the phase interpolators of four half-rate lanes, where a ring of
-resistors between adjacent phases averages the spacing errors of the spine.
+the macro to the phase interpolators of four half-rate lanes, where each
+lane tap drives its interpolator input rail to rail.
 Every figure in this datasheet comes from a schematic simulation or from the
 loop model, as each table says. Nothing is drawn, so no figure comes from an
 extracted layout.
@@ -272,66 +272,77 @@ and fits the charge per cycle against the error. Its gain was 26.4, 21.3 and
 34.5 uA at tt, ss and ff, against pump currents at code 26 of 26.3, 21.0 and
 34.4 uA from the pump bench.
 
-6.5 Phase spacing
------------------
+6.5 Phase spacing and lane taps
+-------------------------------
+
+Each lane tap is two inverters that drive one interpolator input rail to
+rail. The chain bench runs the ring at its 4.0 GHz control voltage with the
+phase buffers, the whole spine, the taps and the lane loads, no offsets,
+and measures every phase at lanes 0 and 3. Its figures are given below
+(bench ``chain``, schematic, in the runs of ``signoff sim`` at each corner,
+a 2 ps step at tt and ss and 1 ps at ff). The slope is taken through 40 to
+60% of the supply. The tap's edge is shorter than the time step, so the
+slope is a lower bound (295 mV/ps at tt with a 0.5 ps step).
+
+==============================  ============  ========  ========  ========
+Figure                          Limit         tt        ss        ff
+==============================  ============  ========  ========  ========
+tap_slope (mV/ps)               >= 20         172.0     143.5     304.9
+tap_duty_low (%)                >= 47         48.83     49.06     48.54
+tap_duty_high (%)               <= 53         48.90     49.13     48.59
+Low and high level (V)                        -0.03,    -0.03,    -0.05,
+                                              0.73      0.70      0.80
+Mean level - vdd/2 (mV)                       -8.2      -6.2      -10.6
+Ring node duty (%)                            53.8      53.8      54.1
+Phase buffer duty (%)                         48.1      48.3      47.9
+Ring to far tap delay (ps)                    44.6      56.8      36.3
+Spine and taps (mW)                           2.67      2.33      3.16
+==============================  ============  ========  ========  ========
+
+The ring's rising edge is its slow one, so its nodes sit high for about 54%
+of a cycle. The phase buffer has 7 p and 5 n fins, the input load of the
+first 6 and 6, which raises its threshold on that edge. The spine and taps
+then move the duty cycle by less than half a point.
 
 The mismatch bench puts one 20 mV sigma threshold offset on every
 transistor instance of the ring, the spine and the lane loads (30 fixed
 seeds at tt), sets vctrl so that the ring runs at 4.0 GHz in each seed, and
-measures every adjacent spacing at lanes 0 and 3 on rising and falling
-edges. The row misses by about three times. The shares are sigma per pair,
-where each arises and, for the ring and the buffers, as it reaches the taps
-through the averaging rings.
+measures every adjacent spacing at the interpolator inputs of lanes 0 and 3
+on rising and falling edges. The row misses by almost four times. The
+shares below are sigma per pair where each arises (mismatch bench,
+schematic, tt, 30 seeds).
 
-=============================  ===========  ==============================
-Figure                         tt           Run, source
-=============================  ===========  ==============================
-phase_spacing (<= 4 ps)        13.026       mismatch bench, schematic
-Worst of a seed (ps)           5.49-13.03   mismatch bench, schematic
-Sigma per pair (ps)            4.16         mismatch bench, schematic
-Ring core (at the taps, ps)    4.04 (3.79)  mismatch bench, schematic
-Phase buffers (at the taps)    1.63 (1.34)  mismatch bench, schematic
-Spine and taps (ps)            1.15         mismatch bench, schematic
-Averaging on the ring share    0.94         mismatch bench, schematic
-=============================  ===========  ==============================
+=============================  ===========
+Figure                         tt
+=============================  ===========
+phase_spacing (<= 4 ps)        14.862
+Worst of a seed (ps)           6.36-14.86
+Sigma per pair (ps)            4.71
+Ring core (ps)                 4.04
+Phase buffers (ps)             1.64
+Spine and taps (ps)            1.56
+=============================  ===========
 
-The design was made in three recorded attempts (design notes, section 5.6).
-Fanout-4 phase buffers and repeater inputs gave 13.84 ps, and averaging
-rings at the lane taps on top of them 12.75 ps. The design keeps the
-averaging rings and the 24-fin repeater inputs with the first 6-fin phase
-buffer, because the 16-fin buffer moved the ring's curves so that the
-loop's bandwidth missed at ss. An eight-stage
-multipath ring cut the ring core's share from 4.04 to 1.17 ps (9.26 ps with
-the first spine, 5.12 ps with the present one), but the ring bench's ramp
-misread its tuning by 6%, so the loop's preset started off and the loop at
-tt did not settle in its run. It is not in the design. The sensitivity
-bench (``make sensitivity``, run with the 16-fin buffer) gives the floor. A
-ring stage keeps 3.94 ps on its 10.4 mV/ps rising input, three times the
-1.2 ps of sigma per pair that the row allows, while every later stage keeps
-0.23 to 0.83 ps.
+Three design attempts are recorded (design notes, section 5.6). Fanout-4
+phase buffers and repeater inputs gave 13.84 ps. Resistor averaging rings at
+the lane taps gave 12.75 ps, but only as timed at the tap node, with the
+interpolator input left at 2 to 4 mV/ps so that its own offset cost more
+than the rings gained. They are removed. An eight-stage multipath ring cut
+the ring core's share from 4.04 to 1.17 ps (9.26 ps), but its tuning
+settles over about 1 ns and the loop at tt did not settle in its run, so it
+is not in the design. The sensitivity bench (``make sensitivity``) gives
+the floor. A ring stage keeps 3.94 ps on its 10.4 mV/ps rising input, and
+the phase buffer and spine stages alone carry 1.7 to 2.4 ps of sigma per
+pair at the steepest edges they reach, a worst of 480 near 5.5 to 7.5 ps
+before any share of the ring. The row is therefore out of reach of a ring,
+buffer, two-repeater and tap chain under one 20 mV offset on every
+instance, whatever its size, and is printed as unmet with its figure.
 
 As a study, and never as the row, ``make finscaled`` scales each offset by
 one over the square root of the device's fin count from 20 mV at one fin.
-It gives 2.102 ps for the worst pair (0.82 to 2.10 ps a seed), 0.57 ps of
-sigma per pair, and 0.33, 0.52 and 0.23 ps for the ring, the buffers and
-the spine (schematic, tt, 30 seeds).
-
-Each lane tap drives its interpolator input through 2 kOhm into the ring of
-2 kOhm resistors, with 40 fF a phase. The table below gives the swing and
-the slope at the interpolator input (spine bench, ``signoff sim``,
-schematic, 48 to 52% of the supply) and the power of the spine and the
-taps. The spine bench drives the phase buffers from 50 ohm sources with
-20 ps edges, so its duty cycle is that of the spine alone.
-
-=========================  ========  ========  ========
-Figure                     tt        ss        ff
-=========================  ========  ========  ========
-Swing, peak to peak (mV)   311       232       401
-Mean level - vdd/2 (mV)    -3.2      -9.8      -0.5
-Slope at vdd/2 (mV/ps)     2.94      2.06      4.31
-Duty cycle (%)             48.8      45.6      49.8
-Spine and taps (mW)        4.09      3.44      4.92
-=========================  ========  ========  ========
+With the earlier taps and averaging rings it gave 2.102 ps for the worst
+pair and 0.57 ps of sigma per pair (schematic, tt, 30 seeds). It has not
+been run with the full-swing taps.
 
 6.6 Doubled wire loads
 ----------------------
@@ -451,14 +462,13 @@ kbs_pfd           66       tri-state PFD, static flip-flops, delayed reset
 kbs_cp            102      cascoded steering pump, 1 uA unit, six binary legs, dump follower
 kbs_lf            23       two-stage OTA, R1 C1, R3 C3, Cin and Cf, reference divider
 kbs_ring_stage    15       pseudo-differential stage, latch, footer, 3 bands
-kbs_phase_buf     2        inverter of 6 n and 6 p fins
+kbs_phase_buf     2        inverter of 5 n and 7 p fins
 kbs_div2          13       TSPC divide-by-2
 kbs_div789        73       twisted-ring counter dividing by 7, 8 or 9
 kbs_rep           4        24/96-fin repeater for one segment
-kbs_tap           4        16-fin input, 16p/12n driver behind 2 kOhm
-kbs_phase_avg     0        eight 2 kOhm resistors between adjacent phases, 40 fF a phase
+kbs_tap           4        two inverters of 8 n and 8 p fins
 kbs_ring          92       four stages and sixteen phase buffers
-kbs_spine         256      32 repeaters, 32 taps, 64 wire capacitors, 4 averaging rings
+kbs_spine         256      32 repeaters, 32 taps, 64 wire capacitors
 ================  =======  ====================================================
 
 

@@ -507,8 +507,14 @@ First ring and spine                   14.857   4.79   4.04   1.78    1.73
 1b. 1a with averaging rings at taps    12.753   3.98   3.69   1.13    0.95
 2. Multipath ring, first spine         9.258    2.69   1.17   1.55    1.80
 3. Multipath ring with 1b              5.119    1.53   0.94   0.79    0.93
-1c. 1b with 6-fin buffer (the design)  13.026   4.16   3.79   1.34    1.15
+1c. 1b with 6-fin buffer              13.026   4.16   3.79   1.34    1.15
+1d. Full-swing taps, 7/5 buffer        14.862   4.71   4.04   1.64    1.56
 =====================================  =======  =====  =====  ======  =====
+
+Design 1d is the design. Designs 1b and 1c were timed at the tap node, in
+front of the interpolator input that restores their 2 to 4 mV/ps edges, so
+their figures leave out the receiver's own share. Design 1d is timed at the
+interpolator input that its taps drive rail to rail.
 
 Design 1c keeps the averaging rings and the 24-fin repeater inputs of 1b,
 and the first 6-fin phase buffer, because the 16-fin buffer moved the
@@ -574,6 +580,32 @@ it (section 4.5). The row therefore stays open with the first ring, and
 design 1c keeps a larger phase-buffer share than 1b.
 With the multipath ring the sum came to 1.53 ps, within about 30% of what
 the row needs.
+
+5.7 Duty cycle at the lane taps
+-------------------------------
+
+The whole chain at tt with no offsets gave ring nodes 53.8% high, phase
+buffers 46.8% and lane taps 43.7%. The error starts in the ring, whose
+rising edge is its slow one (10 against 56 mV/ps). The 6p/6n phase buffer
+inverted it to 46.8%, and the 2 kOhm taps and averaging rings took it to
+43.7%, because their slow edges sat at a mean level about 20 mV low. With
+full-swing taps and the 6p/6n buffer the taps gave 46.6 to 46.9% at the
+three corners, which misses 47%. The buffer's ratio was then moved at the
+same 12 fins of input, so the ring's curves did not move (ring bench at ss
+within 5 MHz, vctrl at 4.0 GHz within 0.1 mV). An 8/4 buffer gave 51.1%,
+and 7/5 gave 48.5 to 49.1% at every corner. A skewed tap driver (9p/7n,
+10p/6n) moved the duty cycle by only 0.2 to 0.4 points and was not kept.
+
+5.8 Mismatch run ended before the far taps
+------------------------------------------
+
+Seed 110 at ss with doubled wire was recorded as "no rising edge of
+phase 0". Its servo had converged and every phase ran at full period, but
+the record ended 2.3 periods after its window, about 1 ps before lane 3's
+phase 0 crossed, because doubled wire lengthens the spine's delay. Each run
+now measures its ring-to-far-tap delay, one stage at a time and each modulo
+the period, and ends 2.3 periods plus that delay after its window. Seed 110
+measured 71.1 ps and every seed at ss and ff with doubled wire ran.
 
 6. Calibration logic and its testbench
 ======================================

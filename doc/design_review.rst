@@ -249,11 +249,113 @@ their cover. A cover marked *pending* is listed in ``signoff/pending``.
    * - AR5
      - Averaging could not reach the spacing budget.
      - high
-     - Every restoring stage's input slope is counted, and averaging sits
-       only at the lane taps, where no restoring stage follows. At tt, with
+     - Every restoring stage's input slope is counted, and averaging sat
+       only at the lane taps (removed later, finding RB1). At tt, with
        the 16-fin phase buffer, the ring stage keeps 3.94 ps on a 10.4 mV/ps
        rising input, the phase buffer 0.83 ps on the same edge, and the
        repeaters and taps 0.23 to 0.52 ps each on 51 to 183 mV/ps. The
        rings at the taps cut the ring's share only to 0.94 of itself.
      - Sensitivity bench, ``make sensitivity``; spine bench prints the
        swing and slope at the interpolator input.
+
+4. Findings on the built design
+===============================
+
+The design as built was read as netlists and waveforms and run again bench
+by bench, and a trial of the stock flow was run on the logic. The findings
+are listed below with their fix and cover. A cover marked *pending* is
+listed in ``signoff/pending``.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 8 30 26
+
+   * - Finding
+     - Failing case
+     - Severity
+     - Fix
+     - Cover
+   * - RB1
+     - The resistor rings at the lane taps left 232 to 401 mV of swing at
+       2 to 4 mV/ps, so the interpolator input's own 14 mV of offset cost
+       about 4.8 ps of sigma at tt, while the row was timed at the tap node
+       just before it.
+     - high
+     - The rings and the 2 kOhm tap resistors are removed. Each tap is two
+       inverters of 8 n and 8 p fins that drive the interpolator input
+       rail to rail, at 143 mV/ps or more at every corner (a lower bound
+       set by the 2 ps step, 295 mV/ps at 0.5 ps). phase_spacing is timed
+       at that input.
+     - Bench ``chain`` at every corner, row tap_slope (172, 144 and
+       305 mV/ps at tt, ss and ff); mismatch bench at tt (row
+       phase_spacing, 14.86 ps, pending).
+   * - RB2
+     - The whole chain at tt gave ring nodes 53.8% high, phase buffers
+       46.8% and lane taps 43.7%, so half-rate lanes saw about 14 ps
+       between the halves of their cycle.
+     - medium
+     - The ring's rising edge is its slow one (10 against 56 mV/ps), so
+       its nodes sit high for 53.8 to 54.1% of a cycle. The phase buffer
+       goes from 6 p and 6 n fins to 7 p and 5 n, the same input load,
+       which raises its threshold on that edge. The full-swing spine and
+       taps move the duty cycle by less than half a point.
+     - Bench ``chain`` at every corner, rows tap_duty_low and
+       tap_duty_high (48.5 to 49.1% at the far taps, every phase).
+   * - RB3
+     - The loop at ss ran trim 24 from the model's own rule while the
+       logic gave 25, so the loop rows at ss were signed with a code that
+       no product run makes.
+     - medium
+     - The loop, lockfull and slice modes take band and trim from the
+       logic's run at the corner, as the model bench does.
+     - Loop bench prints ``band``, ``trim`` and ``codes_from_logic = 1``
+       and notes where the model's rule differs;
+       ``tests/test_bench_codes.py``.
+   * - RB4
+     - The supply reaches the ring through vref and through its unstarved
+       pull-ups, and no bench measured either path.
+     - medium
+     - A pushing bench measures both. The paths themselves are for the
+       regulated ring supply that follows the specification.
+     - ``make pushing`` at every corner (datasheet, section 6.8): 7.7 to
+       8.6 MHz/mV direct, vctrl/vdd 0.50 at 100 kHz and 0.29 to 0.44 at
+       10 MHz, 22 to 36 ps rms from 1 mV of ripple at 1 and 10 MHz.
+   * - RB5
+     - The mismatch run at ss with doubled wire ended 1 ps before lane 3's
+       phase 0 crossed in seed 110, and was recorded as a dead ring.
+     - low
+     - Each run measures its ring-to-far-tap delay and ends 2.3 periods
+       plus that delay after its window.
+     - ``tests/test_mismatch.py``; ``make wire2`` mismatch runs at ss and
+       ff: every seed ran (18.59 and 13.72 ps).
+   * - RB6
+     - A supply drift of 7 to 10 mV after calibration failed the confirm
+       after a write of N, the table was counted again and lock came after
+       134 us against 3 us.
+     - medium
+     - A confirm that misses by less than 1/16 takes its own count as the
+       band's new reference, scales every band's counts by that ratio and
+       chooses again. A second failed confirm counts the table again.
+     - Logic bench cases ``drift_slow_2``, ``drift_slow_3``,
+       ``drift_fast_2``, ``drift_fast_3`` (lock 1.15 to 1.94 us, no new
+       table), ``drift`` (8%, counted again) and ``drift_no_band``.
+   * - RB7
+     - The count sampled on the falling edge ran through the Gray
+       conversion, a subtraction, a multiply and a compare in half a
+       period, and missed setup by 727 ps at the slow corner.
+     - high
+     - Only the Gray conversion sits in the half period. The count is
+       registered on the rising edge before any arithmetic.
+     - Flow rows at the slow and fast corners (*pending*, not built). A
+       check of the synthesised netlist in OpenSTA (slow Liberty, 5%
+       derate) moved the worst setup slack from -750 to +107 ps before
+       placement.
+
+The decision on phase_spacing stands with the analysis of the sensitivity
+bench. The phase buffer and spine stages alone, at the steepest edges they
+reach, carry 1.7 to 2.4 ps of sigma per pair under one 20 mV offset on every
+instance, a worst of 480 near 5.5 to 7.5 ps before any share of the ring.
+The three recorded attempts (13.84, 12.75 and 9.26 ps) are held in the
+locked limits as out of reach, and the row is printed as unmet with its
+best figure timed at the interpolator input (14.86 ps at tt with the
+full-swing taps).

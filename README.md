@@ -25,9 +25,8 @@ multipliers of its locked cycle.
 
 The OTA integrator inverts, so the pump sinks current from the virtual ground
 on up and vctrl rises when the reference leads. The oscillator frequency rises
-with vctrl. At each lane the eight taps drive the interpolator inputs through
-2 kOhm into a ring of resistors between adjacent phases (kbs_phase_avg),
-which averages the spacing errors of the spine.
+with vctrl. At each lane the eight taps drive the interpolator inputs rail
+to rail, at a duty cycle within 47 to 53%.
 
 ## Results
 
