@@ -138,7 +138,7 @@ finscaled: setup
 # runs at a time, each timed on its own
 crossings: SHELL := /bin/bash
 crossings: CROSSINGS := ss_0p665v_m20c ff_0p665v_105c ss_0p665v_105c_rc0p8 ff_0p735v_m20c_rc1p2
-crossings: BLOCKS := ring divider pfd pump bias ota hold detector spine
+crossings: BLOCKS := ring divider pfd pump bias ota hold detector spine chain
 crossings: setup
 	rm -rf build/crossings build/crossings.txt
 	mkdir -p build/crossings

@@ -109,6 +109,7 @@ the sign-off command.
 | `make logic` | Logic testbench cases and reset test |
 | `make pll-cases` | Model bench at tt, then the logic testbench's parameter files from its fits |
 | `make crossings` | Block benches at the crossings of the ranges (outside CI) |
+| `make pushing` | Ring frequency and vctrl against the supply, and the jitter of 1 mV of ripple, every corner (outside CI) |
 | `make sensitivity` | One 20 mV offset at a time on a ring stage, a phase buffer and a far chain (outside CI) |
 | `make finscaled` | Mismatch run with offsets scaled by the square root of the fin count, a study (outside CI) |
 | `make wire2` | Every bench at each corner with every wire load doubled, and the datasheet's wire-load table (outside CI) |
@@ -126,7 +127,7 @@ that everything that failed is listed in `signoff/pending`.
 
 | Folder | Contents |
 |---|---|
-| `cells` | One subcircuit a file: eleven leaf cells and the parents kbs_ring, kbs_spine, kbs_pll, kbs_top |
+| `cells` | One subcircuit a file: ten leaf cells and the parents kbs_ring, kbs_spine, kbs_pll, kbs_top |
 | `benches` | ngspice decks of the block benches, the settling and whole-IP loop decks, the mismatch deck and the development deck |
 | `model` | Loop model, waveform measurements, the model and loop bench script and the logic bench script |
 | `rtl` | Calibration logic, one SystemVerilog module a file |
