@@ -117,12 +117,14 @@ vdd - 0.10 V. Range and overlap are taken over the usable range.
 Row                Limit         tt        ss        ff        Run, source
 =================  ============  ========  ========  ========  ======================
 range_low          <= 3.5 GHz    1.911     1.151     3.097     ring bench, schematic
-range_high         >= 4.5 GHz    6.477     4.914     8.095     ring bench, schematic
-band_overlap       >= 20 %       77.7      50.5      107.5     ring bench, schematic
+range_high         >= 4.5 GHz    6.481     4.919     8.101     ring bench, schematic
+band_overlap       >= 20 %       77.6      50.6      107.4     ring bench, schematic
 Gain per band      (1.5 to 3)    2.2-5.2   1.6-4.7   2.6-5.0   ring bench, schematic
-Ring power         (3.5 mW)      3.77      2.29      5.86      ring bench, schematic
+Ring power         (3.5 mW)      3.58      2.26      5.82      ring bench, schematic
 divider_margin     >= 15 %       >= 150    >= 150    >= 150    divider bench, schematic
 =================  ============  ========  ========  ========  ======================
+
+Every figure of this table is from the clean-clone CI run of commit f26ae57.
 
 The tuning curves at tt are plotted in ``doc/tuning_tt.png`` (ring bench,
 schematic), which ``doc/make_plots.py`` generates from the run of
@@ -148,19 +150,19 @@ are given below over N = 14, 16 and 18.
 ==================  ==============  ===============  ===============  ===============
 Row                 Limit           tt               ss               ff
 ==================  ==============  ===============  ===============  ===============
-bandwidth           5 to 12 MHz     9.78 to 10.61    9.95 to 10.30    9.74 to 10.51
-peaking             <= 1.5 dB       0.82 to 0.88     0.64 to 0.66     1.19 to 1.27
-floquet_trimmed     <= 0.98         0.9664-0.9671    0.9781-0.9782    0.9354-0.9397
+bandwidth           5 to 12 MHz     9.78 to 10.61    9.52 to 10.30    9.74 to 10.52
+peaking             <= 1.5 dB       0.82 to 0.88     0.64 to 0.68     1.19 to 1.27
+floquet_trimmed     <= 0.98         0.9664-0.9671    0.9780-0.9782    0.9354-0.9398
 floquet_range       < 0.9999        0.9704-0.9705    0.9797           0.9523-0.9528
-lock_time           <= 3 us         1.274            1.274            1.274
-Trim code           (1 to 63)       25 to 27         25 to 28         29 to 30
-Sampled bandwidth   (MHz)           10.01 to 10.88   10.11 to 10.47   10.03 to 10.88
-Sampled peaking     (dB)            0.79 to 0.85     0.62 to 0.64     1.12 to 1.21
+lock_time           <= 3 us         1.274            1.146            1.274
+Trim code           (1 to 63)       25 to 27         24 to 28         29 to 30
+Sampled bandwidth   (MHz)           10.00 to 10.88   9.67 to 10.47    10.04 to 10.89
+Sampled peaking     (dB)            0.79 to 0.85     0.62 to 0.66     1.12 to 1.21
 epsilon             (< 1e4 rad/s)   8.5              30.7             8.4
 ==================  ==============  ===============  ===============  ===============
 
 Every figure of this table is from the bench ``model`` in the CI run of
-commit b5df760 (model, fitted to the schematic's block benches). lock_time is the time from
+commit f26ae57 (model, fitted to the schematic's block benches). lock_time is the time from
 the write of N = 18 to lock in the RTL (Verilator) around the behavioural PLL
 with the corner's fits. The model's own rule for the codes can differ from
 the logic by one trim code, where the logic's counts of the behavioural PLL
@@ -187,21 +189,20 @@ the first edge's error measured at the close.
 =======================  ============  =======  =======  =======
 Figure                   Limit         tt       ss       ff
 =======================  ============  =======  =======  =======
-Band, trim               (code)        2, 26    0, 24    5, 29
-Free-running error       (< 0.1 %)     -0.0004  0.0108   0.0140
-phase_error_ps           <= 10 ps      1.69     4.26     4.57
+Band, trim (logic)       (code)        2, 26    0, 24    5, 29
+Free-running error       (< 0.1 %)     -0.0000  0.0156   0.0136
+phase_error_ps           <= 10 ps      1.74     4.88     4.57
 count_error              0             0        0        0
 correction_sign          1             1        1        1
-step_mismatch_pct        <= 20 %       3.65     2.81     5.09
-spur_dbc                 <= -30 dBc    -62.9    -66.2    -53.5
-Static offset            (ps)          -1.27    -3.78    -3.91
-power_mw                 <= 18 mW      8.11
-CPU time                 (s)           2304     1608     1731
+step_mismatch_pct        <= 20 %       3.66     2.91     4.97
+spur_dbc                 <= -30 dBc    -62.8    -65.4    -53.6
+Static offset            (ps)          -1.32    -4.41    -3.93
+power_mw                 <= 18 mW      6.68
+CPU time                 (s)           1385     933      988
 =======================  ============  =======  =======  =======
 
 Every figure of this table is from the schematic (the bench ``loop`` in the
-CI run of the commit that set the 6-fin phase buffer back, on a loaded
-machine, so the CPU times are high). The bench takes band and trim for
+clean-clone CI run of commit f26ae57, on an otherwise idle machine). The bench takes band and trim for
 N = 16 from the logic's run at the corner (the RTL in Verilator around the
 behavioural PLL with the corner's fits, as in section 6.2), prints them
 with ``codes_from_logic = 1``, and prints a note where the model's own rule
@@ -264,7 +265,8 @@ ota_gain_range_high      >= 35 dB        60.1    51.8    64.5       ota bench
 preset_hold              <= 1 mV         0.086   0.149   0.057      hold bench
 =======================  ==============  ======  ======  =========  ==============
 
-Every figure of this table is from the schematic.
+Every figure of this table is from the schematic, in the clean-clone CI run
+of commit f26ae57.
 
 The detector bench drives detector, pump (code 26) and filter with a
 reference and an fb whose spacing moves by 4 ps a cycle from -14 to +34 ps,

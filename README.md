@@ -35,54 +35,57 @@ the model or the schematic. Nothing is drawn yet, so no figure comes from an
 extracted layout. The limits are the specification's.
 
 The table below gives the worst figure of each row at each corner, from the
-runs of `signoff sim` on the benches of `make test` (bench named in the last
+clean-clone CI run of commit f26ae57 (`make test`, bench named in the last
 column). Model rows take the worst of N = 14, 16 and 18. The loop rows come
-from the settling run: the PLL on transistors with every phase buffer loaded
-by its first spine stage, started 50 ps off lock from an operating point of
-bias, pump and filter, 10 reference cycles to settle and 16 measured.
+from the settling run: the PLL on transistors, with the band and trim that
+the logic chooses at that corner and every phase buffer loaded by its first
+spine stage, started 50 ps off lock from an operating point of bias, pump
+and filter, 10 reference cycles to settle and 16 measured.
 
 | Row | Limit | tt | ss | ff | Run, source |
 |---|---|---|---|---|---|
 | range_low | at most 3.5 GHz | 1.911 | 1.151 | 3.097 | ring bench, schematic |
-| range_high | at least 4.5 GHz | 6.477 | 4.914 | 8.095 | ring bench, schematic |
-| band_overlap | at least 20% | 77.7 | 50.5 | 107.5 | ring bench, schematic |
+| range_high | at least 4.5 GHz | 6.481 | 4.919 | 8.101 | ring bench, schematic |
+| band_overlap | at least 20% | 77.6 | 50.6 | 107.4 | ring bench, schematic |
 | divider_margin | at least 15% | 150 or more | 150 or more | 150 or more | divider bench, schematic (its sweep ends at 2.5 times the ring's top) |
-| bandwidth | 5 to 12 MHz | 9.78 to 10.61 | 9.95 to 10.30 | 9.74 to 10.51 | model bench, model with the RTL's band and trim |
-| peaking | at most 1.5 dB | 0.88 | 0.66 | 1.27 | model bench, model with the RTL's band and trim |
-| floquet_trimmed | at most 0.98 | 0.9664 | 0.9782 | 0.9396 | model bench, model with the RTL's band and trim |
-| floquet_range | below 0.9999 | 0.9704 | 0.9797 | 0.9527 | model bench, model (pump 1.0 to 2.5 times trimmed) |
-| lock_time | at most 3 us | 1.274 | 1.274 | 1.274 | model bench, RTL in Verilator around the behavioural PLL with the corner's fits |
+| bandwidth | 5 to 12 MHz | 9.78 to 10.61 | 9.52 to 10.30 | 9.74 to 10.52 | model bench, model with the RTL's band and trim |
+| peaking | at most 1.5 dB | 0.88 | 0.68 | 1.27 | model bench, model with the RTL's band and trim |
+| floquet_trimmed | at most 0.98 | 0.9671 | 0.9782 | 0.9398 | model bench, model with the RTL's band and trim |
+| floquet_range | below 0.9999 | 0.9705 | 0.9797 | 0.9528 | model bench, model (pump 1.0 to 2.5 times trimmed) |
+| lock_time | at most 3 us | 1.274 | 1.146 | 1.274 | model bench, RTL in Verilator around the behavioural PLL with the corner's fits |
 | jitter | at most 5 ps | not built | | | |
-| lock_typical | at most 10 ps | 1.69 | | | loop bench, schematic |
+| lock_typical | at most 10 ps | 1.74 | | | loop bench, schematic |
 | lock_typical_count | 0 | 0 | | | loop bench, schematic |
-| lock_corners | at most 10 ps | 1.69 | 4.26 | 4.57 | loop bench, schematic |
+| lock_corners | at most 10 ps | 1.74 | 4.88 | 4.57 | loop bench, schematic |
 | lock_corners_count | 0 | 0 | 0 | 0 | loop bench, schematic |
 | lock_corners_sign | 1 | 1 | 1 | 1 | loop bench, schematic |
-| model_agreement | at most 20% | 3.65 | 2.81 | 5.09 | loop bench, schematic against model |
-| reference_spur | at most -30 dBc | -62.9 | -66.2 | -53.5 | loop bench, schematic |
-| power | at most 18 mW | 8.11 | | | loop bench, schematic (five reference cycles of the whole IP with spine and lane taps) |
-| phase_spacing | at most 4 ps | **13.03 (missed)** | | | mismatch bench, schematic (30 seeds) |
+| model_agreement | at most 20% | 3.66 | 2.91 | 4.97 | loop bench, schematic against model |
+| reference_spur | at most -30 dBc | -62.8 | -65.4 | -53.6 | loop bench, schematic |
+| power | at most 18 mW | 6.68 | | | loop bench, schematic (five reference cycles of the whole IP with spine and lane taps) |
+| phase_spacing | at most 4 ps | **14.86 (missed)** | | | mismatch bench, schematic (30 seeds, at the interpolator inputs) |
+| tap_slope (own row) | at least 20 mV/ps | 172 | 144 | 305 | chain bench, schematic |
+| tap_duty_low, tap_duty_high (own rows) | 47 to 53% | 48.83 to 48.90 | 49.06 to 49.13 | 48.54 to 48.59 | chain bench, schematic |
 | logic_bench | 0 failed checks | 0 | | | logic bench, RTL in Verilator around the behavioural PLL |
-| logic_cases | at least 4 | 25 | | | logic bench |
+| logic_cases | at least 4 | 30 | | | logic bench |
 | logic_reset | 0 unknown outputs | 0 | | | reset test, RTL in Icarus |
 
-The loop bench also prints the free-running frequency just before the loop
-closes, which lay 0.0004% (tt), 0.0108% (ss) and 0.0140% (ff) from 4.0 GHz,
-and the CPU time of each corner: 2304 s at tt with the whole-IP power run
-beside the settling run, 1608 s at ss and 1731 s at ff in the clean-clone
-CI run of commit b5df760, made on a machine loaded by other runs.
+The loop bench ran band 2 and trim 26 at tt, 0 and 24 at ss and 5 and 29 at
+ff, each the logic's choice. It also prints the free-running frequency just
+before the loop closes, which lay 0.0000% (tt), 0.0156% (ss) and 0.0136%
+(ff) from 4.0 GHz, and the CPU time of each corner: 1385 s at tt with the
+whole-IP power run beside the settling run, 933 s at ss and 988 s at ff.
 
 `make lock-full` runs the same settling with the whole IP on transistors,
 spine and lane loads included, outside CI. It locked at every corner, with
 phase errors of 1.41 ps (tt), 3.09 ps (ss) and 5.17 ps (ff, at a 1 ps step),
 counts of 0 and corrections of the right sign (bench `lockfull`, schematic),
-with the first spine, before the averaging rings at the lane taps.
+with the first spine and lane taps. It has not been run with the present
+spine.
 
 The project's own block rows, from the same benches, are listed in the
-datasheet. The whole `make test` on a clean clone of commit b5df760 took
-46 minutes of wall time and 176 CPU minutes on 8 cores shared with other
-runs, as `.ci/run` prints. That of commit 6ee884f took 28 minutes and 150
-CPU minutes on a quieter machine.
+datasheet. The whole `make test` on a clean clone of commit f26ae57, with
+an empty HOME on an otherwise idle machine of 8 cores, took 20 minutes of
+wall time and 108 CPU minutes, as `.ci/run` prints.
 
 ## Use
 
