@@ -420,6 +420,26 @@ module kbs_cal_tb;
   // Ring 8% slower after calibration. The old table is stale, so either the
   // loop loses lock or the confirm after an N write fails by more than the
   // 1/16 that a rescale takes, and either way the table is counted again.
+  // table and lock events while a drift case runs
+  int table_recounts;
+  int table_rescales;
+  int lock_losses;
+
+  task automatic watch_table();
+    table_recounts = 0;
+    table_rescales = 0;
+    lock_losses    = 0;
+    forever begin
+      @(posedge clk);
+      if (dut.u_search.table_valid === 1'b0)
+        table_recounts++;
+      if (dut.u_search.state == dut.u_search.SCALE_RATIO && dut.u_search.ratio_done === 1'b1)
+        table_rescales++;
+      if (dut.unlock_event === 1'b1)
+        lock_losses++;
+    end
+  endtask
+
   task automatic case_drift();
     real lock_us;
     real lock_time_us;
@@ -429,9 +449,6 @@ module kbs_cal_tb;
     int  rescales;
     int  unlocks;
     cold_start(16, 329, lock_us);
-    recounts = 0;
-    rescales = 0;
-    unlocks  = 0;
     fork
       begin
         pll.freq_scale = 0.92;
@@ -439,19 +456,12 @@ module kbs_cal_tb;
         if (lock !== 1'b1) wait_lock_or_fail(200000, locked, at_us);
         step_n(18, lock_time_us);
       end
-      begin
-        while (1) begin
-          @(posedge clk);
-          if (dut.u_search.table_valid === 1'b0)
-            recounts++;
-          if (dut.u_search.state == dut.u_search.SCALE_RATIO && dut.u_search.ratio_done === 1'b1)
-            rescales++;
-          if (dut.unlock_event === 1'b1)
-            unlocks++;
-        end
-      end
+      watch_table();
     join_any
     disable fork;
+    recounts = table_recounts;
+    rescales = table_rescales;
+    unlocks  = lock_losses;
     check(recounts > 0, "the table is counted again after the drift");
     check(rescales == 0, "an 8% drift is not rescaled");
     check(cal_fail === 1'b0, "no cal_fail after the drift");
@@ -476,8 +486,6 @@ module kbs_cal_tb;
     int  table_after  [16];
     int  off;
     cold_start(16, 329, lock_us);
-    recounts     = 0;
-    rescales     = 0;
     drops        = 0;
     lock_time_us = -1.0;
     fork
@@ -492,17 +500,11 @@ module kbs_cal_tb;
         read_table(table_before);
         step_n(18, lock_time_us);
       end
-      begin
-        while (1) begin
-          @(posedge clk);
-          if (dut.u_search.table_valid === 1'b0)
-            recounts++;
-          if (dut.u_search.state == dut.u_search.SCALE_RATIO && dut.u_search.ratio_done === 1'b1)
-            rescales++;
-        end
-      end
+      watch_table();
     join_any
     disable fork;
+    recounts = table_recounts;
+    rescales = table_rescales;
     if (must_rescale)
       check(rescales == 1, $sformatf("the table is scaled once (%0d)", rescales));
     else
@@ -557,8 +559,6 @@ module kbs_cal_tb;
     pll.freq_scale = scale;
     $display("state: %s band 0 scaled by %0.4f", case_name, scale);
     cold_start(16, 329, lock_us);
-    recounts = 0;
-    rescales = 0;
     fork
       begin
         for (int cycle = 1; cycle <= 3000; cycle++) begin
@@ -570,17 +570,11 @@ module kbs_cal_tb;
         run_cycles(6);
         wait_lock_or_fail(3 * 40000, locked, at_us);
       end
-      begin
-        while (1) begin
-          @(posedge clk);
-          if (dut.u_search.table_valid === 1'b0)
-            recounts++;
-          if (dut.u_search.state == dut.u_search.SCALE_RATIO && dut.u_search.ratio_done === 1'b1)
-            rescales++;
-        end
-      end
+      watch_table();
     join_any
     disable fork;
+    recounts = table_recounts;
+    rescales = table_rescales;
     check(!locked && cal_fail === 1'b1, "no band at N = 18 sets cal_fail");
     check(rescales == 1, $sformatf("the table is scaled once (%0d)", rescales));
     check(recounts > 0, "the table is counted again before cal_fail");
