@@ -9,7 +9,7 @@ CONFIG  := signoff/kobringspine.toml
 TT      := tt_0p70v_25c
 RUNPATH := PATH=$(CURDIR)/$(VENV)/bin:$$PATH
 
-.PHONY: setup loop test unit signoff pending slice lock-full wire2 sensitivity pushing finscaled plots clean crossings logic pll-cases
+.PHONY: setup loop test unit signoff pending slice lock-full wire2 sensitivity pushing finscaled plots clean crossings logic pll-cases flow
 
 # ----------------------------------------------------------------------------
 # Set-up
@@ -64,6 +64,12 @@ pending:
 logic: setup
 	$(RUNPATH) signoff sim $(CONFIG) logic
 	$(RUNPATH) signoff sim $(CONFIG) reset
+
+# stock asap7 flow on the logic, then the picture of its routed layout
+flow: FLOW_RUN := build/flow
+flow: setup
+	$(RUNPATH) signoff sim $(CONFIG) flow --out $(FLOW_RUN)
+	$(or $(PYTHON_EXE),python3) doc/make_layout_png.py $(FLOW_RUN)/spec/flow/$(TT)
 
 # parameter files of the logic testbench, from the model bench at tt
 pll-cases: setup
@@ -155,7 +161,9 @@ crossings: setup
 	  echo "# signoff sim studies/crossings.toml $$bench --corner $$corner (schematic)"; \
 	  cat $$run.log; \
 	  if head -1 $$run.log | grep -q -E "^$$bench $$corner: [A-Za-z_][A-Za-z0-9_]*="; then \
-	    grep -h -E '^[A-Za-z_][A-Za-z0-9_]* = [-+0-9.eE]+$$' $$run/spec/$$bench/$$corner/run.log | \
+	    log=$$run/spec/$$bench/$$corner/run.log; \
+	    [ -f $$log ] || log=$$run/spec/$$bench/$$corner/command.log; \
+	    grep -h -E '^[A-Za-z_][A-Za-z0-9_]* = [-+0-9.eE]+$$' $$log | \
 	      sed "s/^/$$bench $$corner: /"; \
 	  else \
 	    echo "$$bench $$corner: run voided, no figure taken"; \

@@ -383,9 +383,9 @@ low, and ff at 0.735 V and -20 C with passives 20% high.
 Row                    Limit        ss, -20 C  ff, 105 C  ss, fast   ff, slow
                                                           passives   passives
 =====================  ===========  =========  =========  =========  =========
-range_low (GHz)        <= 3.5       1.228      2.449      1.493      2.468
-range_high (GHz)       >= 4.5       5.551      6.434      4.917      8.094
-band_overlap (%)       >= 20        80.0       119.5      112.5      47.2
+range_low (GHz)        <= 3.5       1.230      2.449      1.494      2.470
+range_high (GHz)       >= 4.5       5.557      6.438      4.921      8.095
+band_overlap (%)       >= 20        80.3       119.3      116.8      47.3
 ring_startup           0            0          0          0          0
 divider_margin (%)     >= 15        >= 150     >= 150     >= 150     >= 150
 divider_counts         0            0          0          0          0
@@ -396,6 +396,9 @@ ota_gain (dB)          >= 35        68.67      58.82      57.26      70.09
 preset_hold (mV)       <= 1         0.094      0.124      0.229      0.035
 detector_offset (ps)   <= 5         1.64       2.59       2.46       2.55
 bias_startup           1            1          1          1          1
+tap_slope (mV/ps)      >= 20        160.7      232.5      143.5      304.7
+tap_duty_low (%)       >= 47        49.23      48.71      49.05      48.63
+tap_duty_high (%)      <= 53        49.40      48.74      49.13      48.67
 =====================  ===========  =========  =========  =========  =========
 
 The first whole run met every row except where a bench could not run. The
@@ -403,8 +406,11 @@ pump bench found no operating point at the two cold crossings and the OTA
 bench passed the 30-minute limit at ff, 105 C. Both benches were mended
 (design notes, sections 4.4 and 4.6) and run again alone at the four
 crossings, and the pump and OTA figures above come from those runs. The
-other rows are from the whole run. The spine bench has no row and ran at
-every crossing.
+other rows are from the whole run. After the lane taps and phase buffers
+changed, the ring, spine and chain benches were run again at the four
+crossings (``make crossings`` with ``BLOCKS="ring spine chain"``), and the
+ring and tap rows above come from that run. Every row was met. The spine
+bench has no row and ran at every crossing.
 
 6.8 Supply pushing
 ------------------
