@@ -358,15 +358,19 @@ The logic's rows carry no wire load and are left out. The jitter is not
 built yet.
 
 Every row that is met with the estimated wire loads is also met with them
-doubled. The largest moves are the power at tt (8.11 to 9.43 mW), the phase
-error of the loop at ss (4.26 to 5.47 ps), the top of the range at ss
-(4.92 to 4.86 GHz) and the PFD's reset pulse, which grows by 5 to 11 ps.
-phase_spacing misses at both loads (13.03 and 12.92 ps). The mismatch bench
-at ss and doubled wire stopped in one seed (seed 110, no rising edge of
-phase 0 after 2.62 ns), and the run at ff was stopped before it ended, so
-neither gives a figure. Both lie outside the row's corner. The wire-1
-figures are those of the CI run of commit b5df760, and the wire-2 figures
-those of ``make wire2`` on the same design.
+doubled. The largest moves are the power at tt (6.68 to 8.00 mW), the phase
+error of the loop at tt and ss (1.74 to 2.97 ps and 4.88 to 6.04 ps), the
+slope at the far taps (143.5 to 125.1 mV/ps at ss), the top of the range at
+ss (4.92 to 4.86 GHz) and the PFD's reset pulse, which grows by 5 to 11 ps.
+The taps' duty cycle moves by less than half a point. phase_spacing misses
+at both loads (14.86 and 15.32 ps at tt). With doubled wire the mismatch
+bench also ran at ss and ff, outside the row's corner, with every seed
+finished: 18.59 ps at ss and 13.72 ps at ff (30 seeds each). The runs that
+``make wire2`` lists as failed are those of rows that a corner does not
+measure (power and jitter away from their corners, jitter not built) and
+phase_spacing, which misses. The wire-1 figures are those of the
+clean-clone CI run of commit f26ae57, and the wire-2 figures those of
+``make wire2`` on the same design (7131 CPU s).
 
 .. include:: wire_table.rst
 
