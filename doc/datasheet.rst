@@ -342,9 +342,10 @@ instance, whatever its size, and is printed as unmet with its figure.
 
 As a study, and never as the row, ``make finscaled`` scales each offset by
 one over the square root of the device's fin count from 20 mV at one fin.
-With the earlier taps and averaging rings it gave 2.102 ps for the worst
-pair and 0.57 ps of sigma per pair (schematic, tt, 30 seeds). It has not
-been run with the full-swing taps.
+It gives 2.78 ps for the worst pair (0.97 to 2.78 ps a seed), 0.76 ps of
+sigma per pair, and 0.33, 0.54 and 0.33 ps for the ring, the buffers and
+the spine with taps (schematic, tt, 30 seeds, 329 CPU s). With the earlier
+taps and averaging rings, timed at the tap node, it gave 2.10 ps.
 
 6.6 Doubled wire loads
 ----------------------
