@@ -184,6 +184,7 @@ crossings: setup
 # datasheet plots from the last sign-off run
 plots: setup
 	$(PY) doc/make_plots.py
+	$(PY) doc/make_noise_plot.py
 
 clean:
 	rm -rf build

@@ -11,13 +11,13 @@ from pathlib import Path
 import klayout.lay as lay
 
 ROOT = Path(__file__).resolve().parent.parent
-RUN  = ROOT / "build" / "flow"
+RUN  = ROOT / "build" / "flow" / "spec" / "flow" / "tt_0p70v_25c"
 GDS  = Path("orfs") / "results" / "asap7" / "kbs_cal" / "base" / "6_final.gds"
 
 # Cell-internal layers make a picture of noise at this size, so only the
-# drawn routing layers above M1 and the cell outlines are shown.
+# drawn routing layers above M1 are shown.
 SHOWN = {"M2", "M3", "M4", "M5", "M6", "M7", "V1", "V2", "V3", "V4", "V5",
-         "V6", "BOUNDARY"}
+         "V6"}
 
 
 def shown(node):

@@ -16,6 +16,7 @@ import numpy as np
 
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
 
+from model import jitter                    # noqa: E402
 from model import logic                     # noqa: E402
 from model import loop_model as lm          # noqa: E402
 from model import measure                   # noqa: E402
@@ -236,6 +237,11 @@ def model_mode(corner):
         if N == 18:
             print(f"lock_time_model_us = {lm.lock_time_us(params):.4f}")
     print(f"lock_time_us = {codes['lock_time_us']:.4f}")
+
+    # random jitter at N = 16, stated at typical only
+    if corner.name.startswith("tt"):
+        band, trim, params = logic_parameters(corner, blocks, codes, LOOP_N, K)
+        jitter.estimate(corner, params, band, trim, corner.folder / "jitter")
     print(f"cpu_s = {time.process_time() + spice.child_cpu_s():.1f}")
 
 
