@@ -355,8 +355,9 @@ taps and averaging rings, timed at the tap node, it gave 2.10 ps.
 ``doc/make_wire_table.py`` sets its rows beside those of the CI run at
 wire_scale = 1. The margin is the distance to the nearer limit in the row's
 unit, positive when met, and the move is the second margin less the first.
-The logic's rows carry no wire load and are left out. The jitter is not
-built yet.
+The logic's and the flow's rows carry no wire load and are left out. The
+wire-2 run of the model bench was made before the jitter estimate was
+built, so the table has no jitter row.
 
 Every row that is met with the estimated wire loads is also met with them
 doubled. The largest moves are the power at tt (6.68 to 8.00 mW), the phase
@@ -368,8 +369,8 @@ at both loads (14.86 and 15.32 ps at tt). With doubled wire the mismatch
 bench also ran at ss and ff, outside the row's corner, with every seed
 finished: 18.59 ps at ss and 13.72 ps at ff (30 seeds each). The runs that
 ``make wire2`` lists as failed are those of rows that a corner does not
-measure (power and jitter away from their corners, jitter not built) and
-phase_spacing, which misses. The wire-1 figures are those of the
+measure (power and jitter away from their corners, and jitter at tt, which
+was not built at the time) and phase_spacing, which misses. The wire-1 figures are those of the
 clean-clone CI run of commit f26ae57, and the wire-2 figures those of
 ``make wire2`` on the same design (7131 CPU s).
 
@@ -461,6 +462,62 @@ millivolt of supply. The direct path is the larger share (7.72 of
 11.09 MHz/mV at tt). A millivolt of ripple near the loop bandwidth costs
 about five times the jitter limit, so the ring needs a regulated supply and
 a filter reference that does not follow vdd.
+
+6.9 Random jitter
+-----------------
+
+ngspice has no periodic noise analysis and its devices are silent in
+transient, so the integrated random jitter is an estimate from simulated
+sensitivities and device noise, made by the model bench at tt (model, with
+the schematic's devices). The ring's impulse sensitivity comes from 60 kicks
+of 0.5 fC in one transient, on a ring output, on a stage's tail node and on
+a band switch node, each kick once positive and once negative (0.4 ps step).
+Half the difference of the two runs' crossing times is taken, so the
+second-order part of the kick cancels. The bench ``kicksize`` shows that
+0.25 fC moves the output node's sensitivity by 1.2% rms, and that a kick on
+another stage gives the same sensitivity shifted by its phase, to 0.9% rms.
+Each of the 17 devices of a stage is then held at 32 bias points of the
+cycle in a .noise deck (default sparse solver), which gives the
+cyclostationary noise that the effective sensitivity weights. The footer
+and vctrl enter as frequency modulation at the local Kvco of 6.69 GHz/V.
+R1, R3, the vref divider, the OTA (from .noise on kbs_lf at its operating
+point), the pump (its on-state noise folded through the 40 ps pulse
+window) and the bias reach the output through the model's transfer
+functions at the logic's band 2 and trim 26. The divider and PFD are a
+kT/C estimate of their edges (270 fs an edge), not a measured figure, and
+the reference is taken as noiseless. The table gives the jitter of each
+source from 100 kHz to 125 MHz at 4.0 GHz (bench ``model`` at tt, in the
+run of the commit that built it).
+
+=========================  ==========
+Source                     ps rms
+=========================  ==========
+Ring, thermal              1.17
+Ring, flicker              0.28
+R1                         1.03
+vref divider               0.99
+R3                         0.58
+OTA                        0.62
+Pump                       0.36
+Bias                       0.02
+Divider and PFD            0.09
+jitter (<= 5 ps)           2.09
+=========================  ==========
+
+The row and its stretch goal of 4 ps are met. The plan's budget was 0.6 ps
+for the ring's thermal noise, 0.8 ps for its flicker, 1.5 ps for R1 and the
+vref divider, 0.7 ps for R3, the OTA, the pump and the bias, and 2.0 ps in
+all. The ring's thermal share is twice its budget. R1 and the vref divider
+together give 1.43 ps, because the oscillator gain at the lock point is
+6.7 GHz/V against the planned 2 to 3 GHz/V (design review RV7). The
+reference select switches of kbs_lf add 4.8 and 3.6 nV per root hertz, so
+the vref path carries 10.9 nV per root hertz at vctrl. The free-running
+ring gives -85.7 dBc/Hz at 1 MHz and -106.7 dBc/Hz at 10 MHz. The phase
+noise of each source in closed loop is plotted in
+``doc/phase_noise_tt.png``, made by ``doc/make_noise_plot.py`` from the
+bench's spectra. The estimate adds about 440 CPU s to the model bench at tt.
+
+.. image:: phase_noise_tt.png
 
 7. Blocks
 =========
@@ -629,3 +686,68 @@ counted the table again and locked after 133.8 to 133.9 us. The reset test (benc
 Icarus) watches every output bit at every reference edge from the first edge
 in reset, through a reset with the divider stopped and a second reset in the
 middle of the gain table, and found no unknown output.
+
+8.4 Implementation
+------------------
+
+The logic is placed and routed by the kit's stock OpenROAD flow for asap7
+(flow/run_flow.py, bench ``flow``, outside the transistor corners). Yosys
+reads the RTL with read_slang, synthesis targets the slow library, and
+placement, the clock trees and repair run at the slow and fast library
+corners together. ref_clk has a 4000 ps period, and div_clk a 1600 ps
+period (the top of the fastest band at ff over the smallest ratio of 14,
+1727 ps, with margin), asynchronous to it. The only exception is that
+clock group, which covers exactly the registered Gray count into the first
+sampling stage and the reset into div_clk's own synchroniser. Ports take
+40% of the period, and the SDC derates every path by 5% early and late.
+After routing, each corner is timed again in OpenSTA with its own
+parasitics, because the flow's final report reads them without a corner.
+The bench fails on any register pin without a check other than those of
+the clock group. The figures are given below (bench ``flow``, routed
+layout with the flow's extracted parasitics).
+
+=======================  ==============  ==========
+Figure                   Limit           Value
+=======================  ==============  ==========
+flow_setup_slow (ns)     >= 0            0.323
+flow_hold_slow (ns)      >= 0            0.050
+flow_setup_fast (ns)     >= 0            0.623
+flow_hold_fast (ns)      >= 0            0.020
+flow_routing             0 violations    0
+Cells after synthesis                    6452
+Placed instances                         7415
+Utilisation, die                         43%, 47.6 um square
+Registers (ref, div)                     561, 29
+CPU time (s)                             1376
+=======================  ==============  ==========
+
+The worst setup path at the slow corner runs from the search's cycle
+counter into its best-difference register. Detailed routing takes 1045 s
+of the CPU time in four iterations. The routed layout is plotted in
+``doc/layout_logic.png``, made by ``doc/make_layout_png.py`` from the final
+GDS of ``make flow``. No GDS or DEF is kept.
+
+.. image:: layout_logic.png
+
+8.5 Planted faults
+------------------
+
+Three deliberate design slips are kept as patches in tests/faults, and the
+sign-off run applies each to a copy of the project and requires the row
+named below to fail. A fourth, on the routed logic, is not built yet
+(``signoff/pending``).
+
+======================  ==================================================  ==============
+Fault                   Slip                                                Row
+======================  ==================================================  ==============
+pump_reference_fins     pump reference pair at one fin a unit against the   bandwidth
+                        legs' two, so every leg carries about 1.8 units
+phase_buffer_ratio      phase buffer's fins swapped to 5 p and 7 n          tap_duty_low
+rescale_reference_only  drift rescale that leaves the vhigh counts          logic_bench
+                        unscaled
+======================  ==================================================  ==============
+
+In their own runs the pump fault gave 16.9 to 19.9 MHz of bandwidth at
+every corner (model), the phase-buffer fault 44.0 to 45.2% of duty cycle
+(chain bench, schematic) and the rescale fault three failed checks in the
+drift cases (RTL).

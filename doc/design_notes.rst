@@ -697,3 +697,70 @@ same check, with the arithmetic after it at 1879 ps. The extra cycle moved
 the lock after a write of N by one 32-cycle window (1.146 to 1.274 us), and
 two placement cases in which two bands tie within one count chose the other
 band or trim.
+
+7. Flow of the logic
+====================
+
+7.1 Unconstrained endpoints not listed
+--------------------------------------
+
+``check_setup -unconstrained_endpoints`` printed nothing, although the 16
+endpoints behind the clock group between ref_clk and div_clk have no check.
+flow/sta.tcl lists every register pin whose setup slack is infinite, and
+the bench accepts only tie-driven pins and those 16 crossing pins.
+
+7.2 Kogge-Stone adders by default
+---------------------------------
+
+The flow maps every adder to a Kogge-Stone tree whenever
+SYNTH_OPERATIONS_ARGS is empty. Setting it to name only the top gives
+ripple carry, 6452 cells instead of 6947, and the slow corner's setup slack
+falls from 0.450 to 0.323 ns, which the 4000 ps period allows.
+
+7.3 Pin access of abutted cells
+-------------------------------
+
+Pin access took 171 s in global routing and 153 s in detailed routing with
+every cell abutted. One free site beside each cell cut both to about 20 s.
+A routing layer limit of M5 made detailed routing slower (1308 s against
+1143 s) and was not kept.
+
+7.4 CPU time of detailed routing
+--------------------------------
+
+The router's first two iterations reroute every net, about 420 s each, at
+any utilisation from 30 to 43% and with or without padding, so the bench
+takes about 1376 CPU s against the 900 s aimed at. Only fewer cells can cut
+it. kbs_cal_search holds 4919 of the 6242 generic cells, much of it in two
+14 by 14 products, which a shift-and-add over about 14 cycles could
+replace.
+
+8. Jitter estimate
+==================
+
+8.1 Kick run stopped at a 0.5 ps step
+-------------------------------------
+
+The run of negative kicks stopped with a time step too small at 4.019 ns
+at a 0.5 ps step. Another kick width or a kick time moved by 0.12 or
+0.25 ps did not help, and a 0.4 ps step ran, so both kick runs use 0.4 ps.
+
+8.2 No crossings after a group's last kick
+------------------------------------------
+
+The kick schedule left less than one cycle after the last kick of a node
+group, so its shift could not be read. Groups are now one cycle apart.
+
+8.3 Repeated time points
+------------------------
+
+ngspice writes a few repeated time points at the breakpoints of the kick
+sources, which the waveform reader of the other benches refuses. The jitter
+bench drops them with its own reader, which has its own tests.
+
+8.4 Noise plot read from the wrong plot
+---------------------------------------
+
+After .noise the spectrum is not in the plot ``noise1`` that the first
+decks named, so the decks take ``setplot previous`` instead.
+

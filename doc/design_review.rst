@@ -205,8 +205,10 @@ their cover. A cover marked *pending* is listed in ``signoff/pending``.
    * - RV7
      - At 6.7 GHz/V the resistor noise alone is about 1.5 ps.
      - medium
-     - None yet.
-     - Jitter estimate by source (pending).
+     - None. The estimate lists R1, R3, the vref divider and the OTA as
+       separate sources. R1 and the vref divider give 1.43 ps together.
+     - Jitter estimate by source in the model bench at tt (row jitter,
+       2.09 ps, datasheet section 6.9).
    * - RV8
      - The model's bandwidth is the continuous-time figure.
      - low
@@ -346,10 +348,9 @@ listed in ``signoff/pending``.
      - high
      - Only the Gray conversion sits in the half period. The count is
        registered on the rising edge before any arithmetic.
-     - Flow rows at the slow and fast corners (*pending*, not built). A
-       check of the synthesised netlist in OpenSTA (slow Liberty, 5%
-       derate) moved the worst setup slack from -750 to +107 ps before
-       placement.
+     - Flow bench, rows flow_setup_slow and flow_setup_fast (0.323 and
+       0.623 ns after routing, each corner from its own parasitics), with
+       div_clk declared as a clock of its own.
 
 The decision on phase_spacing stands with the analysis of the sensitivity
 bench. The phase buffer and spine stages alone, at the steepest edges they

@@ -53,7 +53,7 @@ and filter, 10 reference cycles to settle and 16 measured.
 | floquet_trimmed | at most 0.98 | 0.9671 | 0.9782 | 0.9398 | model bench, model with the RTL's band and trim |
 | floquet_range | below 0.9999 | 0.9705 | 0.9797 | 0.9528 | model bench, model (pump 1.0 to 2.5 times trimmed) |
 | lock_time | at most 3 us | 1.274 | 1.146 | 1.274 | model bench, RTL in Verilator around the behavioural PLL with the corner's fits |
-| jitter | at most 5 ps | not built | | | |
+| jitter | at most 5 ps (stretch 4 ps) | 2.09 | | | model bench, estimate from impulse sensitivity and .noise (model with the schematic's devices) |
 | lock_typical | at most 10 ps | 1.74 | | | loop bench, schematic |
 | lock_typical_count | 0 | 0 | | | loop bench, schematic |
 | lock_corners | at most 10 ps | 1.74 | 4.88 | 4.57 | loop bench, schematic |
@@ -68,6 +68,9 @@ and filter, 10 reference cycles to settle and 16 measured.
 | logic_bench | 0 failed checks | 0 | | | logic bench, RTL in Verilator around the behavioural PLL |
 | logic_cases | at least 4 | 30 | | | logic bench |
 | logic_reset | 0 unknown outputs | 0 | | | reset test, RTL in Icarus |
+| flow_setup_slow, flow_hold_slow | at least 0 ns | 0.323, 0.050 | | | flow bench, routed logic at the slow library corner |
+| flow_setup_fast, flow_hold_fast | at least 0 ns | 0.623, 0.020 | | | flow bench, routed logic at the fast library corner |
+| flow_routing | 0 violations | 0 | | | flow bench, detailed router |
 
 The loop bench ran band 2 and trim 26 at tt, 0 and 24 at ss and 5 and 29 at
 ff, each the logic's choice. It also prints the free-running frequency just
@@ -110,6 +113,8 @@ the sign-off command.
 | `make slice` | CPU time of 20 ns of the settling deck at 5 ps and 1 ps steps |
 | `make lock-full` | Whole IP on transistors from the settling run's start, every corner (outside CI) |
 | `make logic` | Logic testbench cases and reset test |
+| `make flow` | Logic through the stock asap7 flow, slack at both library corners, and the layout plot |
+| `make plots` | Datasheet plots from the last sign-off run |
 | `make pll-cases` | Model bench at tt, then the logic testbench's parameter files from its fits |
 | `make crossings` | Block benches at the crossings of the ranges (outside CI) |
 | `make pushing` | Ring frequency and vctrl against the supply, and the jitter of 1 mV of ripple, every corner (outside CI) |
@@ -134,8 +139,9 @@ that everything that failed is listed in `signoff/pending`.
 | `benches` | ngspice decks of the block benches, the settling and whole-IP loop decks, the mismatch deck and the development deck |
 | `model` | Loop model, waveform measurements, the model and loop bench script and the logic bench script |
 | `rtl` | Calibration logic, one SystemVerilog module a file |
+| `flow` | Stock OpenROAD flow settings, SDC, per-corner timing script and the flow bench |
 | `tb` | Logic testbench, behavioural PLL, reset test |
 | `signoff` | Locked limits copy, configuration, open items |
 | `studies` | Configuration of the crossings run outside CI |
-| `tests` | pytest, `tests/cases` for own inputs |
+| `tests` | pytest, `tests/cases` for own inputs, `tests/faults` for the planted faults |
 | `doc` | Datasheet, design review table, design notes |
