@@ -487,7 +487,7 @@ functions at the logic's band 2 and trim 26. The divider and PFD are a
 kT/C estimate of their edges (270 fs an edge), not a measured figure, and
 the reference is taken as noiseless. The table gives the jitter of each
 source from 100 kHz to 125 MHz at 4.0 GHz (bench ``model`` at tt, in the
-run of the commit that built it).
+clean-clone CI run of commit 73d1158).
 
 =========================  ==========
 Source                     ps rms
@@ -515,7 +515,7 @@ the vref path carries 10.9 nV per root hertz at vctrl. The free-running
 ring gives -85.7 dBc/Hz at 1 MHz and -106.7 dBc/Hz at 10 MHz. The phase
 noise of each source in closed loop is plotted in
 ``doc/phase_noise_tt.png``, made by ``doc/make_noise_plot.py`` from the
-bench's spectra. The estimate adds about 440 CPU s to the model bench at tt.
+bench's spectra. The estimate added 501 CPU s to the model bench at tt in that run.
 
 .. image:: phase_noise_tt.png
 
@@ -703,8 +703,9 @@ sampling stage and the reset into div_clk's own synchroniser. Ports take
 After routing, each corner is timed again in OpenSTA with its own
 parasitics, because the flow's final report reads them without a corner.
 The bench fails on any register pin without a check other than those of
-the clock group. The figures are given below (bench ``flow``, routed
-layout with the flow's extracted parasitics).
+the clock group. The figures are given below (bench ``flow`` in the
+clean-clone CI run of commit 73d1158, routed layout with the flow's
+extracted parasitics, four cores).
 
 =======================  ==============  ==========
 Figure                   Limit           Value
@@ -718,11 +719,11 @@ Cells after synthesis                    6452
 Placed instances                         7415
 Utilisation, die                         43%, 47.6 um square
 Registers (ref, div)                     561, 29
-CPU time (s)                             1376
+CPU time (s)                             1515
 =======================  ==============  ==========
 
 The worst setup path at the slow corner runs from the search's cycle
-counter into its best-difference register. Detailed routing takes 1045 s
+counter into its best-difference register. Detailed routing took 1096 s
 of the CPU time in four iterations. The routed layout is plotted in
 ``doc/layout_logic.png``, made by ``doc/make_layout_png.py`` from the final
 GDS of ``make flow``. No GDS or DEF is kept.
@@ -750,4 +751,5 @@ rescale_reference_only  drift rescale that leaves the vhigh counts          logi
 In their own runs the pump fault gave 16.9 to 19.9 MHz of bandwidth at
 every corner (model), the phase-buffer fault 44.0 to 45.2% of duty cycle
 (chain bench, schematic) and the rescale fault three failed checks in the
-drift cases (RTL).
+drift cases (RTL). The faults check of the clean-clone CI run of commit
+73d1158 passed all three in 362 s.

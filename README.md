@@ -35,7 +35,7 @@ the model or the schematic. Nothing is drawn yet, so no figure comes from an
 extracted layout. The limits are the specification's.
 
 The table below gives the worst figure of each row at each corner, from the
-clean-clone CI run of commit f26ae57 (`make test`, bench named in the last
+clean-clone CI run of commit 73d1158 (`make test`, bench named in the last
 column). Model rows take the worst of N = 14, 16 and 18. The loop rows come
 from the settling run: the PLL on transistors, with the band and trim that
 the logic chooses at that corner and every phase buffer loaded by its first
@@ -75,8 +75,8 @@ and filter, 10 reference cycles to settle and 16 measured.
 The loop bench ran band 2 and trim 26 at tt, 0 and 24 at ss and 5 and 29 at
 ff, each the logic's choice. It also prints the free-running frequency just
 before the loop closes, which lay 0.0000% (tt), 0.0156% (ss) and 0.0136%
-(ff) from 4.0 GHz, and the CPU time of each corner: 1385 s at tt with the
-whole-IP power run beside the settling run, 933 s at ss and 988 s at ff.
+(ff) from 4.0 GHz, and the CPU time of each corner: 1217 s at tt with the
+whole-IP power run beside the settling run, 826 s at ss and 875 s at ff.
 
 `make lock-full` runs the same settling with the whole IP on transistors,
 spine and lane loads included, outside CI. It locked at every corner, with
@@ -86,9 +86,13 @@ with the first spine and lane taps. It has not been run with the present
 spine.
 
 The project's own block rows, from the same benches, are listed in the
-datasheet. The whole `make test` on a clean clone of commit f26ae57, with
-an empty HOME on an otherwise idle machine of 8 cores, took 20 minutes of
-wall time and 108 CPU minutes, as `.ci/run` prints.
+datasheet. The whole `make test` on a clean clone of commit 73d1158, with
+an empty HOME on an otherwise idle machine of 8 cores, took 25.5 minutes of
+wall time and 145 CPU minutes, as `.ci/run` prints. Of that, the flow bench
+took 25 CPU minutes, the jitter estimate 8 and the three planted faults 6
+minutes of wall time. The sign-off run ends in SIGNOFF OPEN: phase_spacing
+misses and is out of reach (datasheet, section 6.5), and the fault on the
+routed logic is not built (`signoff/pending`).
 
 ## Use
 
