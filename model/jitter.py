@@ -403,35 +403,12 @@ def isf_deck(corner, band, vset, tstop, kicks, charge, probes):
     return spice.assemble(corner, ROOT / "benches" / "isf.sp", params, control)
 
 
-def read_wave(path, names):
-    """wrdata file of one time column, with the repeated time points that
-    ngspice writes at a source's breakpoints dropped (the later one kept)."""
-    path = Path(path)
-    if not path.is_file():
-        raise ValueError(f"{path}: no such file")
-    try:
-        data = np.loadtxt(path, ndmin=2)
-    except ValueError as error:
-        raise ValueError(f"{path}: garbled data ({error})") from None
-    if data.shape[1] != len(names) + 1 or data.shape[0] < 2:
-        raise ValueError(f"{path}: {data.shape[1]} columns for {len(names)} vectors")
-    if not np.all(np.isfinite(data)):
-        raise ValueError(f"{path}: NaN or infinite values")
-    keep = np.concatenate((data[1:, 0] > data[:-1, 0], [True]))
-    data = data[keep]
-    if np.any(np.diff(data[:, 0]) <= 0):
-        raise ValueError(f"{path}: time runs backwards")
-    found = {"time": data[:, 0]}
-    found.update(zip(names, data[:, 1:].T))
-    return found
-
-
 def checked_wave(text, folder, tstop, probes):
     found = spice.figures(text)
     reached, = spice.require(found, ["tstop_reached"], folder.name)
     if reached < tstop * (1 - 1e-6):
         raise SimulationError(f"{folder.name} stopped at {reached:.4e} s of {tstop:.4e} s")
-    wave = read_wave(folder / "wave.txt", probes)
+    wave = measure.read_wrdata(folder / "wave.txt", probes, repeats="keep_last")
     return {name.split(".")[-1] if name.startswith("xring.") else name: values
             for name, values in wave.items()}
 

@@ -91,14 +91,18 @@ def _is_number(word):
     return True
 
 
-def read_wrdata(path, names):
+def read_wrdata(path, names, repeats="refuse"):
     """Read an ngspice wrdata file into {"time": t, name: values}.
 
     names lists the vectors in the order given to wrdata. Both layouts are
     read: a time column before every vector (the default) and one shared time
     column (set wr_singlescale). A header row written under wr_vecnames must
-    name the same vectors in the same order.
+    name the same vectors in the same order. ngspice can write a time point
+    twice at a source's breakpoint; repeats="keep_last" keeps the later of
+    two equal time points, and the default refuses them.
     """
+    if repeats not in ("refuse", "keep_last"):
+        raise ValueError(f'repeats must be "refuse" or "keep_last", got {repeats!r}')
     names = list(names)
     if not names:
         raise ValueError("no vector names given")
@@ -137,6 +141,9 @@ def read_wrdata(path, names):
                          f"{count} vectors")
     if header is not None and header != [word.lower() for word in expected]:
         raise ValueError(f"{path}: header {header} does not match {expected}")
+    if repeats == "keep_last":
+        keep = np.concatenate((data[1:, 0] != data[:-1, 0], [True]))
+        data, values = data[keep], values[keep]
 
     try:
         arrays = _trace(data[:, 0], *values.T)

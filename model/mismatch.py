@@ -867,8 +867,8 @@ def read_log(text, plan):
                                   f"against {value}")
     if not servo:
         raise SimulationError("the servo made no reading")
-    band, vctrl, window, _, _ = record_figures(text, plan)
-    return servo, scan, int(band), vctrl, window
+    band, vctrl, window, delay, planned = record_figures(text, plan)
+    return servo, scan, int(band), vctrl, window, delay, planned
 
 
 def record_figures(text, plan):
@@ -890,8 +890,7 @@ def record_figures(text, plan):
 
 def finish_run(plan, folder, text):
     """Spacing of one finished run, after its log, record and frequency checks."""
-    servo, scan, band, vctrl, window = read_log(text, plan)
-    _, _, _, delay, planned = record_figures(text, plan)
+    servo, scan, band, vctrl, window, delay, planned = read_log(text, plan)
     wave = measure.read_wrdata(folder / "wave.txt", probes())
     if wave["time"][-1] < planned - PRINT_TOLERANCE_S:
         raise SimulationError(f"{folder.name}: record ends at {wave['time'][-1]:.4e} s")

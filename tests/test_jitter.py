@@ -9,6 +9,7 @@ import numpy as np
 import pytest
 
 from model import jitter
+from model import measure
 
 CASES = Path(__file__).parent / "cases" / "jitter"
 F0 = 4e9
@@ -220,18 +221,26 @@ def test_edge_jitter_is_kt_over_c_over_the_slew():
         jitter.edge_jitter_s(4, 0.0, 30e9, 25.0)
 
 
-def test_read_wave_drops_a_repeated_time_point_and_keeps_the_later_one():
-    wave = jitter.read_wave(CASES / "wave_repeat.txt", ["a", "b"])
+def test_kick_record_drops_a_repeated_time_point_and_keeps_the_later_one():
+    wave = measure.read_wrdata(CASES / "wave_repeat.txt", ["a", "b"], repeats="keep_last")
     assert np.allclose(wave["time"], [1e-12, 2e-12, 3e-12])
     assert np.allclose(wave["a"], [0.10, 0.31, 0.50])
+    assert np.allclose(wave["b"], [0.20, 0.41, 0.60])
+
+
+def test_repeated_time_point_is_refused_unless_asked_for():
+    with pytest.raises(ValueError):
+        measure.read_wrdata(CASES / "wave_repeat.txt", ["a", "b"])
+    with pytest.raises(ValueError):
+        measure.read_wrdata(CASES / "wave_repeat.txt", ["a", "b"], repeats="keep")
 
 
 @pytest.mark.parametrize("name, vectors", [("wave_garbled.txt", ["a", "b"]),
                                            ("wave_repeat.txt", ["a"]),
                                            ("no_such_wave.txt", ["a", "b"])])
-def test_read_wave_refuses_garbled_misfit_or_missing_files(name, vectors):
+def test_kick_record_refuses_garbled_misfit_or_missing_files(name, vectors):
     with pytest.raises(ValueError):
-        jitter.read_wave(CASES / name, vectors)
+        measure.read_wrdata(CASES / name, vectors, repeats="keep_last")
 
 
 # ----------------------------------------------------------------------------

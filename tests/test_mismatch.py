@@ -413,11 +413,13 @@ def plan(**offsets):
 
 
 def test_read_log():
-    servo, scan, band, vctrl, window = mm.read_log((CASES / "run.log").read_text(), plan())
+    servo, scan, band, vctrl, window, delay, planned = mm.read_log(
+        (CASES / "run.log").read_text(), plan())
     assert scan == [(0, 5.32457e9), (1, 4.43553e9), (2, 3.78419e9)]
     assert servo[-1] == (0.381846, 3.99813e9)
     assert len(servo) == 3
     assert (band, vctrl, window) == (2, 0.381846, 2.54934e-9)
+    assert (delay, planned) == (4.47e-11, 3.16934e-9)
 
 
 def test_read_log_offset_not_applied():
