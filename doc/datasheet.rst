@@ -281,8 +281,8 @@ Each lane tap is two inverters that drive one interpolator input rail to
 rail. The chain bench runs the ring at its 4.0 GHz control voltage with the
 phase buffers, the whole spine, the taps and the lane loads, no offsets,
 and measures every phase at lanes 0 and 3. Its figures are given below
-(bench ``chain``, schematic, in the runs of ``signoff sim`` at each corner,
-a 2 ps step at tt and ss and 1 ps at ff). The slope is taken through 40 to
+(bench ``chain`` in the clean-clone CI run of commit f26ae57, schematic, a
+2 ps step at tt and ss and 1 ps at ff). The slope is taken through 40 to
 60% of the supply. The tap's edge is shorter than the time step, so the
 slope is a lower bound (295 mV/ps at tt with a 0.5 ps step).
 
@@ -311,8 +311,8 @@ transistor instance of the ring, the spine and the lane loads (30 fixed
 seeds at tt), sets vctrl so that the ring runs at 4.0 GHz in each seed, and
 measures every adjacent spacing at the interpolator inputs of lanes 0 and 3
 on rising and falling edges. The row misses by almost four times. The
-shares below are sigma per pair where each arises (mismatch bench,
-schematic, tt, 30 seeds).
+shares below are sigma per pair where each arises (mismatch bench in the
+clean-clone CI run of commit f26ae57, schematic, tt, 30 seeds).
 
 =============================  ===========
 Figure                         tt
@@ -344,7 +344,8 @@ As a study, and never as the row, ``make finscaled`` scales each offset by
 one over the square root of the device's fin count from 20 mV at one fin.
 It gives 2.78 ps for the worst pair (0.97 to 2.78 ps a seed), 0.76 ps of
 sigma per pair, and 0.33, 0.54 and 0.33 ps for the ring, the buffers and
-the spine with taps (schematic, tt, 30 seeds, 329 CPU s). With the earlier
+the spine with taps (``signoff sim`` of the bench ``finscaled`` at tt on
+the design of commit f26ae57, schematic, 30 seeds, 329 CPU s). With the earlier
 taps and averaging rings, timed at the tap node, it gave 2.10 ps.
 
 6.6 Doubled wire loads
@@ -355,9 +356,7 @@ taps and averaging rings, timed at the tap node, it gave 2.10 ps.
 ``doc/make_wire_table.py`` sets its rows beside those of the CI run at
 wire_scale = 1. The margin is the distance to the nearer limit in the row's
 unit, positive when met, and the move is the second margin less the first.
-The logic's and the flow's rows carry no wire load and are left out. The
-wire-2 run of the model bench was made before the jitter estimate was
-built, so the table has no jitter row.
+The logic's and the flow's rows carry no wire load and are left out.
 
 Every row that is met with the estimated wire loads is also met with them
 doubled. The largest moves are the power at tt (6.68 to 8.00 mW), the phase
@@ -370,9 +369,11 @@ bench also ran at ss and ff, outside the row's corner, with every seed
 finished: 18.59 ps at ss and 13.72 ps at ff (30 seeds each). The runs that
 ``make wire2`` lists as failed are those of rows that a corner does not
 measure (power and jitter away from their corners, and jitter at tt, which
-was not built at the time) and phase_spacing, which misses. The wire-1 figures are those of the
-clean-clone CI run of commit f26ae57, and the wire-2 figures those of
-``make wire2`` on the same design (7131 CPU s).
+was not built at the time) and phase_spacing, which misses. The model bench
+at tt was run again with doubled wire once the jitter estimate was built
+(2.09 to 2.08 ps), and its run replaced the first. The wire-1 figures are
+those of the clean-clone CI run of commit 73d1158, and the wire-2 figures
+those of ``make wire2`` on the same design (7131 CPU s).
 
 .. include:: wire_table.rst
 
@@ -432,9 +433,10 @@ idle, and an .ac gives vctrl over vdd. A 1 GOhm resistor and a current
 source across C1 set that operating point. Its corner lies near 5 Hz, and
 a tenfold stiffer resistor moved no figure by more than 0.005%. No row is
 set on these figures. They size the regulated ring supply that follows the
-specification. The table gives the figures of the runs of
-``make pushing`` (schematic, and the ripple jitter from the model with the
-schematic's pushing).
+specification. The table gives the figures of ``signoff sim`` of the bench
+``pushing`` at each corner, outside CI, on the ring, phase buffers and
+filter of the present design (schematic, and the ripple jitter from the
+model with the schematic's pushing).
 
 ==========================================  ======  ======  ======
 Figure                                      tt      ss      ff
@@ -667,8 +669,9 @@ registers            every kind of dropped write, manual mode, back to search
 ===================  ===========================================================
 
 The bench (``signoff sim`` of the bench ``logic``, RTL in Verilator) ran 30
-cases with no failed check, in 50 CPU s with a fresh Verilator build. The
-lock times after the write of N are given below.
+cases with no failed check in the clean-clone CI run of commit 73d1158, and
+in 50 CPU s with a fresh Verilator build when run alone. The lock times
+after the write of N are given below, from that CI run.
 
 ==============  =========  =========================================
 Case            Lock (us)  Table
@@ -681,7 +684,8 @@ drift_fast_3    1.810      rescaled once (2270 to 2340)
 drift           133.818    counted again (8% drift, a miss above 1/16)
 ==============  =========  =========================================
 
-With the rescale taken out of a copy of the logic, the 2% and 3% cases each
+With the rescale taken out of a copy of the logic (a run of the bench
+``logic`` on that copy, outside the project), the 2% and 3% cases each
 counted the table again and locked after 133.8 to 133.9 us. The reset test (bench ``reset``,
 Icarus) watches every output bit at every reference edge from the first edge
 in reset, through a reset with the divider stopped and a second reset in the
