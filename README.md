@@ -86,11 +86,12 @@ with the first spine and lane taps. It has not been run with the present
 spine.
 
 The project's own block rows, from the same benches, are listed in the
-datasheet. The whole `make test` on a clean clone of commit 73d1158, with
-an empty HOME on an otherwise idle machine of 8 cores, took 25.5 minutes of
-wall time and 145 CPU minutes, as `.ci/run` prints. Of that, the flow bench
-took 25 CPU minutes, the jitter estimate 8 and the three planted faults 6
-minutes of wall time. The sign-off run ends in SIGNOFF OPEN: phase_spacing
+datasheet. The whole `make test` on a clean clone of commit 52adf77, with
+an empty HOME on an otherwise idle machine of 8 cores, took 21 minutes of
+wall time and 119 CPU minutes, as `.ci/run` prints (that of commit 73d1158
+took 145 CPU minutes beside other runs). Of that, the flow bench took
+20 CPU minutes, the jitter estimate 7 and the three planted faults 5
+minutes of wall time. Every row's figure was the same in both runs. The sign-off run ends in SIGNOFF OPEN: phase_spacing
 misses and is out of reach (datasheet, section 6.5), and the fault on the
 routed logic is not built (`signoff/pending`).
 
