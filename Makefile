@@ -9,6 +9,9 @@ CONFIG  := signoff/kobringspine.toml
 TT      := tt_0p70v_25c
 RUNPATH := PATH=$(CURDIR)/$(VENV)/bin:$$PATH
 
+# the kit's stock OpenROAD flow, for the flow bench
+export FLOW_HOME ?= /opt/orfs/flow
+
 .PHONY: setup loop test unit signoff pending slice lock-full wire2 sensitivity pushing finscaled plots clean crossings logic pll-cases flow
 
 # ----------------------------------------------------------------------------
@@ -37,7 +40,7 @@ loop: LOOP_RUN := build/signoff/kobringspine.sim.loop/spec/loop/$(TT)
 loop: setup
 	@echo "loop: block benches, the logic's codes, then the settling run of the whole PLL"
 	@echo "loop: on transistors at $(TT) with the whole-IP power run beside it"
-	@echo "loop: about 15 minutes on 8 cores (about 25 CPU minutes), most of it in those two runs"
+	@echo "loop: about 10 minutes on 8 cores (about 15 CPU minutes), most of it in those two runs"
 	@echo "loop: figures as they come in $(LOOP_RUN)/command.log, ngspice logs in its settle and power folders"
 	$(RUNPATH) signoff sim $(CONFIG) loop --corner $(TT)
 

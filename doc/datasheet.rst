@@ -521,6 +521,38 @@ bench's spectra. The estimate added 501 CPU s to the model bench at tt in that r
 
 .. image:: phase_noise_tt.png
 
+6.10 Power by block
+-------------------
+
+Each block bench measures its own supply, at the corner's supply and
+temperature, with the block at its working point. The whole-IP figure is
+the row power (bench ``loop`` at tt, the settling run's five locked
+reference cycles of the whole IP with spine and lane taps). Every figure is
+from the schematic, in the clean-clone CI run of commit 52adf77.
+
+==================================  ======  ======  ======  ===================================
+Block (mW)                          tt      ss      ff      Bench, working point
+==================================  ======  ======  ======  ===================================
+Ring with phase and divider         3.583   2.260   5.815   ``ring``, grid point nearest
+buffers (kbs_ring)                                          4.0 GHz (3.96, 4.01, 3.99 GHz)
+Spine, repeaters and lane taps      2.667   2.327   3.160   ``chain``, whole chain at 4.0 GHz,
+(kbs_spine)                                                 lane loads on their own supply
+Filter: OTA, vref divider and       0.224   0.190   0.273   ``ota``, operating point
+switches (kbs_lf)
+Bias (kbs_bias)                     0.028   0.022   0.034   ``bias``, operating point
+Divider (kbs_div2, kbs_div789)      0.007   0.006   0.008   ``divider``, N = 16 at 4.0 GHz
+PFD (kbs_pfd)                       0.002   0.002   0.003   ``pfd``, one 250 MHz cycle
+Sum of the blocks                   6.51    4.81    9.29
+Whole IP, locked                    6.68                    ``loop``, row power (<= 18 mW)
+==================================  ======  ======  ======  ===================================
+
+No bench measures the pump's supply alone, and the bias bench counts the
+bias cell alone. The whole IP at tt draws 0.17 mW (2.5%) more than the sum
+of its blocks; that remainder holds the pump with its mirror legs, the
+reference input and the ring's higher frequency in lock (4.0 against
+3.96 GHz), and is not split further. The ring and its buffers take 54% of
+the whole at tt, the spine and taps 40%.
+
 7. Blocks
 =========
 
@@ -737,23 +769,27 @@ GDS of ``make flow``. No GDS or DEF is kept.
 8.5 Planted faults
 ------------------
 
-Three deliberate design slips are kept as patches in tests/faults, and the
+Four deliberate design slips are kept as patches in tests/faults, and the
 sign-off run applies each to a copy of the project and requires the row
-named below to fail. A fourth, on the routed logic, is not built yet
-(``signoff/pending``).
+named below to fail.
 
-======================  ==================================================  ==============
+======================  ==================================================  ===============
 Fault                   Slip                                                Row
-======================  ==================================================  ==============
+======================  ==================================================  ===============
 pump_reference_fins     pump reference pair at one fin a unit against the   bandwidth
                         legs' two, so every leg carries about 1.8 units
 phase_buffer_ratio      phase buffer's fins swapped to 5 p and 7 n          tap_duty_low
 rescale_reference_only  drift rescale that leaves the vhigh counts          logic_bench
                         unscaled
-======================  ==================================================  ==============
+count_unregistered      count register after the Gray conversion removed    flow_setup_slow
+                        to save a cycle, so the window arithmetic has half
+                        a reference period
+======================  ==================================================  ===============
 
 In their own runs the pump fault gave 16.9 to 19.9 MHz of bandwidth at
 every corner (model), the phase-buffer fault 44.0 to 45.2% of duty cycle
-(chain bench, schematic) and the rescale fault three failed checks in the
-drift cases (RTL). The faults check of the clean-clone CI run of commit
-73d1158 passed all three in 362 s.
+(chain bench, schematic), the rescale fault three failed checks in the
+drift cases (RTL), and the count fault -0.762 ns of setup slack at the
+slow corner (``make flow`` on a patched copy, routed layout with the
+flow's parasitics, one thread, 1069 CPU s), with every other flow row
+met.

@@ -730,10 +730,17 @@ A routing layer limit of M5 made detailed routing slower (1308 s against
 
 The router's first two iterations reroute every net, about 420 s each, at
 any utilisation from 30 to 43% and with or without padding, so the bench
-takes about 1376 CPU s against the 900 s aimed at. Only fewer cells can cut
-it. kbs_cal_search holds 4919 of the 6242 generic cells, much of it in two
-14 by 14 products, which a shift-and-add over about 14 cycles could
-replace.
+took about 1376 CPU s against the 900 s aimed at. kbs_cal_search holds 4919
+of the 6242 generic cells, much of it in two 14 by 14 products, which a
+shift-and-add could replace, but at 14 cycles a band the choice and the
+rescale would each add about 0.45 us (112 reference cycles) to the lock
+after an N write, which by that count puts the drift cases of the logic
+bench near 3.4 us against 3 us. It was not built.
+
+The cut came from the thread count instead. Detailed routing of the same
+global route took 1096 CPU s on four threads (in the CI run beside other
+benches), and, run alone, 763 s on two and 717 s on one, in 7.3, 6.6 and
+12.3 minutes. The flow runs on two threads.
 
 8. Jitter estimate
 ==================

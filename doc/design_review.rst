@@ -350,7 +350,9 @@ listed in ``signoff/pending``.
        registered on the rising edge before any arithmetic.
      - Flow bench, rows flow_setup_slow and flow_setup_fast (0.323 and
        0.623 ns after routing, each corner from its own parasitics), with
-       div_clk declared as a clock of its own.
+       div_clk declared as a clock of its own. The planted fault
+       ``count_unregistered`` removes the count register, and the flow
+       bench on that copy misses setup at the slow corner by 0.762 ns.
 
 The decision on phase_spacing stands with the analysis of the sensitivity
 bench. The phase buffer and spine stages alone, at the steepest edges they
@@ -360,3 +362,64 @@ The three recorded attempts (13.84, 12.75 and 9.26 ps) are held in the
 locked limits as out of reach, and the row is printed as unmet with its
 best figure timed at the interpolator input (14.86 ps at tt with the
 full-swing taps).
+
+5. Findings on the plan of the regulated ring supply
+=====================================================
+
+The plan of a regulated ring supply, which the specification names as
+later work, was reviewed against the measured pushing, headroom and jitter
+figures before any of it was built. Its four findings are listed below.
+Nothing of the regulator is built, so none of them has a cover yet; each
+stands for the regulator work, whose plan (architecture, section 9) was
+corrected for it.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 8 30 26
+
+   * - Finding
+     - Failing case
+     - Severity
+     - Fix in the plan
+     - Cover
+   * - RP1
+     - A fixed 60 mV drop below vdd is smaller than the spread of the
+       regulator's own offset (about 28 mV of sigma from the error
+       amplifier's pair), so a +1 sigma part at ss cannot reach 4.5 GHz
+       and a -2 sigma part at ff has no drop at all.
+     - high
+     - The drop is a code set in calibration (the smallest drop at which
+       band 0 still reaches its target count with margin), and the
+       regulator joins the fixed-seed mismatch run with rows for the
+       drop's spread and band 0's top at ss.
+     - None: the regulator is not built.
+   * - RP2
+     - At ss with a 50 mV drop, 4.5 GHz falls on band 0's flat top, where
+       the vref-to-vhigh counts read 5.95 GHz/V against a local gain of
+       2.6 GHz/V, and the trim gives about 4.7 MHz of bandwidth.
+     - high
+     - Band 0 made faster at ss with the drop; the trim taken from counts
+       that bracket the predicted lock voltage; a logic bench case with a
+       saturating band.
+     - None: the regulator is not built.
+   * - RP3
+     - With the reference filtered near 1 MHz the confirm counts while the
+       reference still settles, about 2% high, and fails two tries in
+       three.
+     - medium
+     - The logic waits at least 7 time constants after a vsel change, or
+       the capacitance sits on the vref and vhigh taps ahead of the
+       switch; the behavioural PLL carries the reference's time constant.
+     - None: the regulator is not built.
+   * - RP4
+     - With a reference corner near 100 kHz, band 0 is counted while vring
+       still settles, reads 36 counts high at ss and raises the trim from
+       28 to 33.
+     - medium
+     - ready waits until vring has settled (a comparator, or at least 10
+       time constants), or band 0 is counted again at the end of the
+       table; the behavioural PLL models the settling.
+     - None: the regulator is not built.
+
+The fifth finding of that review, RB6, holds for the design as built and
+is listed in section 4 with its fix and cover.

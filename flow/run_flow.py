@@ -17,7 +17,10 @@ FLOW = Path(__file__).resolve().parent
 CORNERS   = ("slow", "fast")
 CHECKS    = ("setup", "hold")
 CLOCKS    = ("ref_clk", "div_clk")
-MAX_CORES = 4
+# Two threads: detailed routing of this design from the same global route
+# took 1096 CPU s on four threads, 763 s on two and 717 s on one, in
+# 7.3, 6.6 and 12.3 minutes.
+MAX_CORES = 2
 STAGE     = Path("asap7") / "kbs_cal" / "base"
 
 # Only the true asynchronous crossing may leave a register pin without a

@@ -97,19 +97,30 @@ routed logic is not built (`signoff/pending`).
 
 ## Use
 
-Two commands set up a fresh machine and run everything. The first runs the
-loop on transistors at the typical corner and prints its figures. The
-second runs the unit tests and the whole sign-off run.
+Two commands set up a fresh machine and run everything. The first installs
+the system packages that the project uses where they are missing (make,
+patch, python3-venv; it needs apt-get and root), makes the Python
+environment, and runs the unit tests and the whole sign-off run, as CI
+does. The second runs the loop on transistors at the typical corner and
+prints its figures.
 
 ```
+.ci/run
 make loop
-make test
 ```
 
+On a machine that already has make, `make test` is the same as the first.
 `make setup` (called by both) makes a Python environment in `.venv` with the
 packages of `requirements.txt`. The machine must have ngspice 45 with OSDI
-support, the ASAP7 kit under `$PDK_ROOT`, Verilator 5, Icarus Verilog 13 and
-the sign-off command.
+support, the ASAP7 kit under `$PDK_ROOT`, Verilator 5, Icarus Verilog 13,
+the kit's stock OpenROAD flow under `$FLOW_HOME` (default `/opt/orfs/flow`)
+and the sign-off command.
+
+Tried on a clean clone of commit b7ea203 with an empty HOME, `make loop`
+made the environment and printed the tt figures of the table above (the
+same phase error, spur, model agreement and power) in 9.8 minutes of wall
+time and 14.9 CPU minutes, on a machine of 8 cores that was running other
+benches beside it.
 
 | Target | Does |
 |---|---|
