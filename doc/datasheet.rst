@@ -215,32 +215,35 @@ schematic, and the model from the state at the close), which
 ``doc/make_plots.py`` makes from the run's output.
 
 ``make lock-full`` runs the same start and settling with the whole IP on
-transistors, the spine and the lane loads included, outside CI. Its results
-are given below (``signoff sim`` of the bench ``lockfull``, schematic). They
-were run with the first spine, before the lane taps' averaging rings and the
-24-fin repeater inputs, and have not been run again since.
+transistors, the spine, the lane taps and the lane loads included, outside
+CI, with the band and trim that the logic gives at each corner. Its results
+are given below (``signoff sim`` of the bench ``lockfull`` on a clean clone
+of commit b7ea203, the present spine and full-swing lane taps, schematic;
+CPU time of the run that did the three corners one after another).
 
 =======================  ============  =======  =======  =======
 Figure                   Limit         tt       ss       ff
 =======================  ============  =======  =======  =======
+Band, trim (logic)       (code)        2, 26    0, 24    5, 29
 Maximum step             (ps)          2        2        1
-Free-running error       (< 0.1 %)     -0.0068  0.0040   0.0172
-phase_error_ps           <= 10 ps      1.41     3.09     5.17
+Free-running error       (< 0.1 %)     -0.0004  0.0164   0.0228
+phase_error_ps           <= 10 ps      1.70     4.98     5.98
 count_error              0             0        0        0
 correction_sign          1             1        1        1
-step_mismatch_pct        <= 20 %       3.74     2.72     4.81
-spur_dbc                 <= -30 dBc    -65.6    -67.9    -53.0
-power_mw                 <= 18 mW      7.02     5.17     9.72
-CPU time                 (s)           2733     2514     4569
+step_mismatch_pct        <= 20 %       3.62     2.91     4.77
+spur_dbc                 <= -30 dBc    -62.9    -65.2    -52.1
+Static offset            (ps)          -1.28    -4.50    -5.23
+power_mw                 <= 18 mW      6.68     4.87     9.28
+CPU time                 (s)           976      878      1621
 =======================  ============  =======  =======  =======
 
-At ff the first run, at a 2 ps maximum step, stopped at 0.51 ns with a time
-step too small (named at the reference input), as the mismatch deck had at
-ff. The bench runs the whole IP at ff with a 1 ps maximum step. Its open
-start measured the ring at 3.9872 GHz at the fitted preset, 0.32% below the
-ring bench's 2 ps fit, as trap's step error predicts, and moved the preset
-by 2.5 mV. The whole IP locks at every corner, with phase errors within
-1.7 ps of the settling run's.
+Runs of the tt and ss corners alone, each on its own clean clone beside
+the first, gave the same figures. The whole IP locks at every corner, with
+phase errors within 1.5 ps of the settling run's (1.74, 4.88 and 4.57 ps):
+the settling run loads each phase buffer with its first spine stages only,
+and the difference at ff (1.41 ps) was not traced further. At ff the whole IP runs at a 1 ps maximum step, since at
+2 ps the kit model's NaN inside fast edges stopped its first run (design
+notes, section 3.14).
 
 .. image:: lock_tt.png
 

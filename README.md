@@ -79,11 +79,11 @@ before the loop closes, which lay 0.0000% (tt), 0.0156% (ss) and 0.0136%
 whole-IP power run beside the settling run, 826 s at ss and 875 s at ff.
 
 `make lock-full` runs the same settling with the whole IP on transistors,
-spine and lane loads included, outside CI. It locked at every corner, with
-phase errors of 1.41 ps (tt), 3.09 ps (ss) and 5.17 ps (ff, at a 1 ps step),
-counts of 0 and corrections of the right sign (bench `lockfull`, schematic),
-with the first spine and lane taps. It has not been run with the present
-spine.
+spine, lane taps and lane loads included, outside CI. On a clean clone of
+commit b7ea203 it locked at every corner with the logic's codes, with phase
+errors of 1.70 ps (tt), 4.98 ps (ss) and 5.98 ps (ff, at a 1 ps step),
+counts of 0, corrections of the right sign and 6.68 mW at tt (bench
+`lockfull`, schematic).
 
 The project's own block rows, from the same benches, are listed in the
 datasheet. The whole `make test` on a clean clone of commit 52adf77, with
