@@ -11,9 +11,11 @@ locks to a 250 MHz reference at 3.5, 4.0 or 4.5 GHz and gives eight phases,
 45 degrees apart. An inverter-repeater spine carries them from the middle of
 the macro to the phase interpolators of four half-rate lanes, where each
 lane tap drives its interpolator input rail to rail.
-Every figure in this datasheet comes from a schematic simulation or from the
-loop model, as each table says. Nothing is drawn, so no figure comes from an
-extracted layout.
+Every figure in this datasheet comes from a schematic simulation, from the
+loop model or, for the calibration logic's timing, from its routed layout
+with the stock flow's extracted parasitics, as each table says. No
+transistor layout is drawn, so no analog figure comes from an extracted
+layout.
 
 2. Ports
 ========
@@ -531,7 +533,8 @@ Each block bench measures its own supply, at the corner's supply and
 temperature, with the block at its working point. The whole-IP figure is
 the row power (bench ``loop`` at tt, the settling run's five locked
 reference cycles of the whole IP with spine and lane taps). Every figure is
-from the schematic, in the clean-clone CI run of commit 52adf77.
+from the schematic, in the clean-clone CI run of commit 541f609 (the run
+of commit 52adf77 gave the same figures).
 
 ==================================  ======  ======  ======  ===================================
 Block (mW)                          tt      ss      ff      Bench, working point
@@ -743,8 +746,8 @@ After routing, each corner is timed again in OpenSTA with its own
 parasitics, because the flow's final report reads them without a corner.
 The bench fails on any register pin without a check other than those of
 the clock group. The figures are given below (bench ``flow`` in the
-clean-clone CI run of commit 73d1158, routed layout with the flow's
-extracted parasitics, four cores).
+clean-clone CI run of commit 541f609, routed layout with the flow's
+extracted parasitics, two threads).
 
 =======================  ==============  ==========
 Figure                   Limit           Value
@@ -758,12 +761,13 @@ Cells after synthesis                    6452
 Placed instances                         7415
 Utilisation, die                         43%, 47.6 um square
 Registers (ref, div)                     561, 29
-CPU time (s)                             1515
+CPU time (s)                             1007
 =======================  ==============  ==========
 
 The worst setup path at the slow corner runs from the search's cycle
-counter into its best-difference register. Detailed routing took 1096 s
-of the CPU time in four iterations. The routed layout is plotted in
+counter into its best-difference register. Detailed routing took 780 s
+of the CPU time in four iterations (1096 s on four threads in the run of
+commit 73d1158, with the same slacks; design notes, section 7.4). The routed layout is plotted in
 ``doc/layout_logic.png``, made by ``doc/make_layout_png.py`` from the final
 GDS of ``make flow``. No GDS or DEF is kept.
 
@@ -793,6 +797,7 @@ In their own runs the pump fault gave 16.9 to 19.9 MHz of bandwidth at
 every corner (model), the phase-buffer fault 44.0 to 45.2% of duty cycle
 (chain bench, schematic), the rescale fault three failed checks in the
 drift cases (RTL), and the count fault -0.762 ns of setup slack at the
-slow corner (``make flow`` on a patched copy, routed layout with the
-flow's parasitics, one thread, 1069 CPU s), with every other flow row
-met.
+slow corner (routed layout with the flow's parasitics), with every other
+flow row met. The faults check of the clean-clone CI run of commit 541f609
+passed all four in 663 s of wall time, the routed-logic fault taking
+1172 CPU s of it.

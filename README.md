@@ -31,11 +31,13 @@ to rail, at a duty cycle within 47 to 53%.
 ## Results
 
 Each figure below names the run that made it and says whether it comes from
-the model or the schematic. Nothing is drawn yet, so no figure comes from an
-extracted layout. The limits are the specification's.
+the model, the schematic or the routed logic. No transistor layout is drawn,
+so no analog figure comes from an extracted layout; the flow rows come from
+the routed logic with the flow's extracted parasitics. The limits are the
+specification's.
 
 The table below gives the worst figure of each row at each corner, from the
-clean-clone CI run of commit 73d1158 (`make test`, bench named in the last
+clean-clone CI run of commit 541f609 (`make test`, bench named in the last
 column). Model rows take the worst of N = 14, 16 and 18. The loop rows come
 from the settling run: the PLL on transistors, with the band and trim that
 the logic chooses at that corner and every phase buffer loaded by its first
@@ -86,14 +88,15 @@ counts of 0, corrections of the right sign and 6.68 mW at tt (bench
 `lockfull`, schematic).
 
 The project's own block rows, from the same benches, are listed in the
-datasheet. The whole `make test` on a clean clone of commit 52adf77, with
-an empty HOME on an otherwise idle machine of 8 cores, took 21 minutes of
-wall time and 119 CPU minutes, as `.ci/run` prints (that of commit 73d1158
-took 145 CPU minutes beside other runs). Of that, the flow bench took
-20 CPU minutes, the jitter estimate 7 and the three planted faults 5
-minutes of wall time. Every row's figure was the same in both runs. The sign-off run ends in SIGNOFF OPEN: phase_spacing
-misses and is out of reach (datasheet, section 6.5), and the fault on the
-routed logic is not built (`signoff/pending`).
+datasheet. The whole `make test` on a clean clone of commit 541f609, with
+an empty HOME on an otherwise idle machine of 8 cores, took 26 minutes of
+wall time and 122 CPU minutes (119 user, 3 system), as `.ci/run` prints.
+Of that, the flow bench took 17 CPU minutes on two threads, the jitter
+estimate 7, and the four planted faults 11 minutes of wall time, the
+routed-logic fault 20 CPU minutes of it. Every row's figure was the same
+as in the runs of commits 52adf77 and 73d1158. The sign-off run ends in
+SIGNOFF OPEN: phase_spacing misses and is out of reach (datasheet,
+section 6.5), and it is the only row of `signoff/pending`.
 
 ## Use
 
