@@ -796,8 +796,8 @@ count_unregistered      count register after the Gray conversion removed    flow
 In their own runs the pump fault gave 16.9 to 19.9 MHz of bandwidth at
 every corner (model), the phase-buffer fault 44.0 to 45.2% of duty cycle
 (chain bench, schematic), the rescale fault three failed checks in the
-drift cases (RTL), and the count fault -0.762 ns of setup slack at the
-slow corner (routed layout with the flow's parasitics), with every other
-flow row met. The faults check of the clean-clone CI run of commit 541f609
-passed all four in 663 s of wall time, the routed-logic fault taking
-1172 CPU s of it.
+drift cases (RTL). The count fault gave -0.762 ns of setup slack at the
+slow corner, with every other flow row met (flow bench on the patched copy,
+routed layout with the flow's extracted parasitics, in the faults check of
+the clean-clone CI run of commit 541f609, 1172 CPU s). That faults check
+passed all four in 663 s of wall time.

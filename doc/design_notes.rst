@@ -738,9 +738,13 @@ after an N write, which by that count puts the drift cases of the logic
 bench near 3.4 us against 3 us. It was not built.
 
 The cut came from the thread count instead. Detailed routing of the same
-global route took 1096 CPU s on four threads (in the CI run beside other
-benches), and, run alone, 763 s on two and 717 s on one, in 7.3, 6.6 and
-12.3 minutes. The flow runs on two threads.
+global route (the routed logic of the flow bench in the clean-clone CI run
+of commit 73d1158) took 1096 CPU s on four threads in that run, beside
+other benches, and 763 s on two and 717 s on one when OpenROAD's
+detailed_route was run alone on its global-route database, in 7.3, 6.6 and
+12.3 minutes. The flow runs on two threads; in the CI run of commit
+541f609 the whole flow bench took 1007 CPU s (was 1515) with the same
+slacks.
 
 8. Jitter estimate
 ==================

@@ -352,7 +352,9 @@ listed in ``signoff/pending``.
        0.623 ns after routing, each corner from its own parasitics), with
        div_clk declared as a clock of its own. The planted fault
        ``count_unregistered`` removes the count register, and the flow
-       bench on that copy misses setup at the slow corner by 0.762 ns.
+       bench on that copy misses setup at the slow corner by 0.762 ns
+       (faults check of the clean-clone CI run of commit 541f609, routed
+       layout).
 
 The decision on phase_spacing stands with the analysis of the sensitivity
 bench. The phase buffer and spine stages alone, at the steepest edges they
