@@ -483,7 +483,7 @@ Half the difference of the two runs' crossing times is taken, so the
 second-order part of the kick cancels. The bench ``kicksize`` shows that
 0.25 fC moves the output node's sensitivity by 1.2% rms, and that a kick on
 another stage gives the same sensitivity shifted by its phase, to 0.9% rms.
-Each of the 17 devices of a stage is then held at 32 bias points of the
+Each of the 15 devices of a stage is then held at 32 bias points of the
 cycle in a .noise deck (default sparse solver), which gives the
 cyclostationary noise that the effective sensitivity weights. The footer
 and vctrl enter as frequency modulation at the local Kvco of 6.69 GHz/V.
@@ -742,8 +742,10 @@ period (the top of the fastest band at ff over the smallest ratio of 14,
 clock group, which covers exactly the registered Gray count into the first
 sampling stage and the reset into div_clk's own synchroniser. Ports take
 40% of the period, and the SDC derates every path by 5% early and late.
-After routing, each corner is timed again in OpenSTA with its own
-parasitics, because the flow's final report reads them without a corner.
+After routing, each library corner is timed again in OpenSTA. The kit has
+one extraction rule set, so both corners read the same typical extraction,
+each under its own corner name, because the flow's final report reads it
+without a corner.
 The bench fails on any register pin without a check other than those of
 the clock group. The figures are given below (bench ``flow`` in the
 clean-clone CI run of commit 541f609, routed layout with the flow's

@@ -349,7 +349,8 @@ listed in ``signoff/pending``.
      - Only the Gray conversion sits in the half period. The count is
        registered on the rising edge before any arithmetic.
      - Flow bench, rows flow_setup_slow and flow_setup_fast (0.323 and
-       0.623 ns after routing, each corner from its own parasitics), with
+       0.623 ns after routing, both library corners reading the kit's one
+       typical extraction), with
        div_clk declared as a clock of its own. The planted fault
        ``count_unregistered`` removes the count register, and the flow
        bench on that copy misses setup at the slow corner by 0.762 ns
