@@ -54,6 +54,7 @@ TRAN_LIMIT_S    = 40e-9     # stops end every run well before this
 RUNS_AT_ONCE    = 2
 MIN_CURRENT_PCT = 5.0       # offset check: least current change for +20 mV
 PRINT_TOLERANCE_S = 1e-13   # times echoed by ngspice carry six digits
+DUTY_BAND_PCT   = (47.0, 53.0)  # band of the tap_duty rows
 
 RING_NODES   = ["xring.r1p", "xring.r2p", "xring.r3p", "xring.r4p",
                 "xring.r1n", "xring.r2n", "xring.r3n", "xring.r4n"]
@@ -61,6 +62,9 @@ BUFFER_NODES = [f"ph{k}" for k in range(PHASES)]
 LANE_NODES   = {lane: [f"l{lane}p{k}" for k in range(PHASES)] for lane in LANES}
 SEGMENT_NODES = {name: [f"xspine.{side}{k}{segment}" for side in "we" for k in range(PHASES)]
                  for name, segment in (("rep1", "a"), ("rep2", "b"))}
+TAP_NODES    = [node for lane in LANES for node in LANE_NODES[lane]]
+DUTY_GROUPS  = {"ring": RING_NODES, "buffer": BUFFER_NODES,
+                "rep1": SEGMENT_NODES["rep1"], "tap": TAP_NODES}
 SPINE_SUPPLY = "i(vsp)"
 # Phase 0 from a ring node to the far taps, one stage at a time: the ring
 # node falls when the taps rise, since the phase buffer inverts.
@@ -210,6 +214,39 @@ def duty_cycles(t, v, level, after):
                              f"from {start:.6e} s")
         duties.append(100 * (inside[0] - start) / (end - start))
     return np.array(duties)
+
+
+def node_duties(wave, nodes, level, after):
+    """Duty cycle of each node in %, the mean over its whole cycles after `after`."""
+    found = {}
+    for node in nodes:
+        name = f"v({node})"
+        if name not in wave:
+            raise ValueError(f"the record holds no {name}")
+        found[node] = float(np.mean(duty_cycles(wave["time"], wave[name], level, after)))
+    return found
+
+
+def duty_spread(duties, band=DUTY_BAND_PCT):
+    """Lowest and highest duty with their labels, sigma and count outside band.
+
+    duties maps a label (seed and node) to one duty cycle in %. The sigma is
+    taken in points over every value, so a phase's systematic offset counts.
+    """
+    if len(duties) < 2:
+        raise ValueError(f"{len(duties)} duty values, a sigma needs two or more")
+    labels = list(duties)
+    values = np.array([duties[label] for label in labels], dtype=float)
+    if not np.all(np.isfinite(values)):
+        raise ValueError("duty values hold NaN or infinite values")
+    if np.any((values <= 0) | (values >= 100)):
+        raise ValueError("a duty value lies outside 0 to 100%")
+    low, high = band
+    lowest, highest = int(np.argmin(values)), int(np.argmax(values))
+    return {"min": (float(values[lowest]), labels[lowest]),
+            "max": (float(values[highest]), labels[highest]),
+            "sigma": float(np.std(values, ddof=1)),
+            "outside": int(np.count_nonzero((values < low) | (values > high)))}
 
 
 def edge_slopes(t, v, low, high, after):
@@ -1021,6 +1058,21 @@ def mismatch_mode(corner, scaled=False):
     frequency = [abs(r.frequency_hz / F_TARGET - 1) for r in results]
     vctrl = [runs[name].vctrl for name, _ in jobs]
 
+    # duty cycle at half supply from the same records
+    duties = {group: {} for group in DUTY_GROUPS}
+    for (name, _), seed in zip(jobs, SEEDS):
+        run = runs[name]
+        for group, nodes in DUTY_GROUPS.items():
+            for node, value in node_duties(run.wave, nodes, corner.vdd / 2,
+                                           run.window).items():
+                duties[group][(seed, node)] = value
+    spread = {group: duty_spread(values) for group, values in duties.items()}
+    rows = ["group,seed,node,duty_pct"]
+    for group, values in duties.items():
+        rows += [f"{group},{seed},{node},{value:.4f}"
+                 for (seed, node), value in values.items()]
+    (corner.folder / "duty.csv").write_text("\n".join(rows) + "\n")
+
     # table of seeds
     rows = ["seed,worst_ps,vctrl_v,frequency_ghz,servo_readings"]
     for (name, _), seed, worst_seed in zip(jobs, SEEDS, per_seed):
@@ -1049,6 +1101,16 @@ def mismatch_mode(corner, scaled=False):
     print(f"frequency_error_max_pct = {100 * max(frequency):.4f}")
     print(f"vctrl_min_v = {min(vctrl):.4f}")
     print(f"vctrl_max_v = {max(vctrl):.4f}")
+    taps = spread["tap"]
+    print(f"duty_values = {len(duties['tap'])}")
+    print(f"duty_min_pct = {taps['min'][0]:.3f}")
+    print(f"duty_min_seed = {taps['min'][1][0]}")
+    print(f"duty_max_pct = {taps['max'][0]:.3f}")
+    print(f"duty_max_seed = {taps['max'][1][0]}")
+    print(f"duty_sigma_pct = {taps['sigma']:.3f}")
+    print(f"duty_outside_count = {taps['outside']}")
+    for group in ("ring", "buffer", "rep1"):
+        print(f"{group}_duty_sigma_pct = {spread[group]['sigma']:.3f}")
     print(f"spacing_error_ps = {worst:.3f}")
     print(f"cpu_s = {time.process_time() - started + spice.child_cpu_s():.1f}")
 

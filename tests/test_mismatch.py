@@ -613,6 +613,70 @@ def test_chain_figures_pick_the_worst_tap():
     assert found["spine_power_mw"][0] == pytest.approx(VDD, rel=1e-9)
 
 
+def test_node_duties_known_answer():
+    wave = {"time": GRID, "v(l0p1)": clock(100e-12, 200e-12),
+            "v(l3p4)": clock(100e-12, 250e-12)}
+    duties = mm.node_duties(wave, ["l0p1", "l3p4"], VDD / 2, 0.2e-9)
+    assert duties["l0p1"] == pytest.approx(40.0, abs=1e-3)
+    assert duties["l3p4"] == pytest.approx(60.0, abs=1e-3)
+
+    # the complement of a 40% clock reads 60%, not 40%
+    wave["v(l0p1)"] = VDD - wave["v(l0p1)"]
+    assert mm.node_duties(wave, ["l0p1"], VDD / 2, 0.2e-9)["l0p1"] == pytest.approx(
+        60.0, abs=1e-3)
+
+
+def test_node_duties_missing_or_garbled_record_fails():
+    wave = {"time": GRID, "v(l0p1)": clock(100e-12, 200e-12)}
+    with pytest.raises(ValueError, match="no v\\(l3p4\\)"):
+        mm.node_duties(wave, ["l0p1", "l3p4"], VDD / 2, 0.2e-9)
+    wave["v(l0p1)"][4000] = np.nan
+    with pytest.raises(ValueError, match="NaN"):
+        mm.node_duties(wave, ["l0p1"], VDD / 2, 0.2e-9)
+    wave["v(l0p1)"] = clock(100e-12, 200e-12)
+    with pytest.raises(ValueError, match="no whole cycle"):
+        mm.node_duties(wave, ["l0p1"], VDD / 2, 1.0e-9)
+    wave["v(l0p1)"] = np.full(GRID.size, VDD)
+    with pytest.raises(ValueError, match="crossing"):
+        mm.node_duties(wave, ["l0p1"], VDD / 2, 0.2e-9)
+    with pytest.raises(ValueError):
+        mm.node_duties({"time": GRID[:10], "v(l0p1)": clock(100e-12, 200e-12)},
+                       ["l0p1"], VDD / 2, 0.2e-9)
+
+
+def test_duty_spread_either_order():
+    duties = {(101, "l0p1"): 50.0, (102, "l3p6"): 44.0, (103, "l0p4"): 55.0,
+              (104, "l3p0"): 51.0}
+    expected_sigma = np.std([50.0, 44.0, 55.0, 51.0], ddof=1)
+    for order in (duties, dict(reversed(duties.items()))):
+        spread = mm.duty_spread(order)
+        assert spread["min"] == (44.0, (102, "l3p6"))
+        assert spread["max"] == (55.0, (103, "l0p4"))
+        assert spread["sigma"] == pytest.approx(expected_sigma, rel=1e-12)
+        assert spread["outside"] == 2
+
+
+def test_duty_spread_band_edges():
+    duties = {"a": 47.0, "b": 53.0, "c": 46.99, "d": 53.01}
+    assert mm.duty_spread(duties)["outside"] == 2
+    assert mm.duty_spread(duties, band=(48.0, 52.0))["outside"] == 4
+
+
+@pytest.mark.parametrize("duties", [{}, {"a": 50.0}, {"a": 50.0, "b": np.nan},
+                                    {"a": 50.0, "b": np.inf}, {"a": 50.0, "b": 0.0},
+                                    {"a": 50.0, "b": 100.0}])
+def test_duty_spread_garbled_fails(duties):
+    with pytest.raises(ValueError):
+        mm.duty_spread(duties)
+
+
+def test_duty_groups_are_recorded():
+    recorded = set(mm.probes())
+    for nodes in mm.DUTY_GROUPS.values():
+        assert {f"v({node})" for node in nodes} <= recorded
+    assert len(mm.DUTY_GROUPS["tap"]) == len(mm.LANES) * mm.PHASES
+
+
 def test_chain_figures_missing_node_fails():
     wave = chain_wave()
     del wave["v(l3p7)"]
