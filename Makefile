@@ -95,7 +95,7 @@ lock-full: setup
 # a time, each timed on its own; the table goes into the datasheet
 wire2: SHELL := /bin/bash
 wire2: WIRE2_CORNERS := tt_0p70v_25c ss_0p665v_105c ff_0p735v_m20c
-wire2: WIRE2_BENCHES := loop mismatch chain model ring divider pfd pump bias ota hold detector spine
+wire2: WIRE2_BENCHES := loop mismatch chain model jitter ring divider pfd pump bias ota hold detector spine
 wire2: WIRE2_JOBS := 5
 wire2: setup
 	mkdir -p build/wire2

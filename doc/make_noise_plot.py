@@ -1,9 +1,9 @@
 #!/usr/bin/env python3
 # ============================================================================
-# make_noise_plot.py  Phase noise by source at tt from the model bench
+# make_noise_plot.py  Phase noise by source at tt from the jitter bench
 # ============================================================================
-# Writes doc/phase_noise_tt.png from the spectra.csv that the model bench
-# leaves in its jitter folder at tt, under build/signoff, or from the file
+# Writes doc/phase_noise_tt.png from the spectra.csv that the jitter bench
+# leaves in its run folder at tt, under build/signoff, or from the file
 # given as the only argument.
 
 import sys
@@ -36,11 +36,11 @@ LABELS = {
 def spectra_file():
     if len(sys.argv) > 1:
         return Path(sys.argv[1])
-    for top in (BUILD / "kobringspine", BUILD / "kobringspine.sim.model"):
-        path = top / "spec" / "model" / CORNER / "jitter" / "spectra.csv"
+    for top in (BUILD / "kobringspine", BUILD / "kobringspine.sim.jitter"):
+        path = top / "spec" / "jitter" / CORNER / "spectra.csv"
         if path.is_file():
             return path
-    raise SystemExit(f"no spectra.csv of the model bench at {CORNER} under {BUILD}")
+    raise SystemExit(f"no spectra.csv of the jitter bench at {CORNER} under {BUILD}")
 
 
 def main():

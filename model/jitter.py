@@ -3,9 +3,11 @@
 # jitter.py  Random jitter from impulse sensitivity and device noise
 # ============================================================================
 
+import argparse
 import math
 import re
 import sys
+import time
 from dataclasses import dataclass
 from pathlib import Path
 
@@ -13,6 +15,7 @@ import numpy as np
 
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
 
+from model import fits                      # noqa: E402
 from model import loop_model as lm          # noqa: E402
 from model import measure                   # noqa: E402
 from model import spice                     # noqa: E402
@@ -805,16 +808,37 @@ def estimate(corner, params, band, trim, folder):
 
 
 # ----------------------------------------------------------------------------
+# Jitter bench
+# ----------------------------------------------------------------------------
+
+def loop_at_n16(corner):
+    """Band, trim and loop parameters at N = 16 from the logic's codes."""
+    blocks = fits.read_blocks(fits.run_blocks(corner))
+    codes = fits.logic_codes(corner, blocks)
+    return fits.logic_parameters(corner, blocks, codes, fits.LOOP_N,
+                                 round(lm.trim_constant()))
+
+
+def estimate_mode(corner):
+    # Other corners run nothing, because the jitter rows are read at tt only.
+    if not corner.name.startswith("tt"):
+        print(f"note: the jitter rows are stated at the typical corner only,"
+              f" so nothing was estimated at {corner.name}")
+        return
+    band, trim, params = loop_at_n16(corner)
+    print(f"band = {band}")
+    print(f"trim = {trim}")
+    estimate(corner, params, band, trim, corner.folder)
+    print(f"cpu_s = {time.process_time() + spice.child_cpu_s():.1f}")
+
+
+# ----------------------------------------------------------------------------
 # Kick size study: the sensitivity at half the kick charge
 # ----------------------------------------------------------------------------
 
 def kick_study(corner):
-    from model import bench
     global KICK_CHARGE
-    blocks = bench.read_blocks(bench.run_blocks(corner))
-    codes = bench.logic_codes(corner, blocks)
-    band, _, params = bench.logic_parameters(corner, blocks, codes, bench.LOOP_N,
-                                             round(lm.trim_constant()))
+    band, _, params = loop_at_n16(corner)
     kvco = float(params.curve.kvco(params.v_lock))
     devices = stage_devices()
     found = {}
@@ -836,16 +860,19 @@ def kick_study(corner):
     expected = periodic_sample(*found["full"]["out"], x - 0.75)
     moved = np.sqrt(np.mean((g - expected) ** 2) / np.mean(expected ** 2))
     print(f"isf_r3n_against_r1p_pct = {100 * moved:.3f}")
+    print(f"cpu_s = {spice.child_cpu_s():.1f}")
 
 
 def main():
+    parser = argparse.ArgumentParser(description="kobringspine jitter estimate and kick size study")
+    parser.add_argument("mode", choices=["estimate", "kicksize"])
+    mode = parser.parse_args().mode
     try:
         corner = spice.Corner.from_environment()
-        kick_study(corner)
+        {"estimate": estimate_mode, "kicksize": kick_study}[mode](corner)
     except (SimulationError, ValueError) as error:
-        print(f"kick study failed: {error}", file=sys.stderr)
+        print(f"{mode} bench failed: {error}", file=sys.stderr)
         return 1
-    print(f"cpu_s = {spice.child_cpu_s():.1f}")
     return 0
 
 

@@ -6,7 +6,7 @@ from pathlib import Path
 
 import pytest
 
-from model import bench, logic, spice
+from model import bench, fits, logic, spice
 from model.spice import SimulationError
 
 # the model's own rule gives band 5, trim 44 at N = 16 on these blocks
@@ -41,7 +41,7 @@ def codes(band, trim):
 # ----------------------------------------------------------------------------
 
 def test_own_rule_of_the_behavioural_blocks(corner, blocks):
-    assert bench.loop_parameters(corner, blocks, 16, 329)[:2] == (OWN_BAND, OWN_TRIM)
+    assert fits.loop_parameters(corner, blocks, 16, 329)[:2] == (OWN_BAND, OWN_TRIM)
 
 
 @pytest.mark.parametrize("band, trim", [(4, 45), (6, 43)])
@@ -106,10 +106,10 @@ def test_failed_logic_case_fails_the_bench(monkeypatch, corner, blocks):
 ])
 def test_garbled_logic_codes_fail(found):
     with pytest.raises(SimulationError):
-        bench.logic_code(found, 16)
+        fits.logic_code(found, 16)
 
 
 def test_logic_code_reads_its_own_n():
     found = codes(0, 25) | {"band_n18": 1, "trim_n18": 28}
-    assert bench.logic_code(found, 16) == (0, 25)
-    assert bench.logic_code(found, 18) == (1, 28)
+    assert fits.logic_code(found, 16) == (0, 25)
+    assert fits.logic_code(found, 18) == (1, 28)

@@ -8,8 +8,10 @@ from pathlib import Path
 import numpy as np
 import pytest
 
+from model import fits
 from model import jitter
 from model import measure
+from model import spice
 
 CASES = Path(__file__).parent / "cases" / "jitter"
 F0 = 4e9
@@ -294,3 +296,55 @@ def test_ring_sums_refuse_a_missing_bias_point():
     with pytest.raises(ValueError):
         jitter.ring_coefficients(isf, devices, noise, frequency,
                                  np.full(jitter.BIAS_POINTS, 1e-3), 8e9, None, np.array([1e6]))
+
+
+# ----------------------------------------------------------------------------
+# Jitter bench at each corner
+# ----------------------------------------------------------------------------
+
+def signoff_environment(monkeypatch, folder, corner, process, vdd):
+    for key, value in {"SIGNOFF_CORNER": corner, "SIGNOFF_PROCESS": process,
+                       "SIGNOFF_VDD": vdd, "SIGNOFF_TEMP": "25",
+                       "SIGNOFF_HEADER": str(folder / "header.spice"),
+                       "SIGNOFF_NETLIST": str(folder / "cells.spice"),
+                       "SIGNOFF_DIR": str(folder)}.items():
+        monkeypatch.setenv(key, value)
+
+
+def no_simulation(*args, **kwargs):
+    raise AssertionError("a simulation was started")
+
+
+def test_jitter_bench_estimates_nothing_away_from_tt(monkeypatch, capsys, tmp_path):
+    signoff_environment(monkeypatch, tmp_path, "ss_0p665v_105c", "ss", "0.665")
+    for name in ("run", "run_many", "start"):
+        monkeypatch.setattr(spice, name, no_simulation)
+    monkeypatch.setattr(fits, "run_blocks", no_simulation)
+    monkeypatch.setattr("sys.argv", ["jitter.py", "estimate"])
+    assert jitter.main() == 0
+    lines = capsys.readouterr().out.splitlines()
+    assert len(lines) == 1
+    assert "typical corner only" in lines[0]
+    assert spice.figures(lines[0]) == {}
+    assert list(tmp_path.iterdir()) == []
+
+
+def test_jitter_bench_fails_at_tt_when_a_block_bench_fails(monkeypatch, capsys, tmp_path):
+    signoff_environment(monkeypatch, tmp_path, "tt_0p70v_25c", "tt", "0.70")
+
+    def failed(corner):
+        raise spice.SimulationError("ring bench printed 0 control points")
+
+    monkeypatch.setattr(fits, "run_blocks", failed)
+    monkeypatch.setattr("sys.argv", ["jitter.py", "estimate"])
+    assert jitter.main() == 1
+    out, err = capsys.readouterr()
+    assert "jitter_ps" not in out
+    assert "0 control points" in err
+
+
+def test_jitter_bench_fails_outside_signoff(monkeypatch, capsys):
+    monkeypatch.delenv("SIGNOFF_DIR", raising=False)
+    monkeypatch.setattr("sys.argv", ["jitter.py", "estimate"])
+    assert jitter.main() == 1
+    assert "SIGNOFF_DIR" in capsys.readouterr().err
