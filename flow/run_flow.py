@@ -3,6 +3,8 @@
 # run_flow.py  Stock asap7 flow and per-corner slack of kbs_cal
 # ============================================================================
 
+import itertools
+import math
 import os
 import re
 import resource
@@ -38,6 +40,17 @@ AREA_LINE  = re.compile(r"Design area ([0-9.]+) um\^2 ([0-9.]+)% utilization")
 DIE_LINE   = re.compile(r"Die BBox:\s*\(\s*([-0-9.]+)\s+([-0-9.]+)\s*\)\s*"
                         r"\(\s*([-0-9.]+)\s+([-0-9.]+)\s*\)")
 CELLS_LINE = re.compile(r"^\s*(\d+)\s+\S+\s+cells\s*$", re.MULTILINE)
+
+# set_timing_derate options by kind. A line that names no option of a kind
+# covers both.
+DERATE_KINDS = {
+    "delay": ("-cell_delay", "-net_delay"),
+    "path":  ("-clock", "-data"),
+    "edge":  ("-rise", "-fall"),
+    "side":  ("-early", "-late"),
+}
+DERATE_OPTIONS = {option: kind for kind, options in DERATE_KINDS.items()
+                  for option in options}
 
 
 class FlowError(Exception):
@@ -118,6 +131,55 @@ def slack_figures(slack):
     """Worst slack per corner and check, from ps to ns."""
     return {f"{check}_slack_{corner}_ns": slack[(corner, check)] / 1000
             for corner in CORNERS for check in CHECKS}
+
+
+def timing_derate(text):
+    """Weakest late and early delay derate of an SDC, as (late, early).
+
+    Every line counts, so a line that overrides an earlier one can only
+    make the figure weaker. A kind of delay that no line covers is not
+    derated and counts as 1.0.
+    """
+    values = {"-late": [], "-early": []}
+    covered = set()
+    for line in text.replace("\\\n", " ").splitlines():
+        words = line.split()
+        if not words or words[0] != "set_timing_derate":
+            continue
+        garbled = FlowError(f"derate line not understood: {line.strip()}")
+
+        # An object list such as [get_cells {a[0]}] ends the line.
+        body, bracket, objects = line.partition("[")
+        objects = bracket + objects.rstrip()
+        if objects and (not objects.endswith("]")
+                        or objects.count("[") != objects.count("]")):
+            raise garbled
+
+        chosen = {kind: set() for kind in DERATE_KINDS}
+        numbers = []
+        for word in body.split()[1:]:
+            if word in DERATE_OPTIONS:
+                chosen[DERATE_OPTIONS[word]].add(word)
+                continue
+            try:
+                numbers.append(float(word))
+            except ValueError:
+                raise garbled
+        if len(numbers) != 1 or not math.isfinite(numbers[0]) or numbers[0] <= 0:
+            raise garbled
+
+        for kind, options in DERATE_KINDS.items():
+            chosen[kind] = chosen[kind] or set(options)
+        for side in chosen["side"]:
+            values[side].append(numbers[0])
+        if not objects:
+            covered.update(itertools.product(*chosen.values()))
+
+    every = set(itertools.product(*DERATE_KINDS.values()))
+    for side in values:
+        if any(key[-1] == side for key in every - covered):
+            values[side].append(1.0)
+    return min(values["-late"]), max(values["-early"])
 
 
 def classify_untimed(untimed):
@@ -246,6 +308,7 @@ def run(folder):
     area, utilisation = design_area(read(logs / "6_report.log"))
     width, height = die_size_um(read(logs / "2_1_floorplan.log"))
     cells = synth_cells(read(reports / "synth_stat.txt"))
+    derate_late, derate_early = timing_derate(read(results / "6_final.sdc"))
     for name in ("6_final.odb", "6_final.gds", "6_final.spef"):
         if not (results / name).is_file() or (results / name).stat().st_size == 0:
             raise FlowError(f"flow left no {name}")
@@ -254,6 +317,8 @@ def run(folder):
     for name, value in slack_figures(timing["slack"]).items():
         print(f"{name} = {value:.4f}")
     print(f"route_violations = {violations}")
+    print(f"derate_late = {derate_late:.4f}")
+    print(f"derate_early = {derate_early:.4f}")
     print(f"unconstrained_endpoints = {len(unexplained)}")
     print(f"crossing_endpoints = {sum(crossing.values())}")
     print(f"tied_pins = {timing['tied']}")

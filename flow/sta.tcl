@@ -2,9 +2,9 @@
 # sta.tcl  Per-corner timing of the routed calibration logic
 # ============================================================================
 
-# Each corner reads the extracted SPEF under its own name, because the
-# flow's final report reads it without -corner and leaves the fast corner
-# on estimated wire loads.
+# The kit has one extraction rule set, so each library corner reads the same
+# typical SPEF under its own name. The flow's final report reads it without
+# -corner and leaves the fast corner on estimated wire loads.
 
 source $::env(SCRIPTS_DIR)/load.tcl
 load_design 6_final.odb 6_final.sdc

@@ -7,8 +7,9 @@ from pathlib import Path
 import pytest
 
 from flow.run_flow import (FlowError, classify_untimed, design_area,
-                           die_size_um, parse_sta, route_violations,
-                           slack_figures, step_cpu_s, synth_cells)
+                           die_size_um, parse_sta, read, route_violations,
+                           slack_figures, step_cpu_s, synth_cells,
+                           timing_derate)
 
 CASES = Path(__file__).resolve().parent / "cases" / "flow"
 
@@ -110,6 +111,72 @@ def test_garbled_line_fails():
 def test_empty_report_fails():
     with pytest.raises(FlowError):
         parse_sta("")
+
+
+# ----------------------------------------------------------------------------
+# Timing derate
+# ----------------------------------------------------------------------------
+
+def final_sdc():
+    return (CASES / "derate_final.sdc").read_text()
+
+
+def test_derate_known_answer():
+    assert timing_derate(final_sdc()) == (pytest.approx(1.05), pytest.approx(0.95))
+
+
+def test_derate_swapped_sides():
+    text = final_sdc().replace("-early 0.9500", "-early 1.0500").replace(
+        "-late 1.0500", "-late 0.9500")
+    assert timing_derate(text) == (pytest.approx(0.95), pytest.approx(1.05))
+
+
+def test_missing_derate_is_one():
+    lines = final_sdc().splitlines()
+    no_late = "\n".join(line for line in lines if "-late" not in line)
+    assert timing_derate(no_late) == (1.0, pytest.approx(0.95))
+    none = "\n".join(line for line in lines if "derate" not in line)
+    assert timing_derate(none) == (1.0, 1.0)
+
+
+def test_derate_of_one_kind_leaves_the_other_at_one():
+    text = "set_timing_derate -cell_delay -late 1.05\nset_timing_derate -early 0.95\n"
+    assert timing_derate(text) == (1.0, pytest.approx(0.95))
+
+
+def test_derate_without_side_sets_both():
+    assert timing_derate("set_timing_derate 1.05\n") == (pytest.approx(1.05),
+                                                         pytest.approx(1.05))
+
+
+def test_weakest_derate_of_several_kinds():
+    lines = (CASES / "derate_kinds.sdc").read_text().splitlines()
+    for text in ("\n".join(lines), "\n".join(reversed(lines))):
+        assert timing_derate(text) == (pytest.approx(1.01), pytest.approx(0.97))
+    shared = "\n".join(line for line in lines if "get_cells" not in line)
+    assert timing_derate(shared) == (pytest.approx(1.02), pytest.approx(0.97))
+    wrapped = lines[-1].replace(" [get_cells", " \\\n [get_cells")
+    text = "\n".join([*lines[:-1], wrapped])
+    assert timing_derate(text) == (pytest.approx(1.01), pytest.approx(0.97))
+
+
+@pytest.mark.parametrize("line", [
+    "set_timing_derate -late 1.05x",
+    "set_timing_derate -late",
+    "set_timing_derate -late 1.05 1.10",
+    "set_timing_derate -cell_check -late 1.10",
+    "set_timing_derate -late -0.95",
+    "set_timing_derate -late nan",
+    "set_timing_derate -late 1.05 [get_cells {u1}",
+])
+def test_garbled_derate_fails(line):
+    with pytest.raises(FlowError, match="derate line not understood"):
+        timing_derate(final_sdc().replace("set_timing_derate -late 1.0500", line))
+
+
+def test_missing_final_sdc_fails():
+    with pytest.raises(FlowError, match="missing"):
+        timing_derate(read(CASES / "absent_final.sdc"))
 
 
 # ----------------------------------------------------------------------------
