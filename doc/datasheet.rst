@@ -747,7 +747,10 @@ one extraction rule set, so both corners read the same typical extraction,
 each under its own corner name, because the flow's final report reads it
 without a corner.
 The bench fails on any register pin without a check other than those of
-the clock group. The figures are given below (bench ``flow`` in the
+the clock group. It also reads the derate in force back from the flow's
+final constraints (the weakest late and early value over every delay kind,
+1.0 where none is set), so a derate lost or written the wrong way round
+fails a row. The figures are given below (bench ``flow`` in the
 clean-clone CI run of commit 541f609, routed layout with the flow's
 extracted parasitics, two threads).
 
@@ -759,6 +762,8 @@ flow_hold_slow (ns)      >= 0            0.050
 flow_setup_fast (ns)     >= 0            0.623
 flow_hold_fast (ns)      >= 0            0.020
 flow_routing             0 violations    0
+flow_derate_late         >= 1.05         1.05
+flow_derate_early        <= 0.95         0.95
 Cells after synthesis                    6452
 Placed instances                         7415
 Utilisation, die                         43%, 47.6 um square
@@ -790,16 +795,19 @@ pump_reference_fins     pump reference pair at one fin a unit against the   band
 phase_buffer_ratio      phase buffer's fins swapped to 5 p and 7 n          tap_duty_low
 rescale_reference_only  drift rescale that leaves the vhigh counts          logic_bench
                         unscaled
-count_unregistered      count register after the Gray conversion removed    flow_setup_slow
-                        to save a cycle, so the window arithmetic has half
-                        a reference period
+derate_swapped          timing derate written the wrong way round in the    flow_derate_late
+                        SDC, 1.05 early and 0.95 late
 ======================  ==================================================  ===============
 
 In their own runs the pump fault gave 16.9 to 19.9 MHz of bandwidth at
 every corner (model), the phase-buffer fault 44.0 to 45.2% of duty cycle
 (chain bench, schematic), the rescale fault three failed checks in the
-drift cases (RTL). The count fault gave -0.762 ns of setup slack at the
-slow corner, with every other flow row met (flow bench on the patched copy,
-routed layout with the flow's extracted parasitics, in the faults check of
-the clean-clone CI run of commit 541f609, 1172 CPU s). That faults check
-passed all four in 663 s of wall time.
+drift cases (RTL). The derate fault read 0.95 late and 1.05 early, with
+every slack and routing row met (0.475 ns of setup slack at the slow
+corner), because a swapped derate only widens the slack (flow bench on a
+patched copy, routed layout with the flow's extracted parasitics,
+1065 CPU s). It took the place of an earlier fault in the RTL, which
+removed the count register after the Gray conversion and gave -0.762 ns of
+setup slack at the slow corner in the faults check of the clean-clone CI
+run of commit 541f609. Each fault on the routed logic runs the whole flow
+again, so only one is kept (design notes, section 7.5).

@@ -746,6 +746,21 @@ detailed_route was run alone on its global-route database, in 7.3, 6.6 and
 541f609 the whole flow bench took 1007 CPU s (was 1515) with the same
 slacks.
 
+7.5 A derate that nothing read
+------------------------------
+
+Deleting the two set_timing_derate lines from the SDC left every flow row
+met, because slack only grows without a derate. The flow bench now reads
+the derate back from the flow's final constraints (6_final.sdc, where
+-early 0.95 and -late 1.05 survive), and rows hold it. The planted fault on
+the routed logic had been a slip in the RTL (the count register removed),
+caught at -0.762 ns of setup slack at the slow corner. Each fault on the
+routed logic reruns the whole flow (about 1100 CPU s), and CI must stay
+under about 150 CPU minutes, so that fault was removed and derate_swapped,
+a slip in the SDC, took its place. On a patched copy the flow bench read
+0.95 late and 1.05 early with every slack row met (0.475 ns at the slow
+corner, 1065 CPU s).
+
 8. Jitter estimate
 ==================
 
@@ -775,3 +790,16 @@ bench drops them with its own reader, which has its own tests.
 After .noise the spectrum is not in the plot ``noise1`` that the first
 decks named, so the decks take ``setplot previous`` instead.
 
+
+8.5 Jitter estimate rerun by every model fault
+----------------------------------------------
+
+The estimate ran inside the model bench at tt, so every fault aimed at a
+model row ran it again, and the model bench took 458 CPU s at tt, 343 of
+them in the estimate. It now runs in the command bench ``jitter``, which
+prints the two jitter rows' figure at tt and a note at the other corners,
+where no row reads it. The corner fits that both benches need moved into
+``model/fits.py``, so the model and jitter scripts no longer import each
+other. The model bench then took 87 CPU s at tt with every figure as
+before, and the jitter bench gave the same 2.0881 ps (483 CPU s, both runs
+at tt on the ring stage of commit 6e4fe37, schematic).
