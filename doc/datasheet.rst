@@ -475,8 +475,10 @@ a filter reference that does not follow vdd.
 
 ngspice has no periodic noise analysis and its devices are silent in
 transient, so the integrated random jitter is an estimate from simulated
-sensitivities and device noise, made by the model bench at tt (model, with
-the schematic's devices). The ring's impulse sensitivity comes from 60 kicks
+sensitivities and device noise, made by the jitter bench at tt (model,
+with the schematic's devices). That bench runs the ring, OTA and pump
+benches for the corner's fits and the logic's codes at N = 16, and prints
+a note at the other corners, where no row reads it. The ring's impulse sensitivity comes from 60 kicks
 of 0.5 fC in one transient, on a ring output, on a stage's tail node and on
 a band switch node, each kick once positive and once negative (0.4 ps step).
 Half the difference of the two runs' crossing times is taken, so the

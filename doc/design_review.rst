@@ -352,10 +352,43 @@ listed in ``signoff/pending``.
        0.623 ns after routing, both library corners reading the kit's one
        typical extraction), with
        div_clk declared as a clock of its own. The planted fault
-       ``count_unregistered`` removes the count register, and the flow
-       bench on that copy misses setup at the slow corner by 0.762 ns
+       ``count_unregistered`` removed the count register, and the flow
+       bench on that copy missed setup at the slow corner by 0.762 ns
        (faults check of the clean-clone CI run of commit 541f609, routed
-       layout).
+       layout). It was later removed from the faults check in favour of
+       ``derate_swapped`` (finding RB9).
+   * - RB8
+     - Under one 20 mV offset per device the far taps' duty cycle spans
+       39.1 to 57.7% (sigma 3.0 points, 165 of 480 values outside 47 to
+       53%), while the duty rows are judged on the offset-free run and
+       the README gave 47 to 53% without saying so.
+     - high
+     - The mismatch bench prints the lowest and highest duty, its sigma and
+       the count outside 47 to 53% at the far taps, and the sigma at the
+       ring nodes, phase buffers and first repeaters. README and datasheet
+       give them beside the offset-free rows. Rows on the duty under
+       mismatch come with the phase and duty trim.
+     - Mismatch bench at tt (figures ``duty_min_pct``, ``duty_max_pct``,
+       ``duty_sigma_pct``, ``duty_outside_count``); rows pending the trim.
+   * - RB9
+     - Deleting the derate from the SDC left every flow row met, and the
+       fault aimed at the layout was a slip in the RTL.
+     - medium
+     - The flow bench reads the derate back from the flow's final
+       constraints. The planted fault ``derate_swapped`` writes it the
+       wrong way round in the SDC and replaces ``count_unregistered``,
+       since each fault on the routed logic reruns the whole flow.
+     - Flow bench, rows flow_derate_late and flow_derate_early (1.05 and
+       0.95); fault ``derate_swapped`` caught by flow_derate_late (0.95,
+       every slack row met on the patched copy).
+   * - RB10
+     - The datasheet and this table said that each flow corner was timed
+       with its own parasitics, but the kit has one extraction rule set.
+     - low
+     - Both library corners read the kit's one typical extraction, each
+       under its own corner name, and the documents say so.
+     - None needed beyond the text; the timing script's comment says the
+       same.
 
 The decision on phase_spacing stands with the analysis of the sensitivity
 bench. The phase buffer and spine stages alone, at the steepest edges they
