@@ -25,6 +25,7 @@ kobringspine ring oscillator testbench
 .param tedge  = 20p
 .param vlow   = 0.02
 .param vtop   = {vdd-0.02}
+.param vpace  = 0.02
 
 .param vsel = 0
 .param s0 = 0  s1 = 0  s2 = 0
@@ -48,7 +49,7 @@ kobringspine ring oscillator testbench
 Vring  vring 0 {vdd}
 Vload  vload 0 {vdd}
 
-Vctrl  vctrl 0 pwl(0 {vstart} {t1} {vstart} {t1+tedge} {vlow} {t2} {vlow} {t3} {vtop}
+Vctrl  vctrl 0 pwl(0 {vstart} {t1} {vstart} {t1+tedge} {vpace} {t2} {vpace} {t3} {vtop}
 +                  {t3+tedge} {vlow} {t4} {vlow} {t5} {vtop}
 +                  {t5+tedge} {vlow} {t6} {vlow} {t7} {vtop})
 
@@ -134,23 +135,26 @@ Xdiv   vload 0 divclk q qb kbs_div2
 * Every run uses 2 ps, the step of the loop's settling run, because trap
 * shortens the ring's period with the square of the step.
 *
-* Run 0 is the first start-up case alone. Its frequency scales the ramp times
-* of the other runs to about eight cycles of band 0 at every corner. A
-* start-up case that is not oscillating fully by 1.2 ns is run again for the
-* whole 2 ns before it is counted as a failure.
+* Run 0 is the first start-up case (band 0 at 0.18 V) followed by 2.8 ns of
+* band 7 at 0.18 V. Every band's ramp lasts 6.9 periods at 0.18 V, with the
+* period interpolated linearly in the band code between these two measured
+* ends. That gives about eight cycles on every ramp at every corner, however
+* wide the band spread is. A start-up case that is not oscillating fully by
+* 1.2 ns is run again for the whole 2 ns before it is counted as a failure.
 *
 * The ring's frequency follows the rising ramp about 17 ps late at tt, which
 * reads 1% low in the steep part of the curve against fixed control voltages,
 * so each cycle is placed at the control voltage 17 ps (scaled by the corner
 * speed) before its middle.
 
-compose fnominal   values 5.45e9 4.52e9 3.86e9 3.37e9 2.98e9 2.67e9 2.42e9 2.22e9
 compose startband  values 0 0 7 7
 compose startsel   values 0 1 0 1
 compose firstband  values 0 0 3 6
 compose bandcount  values 0 3 3 2
 let fstart0  = 4.69e9
-let ncycles  = 8
+let pcycles  = 6.9
+let tpacev   = 2.8e-9
+let tsettle  = 0.4e-9
 let tstartv  = 1.2e-9
 let tlongv   = 2e-9
 let tholdv   = 0.2e-9
@@ -161,6 +165,8 @@ let fresult  = vector(72)
 let presult  = vector(72)
 let grid     = vector(9)
 let tramps   = vector(3)
+let tperiod  = vector(8)
+let tperiod  = tperiod + 1/fstart0
 let failures = 0
 let aborted  = 0
 
@@ -181,10 +187,19 @@ foreach run 0 1 2 3
   alterparam s1 = $&sb1
   alterparam s2 = $&sb2
   alterparam tstart = $&tstartv
-  alterparam thold = $&tholdv
+  if r = 0
+    alterparam thold = $&tpacev
+    alterparam vpace = 0.18
+  else
+    alterparam thold = $&tholdv
+    alterparam vpace = 0.02
+  end
 
   * band bits and ramp time of each sweep slot
   let tend = tstartv
+  if r = 0
+    let tend = tstartv + tpacev
+  end
   let p = 0
   while p lt 3
     let band = firstband[$&r] + p
@@ -194,7 +209,7 @@ foreach run 0 1 2 3
     let bit0 = band - 2*floor(band/2)
     let bit1 = floor(band/2) - 2*floor(band/4)
     let bit2 = floor(band/4)
-    let tr = ncycles/(fnominal[$&band]*speed)
+    let tr = pcycles*tperiod[$&band]
     let const.tramps[$&p] = tr
     if p lt nbands
       let tend = tend + tholdv + tr
@@ -268,6 +283,31 @@ foreach run 0 1 2 3
       meas tran tfirst when v(ph0)=$&vth rise=1 td=0.6e-9 > /dev/null
       meas tran tlastedge when v(ph0)=$&vth rise=$&nedges td=0.6e-9 > /dev/null
       let const.speed = (nedges - 1)/(tlastedge - tfirst)/fstart0
+    end
+
+    * band 7 over the pacing hold, at least two edges when it runs above 0.85 GHz
+    let tp0 = tstartv + tsettle
+    let tp1 = tstartv + tpacev
+    let edges = rising and (tbefore gt tp0) and (tbefore lt tp1)
+    let nedges = floor(mean(edges)*length(edges) + 0.5)
+    let tslow = 0
+    if nedges ge 2
+      meas tran tfirst when v(ph0)=$&vth rise=1 td=$&tp0 > /dev/null
+      meas tran tlastedge when v(ph0)=$&vth rise=$&nedges td=$&tp0 > /dev/null
+      if tfirst > tp0 and tlastedge < tp1 and tlastedge > tfirst
+        let tslow = (tlastedge - tfirst)/(nedges - 1)
+      end
+    end
+    let tfast = 1/(speed*fstart0)
+    if tslow = 0
+      echo "ERROR: band 7 has only $&nedges ph0 edges on its pacing hold"
+      let const.aborted = 1
+      let tslow = 3*tfast
+    end
+    let k = 0
+    while k lt 8
+      let const.tperiod[$&k] = tfast + (tslow - tfast)*k/7
+      let k = k + 1
     end
   end
 
