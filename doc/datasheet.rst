@@ -395,9 +395,9 @@ low, and ff at 0.735 V and -20 C with passives 20% high.
 Row                    Limit        ss, -20 C  ff, 105 C  ss, fast   ff, slow
                                                           passives   passives
 =====================  ===========  =========  =========  =========  =========
-range_low (GHz)        <= 3.5       1.230      2.449      1.494      2.470
-range_high (GHz)       >= 4.5       5.557      6.438      4.921      8.095
-band_overlap (%)       >= 20        80.3       119.3      116.8      47.3
+range_low (GHz)        <= 3.5       1.004      2.228      1.315      2.104
+range_high (GHz)       >= 4.5       7.015      8.147      6.300      10.053
+band_overlap (%)       >= 20        104.4      98.6       108.4      46.2
 ring_startup           0            0          0          0          0
 divider_margin (%)     >= 15        >= 150     >= 150     >= 150     >= 150
 divider_counts         0            0          0          0          0
@@ -408,9 +408,9 @@ ota_gain (dB)          >= 35        68.67      58.82      57.26      70.09
 preset_hold (mV)       <= 1         0.094      0.124      0.229      0.035
 detector_offset (ps)   <= 5         1.64       2.59       2.46       2.55
 bias_startup           1            1          1          1          1
-tap_slope (mV/ps)      >= 20        160.7      232.5      143.5      304.7
-tap_duty_low (%)       >= 47        49.23      48.71      49.05      48.63
-tap_duty_high (%)      <= 53        49.40      48.74      49.13      48.67
+tap_slope (mV/ps)      >= 20        161.2      232.1      143.5      304.7
+tap_duty_low (%)       >= 47        49.20      48.82      49.12      48.74
+tap_duty_high (%)      <= 53        49.34      48.85      49.21      48.77
 =====================  ===========  =========  =========  =========  =========
 
 The first whole run met every row except where a bench could not run. The
@@ -420,9 +420,12 @@ bench passed the 30-minute limit at ff, 105 C. Both benches were mended
 crossings, and the pump and OTA figures above come from those runs. The
 other rows are from the whole run. After the lane taps and phase buffers
 changed, the ring, spine and chain benches were run again at the four
-crossings (``make crossings`` with ``BLOCKS="ring spine chain"``), and the
-ring and tap rows above come from that run. Every row was met. The spine
-bench has no row and ran at every crossing.
+crossings (``make crossings`` with ``BLOCKS="ring spine chain"``). After
+the ring stage was made faster for the regulated supply (design notes,
+section 4.8), the ring and chain benches were run once more at the four
+crossings (``signoff sim studies/crossings.toml``, one run a bench and
+crossing), and the ring and tap rows above come from those runs. Every row
+was met. The spine bench has no row and ran at every crossing.
 
 6.8 Supply pushing
 ------------------

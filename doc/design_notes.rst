@@ -447,6 +447,48 @@ bench prints that drift (``push_drift_mhz``) and measures each supply step
 against the plateaus beside it, which keeps its error on the pushing
 figure under about 0.3%.
 
+4.8 Band 0 for the regulated ring supply
+----------------------------------------
+
+The ring will run about 100 mV below vdd behind the regulator's pass
+device, and at ss band 0 of the first ring reached only 4.42 GHz at vhigh
+on vdd and 3.74 GHz 100 mV below it, against the 4.725 GHz that the
+regulator's bench holds. The two ends that bound the design are band 0 at
+vhigh at ss on the lowered supply and band 7 at 0.18 V at ff on vdd
+(range_low, 3.097 GHz of 3.5), so their ratio had to rise from 1.21 to
+about 1.35, while the gain per band, which sets the trim codes, the static
+phase offset and the resistor noise, stayed near its value. The attempts
+below were made on the ring bench and the development deck
+``benches/dev/band0_drop.sp`` (schematic), then on the model and loop
+benches at the three corners.
+
+* A 60-fin latch pmos, an 80-fin footer and 14/28/56 fF band capacitors
+  gave 5.02 GHz at the 100 mV drop, but the ring bench at ss stopped with
+  "band 4 has no cycle near 0.1 V". Its ramps were paced from a fixed table
+  of nominal band frequencies scaled by band 0's start-up frequency, so a
+  wider band spread left too few cycles in the slow bands. The bench now
+  measures band 0 and band 7 at 0.18 V in its first run and paces every
+  band's ramp at 6.9 periods interpolated between them. On the first ring
+  it read the same rows within 0.8%.
+* With a 160-fin input pmos and a 100-fin footer, the curve's knee moved
+  below vhigh, so the vref-to-vhigh table underread the local gain and the
+  model bench at ss gave 15.95 MHz of bandwidth against 12 MHz. A 28-fin
+  input nmos with a 60-fin footer met ss, but at ff N = 14 locked in band 7
+  at 0.309 V on the foot of its curve and peaking reached 1.90 dB.
+* A 155-fin input pmos with those sizes met every row but lock_typical at
+  tt (11.28 ps against 10 ps). Its gain per band had doubled (4.8 to
+  12.1 GHz/V at tt), which halved the trim codes to 12 to 15, and the
+  static phase offset, a fixed charge error over the pump current, doubled
+  with them (-10.4 ps). It was not kept.
+* A 40-fin latch pmos lowers the fixed load, and 16/32/64 fF band
+  capacitors keep band 7 at ff at or below 3.5 GHz above vref. With a
+  160-fin input pmos and a 50-fin footer, band 0 at ss reaches 4.869 GHz at
+  vhigh 100 mV below vdd (5.079 GHz at 75 mV), 4.5 GHz lies near 0.358 V on
+  the rising part of the curve, and every row is met at every corner with
+  trim codes of 16 to 22. The gain per band averaged over the usable range
+  is 2.55 to 8.86 GHz/V at tt (2.2 to 5.2 before), so the jitter estimate
+  rose from 2.09 to 2.76 ps. This is the design.
+
 5. Mismatch bench
 =================
 
