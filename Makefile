@@ -12,7 +12,7 @@ RUNPATH := PATH=$(CURDIR)/$(VENV)/bin:$$PATH
 # the kit's stock OpenROAD flow, for the flow bench
 export FLOW_HOME ?= /opt/orfs/flow
 
-.PHONY: setup loop test unit signoff pending slice lock-full wire2 sensitivity pushing finscaled plots clean crossings logic pll-cases flow
+.PHONY: setup loop test unit signoff pending slice lock-full wire2 sensitivity pushing finscaled plots clean crossings logic pll-cases flow ldo-ramp ldo-spread
 
 # ----------------------------------------------------------------------------
 # Set-up
@@ -183,6 +183,14 @@ crossings: setup
 	grep -E 'FAILED|^crossings:' build/crossings.txt; \
 	echo "figures in build/crossings.txt"; \
 	exit $$failed
+
+# regulator power-up with the fast charge, ring stand-in as load
+ldo-ramp: setup
+	$(RUNPATH) signoff sim $(CONFIG) ldoramp --corner $(TT) --out build/ldo-ramp
+
+# drop per code under one 20 mV offset per transistor, 30 seeds
+ldo-spread: setup
+	$(RUNPATH) signoff sim $(CONFIG) ldospread --corner $(TT) --out build/ldo-spread
 
 # datasheet plots from the last sign-off run
 plots: setup
