@@ -845,3 +845,71 @@ where no row reads it. The corner fits that both benches need moved into
 other. The model bench then took 87 CPU s at tt with every figure as
 before, and the jitter bench gave the same 2.0881 ps (483 CPU s, both runs
 at tt on the ring stage of commit 6e4fe37, schematic).
+
+9. Regulated ring supply
+========================
+
+Each figure below is from the regulator's bench (``ldo``, schematic) with
+the ring in band 0 as its load, at tt unless stated.
+
+9.1 Bias line carrying the supply ripple
+----------------------------------------
+
+kbs_bias's vbn carries about 0.12 of a 1 MHz supply ripple, and every sink
+biased from it put that ripple on the pass gate, so the first design
+rejected only 12 dB at 1 MHz. The regulator low-passes its own copy of the
+bias line. A 1 MOhm and 5 pF filter gave 21 dB, but its resistor's noise
+above the corner, sqrt(4kT/R) over wC, was a large share of the output
+noise, so the filter is now 10 MOhm and 10 pF, shorted by the fast-charge
+switch at start-up.
+
+9.2 Pass gate that did not follow the supply
+--------------------------------------------
+
+The first error amplifier was a common-gate pmos with vring on its source,
+driving the pass gate against a resistor to vdd. Its input device had only
+the pass device's Vsg less the drop, about 0.19 V, across it, and the ratio
+of that resistor to the device's output resistance let the pass gate miss
+the supply's ripple by about -22 dB. Rejection was 23.3 dB at 1 MHz and
+21.4 dB at 10 MHz against 30 dB, whatever the pass device's fins (1000 to
+4000) or the resistor (2.5 to 8 kOhm). The amplifier is now a differential
+nmos pair whose drains are loaded alike to vdd, so the supply's ripple is
+common mode to it and the pass gate follows vdd. One resistor-loaded stage
+gave 36.7 dB but only half its gain from one output and 5.5 nV per root
+hertz. A mirror load with a resistor between the drains left the pair in
+triode at 105 C (31 dB). Two stages, a resistor-loaded pair and a mirror
+at the pass device's current density with a resistor between its drains,
+met the rejection rows at every corner.
+
+9.3 Output noise
+----------------
+
+The output noise at 1 MHz is the worst of the 1 to 30 MHz band. With the
+pair at about 140 uA a side the two input devices give 1.5 nV per root
+hertz each, the first stage's resistors 0.95 nV each and the second stage
+1.9 nV, 3.21 nV at tt against 3 nV, and 4.59 nV at ss. An input pair of
+800 fins gave NaN in the ff model, so it is 400 fins at 84 nm. Going under
+3 nV needs about twice the pair's current, which the 0.3 mW budget at tt
+does not allow. The row stays open after four recorded designs (the
+common-gate amplifier at 7.3 nV, the two single-stage amplifiers at 5.5 and
+4.8 nV, and the two-stage amplifier).
+
+9.4 Slew-limited start-up at ss
+-------------------------------
+
+Without help the two-stage amplifier slewed the pass gate, and vring at ss
+took longer than its window to settle against 12 mA of charging current.
+A kick that pulls the pass gate down fixed it, but left on it overshot
+vring by 28 mV after a load step, so it is now active only during the
+fast-charge pulse.
+
+9.5 Operating points that were not found
+----------------------------------------
+
+The per-code operating points failed at random, and an 800-fin pair gave
+NaN at ff. Each code now has its own deck, with a 10 GOhm shunt on every
+node, a nodeset and source stepping, and the bench runs the codes from the
+top down, each starting from the code above. The quiescent power read about
+30 uA high because the current of the vlp load resistor read after an .ac
+is not its operating-point current. It is now taken as v(vlp) over the
+resistor.

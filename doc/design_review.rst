@@ -399,15 +399,16 @@ locked limits as out of reach, and the row is printed as unmet with its
 best figure timed at the interpolator input (14.86 ps at tt with the
 full-swing taps).
 
-5. Findings on the plan of the regulated ring supply
-=====================================================
+5. Findings on the plans of the regulated ring supply and the trim
+==================================================================
 
 The plan of a regulated ring supply, which the specification names as
-later work, was reviewed against the measured pushing, headroom and jitter
-figures before any of it was built. Its four findings are listed below.
-Nothing of the regulator is built, so none of them has a cover yet; each
-stands for the regulator work, whose plan (architecture, section 9) was
-corrected for it.
+later work, was reviewed twice against the measured pushing, headroom and
+jitter figures before any of it was built, and the second review also read
+the plan of the phase and duty trim. Their findings are listed below. The
+regulator (kbs_ldo) is now built on its own bench with the ring as its
+load. The IP does not yet run on vring and the trim is not built, so the
+findings that belong to those steps have no cover yet.
 
 .. list-table::
    :header-rows: 1
@@ -416,7 +417,7 @@ corrected for it.
    * - Finding
      - Failing case
      - Severity
-     - Fix in the plan
+     - Fix
      - Cover
    * - RP1
      - A fixed 60 mV drop below vdd is smaller than the spread of the
@@ -424,20 +425,25 @@ corrected for it.
        amplifier's pair), so a +1 sigma part at ss cannot reach 4.5 GHz
        and a -2 sigma part at ff has no drop at all.
      - high
-     - The drop is a code set in calibration (the smallest drop at which
-       band 0 still reaches its target count with margin), and the
-       regulator joins the fixed-seed mismatch run with rows for the
-       drop's spread and band 0's top at ss.
-     - None: the regulator is not built.
+     - The drop is a 3-bit code set in calibration, about 25 mV a step
+       over 60 to 250 mV, and a dropout detector (output sat) says at
+       which codes the pass device is saturated.
+     - Bench ``ldo`` prints the drop and sat at every code and corner
+       (datasheet, section 6.11); ``make ldo-spread`` gives the drop's
+       spread over 30 seeds at tt. The mismatch run of the whole IP with
+       kbs_ldo comes with the IP on vring.
    * - RP2
      - At ss with a 50 mV drop, 4.5 GHz falls on band 0's flat top, where
        the vref-to-vhigh counts read 5.95 GHz/V against a local gain of
        2.6 GHz/V, and the trim gives about 4.7 MHz of bandwidth.
      - high
-     - Band 0 made faster at ss with the drop; the trim taken from counts
-       that bracket the predicted lock voltage; a logic bench case with a
-       saturating band.
-     - None: the regulator is not built.
+     - Band 0 is made faster with a lighter latch and larger band
+       capacitors (design notes, section 4.8), so at ss 100 mV below vdd
+       it reaches 4.87 GHz at vhigh and 4.5 GHz lies near 0.36 V on the
+       rising part of its curve.
+     - Bench ``ldo``, row ldo_band0 at every corner (pending at ss, where
+       the detector's code needs 118 mV and band 0 reaches 4.69 GHz);
+       ring, model and loop benches at every corner on vdd.
    * - RP3
      - With the reference filtered near 1 MHz the confirm counts while the
        reference still settles, about 2% high, and fails two tries in
@@ -446,16 +452,58 @@ corrected for it.
      - The logic waits at least 7 time constants after a vsel change, or
        the capacitance sits on the vref and vhigh taps ahead of the
        switch; the behavioural PLL carries the reference's time constant.
-     - None: the regulator is not built.
+     - None yet: the filter takes its reference from vlp in the next
+       step.
    * - RP4
      - With a reference corner near 100 kHz, band 0 is counted while vring
        still settles, reads 36 counts high at ss and raises the trim from
        28 to 33.
      - medium
-     - ready waits until vring has settled (a comparator, or at least 10
-       time constants), or band 0 is counted again at the end of the
-       table; the behavioural PLL models the settling.
-     - None: the regulator is not built.
+     - A switch shorts the low-pass resistors for about 2.5 us after en,
+       so vlp and vring settle fast, and ready is to wait for that charge
+       and for vring.
+     - Bench ``ldo``, row ldo_startup (vring within 1% with vlp preset);
+       ``make ldo-ramp`` for the whole power-up. The logic's wait comes
+       with the IP on vring.
+   * - RP5
+     - vring follows vlp, so a reference low-pass near 100 kHz passes
+       0.0995 of a 1 MHz ripple, 20 dB against the 30 dB row, and leaves
+       2.2 to 3.5 ps of ripple jitter per mV.
+     - high
+     - The reference is low-passed by 10 MOhm and 20 pF, a corner near
+       0.8 kHz, shorted at start-up by the fast-charge switch.
+     - Bench ``ldo``, rows ldo_rejection_1mhz, ldo_rejection_10mhz and
+       ldo_rejection_100mhz at every corner. The ripple jitter rows come
+       with the IP on vring.
+   * - RP6
+     - Choosing the largest drop that band 0 allows puts every ff part on
+       the top code, where the spine's first repeaters on vdd see a low
+       input and the tap duty moves by 1.2 to 3.6 points.
+     - high
+     - The logic is to choose the smallest code at which sat is high, and
+       band 0's reach is a check of that code.
+     - Bench ``ldo`` chooses that code at every corner and reads sat with
+       the ring running. The logic's search and the tap rows on vring come
+       with the IP on vring.
+   * - RT1
+     - Codes from one pass at the corner's nominal trim step miss the
+       2 ps after-trim row, because one 20 mV offset moves a trim's step
+       by about 6%.
+     - high
+     - A second pass corrects from the measured residual, and the
+       residual budget is stated.
+     - None yet: the trim is not built.
+   * - RT2
+     - vring settling with the low-pass takes 8 to 80 us with the ring as
+       its load, hundreds of CPU minutes a corner, and the added runs were
+       not priced.
+     - high
+     - Start-up in CI is a short run from en with vlp preset, and the
+       whole power-up is a make target outside CI. The jitter estimate
+       moved into its own bench, so the faults aimed at the model bench
+       no longer rerun it.
+     - Bench ``ldo``, row ldo_startup; ``make ldo-ramp``; the CPU time
+       that ``.ci/run`` prints.
 
-The fifth finding of that review, RB6, holds for the design as built and
-is listed in section 4 with its fix and cover.
+The fifth finding of the first review, RB6, holds for the design as built
+and is listed in section 4 with its fix and cover.
