@@ -113,32 +113,38 @@ that made each figure and its source. Model rows give the range over N = 14,
 --------------------------
 
 The ring bench sweeps every band over the control grid from 0.10 V to
-vdd - 0.10 V. Range and overlap are taken over the usable range.
+vdd - 0.10 V. Range and overlap are taken over the usable range, and the
+gain per band is each band's slope averaged over it. The figures below are
+from the clean-clone CI run of commit 4feae5a (schematic). The ring power is
+that of the ring and its phase and divider buffers at the grid point nearest
+4.0 GHz (4.01, 4.01 and 3.99 GHz).
 
-=================  ============  ========  ========  ========  ======================
-Row                Limit         tt        ss        ff        Run, source
-=================  ============  ========  ========  ========  ======================
-range_low          <= 3.5 GHz    1.911     1.151     3.097     ring bench, schematic
-range_high         >= 4.5 GHz    6.481     4.919     8.101     ring bench, schematic
-band_overlap       >= 20 %       77.6      50.6      107.4     ring bench, schematic
-Gain per band      (1.5 to 3)    2.2-5.2   1.6-4.7   2.6-5.0   ring bench, schematic
-Ring power         (3.5 mW)      3.58      2.26      5.82      ring bench, schematic
-divider_margin     >= 15 %       >= 150    >= 150    >= 150    divider bench, schematic
-=================  ============  ========  ========  ========  ======================
-
-Every figure of this table is from the clean-clone CI run of commit f26ae57.
+=================  ============  ==========  ==========  ==========  ======================
+Row                Limit         tt          ss          ff          Run, source
+=================  ============  ==========  ==========  ==========  ======================
+range_low          <= 3.5 GHz    1.644       0.982       2.758       ring bench, schematic
+range_high         >= 4.5 GHz    8.174       6.298       10.060      ring bench, schematic
+band_overlap       >= 20 %       80.4        49.5        105.1       ring bench, schematic
+Gain per band      (GHz/V)       2.55-8.86   1.83-7.91   3.28-8.42   ring bench, schematic
+Ring power         (3.5 mW)      3.46        2.15        5.56        ring bench, schematic
+divider_margin     >= 15 %       >= 150      >= 150      >= 150      divider bench, schematic
+=================  ============  ==========  ==========  ==========  ======================
 
 The tuning curves at tt are plotted in ``doc/tuning_tt.png`` (ring bench,
 schematic), which ``doc/make_plots.py`` generates from the run of
-``make test``, and dashed from that of ``make wire2`` with every wire load
-doubled. The shaded span is the usable control range.
+``make test``. The dashed curves come from a run of the ring bench alone at
+tt with every wire load doubled (``signoff sim --at wire_scale=2``) on the
+present ring stage. The shaded span is the usable control range.
 
 .. image:: tuning_tt.png
 
-The gain per band exceeds the plan's 1.5 to 3 GHz/V, because the ring's
-frequency moves by 0.65 to 1.72 times over the corners and eight bands must
-cover that spread. The divider's sweep stops at 2.5 times the ring's top
-frequency, so its margin is a lower bound.
+The gain per band is well above the plan's 1.5 to 3 GHz/V. Eight bands
+must cover the ring's spread over the corners, and the ring stage was made
+faster so that band 0 at ss reaches 4.87 GHz at vhigh with the ring supply
+100 mV below vdd, as the regulator will require (design notes, section
+4.8). That change raised the gain per band at tt from 2.2 to 5.2 GHz/V on
+the earlier ring stage to 2.55 to 8.86 GHz/V. The divider's sweep stops at
+2.5 times the ring's top frequency, so its margin is a lower bound.
 
 6.2 Loop dynamics (model)
 -------------------------
@@ -147,32 +153,34 @@ The model bench runs the ring, OTA and pump benches at the corner, fits each
 band with a tanh, takes epsilon from the OTA gain and the pump's output
 resistance, and takes band and trim from the RTL of the logic, run around a
 behavioural PLL with the corner's fitted parameters (section 8). Its figures
-are given below over N = 14, 16 and 18.
+over N = 14, 16 and 18 are given below, from the bench ``model`` in the
+clean-clone CI run of commit 4feae5a (model, fitted to the schematic's block
+benches).
 
 ==================  ==============  ===============  ===============  ===============
 Row                 Limit           tt               ss               ff
 ==================  ==============  ===============  ===============  ===============
-bandwidth           5 to 12 MHz     9.78 to 10.61    9.52 to 10.30    9.74 to 10.52
-peaking             <= 1.5 dB       0.82 to 0.88     0.64 to 0.68     1.19 to 1.27
-floquet_trimmed     <= 0.98         0.9664-0.9671    0.9780-0.9782    0.9354-0.9398
-floquet_range       < 0.9999        0.9704-0.9705    0.9797           0.9523-0.9528
-lock_time           <= 3 us         1.274            1.146            1.274
-Trim code           (1 to 63)       25 to 27         24 to 28         29 to 30
-Sampled bandwidth   (MHz)           10.00 to 10.88   9.67 to 10.47    10.04 to 10.89
-Sampled peaking     (dB)            0.79 to 0.85     0.62 to 0.66     1.12 to 1.21
+bandwidth           5 to 12 MHz     7.53 to 10.86    8.36 to 10.42    10.40 to 11.13
+peaking             <= 1.5 dB       0.81 to 1.08     0.63 to 0.75     1.13 to 1.20
+floquet_trimmed     <= 0.98         0.9631-0.9672    0.9775-0.9782    0.9392-0.9419
+floquet_range       < 0.9999        0.9697-0.9706    0.9795-0.9797    0.9527-0.9531
+lock_time           <= 3 us         1.274            1.146            1.146
+Trim code           (1 to 63)       16 to 19         16 to 20         21 to 22
+Sampled bandwidth   (MHz)           7.65 to 11.14    8.48 to 10.60    10.75 to 11.55
+Sampled peaking     (dB)            0.78 to 1.05     0.62 to 0.73     1.07 to 1.14
 epsilon             (< 1e4 rad/s)   8.5              30.7             8.4
 ==================  ==============  ===============  ===============  ===============
 
-Every figure of this table is from the bench ``model`` in the CI run of
-commit f26ae57 (model, fitted to the schematic's block benches). lock_time is the time from
-the write of N = 18 to lock in the RTL (Verilator) around the behavioural PLL
-with the corner's fits. The model's own rule for the codes can differ from
-the logic by one trim code, where the logic's counts of the behavioural PLL
-fall on the other side of a rounding step. The rows
-bandwidth and peaking are the continuous-time figures of the
+lock_time is the time from the write of N = 18 to lock in the RTL
+(Verilator) around the behavioural PLL with the corner's fits. The model's
+own rule for the codes can differ from the logic by one trim code, where the
+logic's counts of the behavioural PLL fall on the other side of a rounding
+step. The rows bandwidth and peaking are the continuous-time figures of the
 closed loop. The sampled figures beside them come from the loop linearised
-over one reference period, whose poles are the Floquet multipliers; that
-bandwidth lies 2 to 5% above the continuous one.
+over one reference period, whose poles are the Floquet multipliers, and
+that bandwidth lies 1 to 4% above the continuous one. The lowest bandwidth,
+7.53 MHz, is that of N = 18 at tt, where the logic chose band 1 and trim 16
+and the loop locks at 0.302 V.
 
 6.3 Loop on transistors
 -----------------------
@@ -186,31 +194,37 @@ refined by one such open run at the preset that the tanh fit predicts. The
 reference is then placed 50 ps ahead of the next divider edge, the PFD and
 pump are enabled, and the loop runs 10 reference cycles to settle and 16
 measured cycles. The model runs the same step from the frequency error and
-the first edge's error measured at the close.
+the first edge's error measured at the close. The figures below are from the
+schematic (the bench ``loop`` in the clean-clone CI run of commit 4feae5a,
+2 ps maximum step at every corner). The static offset is the mean phase
+error over the 16 measured cycles, and the model's is taken in the same way
+from its own run. CPU time was taken on a machine that was also running
+other simulations.
 
 =======================  ============  =======  =======  =======
 Figure                   Limit         tt       ss       ff
 =======================  ============  =======  =======  =======
-Band, trim (logic)       (code)        2, 26    0, 24    5, 29
-Free-running error       (< 0.1 %)     -0.0000  0.0156   0.0136
-phase_error_ps           <= 10 ps      1.74     4.88     4.57
+Band, trim (logic)       (code)        2, 18    1, 20    5, 22
+Free-running error       (< 0.1 %)     -0.0052  -0.0052  0.0332
+phase_error_ps           <= 10 ps      1.42     1.76     5.63
 count_error              0             0        0        0
 correction_sign          1             1        1        1
-step_mismatch_pct        <= 20 %       3.66     2.91     4.97
-spur_dbc                 <= -30 dBc    -62.8    -65.4    -53.6
-Static offset            (ps)          -1.32    -4.41    -3.93
-power_mw                 <= 18 mW      6.68
-CPU time                 (s)           1385     933      988
+step_mismatch_pct        <= 20 %       4.51     3.16     6.73
+spur_dbc                 <= -30 dBc    -64.9    -74.5    -50.9
+Static offset            (ps)          -0.17    0.12     -4.69
+Static offset, model     (ps)          -2.43    -1.46    -8.05
+power_mw                 <= 18 mW      6.50
+CPU time                 (s)           1177     773      838
 =======================  ============  =======  =======  =======
 
-Every figure of this table is from the schematic (the bench ``loop`` in the
-clean-clone CI run of commit f26ae57, on an otherwise idle machine). The bench takes band and trim for
-N = 16 from the logic's run at the corner (the RTL in Verilator around the
-behavioural PLL with the corner's fits, as in section 6.2), prints them
-with ``codes_from_logic = 1``, and prints a note where the model's own rule
-would differ. Power
-comes from five reference cycles of the whole IP with spine and lane taps
-(lane loads on their own supply), started in lock beside the settling run.
+The bench takes band and trim for N = 16 from the logic's run at the corner
+(the RTL in Verilator around the behavioural PLL with the corner's fits, as
+in section 6.2), prints them with ``codes_from_logic = 1``, and prints a
+note where the model's own rule would differ. The spur row is judged at ss,
+and the bench prints it at every corner. Power comes from five reference
+cycles of the whole IP with spine and lane taps (lane loads on their own
+supply), started in lock beside the settling run, and the CPU time at tt
+includes that run.
 
 The settling run at tt is plotted in ``doc/lock_tt.png`` (loop bench,
 schematic, and the model from the state at the close), which
@@ -220,8 +234,10 @@ schematic, and the model from the state at the close), which
 transistors, the spine, the lane taps and the lane loads included, outside
 CI, with the band and trim that the logic gives at each corner. Its results
 are given below (``signoff sim`` of the bench ``lockfull`` on a clean clone
-of commit b7ea203, the present spine and full-swing lane taps, schematic;
-CPU time of the run that did the three corners one after another).
+of commit b7ea203, schematic, with CPU time of the run that did the three
+corners one after another). That run was made on the earlier ring stage
+(the 120-fin latch pmos and 12/24/48 fF band capacitors), whose codes are
+those of the first row, and it was not run again on the present one.
 
 =======================  ============  =======  =======  =======
 Figure                   Limit         tt       ss       ff
@@ -240,17 +256,24 @@ CPU time                 (s)           976      878      1621
 =======================  ============  =======  =======  =======
 
 Runs of the tt and ss corners alone, each on its own clean clone beside
-the first, gave the same figures. The whole IP locks at every corner, with
-phase errors within 1.5 ps of the settling run's (1.74, 4.88 and 4.57 ps):
-the settling run loads each phase buffer with its first spine stages only,
-and the difference at ff (1.41 ps) was not traced further. At ff the whole IP runs at a 1 ps maximum step, since at
-2 ps the kit model's NaN inside fast edges stopped its first run (design
-notes, section 3.14).
+the first, gave the same figures. On that ring stage the whole IP locked at
+every corner, with phase errors within 1.5 ps of those of the settling run
+on the same ring stage (1.74, 4.88 and 4.57 ps in the clean-clone CI run of
+commit f26ae57). The settling run loads each phase buffer with its first
+spine stages only, and the difference at ff (1.41 ps) was not traced
+further. At ff the whole IP ran at a 1 ps maximum step, since at 2 ps the
+kit model's NaN inside fast edges stopped its first run (design notes,
+section 3.14).
 
 .. image:: lock_tt.png
 
 6.4 Block rows of the project
 -----------------------------
+
+The project's own block rows are given below. Every figure is from the
+schematic, in the clean-clone CI run of commit 4feae5a, and each is the same
+as in the earlier runs, since the ring stage is in none of these benches but
+the ring bench's start-up row.
 
 =======================  ==============  ======  ======  =========  ==============
 Row                      Limit           tt      ss      ff         Run
@@ -270,9 +293,6 @@ ota_gain_range_high      >= 35 dB        60.1    51.8    64.5       ota bench
 preset_hold              <= 1 mV         0.086   0.149   0.057      hold bench
 =======================  ==============  ======  ======  =========  ==============
 
-Every figure of this table is from the schematic, in the clean-clone CI run
-of commit f26ae57.
-
 The detector bench drives detector, pump (code 26) and filter with a
 reference and an fb whose spacing moves by 4 ps a cycle from -14 to +34 ps,
 and fits the charge per cycle against the error. Its gain was 26.4, 21.3 and
@@ -286,49 +306,70 @@ Each lane tap is two inverters that drive one interpolator input rail to
 rail. The chain bench runs the ring at its 4.0 GHz control voltage with the
 phase buffers, the whole spine, the taps and the lane loads, no offsets,
 and measures every phase at lanes 0 and 3. Its figures are given below
-(bench ``chain`` in the clean-clone CI run of commit f26ae57, schematic, a
+(bench ``chain`` in the clean-clone CI run of commit 4feae5a, schematic, a
 2 ps step at tt and ss and 1 ps at ff). The slope is taken through 40 to
 60% of the supply. The tap's edge is shorter than the time step, so the
-slope is a lower bound (295 mV/ps at tt with a 0.5 ps step).
+slope is a lower bound (295 mV/ps at tt with a 0.5 ps step, a run made on
+the earlier ring stage and not repeated on the present one).
 
 ==============================  ============  ========  ========  ========
 Figure                          Limit         tt        ss        ff
 ==============================  ============  ========  ========  ========
-tap_slope (mV/ps)               >= 20         172.0     143.5     304.9
-tap_duty_low (%)                >= 47         48.83     49.06     48.54
-tap_duty_high (%)               <= 53         48.90     49.13     48.59
+tap_slope (mV/ps)               >= 20         172.0     143.9     304.5
+tap_duty_low (%)                >= 47         48.93     49.12     48.61
+tap_duty_high (%)               <= 53         49.00     49.21     48.66
 Low and high level (V)                        -0.03,    -0.03,    -0.05,
-                                              0.73      0.70      0.80
-Mean level - vdd/2 (mV)                       -8.2      -6.2      -10.6
-Ring node duty (%)                            53.8      53.8      54.1
-Phase buffer duty (%)                         48.1      48.3      47.9
-Ring to far tap delay (ps)                    44.6      56.8      36.3
+                                              0.73      0.71      0.80
+Mean level - vdd/2 (mV)                       -7.4      -5.7      -10.2
+Ring node duty (%)                            53.6      53.3      53.9
+Phase buffer duty (%)                         48.2      48.4      48.0
+Ring to far tap delay (ps)                    44.7      57.8      36.5
 Spine and taps (mW)                           2.67      2.33      3.16
 ==============================  ============  ========  ========  ========
 
-The ring's rising edge is its slow one, so its nodes sit high for about 54%
+The ring's rising edge is its slow one, so its nodes sit high for 53 to 54%
 of a cycle. The phase buffer has 7 p and 5 n fins, the input load of the
 first 6 and 6, which raises its threshold on that edge. The spine and taps
-then move the duty cycle by less than half a point.
+then raise the duty cycle by 0.6 to 0.8 points.
 
 The mismatch bench puts one 20 mV sigma threshold offset on every
 transistor instance of the ring, the spine and the lane loads (30 fixed
 seeds at tt), sets vctrl so that the ring runs at 4.0 GHz in each seed, and
 measures every adjacent spacing at the interpolator inputs of lanes 0 and 3
-on rising and falling edges. The row misses by almost four times. The
-shares below are sigma per pair where each arises (mismatch bench in the
-clean-clone CI run of commit f26ae57, schematic, tt, 30 seeds).
+on rising and falling edges. The row misses by almost four times. Its
+figures are given below (mismatch bench in the clean-clone CI run of commit
+4feae5a, schematic, tt, 30 seeds). The shares are sigma per pair where each
+arises.
 
 =============================  ===========
 Figure                         tt
 =============================  ===========
-phase_spacing (<= 4 ps)        14.862
-Worst of a seed (ps)           6.36-14.86
-Sigma per pair (ps)            4.71
-Ring core (ps)                 4.04
-Phase buffers (ps)             1.64
-Spine and taps (ps)            1.56
+phase_spacing (<= 4 ps)        15.134
+Worst of a seed (ps)           6.07-15.13
+Sigma per pair (ps)            4.70
+Ring core (ps)                 4.01
+Phase buffers (ps)             1.60
+Spine and taps (ps)            1.57
 =============================  ===========
+
+The same run also measures the duty cycle at half supply on every phase at
+the interpolator inputs of lanes 0 and 3, 480 values in all, and its sigma
+along the chain. The duty rows of the table above are judged on the
+offset-free run of the chain bench. Under mismatch the duty cycle spreads
+well outside 47 to 53%, as the next table shows, and rows on the duty under
+mismatch will come with the phase and duty trim.
+
+=====================================  ===========
+Duty cycle under mismatch              tt
+=====================================  ===========
+Lowest (%)                             39.13
+Highest (%)                            57.81
+Sigma (points)                         2.95
+Values outside 47 to 53%               149 of 480
+Sigma at the ring nodes (points)       2.69
+Sigma at the phase buffers (points)    2.82
+Sigma at the first repeaters (points)  2.92
+=====================================  ===========
 
 Three design attempts are recorded (design notes, section 5.6). Fanout-4
 phase buffers and repeater inputs gave 13.84 ps. Resistor averaging rings at
@@ -338,7 +379,9 @@ than the rings gained. They are removed. An eight-stage multipath ring cut
 the ring core's share from 4.04 to 1.17 ps (9.26 ps), but its tuning
 settles over about 1 ns and the loop at tt did not settle in its run, so it
 is not in the design. The sensitivity bench (``make sensitivity``) gives
-the floor. A ring stage keeps 3.94 ps on its 10.4 mV/ps rising input, and
+the floor. Its run was made on the earlier ring stage (the 120-fin latch
+pmos and 12/24/48 fF band capacitors) and was not run again on the present
+one. There a ring stage kept 3.94 ps on its 10.4 mV/ps rising input, and
 the phase buffer and spine stages alone carry 1.7 to 2.4 ps of sigma per
 pair at the steepest edges they reach, a worst of 480 near 5.5 to 7.5 ps
 before any share of the ring. The row is therefore out of reach of a ring,
@@ -350,8 +393,10 @@ one over the square root of the device's fin count from 20 mV at one fin.
 It gives 2.78 ps for the worst pair (0.97 to 2.78 ps a seed), 0.76 ps of
 sigma per pair, and 0.33, 0.54 and 0.33 ps for the ring, the buffers and
 the spine with taps (``signoff sim`` of the bench ``finscaled`` at tt on
-the design of commit f26ae57, schematic, 30 seeds, 329 CPU s). With the earlier
-taps and averaging rings, timed at the tap node, it gave 2.10 ps.
+the design of commit f26ae57, schematic, 30 seeds, 329 CPU s). That study
+was made on the earlier ring stage and was not run again on the present
+one. With the earlier taps and averaging rings, timed at the tap node, it
+gave 2.10 ps.
 
 6.6 Doubled wire loads
 ----------------------
@@ -362,6 +407,13 @@ taps and averaging rings, timed at the tap node, it gave 2.10 ps.
 wire_scale = 1. The margin is the distance to the nearer limit in the row's
 unit, positive when met, and the move is the second margin less the first.
 The logic's and the flow's rows carry no wire load and are left out.
+Both runs of the table and every figure of this section were made on the
+earlier ring stage (the 120-fin latch pmos and 12/24/48 fF band capacitors)
+and were not run again on the present one, except the ring bench at tt. On
+the present ring stage that bench gave 1.644 to 8.174 GHz and 80.4% of
+overlap with the estimated wire loads (clean-clone CI run of commit
+4feae5a) and 1.639 to 8.072 GHz and 76.1% with them doubled (``signoff sim
+--at wire_scale=2`` of the bench ``ring`` alone, schematic).
 
 Every row that is met with the estimated wire loads is also met with them
 doubled. The largest moves are the power at tt (6.68 to 8.00 mW), the phase
@@ -442,9 +494,11 @@ source across C1 set that operating point. Its corner lies near 5 Hz, and
 a tenfold stiffer resistor moved no figure by more than 0.005%. No row is
 set on these figures. They size the regulated ring supply that follows the
 specification. The table gives the figures of ``signoff sim`` of the bench
-``pushing`` at each corner, outside CI, on the ring, phase buffers and
-filter of the present design (schematic, and the ripple jitter from the
-model with the schematic's pushing).
+``pushing`` at each corner, outside CI (schematic, and the ripple jitter
+from the model with the schematic's pushing). That run was made on the
+earlier ring stage (the 120-fin latch pmos and 12/24/48 fF band capacitors),
+whose codes are those of the first row, and it was not run again on the
+present one.
 
 ==========================================  ======  ======  ======
 Figure                                      tt      ss      ff
@@ -481,53 +535,62 @@ transient, so the integrated random jitter is an estimate from simulated
 sensitivities and device noise, made by the jitter bench at tt (model,
 with the schematic's devices). That bench runs the ring, OTA and pump
 benches for the corner's fits and the logic's codes at N = 16, and prints
-a note at the other corners, where no row reads it. The ring's impulse sensitivity comes from 60 kicks
-of 0.5 fC in one transient, on a ring output, on a stage's tail node and on
-a band switch node, each kick once positive and once negative (0.4 ps step).
-Half the difference of the two runs' crossing times is taken, so the
-second-order part of the kick cancels. The bench ``kicksize`` shows that
-0.25 fC moves the output node's sensitivity by 1.2% rms, and that a kick on
-another stage gives the same sensitivity shifted by its phase, to 0.9% rms.
-Each of the 15 devices of a stage is then held at 32 bias points of the
-cycle in a .noise deck (default sparse solver), which gives the
-cyclostationary noise that the effective sensitivity weights. The footer
-and vctrl enter as frequency modulation at the local Kvco of 6.69 GHz/V.
-R1, R3, the vref divider, the OTA (from .noise on kbs_lf at its operating
-point), the pump (its on-state noise folded through the 40 ps pulse
-window) and the bias reach the output through the model's transfer
-functions at the logic's band 2 and trim 26. The divider and PFD are a
-kT/C estimate of their edges (270 fs an edge), not a measured figure, and
-the reference is taken as noiseless. The table gives the jitter of each
-source from 100 kHz to 125 MHz at 4.0 GHz (bench ``model`` at tt, in the
-clean-clone CI run of commit 73d1158).
+a note at the other corners, where no row reads it. The ring's impulse
+sensitivity comes from 60 kicks of 0.5 fC in one transient, on a ring
+output, on a stage's tail node and on a band switch node, each kick once
+positive and once negative (0.4 ps step). Half the difference of the two
+runs' crossing times is taken, so the second-order part of the kick
+cancels. The bench ``kicksize`` showed that 0.25 fC moves the output node's
+sensitivity by 1.2% rms, and that a kick on another stage gives the same
+sensitivity shifted by its phase, to 0.9% rms. That bench was run on the
+earlier ring stage and was not run again on the present one. Each of the
+15 devices of a stage is then held at 32 bias points of the cycle in a
+.noise deck (default sparse solver), which gives the cyclostationary noise
+that the effective sensitivity weights. The footer and vctrl enter as
+frequency modulation at the local Kvco of 9.76 GHz/V at the lock point
+(0.347 V), which the model bench prints from the same fits. R1, R3, the
+vref divider, the OTA (from .noise on kbs_lf at its operating point), the
+pump (its on-state noise folded through the 40 ps pulse window) and the
+bias reach the output through the model's transfer functions at the
+logic's band 2 and trim 18. The divider and PFD are a kT/C estimate of
+their edges (271 fs an edge), not a measured figure, and the reference is
+taken as noiseless. The jitter of each source from 100 kHz to 125 MHz at
+4.0 GHz is given below (bench ``jitter`` at tt, in the clean-clone CI run
+of commit 4feae5a).
 
 =========================  ==========
 Source                     ps rms
 =========================  ==========
-Ring, thermal              1.17
-Ring, flicker              0.28
-R1                         1.03
-vref divider               0.99
-R3                         0.58
-OTA                        0.62
-Pump                       0.36
+Ring, thermal              1.24
+Ring, flicker              0.26
+R1                         1.49
+vref divider               1.43
+R3                         0.84
+OTA                        0.90
+Pump                       0.44
 Bias                       0.02
 Divider and PFD            0.09
-jitter (<= 5 ps)           2.09
+jitter (<= 5 ps)           2.76
 =========================  ==========
 
 The row and its stretch goal of 4 ps are met. The plan's budget was 0.6 ps
 for the ring's thermal noise, 0.8 ps for its flicker, 1.5 ps for R1 and the
 vref divider, 0.7 ps for R3, the OTA, the pump and the bias, and 2.0 ps in
 all. The ring's thermal share is twice its budget. R1 and the vref divider
-together give 1.43 ps, because the oscillator gain at the lock point is
-6.7 GHz/V against the planned 2 to 3 GHz/V (design review RV7). The
-reference select switches of kbs_lf add 4.8 and 3.6 nV per root hertz, so
-the vref path carries 10.9 nV per root hertz at vctrl. The free-running
-ring gives -85.7 dBc/Hz at 1 MHz and -106.7 dBc/Hz at 10 MHz. The phase
-noise of each source in closed loop is plotted in
-``doc/phase_noise_tt.png``, made by ``doc/make_noise_plot.py`` from the
-bench's spectra. The estimate added 501 CPU s to the model bench at tt in that run.
+together give 2.07 ps, and R3, the OTA, the pump and the bias 1.31 ps,
+because every source at vctrl reaches the output through the local Kvco,
+which is 9.76 GHz/V against the planned 2 to 3 GHz/V (design review RV7).
+The faster ring stage raised the gain per band at tt from 2.2 to 5.2 GHz/V
+to 2.55 to 8.86 GHz/V (section 6.1), and the local Kvco from 6.69 GHz/V,
+so the resistor noise at the output grew and the estimate rose from
+2.09 ps (model bench in the clean-clone CI run of commit 73d1158, on the
+earlier ring stage) to 2.76 ps. The filter's sources together give
+15.8 nV per root hertz at vctrl at 1 MHz. The free-running ring gives
+-85.4 dBc/Hz at 1 MHz and -106.2 dBc/Hz at 10 MHz. The phase noise of
+each source in closed loop is plotted in ``doc/phase_noise_tt.png``, made
+by ``doc/make_noise_plot.py`` from the bench's spectra. The estimate took
+482 CPU s of the bench's 616 CPU s at tt in that run, the rest being the
+block benches for the fits and the logic's run.
 
 .. image:: phase_noise_tt.png
 
@@ -537,37 +600,39 @@ bench's spectra. The estimate added 501 CPU s to the model bench at tt in that r
 Each block bench measures its own supply, at the corner's supply and
 temperature, with the block at its working point. The whole-IP figure is
 the row power (bench ``loop`` at tt, the settling run's five locked
-reference cycles of the whole IP with spine and lane taps). Every figure is
-from the schematic, in the clean-clone CI run of commit 541f609 (the run
-of commit 52adf77 gave the same figures).
+reference cycles of the whole IP with spine and lane taps). The figures
+below are from the schematic, in the clean-clone CI run of commit 4feae5a.
 
 ==================================  ======  ======  ======  ===================================
 Block (mW)                          tt      ss      ff      Bench, working point
 ==================================  ======  ======  ======  ===================================
-Ring with phase and divider         3.583   2.260   5.815   ``ring``, grid point nearest
-buffers (kbs_ring)                                          4.0 GHz (3.96, 4.01, 3.99 GHz)
-Spine, repeaters and lane taps      2.667   2.327   3.160   ``chain``, whole chain at 4.0 GHz,
+Ring with phase and divider         3.456   2.153   5.558   ``ring``, grid point nearest
+buffers (kbs_ring)                                          4.0 GHz (band 1, 0 and 7 at 4.01,
+                                                            4.01 and 3.99 GHz)
+Spine, repeaters and lane taps      2.668   2.329   3.160   ``chain``, whole chain at 4.0 GHz,
 (kbs_spine)                                                 lane loads on their own supply
 Filter: OTA, vref divider and       0.224   0.190   0.273   ``ota``, operating point
 switches (kbs_lf)
 Bias (kbs_bias)                     0.028   0.022   0.034   ``bias``, operating point
 Divider (kbs_div2, kbs_div789)      0.007   0.006   0.008   ``divider``, N = 16 at 4.0 GHz
 PFD (kbs_pfd)                       0.002   0.002   0.003   ``pfd``, one 250 MHz cycle
-Sum of the blocks                   6.51    4.81    9.29
-Whole IP, locked                    6.68                    ``loop``, row power (<= 18 mW)
+Sum of the blocks                   6.38    4.70    9.04
+Whole IP, locked                    6.50                    ``loop``, row power (<= 18 mW)
 ==================================  ======  ======  ======  ===================================
 
 No bench measures the pump's supply alone, and the bias bench counts the
-bias cell alone. The whole IP at tt draws 0.17 mW (2.5%) more than the sum
-of its blocks; that remainder holds the pump with its mirror legs, the
-reference input and the ring's higher frequency in lock (4.0 against
-3.96 GHz), and is not split further. The ring and its buffers take 54% of
-the whole at tt, the spine and taps 40%.
+bias cell alone. The whole IP at tt draws 0.12 mW (1.8%) more than the sum
+of its blocks. That remainder holds the pump with its mirror legs and the
+reference input, and the ring in lock runs in band 2 rather than in the
+ring bench's band 1. It is not split further. The ring and its buffers take
+53% of the whole at tt, the spine and taps 41%.
 
 7. Blocks
 =========
 
-The device counts below set the CPU time of the whole loop deck.
+The cells and their transistor counts are listed below. The counts set the
+CPU time of the whole loop deck. The regulator kbs_ldo has its own bench,
+with the ring as its load, and is not yet placed in kbs_top.
 
 ================  =======  ====================================================
 Cell              Devices  Content
@@ -576,7 +641,7 @@ kbs_bias          17       beta multiplier with start-up, 10 uA unit
 kbs_pfd           66       tri-state PFD, static flip-flops, delayed reset
 kbs_cp            102      cascoded steering pump, 1 uA unit, six binary legs, dump follower
 kbs_lf            23       two-stage OTA, R1 C1, R3 C3, Cin and Cf, reference divider
-kbs_ring_stage    15       pseudo-differential stage, latch, footer, 3 bands
+kbs_ring_stage    15       pseudo-differential stage, 40-fin latch pmos, footer, 16/32/64 fF bands
 kbs_phase_buf     2        inverter of 5 n and 7 p fins
 kbs_div2          13       TSPC divide-by-2
 kbs_div789        73       twisted-ring counter dividing by 7, 8 or 9
@@ -584,6 +649,7 @@ kbs_rep           4        24/96-fin repeater for one segment
 kbs_tap           4        two inverters of 8 n and 8 p fins
 kbs_ring          92       four stages and sixteen phase buffers
 kbs_spine         256      32 repeaters, 32 taps, 64 wire capacitors
+kbs_ldo           73       regulated ring supply, 8000-fin pass pmos, two-stage amplifier, low-passed reference with fast charge, dropout detector
 ================  =======  ====================================================
 
 

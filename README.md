@@ -26,7 +26,11 @@ multipliers of its locked cycle.
 The OTA integrator inverts, so the pump sinks current from the virtual ground
 on up and vctrl rises when the reference leads. The oscillator frequency rises
 with vctrl. At each lane the eight taps drive the interpolator inputs rail
-to rail, at a duty cycle within 47 to 53%.
+to rail. Without offsets their duty cycle lies within 47 to 53% at every
+corner (48.6 to 49.2%, chain bench, schematic). Under one 20 mV threshold
+offset per transistor it spreads from 39.1 to 57.8%, with a sigma of 2.95
+points and 149 of 480 values outside 47 to 53% (mismatch bench, schematic,
+tt, 30 seeds).
 
 ## Results
 
@@ -37,66 +41,67 @@ the routed logic with the flow's extracted parasitics. The limits are the
 specification's.
 
 The table below gives the worst figure of each row at each corner, from the
-clean-clone CI run of commit 541f609 (`make test`, bench named in the last
-column). Model rows take the worst of N = 14, 16 and 18. The loop rows come
-from the settling run: the PLL on transistors, with the band and trim that
-the logic chooses at that corner and every phase buffer loaded by its first
-spine stage, started 50 ps off lock from an operating point of bias, pump
-and filter, 10 reference cycles to settle and 16 measured.
+clean-clone CI run of commit 4feae5a (`make test`, bench named in the last
+column). Model rows take the worst of N = 14, 16 and 18, and the bandwidth
+row gives their range. The loop rows come from the settling run: the PLL on
+transistors, with the band and trim that the logic chooses at that corner
+and every phase buffer loaded by its first spine stage, started 50 ps off
+lock from an operating point of bias, pump and filter, 10 reference cycles
+to settle and 16 measured.
 
 | Row | Limit | tt | ss | ff | Run, source |
 |---|---|---|---|---|---|
-| range_low | at most 3.5 GHz | 1.911 | 1.151 | 3.097 | ring bench, schematic |
-| range_high | at least 4.5 GHz | 6.481 | 4.919 | 8.101 | ring bench, schematic |
-| band_overlap | at least 20% | 77.6 | 50.6 | 107.4 | ring bench, schematic |
+| range_low | at most 3.5 GHz | 1.644 | 0.982 | 2.758 | ring bench, schematic |
+| range_high | at least 4.5 GHz | 8.174 | 6.298 | 10.060 | ring bench, schematic |
+| band_overlap | at least 20% | 80.4 | 49.5 | 105.1 | ring bench, schematic |
 | divider_margin | at least 15% | 150 or more | 150 or more | 150 or more | divider bench, schematic (its sweep ends at 2.5 times the ring's top) |
-| bandwidth | 5 to 12 MHz | 9.78 to 10.61 | 9.52 to 10.30 | 9.74 to 10.52 | model bench, model with the RTL's band and trim |
-| peaking | at most 1.5 dB | 0.88 | 0.68 | 1.27 | model bench, model with the RTL's band and trim |
-| floquet_trimmed | at most 0.98 | 0.9671 | 0.9782 | 0.9398 | model bench, model with the RTL's band and trim |
-| floquet_range | below 0.9999 | 0.9705 | 0.9797 | 0.9528 | model bench, model (pump 1.0 to 2.5 times trimmed) |
-| lock_time | at most 3 us | 1.274 | 1.146 | 1.274 | model bench, RTL in Verilator around the behavioural PLL with the corner's fits |
-| jitter | at most 5 ps (stretch 4 ps) | 2.09 | | | model bench, estimate from impulse sensitivity and .noise (model with the schematic's devices) |
-| lock_typical | at most 10 ps | 1.74 | | | loop bench, schematic |
+| bandwidth | 5 to 12 MHz | 7.53 to 10.86 | 8.36 to 10.42 | 10.40 to 11.13 | model bench, model with the RTL's band and trim |
+| peaking | at most 1.5 dB | 1.08 | 0.75 | 1.20 | model bench, model with the RTL's band and trim |
+| floquet_trimmed | at most 0.98 | 0.9672 | 0.9782 | 0.9419 | model bench, model with the RTL's band and trim |
+| floquet_range | below 0.9999 | 0.9706 | 0.9797 | 0.9531 | model bench, model (pump 1.0 to 2.5 times trimmed) |
+| lock_time | at most 3 us | 1.274 | 1.146 | 1.146 | model bench, RTL in Verilator around the behavioural PLL with the corner's fits |
+| jitter | at most 5 ps (stretch 4 ps) | 2.76 | | | jitter bench, estimate from impulse sensitivity and .noise (model with the schematic's devices) |
+| lock_typical | at most 10 ps | 1.42 | | | loop bench, schematic |
 | lock_typical_count | 0 | 0 | | | loop bench, schematic |
-| lock_corners | at most 10 ps | 1.74 | 4.88 | 4.57 | loop bench, schematic |
+| lock_corners | at most 10 ps | 1.42 | 1.76 | 5.63 | loop bench, schematic |
 | lock_corners_count | 0 | 0 | 0 | 0 | loop bench, schematic |
 | lock_corners_sign | 1 | 1 | 1 | 1 | loop bench, schematic |
-| model_agreement | at most 20% | 3.66 | 2.91 | 4.97 | loop bench, schematic against model |
-| reference_spur | at most -30 dBc | -62.8 | -65.4 | -53.6 | loop bench, schematic |
-| power | at most 18 mW | 6.68 | | | loop bench, schematic (five reference cycles of the whole IP with spine and lane taps) |
-| phase_spacing | at most 4 ps | **14.86 (missed)** | | | mismatch bench, schematic (30 seeds, at the interpolator inputs) |
+| model_agreement | at most 20% | 4.51 | 3.16 | 6.73 | loop bench, schematic against model |
+| reference_spur | at most -30 dBc | -64.9 | -74.5 | -50.9 | loop bench, schematic (the row is judged at ss) |
+| power | at most 18 mW | 6.50 | | | loop bench, schematic (five reference cycles of the whole IP with spine and lane taps) |
+| phase_spacing | at most 4 ps | **15.13 (missed)** | | | mismatch bench, schematic (30 seeds, at the interpolator inputs) |
 | tap_slope (own row) | at least 20 mV/ps | 172 | 144 | 305 | chain bench, schematic |
-| tap_duty_low, tap_duty_high (own rows) | 47 to 53% | 48.83 to 48.90 | 49.06 to 49.13 | 48.54 to 48.59 | chain bench, schematic |
+| tap_duty_low, tap_duty_high (own rows) | 47 to 53% | 48.93 to 49.00 | 49.12 to 49.21 | 48.61 to 48.66 | chain bench, schematic, without offsets |
 | logic_bench | 0 failed checks | 0 | | | logic bench, RTL in Verilator around the behavioural PLL |
 | logic_cases | at least 4 | 30 | | | logic bench |
 | logic_reset | 0 unknown outputs | 0 | | | reset test, RTL in Icarus |
 | flow_setup_slow, flow_hold_slow | at least 0 ns | 0.323, 0.050 | | | flow bench, routed logic at the slow library corner |
 | flow_setup_fast, flow_hold_fast | at least 0 ns | 0.623, 0.020 | | | flow bench, routed logic at the fast library corner |
 | flow_routing | 0 violations | 0 | | | flow bench, detailed router |
+| flow_derate_late, flow_derate_early (own rows) | at least 1.05, at most 0.95 | 1.05, 0.95 | | | flow bench, derate read back from the flow's final constraints |
 
-The loop bench ran band 2 and trim 26 at tt, 0 and 24 at ss and 5 and 29 at
+The loop bench ran band 2 and trim 18 at tt, 1 and 20 at ss and 5 and 22 at
 ff, each the logic's choice. It also prints the free-running frequency just
-before the loop closes, which lay 0.0000% (tt), 0.0156% (ss) and 0.0136%
-(ff) from 4.0 GHz, and the CPU time of each corner: 1217 s at tt with the
-whole-IP power run beside the settling run, 826 s at ss and 875 s at ff.
+before the loop closes, which lay -0.0052% (tt), -0.0052% (ss) and 0.0332%
+(ff) from 4.0 GHz, and the CPU time of each corner: 1177 s at tt with the
+whole-IP power run beside the settling run, 773 s at ss and 838 s at ff, on
+a machine that was also running other simulations.
+
+REGULATOR-PARAGRAPH
 
 `make lock-full` runs the same settling with the whole IP on transistors,
 spine, lane taps and lane loads included, outside CI. On a clean clone of
-commit b7ea203 it locked at every corner with the logic's codes, with phase
-errors of 1.70 ps (tt), 4.98 ps (ss) and 5.98 ps (ff, at a 1 ps step),
-counts of 0, corrections of the right sign and 6.68 mW at tt (bench
-`lockfull`, schematic).
+commit b7ea203, with the earlier ring stage (the 120-fin latch pmos and
+12/24/48 fF band capacitors), it locked at every corner with the logic's
+codes, with phase errors of 1.70 ps (tt), 4.98 ps (ss) and 5.98 ps (ff, at
+a 1 ps step), counts of 0, corrections of the right sign and 6.68 mW at tt
+(bench `lockfull`, schematic). It was not run again on the present ring
+stage.
 
 The project's own block rows, from the same benches, are listed in the
-datasheet. The whole `make test` on a clean clone of commit 541f609, with
-an empty HOME on an otherwise idle machine of 8 cores, took 26 minutes of
-wall time and 122 CPU minutes (119 user, 3 system), as `.ci/run` prints.
-Of that, the flow bench took 17 CPU minutes on two threads, the jitter
-estimate 7, and the four planted faults 11 minutes of wall time, the
-routed-logic fault 20 CPU minutes of it. Every row's figure was the same
-as in the runs of commits 52adf77 and 73d1158. The sign-off run ends in
-SIGNOFF OPEN: phase_spacing misses and is out of reach (datasheet,
-section 6.5), and it is the only row of `signoff/pending`.
+datasheet.
+
+CI-TIME-PARAGRAPH
 
 ## Use
 
@@ -120,10 +125,10 @@ the kit's stock OpenROAD flow under `$FLOW_HOME` (default `/opt/orfs/flow`)
 and the sign-off command.
 
 Tried on a clean clone of commit b7ea203 with an empty HOME, `make loop`
-made the environment and printed the tt figures of the table above (the
-same phase error, spur, model agreement and power) in 9.8 minutes of wall
-time and 14.9 CPU minutes, on a machine of 8 cores that was running other
-benches beside it.
+made the environment and printed the tt figures that the CI run of that
+commit gave on the earlier ring stage (the same phase error, spur, model
+agreement and power) in 9.8 minutes of wall time and 14.9 CPU minutes, on a
+machine of 8 cores that was running other benches beside it.
 
 | Target | Does |
 |---|---|
@@ -140,6 +145,8 @@ benches beside it.
 | `make sensitivity` | One 20 mV offset at a time on a ring stage, a phase buffer and a far chain (outside CI) |
 | `make finscaled` | Mismatch run with offsets scaled by the square root of the fin count, a study (outside CI) |
 | `make wire2` | Every bench at each corner with every wire load doubled, and the datasheet's wire-load table (outside CI) |
+| `make ldo-ramp` | Regulator power-up ramp at tt (outside CI) |
+| `make ldo-spread` | Spread of the regulator's drop under one 20 mV offset per transistor, 30 seeds at tt (outside CI) |
 
 ## Sign-off
 
@@ -154,7 +161,7 @@ that everything that failed is listed in `signoff/pending`.
 
 | Folder | Contents |
 |---|---|
-| `cells` | One subcircuit a file: ten leaf cells and the parents kbs_ring, kbs_spine, kbs_pll, kbs_top |
+| `cells` | One subcircuit a file: eleven leaf cells and the parents kbs_ring, kbs_spine, kbs_pll, kbs_top |
 | `benches` | ngspice decks of the block benches, the settling and whole-IP loop decks, the mismatch deck and the development deck |
 | `model` | Loop model, waveform measurements, the model and loop bench script and the logic bench script |
 | `rtl` | Calibration logic, one SystemVerilog module a file |
