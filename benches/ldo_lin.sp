@@ -44,7 +44,9 @@ Iprobe 0 vring dc 0 ac 0     $ output impedance probe
 * node that model/ldo.py takes from the code above. A 10 Gohm shunt on every
 * node (three decades above the 10 Mohm filters, under 0.1% on vref) and
 * source stepping alone complete the op. Without these the op fails in gmin
-* and source stepping, and at ff ends in NaN.
+* and source stepping, and at ff ends in NaN. Source stepping stalls where
+* the detector's comparator flips, so model/ldo.py drops noopiter whenever
+* it has a close start and lets Newton begin at the .nodeset.
 .option rshunt=1e10 noopiter gminsteps=0 keepopinfo
 
 .csparam full = {full}
@@ -86,7 +88,7 @@ foreach node xldo.enb xldo.nbs xldo.nb xldo.tim xldo.timb xldo.fa xldo.fastb xld
   let value = v($node)
   echo "ic $node $&value" >> table.txt
 end
-foreach node xldo.g2b xldo.t2 xldo.t2w xldo.gv xldo.gvb xldo.lt xldo.ltw xldo.dt xldo.ca xldo.cb xldo.ct xldo.rg xldo.cbi xldo.dlow xldo.rgi xldo.over xldo.st1 xldo.st2 xldo.st3 xldo.kg xldo.kf
+foreach node xldo.g2b xldo.t2 xldo.t2w xldo.gv xldo.gvb xldo.lt xldo.ltw xldo.dt xldo.dts xldo.rs xldo.ca xldo.cb xldo.ct xldo.rg xldo.cbi xldo.dlow xldo.rgi xldo.over xldo.st1 xldo.st2 xldo.st3 xldo.kg xldo.kf
   let value = v($node)
   echo "ic $node $&value" >> table.txt
 end

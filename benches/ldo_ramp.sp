@@ -14,6 +14,11 @@ kobringspine regulated ring supply power-up testbench
 * vdd ramps over 100 ns, the bias is enabled at 200 ns and the regulator at
 * 400 ns, after vdd has settled.
 
+* At the en edge, with both filters still empty, enb and the fast-charge
+* pulse switch together and a 0.5 ns step ends in NaN on every node, and
+* the pulse's end does the same. Sources that model/ldo.py adds with a
+* corner every 2 ps hold the step small there, because a 2 ps step passes.
+
 Vsup   vdd 0 pwl(0 0 100n {vdd})
 Vldo   vdd vddl 0
 Vben   bensrc 0 pwl(0 0 200n 0 {200n+20p} {vdd})

@@ -118,14 +118,20 @@ Cvlp     vlp     vss     {20p*cscale}                           $ loop crossing 
 * ----------------------------------------------------------------------------
 
 * drop threshold
-Rdt      vdd     dt      {32k*rscale}                           $ threshold just under code 2
-Nmn_dts  dt      nbs     vss     vss  nmos_lvt nfin=1    l=84n  $ 3 uA
+Rdt      vdd     dt      {32k*rscale}                           $ threshold between codes 1 and 2
+Rdts     dt      dts     {33k*rscale}                           $ level shift, as Rrs
+Nmn_dts  dts     nbs     vss     vss  nmos_lvt nfin=1    l=84n  $ 3 uA
+Rrs      vring   rs      {33k*rscale}                           $ 0.1 V shift
+Nmn_rss  rs      nbs     vss     vss  nmos_lvt nfin=1    l=84n  $ pair of Nmn_dts
 
 * comparator, cb high while vring lies above dt
-Nmn_cpa  ca      vring   ct      vss  nmos_lvt nfin=4    l=84n  $ 2 L for a small offset
-Nmn_cpb  cb      dt      ct      vss  nmos_lvt nfin=4    l=84n  $ pair of Nmn_cpa
-Nmp_cma  ca      ca      vdd     vdd  pmos_lvt nfin=1    l=84n  $ 2 L mirror
-Nmp_cmb  cb      ca      vdd     vdd  pmos_lvt nfin=1    l=84n  $ pair of Nmp_cma
+* Both inputs are shifted 0.1 V down by equal resistors and currents, and
+* the mirror is wide, because at vring's level the pair would sit in triode
+* and its gain would fall to near one.
+Nmn_cpa  ca      rs      ct      vss  nmos_lvt nfin=4    l=84n  $ 2 L for a small offset
+Nmn_cpb  cb      dts     ct      vss  nmos_lvt nfin=4    l=84n  $ pair of Nmn_cpa
+Nmp_cma  ca      ca      vdd     vdd  pmos_lvt nfin=4    l=84n  $ low Vsg, leaves the pair 0.15 V
+Nmp_cmb  cb      ca      vdd     vdd  pmos_lvt nfin=4    l=84n  $ pair of Nmp_cma
 Nmn_cpt  ct      nbs     vss     vss  nmos_lvt nfin=1    l=84n  $ 3 uA
 
 * overdrive sense
@@ -185,6 +191,8 @@ Cwlt     lt      vss     {0.15f*wire_scale}
 Cwltw    ltw     vss     {0.15f*wire_scale}
 Cwvlp    vlp     vss     {0.15f*wire_scale}
 Cwdt     dt      vss     {0.15f*wire_scale}
+Cwdts    dts     vss     {0.15f*wire_scale}
+Cwrs     rs      vss     {0.15f*wire_scale}
 Cwca     ca      vss     {0.15f*wire_scale}
 Cwcb     cb      vss     {0.15f*wire_scale}
 Cwct     ct      vss     {0.15f*wire_scale}

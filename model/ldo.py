@@ -4,6 +4,7 @@
 # ============================================================================
 
 import math
+import re
 import sys
 import time
 from pathlib import Path
@@ -17,7 +18,7 @@ from model import spice                     # noqa: E402
 from model.spice import ROOT, SimulationError   # noqa: E402
 
 CODES           = 8
-STEP_S          = 3e-12     # the ring bench's step, 55 steps a band 0 cycle
+STEP_S          = 3e-12     # the ring bench's step, 55 steps a band 0 cycle; at 5 ps band 0 reads 1.4% high at ss
 STEP_FF_S       = 2e-12     # the ff model can NaN inside fast edges at 3 ps
 LOAD_DROP_V     = 0.12      # supply of the load run below vdd
 LOAD_STOP_S     = 6e-9
@@ -31,6 +32,7 @@ RIPPLE_V        = 2e-3      # each tone, peak
 TONES_HZ        = (10e6, 100e6)
 RIPPLE_SETTLE_S = 22e-9     # the ring and the loop settle from the preset op
 RIPPLE_STOP_S   = RIPPLE_SETTLE_S + 100e-9  # a whole period of 10 MHz, since a half lets settling pass for the tone
+SAT_FROM_S      = 60e-9     # sat settles by 39 ns at ss after the ring starts from the op
 AC_POINTS_HZ    = (1e6, 10e6, 100e6)
 NOISE_BAND_HZ   = (1e6, 30e6)
 RING_WAVE       = ["vdd", "vring", "vlp", "sat", "ph0", "iring", "ildo", "vref"]
@@ -45,14 +47,21 @@ LIN_FIGURES     = ["vdd_v", "vring", "vlp", "vref", "sat", "iring", "iq",
 # first guess of the linear decks, from a typical solution
 GUESS_FRACTIONS = {
     "xldo.ga": 0.633, "xldo.g2b": 0.656, "xldo.d1a": 0.738, "xldo.d1b": 0.755,
-    "xldo.gv": 0.675, "xldo.gvb": 0.685, "xldo.t2": 0.370, "xldo.dt": 0.856,
-    "xldo.ca": 0.489, "xldo.cb": 0.440, "xldo.ct": 0.410, "xldo.nb": 0.532,
+    "xldo.gv": 0.675, "xldo.gvb": 0.685, "xldo.t2": 0.370, "xldo.dt": 0.856, "xldo.dts": 0.713,
+    "xldo.ca": 0.606, "xldo.cb": 0.388, "xldo.ct": 0.316, "xldo.nb": 0.532,
     "xldo.nbs": 0.532, "xldo.tsw": 0.011, "xldo.t2w": 0.011, "xldo.ltw": 0.015,
     "xldo.rg": 0.034, "xldo.kg": 0.0, "xldo.kf": 0.0, "xldo.enb": 0.0, "xldo.fast": 0.0, "xldo.fastb": 1.0,
     "xldo.tim": 1.0, "xldo.timb": 0.0, "vbn": 0.532, "vbnc": 0.693, "vbp": 0.403,
     "vbpc": 0.199, "xbias.rset_top": 0.111, "xbias.kick": 0.011}
-SHIFTED_NODES   = ("vring", "vringr", "vlp", "xldo.vref", "xldo.vtap", "xldo.tail", "xldo.lt")
-GUESS_BELOW_RING = {"xldo.tail": -0.28, "xldo.lt": -0.23}
+SHIFTED_NODES   = ("vring", "vringr", "vlp", "xldo.vref", "xldo.vtap", "xldo.tail", "xldo.lt", "xldo.rs")
+GUESS_BELOW_RING = {"xldo.tail": -0.28, "xldo.lt": -0.23, "xldo.rs": -0.099}
+# the detector's two states, as fractions of vdd: drop above and below its threshold
+DETECTOR_HIGH   = {"sat": 1.0, "xldo.ca": 0.606, "xldo.cb": 0.388, "xldo.ct": 0.316,
+                   "xldo.cbi": 0.967, "xldo.dlow": 0.0, "xldo.st1": 1.0, "xldo.st2": 1.0,
+                   "xldo.st3": 1.0}
+DETECTOR_LOW    = {"sat": 0.0, "xldo.ca": 0.596, "xldo.cb": 0.905, "xldo.ct": 0.342,
+                   "xldo.cbi": 0.0, "xldo.dlow": 1.0, "xldo.st1": 0.069, "xldo.st2": 0.056,
+                   "xldo.st3": 0.037}
 
 
 # ----------------------------------------------------------------------------
@@ -140,6 +149,21 @@ def mean_frequency(t, v, level, t0, t1):
     if edges.size < 8:
         raise ValueError(f"{edges.size} rising edges in the window, at least 8 needed")
     return (edges.size - 1) / (edges[-1] - edges[0])
+
+
+def detector_running(t, sat, t_from, vdd):
+    """1 if sat stays above vdd / 2 from t_from on, 0 if it stays below, and
+    an error if it crosses, since a reading that chatters is no reading."""
+    t, sat = measure._trace(t, sat)
+    inside = t >= t_from
+    if not inside.any():
+        raise ValueError(f"the record ends before {t_from:.4e} s")
+    low, high = float(np.min(sat[inside])), float(np.max(sat[inside]))
+    if low > vdd / 2:
+        return 1, low
+    if high < vdd / 2:
+        return 0, high
+    raise ValueError(f"sat crosses vdd / 2 with the ring running ({low:.4f} to {high:.4f} V)")
 
 
 def chosen_code(sat):
@@ -237,6 +261,24 @@ def shifted(ic, step):
     return moved
 
 
+def with_switches(values, code, vdd):
+    """The code switches' source nodes set for this code: near vss when on,
+    and where the leg's sink leaves them when off."""
+    moved = dict(values)
+    for bit, level in code_bits(code).items():
+        moved[f"xldo.ls{bit[1]}"] = 0.003 * vdd if level else 0.396 * vdd
+    return moved
+
+
+def flipped(values, vdd):
+    """A start with the detector in its other state, for the code at which it
+    flips: Newton does not cross the comparator's threshold from the wrong side."""
+    state = DETECTOR_LOW if values.get("sat", 0.0) > vdd / 2 else DETECTOR_HIGH
+    moved = dict(values)
+    moved.update({name: fraction * vdd for name, fraction in state.items()})
+    return moved
+
+
 def nodeset(values):
     words = [f"v({name})={value:.5f}" for name, value in sorted(values.items())]
     lines = [".nodeset " + " ".join(words[:6])]
@@ -244,11 +286,13 @@ def nodeset(values):
     return "\n".join(lines)
 
 
-def lin_deck(corner, rload, cload, code, full=False, offsets=None, start=None):
+def lin_deck(corner, rload, cload, code, full=False, offsets=None, start=None, stepping=False):
     params = code_bits(code)
     params.update({"rload": f"{rload:.6e}", "cload": f"{cload:.6e}", "full": int(full)})
     start = start if start is not None else first_guess(corner.vdd, code)
     text = spice.assemble(corner, ROOT / "benches" / "ldo_lin.sp", params, nodeset(start))
+    if not stepping:
+        text = text.replace(".option rshunt=1e10 noopiter ", ".option rshunt=1e10 ", 1)
     if offsets:
         lines = [f"alter {name} delvtrand = {value:.7e}" for name, value in offsets.items()]
         text = text.replace(".control\nset noaskquit\n", ".control\nset noaskquit\n"
@@ -302,27 +346,37 @@ def finish_lin(handle):
     return found, read_ic(text)
 
 
-def code_table(corner, rload, cload, prefix, offsets=None):
+def code_table(corner, rload, cload, prefix, offsets=None, strict=True):
     """Operating point, detector and rejection at every code, one after the
-    other from the top code down, each starting from the code above. A code
-    whose op fails from there is run again from other start values: the
-    first guess, the code above as it was, and half a step from it."""
+    other from the top code down, each starting from the code above. Newton
+    from the code above shifted by one step comes first, then the same with
+    the detector flipped, then source stepping, then Newton from half a
+    step. Unless strict, a code that fails from every start is left as None."""
     table, solutions, above = [None] * CODES, [None] * CODES, None
     for code in reversed(range(CODES)):
         folder = corner.folder / f"{prefix}_c{code}"
-        starts = [None]
-        if above is not None:
-            starts = [shifted(above, -STEP_GUESS_V), None, above, shifted(above, -STEP_GUESS_V / 2)]
-        for attempt, start in enumerate(starts):
+        if above is None:
+            guess = with_switches(first_guess(corner.vdd, code), code, corner.vdd)
+            starts = [(guess, False), (flipped(guess, corner.vdd), False), (guess, True)]
+        else:
+            moved = with_switches(shifted(above, -STEP_GUESS_V), code, corner.vdd)
+            starts = [(moved, False), (flipped(moved, corner.vdd), False), (moved, True),
+                      (with_switches(shifted(above, -STEP_GUESS_V / 2), code, corner.vdd), False)]
+        found = None
+        for attempt, (start, stepping) in enumerate(starts):
             try:
-                found, ic = finish_lin(start_lin(lin_deck(corner, rload, cload, code,
-                                                          offsets=offsets, start=start), folder))
+                found, ic = finish_lin(start_lin(lin_deck(corner, rload, cload, code, offsets=offsets,
+                                                          start=start, stepping=stepping), folder))
                 break
             except SimulationError as error:
-                if attempt == len(starts) - 1:
+                if attempt < len(starts) - 1:
+                    print(f"note: {folder.name} run again from other start values after: {error}")
+                elif strict:
                     raise
-                print(f"note: {folder.name} run again from other start values after: {error}")
-        table[code], solutions[code], above = found, ic, ic
+                else:
+                    print(f"note: {folder.name} has no operating point: {error}")
+        if found is not None:
+            table[code], solutions[code], above = found, ic, ic
     return table, solutions
 
 
@@ -348,6 +402,10 @@ def read_ic(text):
 # Bench
 # ----------------------------------------------------------------------------
 
+def cpu_mark(stage):
+    print(f"cpu_s_{stage} = {time.process_time() + spice.child_cpu_s():.1f}")
+
+
 def step_for(corner):
     return STEP_FF_S if corner.process.lower().startswith("ff") or corner.name.startswith("ff") else STEP_S
 
@@ -372,6 +430,7 @@ def bench_mode(corner):
     print(f"standin_current_ma = {i_ring * 1e3:.4f}")
     print(f"standin_r_ohm = {rload:.3f}")
     print(f"standin_c_pf = {cload * 1e12:.4f}")
+    cpu_mark("load")
 
     # drop and detector per code, then rejection and noise at the chosen code
     table, solutions = code_table(corner, rload, cload, "lin")
@@ -383,6 +442,7 @@ def bench_mode(corner):
         print(f"rejection_ac_1mhz_db_c{k} = {row['rejection_ac_1mhz']:.3f}")
         print(f"rejection_ac_10mhz_db_c{k} = {row['rejection_ac_10mhz']:.3f}")
     print(f"code = {code}")
+    cpu_mark("codes")
     folder = corner.folder / "lin"
     found, ic = chosen_run(corner, rload, cload, code, folder, solutions[code])
     print(f"quiescent_mw = {found['iq'] * corner.vdd * 1e3:.4f}")
@@ -401,6 +461,7 @@ def bench_mode(corner):
     worst, at = worst_noise(noise["time"], noise["onoise"], *NOISE_BAND_HZ)
     print(f"noise_nv = {worst * 1e9:.4f}")
     print(f"noise_worst_mhz = {at / 1e6:.3f}")
+    cpu_mark("sweeps")
 
     # start-up and ripple with the ring, side by side
     start_folder, ripple_folder = corner.folder / "startup", corner.folder / "ripple"
@@ -409,6 +470,7 @@ def bench_mode(corner):
         ("ripple", ring_deck(corner, code, "ripple", step, ic), ripple_folder)])
     check_end(logs["startup"], start_folder, STARTUP_STOP_S)
     check_end(logs["ripple"], ripple_folder, RIPPLE_STOP_S)
+    cpu_mark("ring")
 
     wave = measure.read_wrdata(start_folder / "wave.txt", RING_WAVE, repeats="keep_last")
     t = wave["time"]
@@ -436,10 +498,23 @@ def bench_mode(corner):
     print(f"vring_v = {vring:.5f}")
     print(f"drop_ring_mv = {(float(np.mean(wave['vdd'][inside])) - vring) * 1e3:.3f}")
     print(f"drop_ring_power_mw = {(corner.vdd - vring) * i_ring * 1e3:.4f}")
-    sat_low = float(np.min(wave["sat"][inside]))
-    print(f"sat_running = {1 if sat_low > corner.vdd / 2 else 0}")
     band0 = mean_frequency(t, wave["ph0"], corner.vdd / 2, t0, t1)
     print(f"band0_ghz = {band0 / 1e9:.5f}")
+    reading, level = detector_running(t, wave["sat"], SAT_FROM_S, corner.vdd)
+    print(f"sat_running = {reading}")
+    print(f"sat_running_worst_v = {level:.4f}")
+
+    # A run of the code below with the ring would cost another ring
+    # transient, so the code below is judged by its operating point.
+    if code == 0:
+        print("note: code 0 is chosen, so there is no code below to read")
+        agree = reading == 1
+    else:
+        below = 1 if table[code - 1]["sat"] > 0.5 else 0
+        print(f"sat_running_below = {below}")
+        print("note: sat_running_below is the operating point of the code below, not a transient")
+        agree = reading == 1 and below == 0
+    print(f"sat_agree = {1 if agree else 0}")
 
 
 # ----------------------------------------------------------------------------
@@ -449,6 +524,10 @@ def bench_mode(corner):
 RAMP_EN_S       = 400e-9
 RAMP_STOP_S     = 8e-6
 RAMP_FINAL_S    = 0.2e-6    # end of the ramp that gives the final values
+RAMP_PACE_S     = (-0.5e-9, 3e-9)   # around the en edge, from en
+RAMP_PACE_STEP_S = 2e-12
+RAMP_ATTEMPTS   = 4
+RAMP_SAMPLES_S  = (0.02e-6, 0.1e-6, 0.5e-6, 1e-6, 2e-6, 2.5e-6, 3e-6, 5e-6, 7e-6)
 SPREAD_SEEDS    = tuple(range(201, 231))
 SPREAD_SIGMA_V  = 0.02      # threshold offset sigma of the specification
 
@@ -464,8 +543,28 @@ def measured_stand_in(corner):
     return stand_in(current, corner.vdd - LOAD_DROP_V, frequency)
 
 
+def pacing(start, stop, step, index=0):
+    """A source on its own resistor with a corner every step from start to
+    stop, so the time step stays below step there."""
+    if not (0 < step and start < stop):
+        raise ValueError("pacing window or step out of order")
+    count = int(round((stop - start) / step)) + 1
+    points = [f"{start + k * step:.5e} {k % 2}m" for k in range(count)]
+    lines = [f"Vpace{index} pace{index} 0 pwl("]
+    lines += ["+ " + " ".join(points[k:k + 8]) for k in range(0, count, 8)]
+    lines += ["+ )", f"Rpace{index} pace{index} 0 1k"]
+    return "\n".join(lines)
+
+
+def stalled_at(log):
+    """Time at which a transient stopped with too small a step, or None."""
+    match = re.search(r"Timestep too small; time = ([-+0-9.eE]+)", log)
+    return float(match.group(1)) if match else None
+
+
 def ramp_mode(corner):
-    print("note: schematic; the ring's linear stand-in is the load for the whole ramp")
+    print("note: schematic; the ring's linear stand-in is the load for the whole ramp;"
+          " the time step is held to 2 ps around the en edge and wherever it stalled")
     rload, cload = measured_stand_in(corner)
     table, _ = code_table(corner, rload, cload, "lin")
     code = chosen_code([row["sat"] for row in table])
@@ -473,7 +572,24 @@ def ramp_mode(corner):
     params.update({"rload": f"{rload:.6e}", "cload": f"{cload:.6e}",
                    "ten": f"{RAMP_EN_S:.3e}", "tstop": f"{RAMP_STOP_S:.3e}"})
     folder = corner.folder / "ramp"
-    text = spice.run(spice.assemble(corner, ROOT / "benches" / "ldo_ramp.sp", params), folder)
+
+    # The fast-charge pulse's end also stalls a 0.5 ns step, at a time that
+    # moves with the corner, so each stall adds a paced window and the ramp
+    # runs again.
+    windows = [(RAMP_EN_S + RAMP_PACE_S[0], RAMP_EN_S + RAMP_PACE_S[1])]
+    for attempt in range(RAMP_ATTEMPTS):
+        tail = "\n".join(pacing(start, stop, RAMP_PACE_STEP_S, k)
+                         for k, (start, stop) in enumerate(windows))
+        try:
+            text = spice.run(spice.assemble(corner, ROOT / "benches" / "ldo_ramp.sp", params, tail),
+                             folder)
+            break
+        except SimulationError:
+            at = stalled_at((folder / "run.log").read_text(errors="replace"))
+            if at is None or attempt == RAMP_ATTEMPTS - 1:
+                raise
+            print(f"note: the ramp stalled at {at * 1e6:.4f} us and runs again paced there")
+            windows.append((at - 3e-9, at + 2e-9))
     check_end(text, folder, RAMP_STOP_S)
     wave = measure.read_wrdata(folder / "wave.txt", ["vring", "vlp", "vref", "sat", "fast"],
                                repeats="keep_last")
@@ -489,14 +605,37 @@ def ramp_mode(corner):
     end = t >= RAMP_STOP_S - RAMP_FINAL_S
     for name in ("vring", "vlp", "vref"):
         final = float(np.mean(wave[name][end]))
-        settle = settling(t, wave[name], RAMP_EN_S, final, 1e-3)
-        print(f"{name}_settle_0p1pct_us = {settle * 1e6:.4f}")
+        for tol, label in ((1e-2, "1pct"), (1e-3, "0p1pct")):
+            settle = settling(t, wave[name], RAMP_EN_S, final, tol)
+            print(f"{name}_settle_{label}_us = {settle * 1e6:.4f}")
         print(f"{name}_end_minus_op_mv = {(final - table[code][name]) * 1e3:.4f}")
+    for after in RAMP_SAMPLES_S:
+        index = int(np.searchsorted(t, RAMP_EN_S + after))
+        print(f"ramp_at_{after * 1e6:g}us: vring {wave['vring'][index]:.5f} V,"
+              f" vlp {wave['vlp'][index]:.5f} V, sat {wave['sat'][index]:.3f} V")
+
+
+def seed_outcome(drops, sat):
+    """Chosen code, drop there, threshold bracket midpoint and outcome text of
+    one seed. drops and sat hold None where a code has no operating point."""
+    missing = [code for code in range(CODES) if drops[code] is None]
+    if missing:
+        return None, None, None, "no operating point at code " + ", ".join(map(str, missing))
+    try:
+        code = chosen_code(sat)
+    except ValueError as error:
+        return None, None, None, f"no code ({error})"
+    if code == 0:
+        return code, drops[0], None, f"code 0, drop {drops[0] * 1e3:.2f} mV, threshold below code 0"
+    threshold = (drops[code - 1] + drops[code]) / 2
+    return code, drops[code], threshold, (f"code {code}, drop {drops[code] * 1e3:.2f} mV,"
+                                          f" threshold {threshold * 1e3:.2f} mV")
 
 
 def spread_mode(corner):
     print(f"note: schematic; one {SPREAD_SIGMA_V * 1e3:g} mV sigma delvtrand offset on every"
-          f" transistor of kbs_ldo and kbs_bias, {len(SPREAD_SEEDS)} fixed seeds, linear stand-in load")
+          f" transistor of kbs_ldo and kbs_bias, {len(SPREAD_SEEDS)} fixed seeds, linear stand-in load;"
+          " a seed's threshold is the midpoint of the drops at its chosen code and the code below")
     from model import mismatch
     rload, cload = measured_stand_in(corner)
     base = lin_deck(corner, rload, cload, 0)
@@ -506,32 +645,40 @@ def spread_mode(corner):
     devices = sorted(name for name, _, _ in mismatch.transistors(top, library))
     nominal = chosen_code([row["sat"] for row in code_table(corner, rload, cload, "nominal")[0]])
     print(f"code_nominal = {nominal}")
-    drops, codes = [], []
+    print(f"devices_offset = {len(devices)}")
+    fixed, thresholds, chosen, codes = [], [], [], []
+    no_code = no_op = 0
     for seed in SPREAD_SEEDS:
         generator = np.random.default_rng(seed)
         offsets = dict(zip(devices, generator.normal(0.0, SPREAD_SIGMA_V, len(devices))))
-        table, _ = code_table(corner, rload, cload, f"seed{seed}", offsets)
-        try:
-            code = chosen_code([row["sat"] for row in table])
-        except ValueError as error:
-            print(f"seed {seed}: {error}")
-            code = -1
-        codes.append(code)
-        drop = [corner.vdd - row["vring"] for row in table]
-        drops.append(drop)
-        chosen = f"{drop[code] * 1e3:.2f}" if code >= 0 else "none"
-        print(f"seed {seed}: code {code}, drop at that code {chosen} mV,"
-              f" drop at code {nominal} {drop[nominal] * 1e3:.2f} mV")
-    drops = np.array(drops)
-    print(f"devices_offset = {len(devices)}")
-    print(f"drop_nominal_code_mean_mv = {np.mean(drops[:, nominal]) * 1e3:.3f}")
-    print(f"drop_nominal_code_sigma_mv = {np.std(drops[:, nominal], ddof=1) * 1e3:.3f}")
-    chosen = [drops[k, code] for k, code in enumerate(codes) if code >= 0]
-    print(f"drop_chosen_min_mv = {min(chosen) * 1e3:.3f}")
+        table, _ = code_table(corner, rload, cload, f"seed{seed}", offsets, strict=False)
+        drops = [None if row is None else corner.vdd - row["vring"] for row in table]
+        sat = [None if row is None else row["sat"] for row in table]
+        code, drop, threshold, text = seed_outcome(drops, sat)
+        print(f"seed {seed}: {text}")
+        if drops[nominal] is not None:
+            fixed.append(drops[nominal])
+        if text.startswith("no operating point"):
+            no_op += 1
+        elif code is None:
+            no_code += 1
+        else:
+            codes.append(code)
+            chosen.append(drop)
+            if threshold is not None:
+                thresholds.append(threshold)
+    for name, values in ((f"drop_code{nominal}", fixed), ("threshold", thresholds),
+                         ("drop_chosen", chosen)):
+        if len(values) < 2:
+            raise ValueError(f"{len(values)} seeds with a {name.replace('_', ' ')}, too few for a spread")
+        print(f"{name}_seeds = {len(values)}")
+        print(f"{name}_mean_mv = {np.mean(values) * 1e3:.3f}")
+        print(f"{name}_sigma_mv = {np.std(values, ddof=1) * 1e3:.3f}")
     print(f"drop_chosen_max_mv = {max(chosen) * 1e3:.3f}")
     print(f"code_min = {min(codes)}")
     print(f"code_max = {max(codes)}")
-    print(f"seeds_without_code = {sum(1 for code in codes if code < 0)}")
+    print(f"seeds_without_code = {no_code}")
+    print(f"seeds_without_op = {no_op}")
 
 
 def main():

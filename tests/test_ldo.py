@@ -128,3 +128,54 @@ def test_loop_margin_without_crossing_fails():
         ldo.loop_margin(f, two_pole_impedance(f, 500e6, 1e9, 1.1e-9), 1.1e-9)
     with pytest.raises(ValueError):
         ldo.loop_margin(f, np.full(f.shape, np.nan + 0j), 1.1e-9)
+
+
+def test_detector_running_reads_both_levels():
+    t = np.linspace(0, 30e-9, 301)
+    high = np.where(t < 5e-9, 0.0, 0.69)
+    assert ldo.detector_running(t, high, 15e-9, 0.7) == (1, pytest.approx(0.69))
+    low = np.where(t < 5e-9, 0.7, 0.01)
+    assert ldo.detector_running(t, low, 15e-9, 0.7) == (0, pytest.approx(0.01))
+
+
+def test_detector_running_chatter_fails():
+    t = np.linspace(0, 30e-9, 301)
+    sat = np.where(np.arange(t.size) % 50 == 0, 0.0, 0.7)
+    with pytest.raises(ValueError):
+        ldo.detector_running(t, sat, 15e-9, 0.7)
+    with pytest.raises(ValueError):
+        ldo.detector_running(t, sat, 31e-9, 0.7)
+
+
+def test_seed_outcome():
+    drops = [0.06 + 0.025 * k for k in range(8)]
+    code, drop, threshold, text = ldo.seed_outcome(drops, [0, 0, 0.7, 0.7, 1, 1, 1, 1])
+    assert (code, drop) == (2, pytest.approx(0.11))
+    assert threshold == pytest.approx(0.0975)
+    assert text.startswith("code 2")
+    assert ldo.seed_outcome(drops, [0] * 8)[3].startswith("no code")
+    holed = list(drops)
+    holed[3] = None
+    assert ldo.seed_outcome(holed, [0, 0, 1, None, 1, 1, 1, 1])[3] == "no operating point at code 3"
+
+
+def test_flipped_start_takes_the_other_state():
+    high = ldo.flipped({"sat": 0.7, "vring": 0.6}, 0.7)
+    assert high["sat"] == 0.0 and high["xldo.dlow"] == pytest.approx(0.7)
+    assert high["vring"] == 0.6
+    low = ldo.flipped({"sat": 0.0}, 0.7)
+    assert low["sat"] == pytest.approx(0.7) and low["xldo.dlow"] == 0.0
+
+
+def test_pacing_corners():
+    text = ldo.pacing(1e-9, 1.01e-9, 2e-12)
+    assert text.count("e-09 ") == 6
+    assert "1.00000e-09 0m" in text and "1.01000e-09 1m" in text
+    with pytest.raises(ValueError):
+        ldo.pacing(2e-9, 1e-9, 2e-12)
+
+
+def test_stalled_at():
+    log = 'doAnalyses: TRAN:  Timestep too small; time = 2.77542e-06, timestep = 6.25e-22: trouble'
+    assert ldo.stalled_at(log) == pytest.approx(2.77542e-6)
+    assert ldo.stalled_at("tstop_reached = 8E-06") is None
