@@ -627,6 +627,114 @@ reference input, and the ring in lock runs in band 2 rather than in the
 ring bench's band 1. It is not split further. The ring and its buffers take
 53% of the whole at tt, the spine and taps 41%.
 
+6.11 Regulated ring supply
+--------------------------
+
+kbs_ldo is the regulator that the ring, its phase buffers and the divider
+buffer will run on. It is built and measured on its own bench with the ring
+in band 0 as its load. The IP does not run on it yet, so no row of sections
+6.1 to 6.10 includes it.
+
+A pmos pass device of 8000 fins at 42 nm feeds vring, which carries 1.1 nF
+of decoupling. vring follows vref, which is vdd less the drop across an
+8.6 kOhm tap, set by drop<2:0> at about 25 mV a code, and low-passed by
+10 MOhm and 20 pF (a corner near 0.8 kHz). The error amplifier has two
+stages. The first is an nmos pair of 400 fins at 84 nm with equal 1.2 kOhm
+loads to vdd, so supply ripple is common mode to it. The second has a
+mirror at the pass device's current density with 3.4 kOhm between its
+drains, so the pass gate follows vdd. The tails take their bias through a
+10 MOhm and 10 pF filter, because vbn carries about 0.12 of a supply ripple.
+For about 2.5 us after en rises a pulse shorts both filter resistors, and
+a kick pulls the pass gate down while vring lies far below vref. vlp is a
+buffered copy of vref that takes a 20 kOhm divider. The dropout detector
+compares vring with a threshold about 96 mV below vdd, set where the
+rejection rows are met, and a replica of the pass gate flags a pass device
+driven far past its saturated density. sat is high when the drop exceeds
+the threshold, the pass device is not overdriven, the pulse has ended and
+en is high. With en low the pass device is off and vring and vlp are
+discharged.
+
+The ports are listed below.
+
+=====================  =========  ===========================================
+Port                   Direction  Function
+=====================  =========  ===========================================
+vdd, vss               supply     0.7 V within 5%
+en                     input      enable, low turns the pass device off
+vbn                    input      10 uA bias line of kbs_bias
+drop0 .. drop2         input      drop code, about 60 to 250 mV
+vring                  output     ring supply
+vlp                    output     filtered reference, for a 20 kOhm divider
+sat                    output     high while the pass device is saturated
+=====================  =========  ===========================================
+
+The bench (``ldo``) finds the operating point of every code with a resistor
+and capacitor standing in for the ring, sized from a run of the ring at the
+corner, and chooses the smallest code at which sat is high. At that code
+it takes the rejection at 1 MHz and the output noise from .ac and .noise
+with the same stand-in, and runs the ring on transistors for start-up from
+en with vlp preset and for the rejection at 10 and 100 MHz, two tones of
+2 mV on vdd fitted by least squares over one 10 MHz period. The drop
+(vdd - vring) and sat at each code are given below (schematic, clean-clone
+CI run of commit CIREF).
+
+=====  =============  =============  =============
+Code   tt             ss             ff
+=====  =============  =============  =============
+0      62.2 mV, 0     65.4 mV, 0     58.7 mV, 0
+1      87.0 mV, 0     91.2 mV, 0     82.0 mV, 0
+2      112.2 mV, 1    117.7 mV, 1    105.6 mV, 1
+3      137.3 mV, 1    144.2 mV, 1    129.2 mV, 1
+4      162.3 mV, 1    170.4 mV, 1    152.6 mV, 1
+5      187.1 mV, 1    196.3 mV, 1    175.9 mV, 1
+6      211.7 mV, 1    221.8 mV, 1    199.0 mV, 1
+7      235.9 mV, 1    246.9 mV, 1    221.8 mV, 1
+=====  =============  =============  =============
+
+The detector's threshold lies between codes 1 and 2 at every corner (about
+99, 104 and 94 mV), so the bench chooses code 2. The rows at that code are
+given below (bench ``ldo``, schematic, same run).
+
+========================  ==============  ========  ========  ========
+Row                       Limit           tt        ss        ff
+========================  ==============  ========  ========  ========
+ldo_rejection_1mhz        >= 30 dB        36.4      31.9      37.9
+ldo_rejection_10mhz       >= 30 dB        35.3      30.5      37.1
+ldo_rejection_100mhz      >= 30 dB        33.3      39.2      31.3
+ldo_noise                 <= 3 nV/rtHz    **3.21**  **4.59**  2.52
+ldo_startup               <= 1 %          0.025     0.968     0.011
+Settling to 1%            (ns)            11.2      20.0      8.3
+ldo_quiescent             <= 0.3 mW       0.288
+ldo_sat_running           1               1         1         1
+ldo_band0                 >= 4.725 GHz    6.13      **4.69**  7.79
+Phase margin              (deg)           71.4      83.3      56.0
+========================  ==============  ========  ========  ========
+
+The noise row misses at tt and ss. The input pair gives 1.5 nV per root
+hertz each at tt, the first stage's resistors 0.95 nV each and the second
+stage 1.9 nV, and under 3 nV needs about twice the pair's current, which
+the quiescent budget does not allow (design notes, section 9.3). Band 0
+misses at ss by 0.8%. The rejection at ss needs the 117.7 mV of code 2
+(code 1, at 91.2 mV, rejects 26.4 dB at 1 MHz), and band 0 at vhigh reaches
+4.87 GHz at 100 mV of drop but 4.69 GHz at 117.7 mV. Both rows stand in
+``signoff/pending``. At tt band 0 at vhigh draws 3.40 mA from vring, so
+the drop of 111 mV costs the ring supply 0.38 mW beside the quiescent
+0.288 mW.
+
+Two runs outside CI complete the picture (schematic, tt, code 2). ``make
+ldo-ramp`` powers the regulator up from en with the filters empty and the
+stand-in as load. The fast-charge pulse lasts 2.38 us, vring comes within
+1% of its final value 1.21 us after en (vlp 1.20 us), and sat rises as the
+pulse ends. At 8 us vring still lies 2.2 mV above its operating point,
+which the 0.2 ms reference filter holds. ``make ldo-spread`` runs 30 seeds
+with one 20 mV threshold offset on every transistor of kbs_ldo and kbs_bias
+(delvtrand). Only 20 seeds chose a code. Five found no code with sat high,
+five had no operating point at some code, and in several vring collapsed,
+one of them (seed 202, vbn 0.274 V against 0.372 V, vring 0.148 V) with sat
+high. The drop at code 2 spread by 147 mV of sigma about a mean of 191 mV.
+The regulator is therefore not yet robust to offsets, and the item stands
+in ``signoff/pending``.
+
 7. Blocks
 =========
 

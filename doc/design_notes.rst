@@ -913,3 +913,44 @@ top down, each starting from the code above. The quiescent power read about
 30 uA high because the current of the vlp load resistor read after an .ac
 is not its operating-point current. It is now taken as v(vlp) over the
 resistor.
+
+9.6 Detector that read the level of vring
+-----------------------------------------
+
+The first comparator of the dropout detector had its input pair at vring's
+level with 30 to 40 mV across it, so the pair sat in triode and its output
+moved about one to one with the code (0.353, 0.331 and 0.307 V at codes 1
+to 3 at tt). With the ring running, sat read low at the chosen code at tt
+and ss. Both inputs are now shifted 0.1 V down by equal resistors and 3 uA
+sinks, so the pair has about 0.2 V and the output swings 0.63 V at code 1
+against 0.27 V at code 2. The bench reads sat in the ring's transient from
+60 ns on, because at ss it read low from 10 to 39 ns while the ring started
+from its preset operating point, and row ldo_sat_running holds it. The
+sharper comparator stalled source stepping at codes 0 and 1, so each code's
+operating point now starts from the code above with the switch nodes set
+for the new code, then with the detector in its other state, and only then
+by source stepping.
+
+9.7 Ramp stopped at the enable edge
+-----------------------------------
+
+The power-up ramp stopped with "timestep too small" 0.35 ns into the en
+edge, with edges from 20 ps to 10 ns, with gear and with rshunt. Removing
+the loads of en one at a time showed that the NaN needs enb and the
+fast-charge pulse switching together while both filters are empty. A 2 ps
+step passes, but the whole ramp at 2 ps would take about an hour of CPU,
+so the ramp bench adds a source with a corner every 2 ps around the en
+edge, which holds the step there, and paces any later point where the run
+stalls (the end of the pulse at 2.775 us) the same way.
+
+9.8 Time step of the ripple run
+-------------------------------
+
+The two ring transients (start-up, and the two tones over one 10 MHz period
+after 22 to 40 ns of settling) take nearly all of the bench's CPU time. At
+a 5 ps step the bench at ss ran in 204 CPU s against 237 s at 3 ps, but
+band 0 moved by 1.4%, so the bench stays at 3 ps (2 ps at ff, where the kit
+model's NaN inside fast edges needs it). A 10 MHz fit over half a period
+took the settling into the tone and read -27 dB at ss, so the fit keeps a
+whole period. The bench takes 885 CPU s for the three corners, against the
+8 minutes planned.
