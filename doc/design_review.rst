@@ -429,9 +429,11 @@ findings that belong to those steps have no cover yet.
        over 60 to 250 mV, and a dropout detector (output sat) says at
        which codes the pass device is saturated.
      - Bench ``ldo`` prints the drop and sat at every code and corner
-       (datasheet, section 6.11); ``make ldo-spread`` gives the drop's
-       spread over 30 seeds at tt. The mismatch run of the whole IP with
-       kbs_ldo comes with the IP on vring.
+       (datasheet, section 6.11). ``make ldo-spread`` (30 seeds at tt)
+       shows the regulator not yet robust to offsets: 10 seeds chose no
+       code or found no operating point, and the drop at code 2 spread by
+       147 mV of sigma (open item ``ldo-offsets``). The mismatch run of
+       the whole IP with kbs_ldo comes with the IP on vring.
    * - RP2
      - At ss with a 50 mV drop, 4.5 GHz falls on band 0's flat top, where
        the vref-to-vhigh counts read 5.95 GHz/V against a local gain of
@@ -442,7 +444,7 @@ findings that belong to those steps have no cover yet.
        it reaches 4.87 GHz at vhigh and 4.5 GHz lies near 0.36 V on the
        rising part of its curve.
      - Bench ``ldo``, row ldo_band0 at every corner (pending at ss, where
-       the detector's code needs 118 mV and band 0 reaches 4.69 GHz);
+       the detector's code needs 117.7 mV and band 0 reaches 4.69 GHz);
        ring, model and loop benches at every corner on vdd.
    * - RP3
      - With the reference filtered near 1 MHz the confirm counts while the
