@@ -21,6 +21,7 @@ multipliers of its locked cycle.
    +-- fb <-- [kbs_div789] <-- [kbs_div2] <-- [divider buffer, ph0]
                  ^msel<1:0>
  [kbs_bias: constant gm] --> vbn, vbp, vbnc, vbpc
+ [kbs_ldo: pass device, two-stage amplifier, 1.1 nF] --> vring, vlp, sat    (own bench, ^drop<2:0>)
 ```
 
 The OTA integrator inverts, so the pump sinks current from the virtual ground
@@ -87,7 +88,31 @@ before the loop closes, which lay -0.0052% (tt), -0.0052% (ss) and 0.0332%
 whole-IP power run beside the settling run, 773 s at ss and 838 s at ff, on
 a machine that was also running other simulations.
 
-REGULATOR-PARAGRAPH
+The regulator for the ring supply, kbs_ldo, is built and measured on its
+own bench (`ldo`) with the ring in band 0 as its load; the IP does not run
+on it yet. Its own rows at the code that its dropout detector chooses
+(code 2, 112, 118 and 106 mV of drop at tt, ss and ff) are given below,
+from the same CI run (schematic; the 1 MHz rejection and the noise with a
+resistor and capacitor standing in for the ring, the rest with the ring on
+transistors).
+
+| Row | Limit | tt | ss | ff |
+|---|---|---|---|---|
+| ldo_rejection_1mhz | at least 30 dB | 36.4 | 31.9 | 37.9 |
+| ldo_rejection_10mhz | at least 30 dB | 35.3 | 30.5 | 37.1 |
+| ldo_rejection_100mhz | at least 30 dB | 33.3 | 39.2 | 31.3 |
+| ldo_noise, 1 to 30 MHz | at most 3 nV per root hertz | **3.21 (missed)** | **4.59 (missed)** | 2.52 |
+| ldo_startup, deviation after 20 ns | at most 1% | 0.025 | 0.968 | 0.011 |
+| ldo_quiescent | at most 0.3 mW | 0.288 | | |
+| ldo_sat_running | 1 | 1 | 1 | 1 |
+| ldo_band0, band 0 at vhigh on vring | at least 4.725 GHz | 6.13 | **4.69 (missed)** | 7.79 |
+
+The noise and band 0 rows stand in `signoff/pending` with their analysis
+(datasheet, section 6.11). Outside CI, `make ldo-ramp` brought vring within
+1% of its final value 1.21 us after en, and `make ldo-spread` found the
+regulator not yet robust to offsets: with one 20 mV offset on every
+transistor of kbs_ldo and kbs_bias, 10 of 30 seeds chose no code or found
+no operating point (schematic, tt).
 
 `make lock-full` runs the same settling with the whole IP on transistors,
 spine, lane taps and lane loads included, outside CI. On a clean clone of
