@@ -676,7 +676,7 @@ with the same stand-in, and runs the ring on transistors for start-up from
 en with vlp preset and for the rejection at 10 and 100 MHz, two tones of
 2 mV on vdd fitted by least squares over one 10 MHz period. The drop
 (vdd - vring) and sat at each code are given below (schematic, clean-clone
-CI run of commit CIREF).
+CI run of commit c097887).
 
 =====  =============  =============  =============
 Code   tt             ss             ff
@@ -930,7 +930,7 @@ the clock group. It also reads the derate in force back from the flow's
 final constraints (the weakest late and early value over every delay kind,
 1.0 where none is set), so a derate lost or written the wrong way round
 fails a row. The figures are given below (bench ``flow`` in the
-clean-clone CI run of commit 541f609, routed layout with the flow's
+clean-clone CI run of commit c097887, routed layout with the flow's
 extracted parasitics, two threads).
 
 =======================  ==============  ==========
@@ -947,11 +947,11 @@ Cells after synthesis                    6452
 Placed instances                         7415
 Utilisation, die                         43%, 47.6 um square
 Registers (ref, div)                     561, 29
-CPU time (s)                             1007
+CPU time (s)                             1165
 =======================  ==============  ==========
 
 The worst setup path at the slow corner runs from the search's cycle
-counter into its best-difference register. Detailed routing took 780 s
+counter into its best-difference register. Detailed routing took 884 s
 of the CPU time in four iterations (1096 s on four threads in the run of
 commit 73d1158, with the same slacks; design notes, section 7.4). The routed layout is plotted in
 ``doc/layout_logic.png``, made by ``doc/make_layout_png.py`` from the final
@@ -978,15 +978,17 @@ derate_swapped          timing derate written the wrong way round in the    flow
                         SDC, 1.05 early and 0.95 late
 ======================  ==================================================  ===============
 
-In their own runs the pump fault gave 16.9 to 19.9 MHz of bandwidth at
-every corner (model), the phase-buffer fault 44.0 to 45.2% of duty cycle
-(chain bench, schematic), the rescale fault three failed checks in the
-drift cases (RTL). The derate fault read 0.95 late and 1.05 early, with
-every slack and routing row met (0.475 ns of setup slack at the slow
-corner), because a swapped derate only widens the slack (flow bench on a
-patched copy, routed layout with the flow's extracted parasitics,
-1065 CPU s). It took the place of an earlier fault in the RTL, which
-removed the count register after the Gray conversion and gave -0.762 ns of
-setup slack at the slow corner in the faults check of the clean-clone CI
-run of commit 541f609. Each fault on the routed logic runs the whole flow
-again, so only one is kept (design notes, section 7.5).
+In the faults check of the clean-clone CI run of commit c097887 the pump
+fault gave 13.5 to 20.4 MHz of bandwidth over every corner and N (model),
+the phase-buffer fault 44.0 to 45.3% of duty cycle (chain bench,
+schematic), the rescale fault three failed checks in the drift cases (RTL)
+and the derate fault 0.95 late and 1.05 early, with every slack and routing
+row met (0.475 ns of setup slack at the slow corner, because a swapped
+derate only widens the slack; flow bench on the patched copy, routed layout
+with the flow's extracted parasitics, 1143 CPU s). The check passed all
+four in 682 s of wall time. The derate fault took the place of an earlier
+fault in the RTL, which removed the count register after the Gray
+conversion and gave -0.762 ns of setup slack at the slow corner in the
+faults check of the clean-clone CI run of commit 541f609. Each fault on the
+routed logic runs the whole flow again, so only one is kept (design notes,
+section 7.5).

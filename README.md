@@ -92,9 +92,9 @@ The regulator for the ring supply, kbs_ldo, is built and measured on its
 own bench (`ldo`) with the ring in band 0 as its load; the IP does not run
 on it yet. Its own rows at the code that its dropout detector chooses
 (code 2, 112, 118 and 106 mV of drop at tt, ss and ff) are given below,
-from the same CI run (schematic; the 1 MHz rejection and the noise with a
-resistor and capacitor standing in for the ring, the rest with the ring on
-transistors).
+from the clean-clone CI run of commit c097887 (schematic; the 1 MHz
+rejection and the noise with a resistor and capacitor standing in for the
+ring, the rest with the ring on transistors).
 
 | Row | Limit | tt | ss | ff |
 |---|---|---|---|---|
@@ -126,7 +126,19 @@ stage.
 The project's own block rows, from the same benches, are listed in the
 datasheet.
 
-CI-TIME-PARAGRAPH
+The whole `make test` on a clean clone of commit c097887, with an empty
+HOME on an otherwise idle machine of 8 cores, took 29 minutes of wall time
+and 151 CPU minutes (147 user, 3 system), as `.ci/run` prints. Every row
+outside the regulator's bench gave the same figure as the run of commit
+4feae5a in the tables above. Of the CPU time, the loop bench took 41
+minutes over the three corners, the flow bench 19 and the routed-logic
+fault 19, the regulator's bench 16 (against the 8 minutes planned for it;
+its two ring transients take nearly all of it, datasheet section 6.11) and
+the jitter bench 9. The four planted faults were caught in 11 minutes of
+wall time. The sign-off run ends in SIGNOFF OPEN: phase_spacing misses and
+is out of reach (datasheet, section 6.5), and ldo_noise and ldo_band0 miss
+after their recorded attempts; these rows and the regulator's spread under
+offsets are the rows of `signoff/pending`.
 
 ## Use
 
