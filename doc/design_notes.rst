@@ -549,7 +549,7 @@ First ring and spine                   14.857   4.79   4.04   1.78    1.73
 1b. 1a with averaging rings at taps    12.753   3.98   3.69   1.13    0.95
 2. Multipath ring, first spine         9.258    2.69   1.17   1.55    1.80
 3. Multipath ring with 1b              5.119    1.53   0.94   0.79    0.93
-1c. 1b with 6-fin buffer              13.026   4.16   3.79   1.34    1.15
+1c. 1b with 6-fin buffer               13.026   4.16   3.79   1.34    1.15
 1d. Full-swing taps, 7/5 buffer        14.862   4.71   4.04   1.64    1.56
 =====================================  =======  =====  =====  ======  =====
 

@@ -1,6 +1,6 @@
-===============================================
+================================================
 phase_spacing, attempt 1: fanout-4 phase buffers
-===============================================
+================================================
 
 Design
 ======

@@ -1,6 +1,6 @@
-======================================================
+=====================================================
 phase_spacing, attempt 2: averaging rings at the taps
-======================================================
+=====================================================
 
 Design
 ======

@@ -1,6 +1,6 @@
-===================================================
+====================================================
 phase_spacing, attempt 3: multipath eight-stage ring
-===================================================
+====================================================
 
 Design
 ======
