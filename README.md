@@ -138,7 +138,10 @@ the jitter bench 9. The four planted faults were caught in 11 minutes of
 wall time. The sign-off run ends in SIGNOFF OPEN: phase_spacing misses and
 is out of reach (datasheet, section 6.5), and ldo_noise and ldo_band0 miss
 after their recorded attempts; these rows and the regulator's spread under
-offsets are the rows of `signoff/pending`.
+offsets are the rows of `signoff/pending`. A second clean-clone run, of
+commit 0515bcc (documents changed only), ended the same way in 31 minutes
+of wall time and 157 CPU minutes (153 user, 4 system), above the aim of
+about 150.
 
 ## Use
 
