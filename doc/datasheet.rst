@@ -721,7 +721,8 @@ misses at ss by 0.8%. The rejection at ss needs the 117.7 mV of code 2
 the drop of 111 mV costs the ring supply 0.38 mW beside the quiescent
 0.288 mW.
 
-Two runs outside CI complete the picture (schematic, tt, code 2). ``make
+Two runs outside CI complete the picture (schematic, tt, code 2, each run
+once on the regulator of commit 7dd6b49 with ``signoff sim``). ``make
 ldo-ramp`` powers the regulator up from en with the filters empty and the
 stand-in as load. The fast-charge pulse lasts 2.38 us, vring comes within
 1% of its final value 1.21 us after en (vlp 1.20 us), and sat rises as the

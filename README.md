@@ -112,7 +112,8 @@ The noise and band 0 rows stand in `signoff/pending` with their analysis
 1% of its final value 1.21 us after en, and `make ldo-spread` found the
 regulator not yet robust to offsets: with one 20 mV offset on every
 transistor of kbs_ldo and kbs_bias, 10 of 30 seeds chose no code or found
-no operating point (schematic, tt).
+no operating point (schematic, tt, each run once on the regulator of
+commit 7dd6b49).
 
 `make lock-full` runs the same settling with the whole IP on transistors,
 spine, lane taps and lane loads included, outside CI. On a clean clone of
