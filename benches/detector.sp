@@ -52,7 +52,7 @@ Vhigh  high    0 {vdd}
 * ----------------------------------------------------------------------------
 
 Xbias vdd 0 vdd vbn vbp vbnc vbpc kbs_bias
-Xpfd  vdd 0 pump_en ref fb up upb dn dnb kbs_pfd
+Xpfd  vdd 0 pump_en ref fb up upb dn dnb vdd vdd kbs_pfd
 Xcp   vdd 0 pump_en up upb dn dnb vg vref low high low high high low
 +     vbn vbp vbnc vbpc kbs_cp
 Xlf   vdd 0 vg vctrl vref preset vsel lf_en vbn vbp kbs_lf

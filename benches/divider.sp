@@ -84,7 +84,7 @@ Cring_e7 ringe7 0 {20f*wire_scale}
 * divider and its loads on divclk
 Xring_div2   ringvdd 0 ringdivclk ringq ringqb kbs_div2
 Xring_div789 ringvdd 0 ringq ringmsel ringband ringfb ringdivout kbs_div789
-Xring_pfd    ringvdd 0 ringband ringband ringfb ringup ringupb ringdn ringdnb kbs_pfd
+Xring_pfd    ringvdd 0 ringband ringband ringfb ringup ringupb ringdn ringdnb ringvdd ringvdd kbs_pfd
 Nring_logp   ringlogic ringdivout ringvdd ringvdd pmos_lvt nfin=2 l=21n   $ logic counter input
 Nring_logn   ringlogic ringdivout 0       0       nmos_lvt nfin=2 l=21n
 Cring_logic  ringlogic 0 {0.15f*wire_scale}
@@ -121,7 +121,7 @@ Xdiv2   vdd  0 divclk q qb kbs_div2
 Xdiv789 vdd  0 q msel0 msel1 fb div_clk kbs_div789
 
 * loads: detector held off, logic input
-Xpfd    vaux 0 0 0 fb up upb dn dnb kbs_pfd
+Xpfd    vaux 0 0 0 fb up upb dn dnb vaux vaux kbs_pfd
 Nlogp   logic div_clk vaux vaux pmos_lvt nfin=2 l=21n   $ logic counter input
 Nlogn   logic div_clk 0    0    nmos_lvt nfin=2 l=21n
 Cwlogic logic 0 {0.15f*wire_scale}

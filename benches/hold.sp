@@ -72,7 +72,7 @@ Cwtrim5   trim5   0 {0.15f*wire_scale}
 * ----------------------------------------------------------------------------
 
 Xbias vdd 0 vdd vbn vbp vbnc vbpc kbs_bias
-Xpfd  vdd 0 pump_en ref fb up upb dn dnb kbs_pfd
+Xpfd  vdd 0 pump_en ref fb up upb dn dnb vdd vdd kbs_pfd
 Xcp   vdd 0 pump_en up upb dn dnb vg vref trim0 trim1 trim2 trim3 trim4 trim5
 +     vbn vbp vbnc vbpc kbs_cp
 Xlf   vdd 0 vg vctrl vref preset vsel lf_en vbn vbp kbs_lf

@@ -63,8 +63,10 @@ Vm1    msel1   0 {msel1*vdd}
 * IP with lane loads
 * ----------------------------------------------------------------------------
 
-Xtop vdd 0 ref bias_en lf_en pump_en preset vsel b0 b1 b2
-+    trim0 trim1 trim2 trim3 trim4 trim5 msel0 msel1 div_clk
+* pfd_en and cp_en share the one enable source, which the closing run
+* alters by name, and both detector inputs are enabled
+Xtop vdd 0 ref bias_en lf_en pump_en pump_en preset vsel b0 b1 b2
++    trim0 trim1 trim2 trim3 trim4 trim5 msel0 msel1 div_clk vdd vdd
 +    l0p0 l0p1 l0p2 l0p3 l0p4 l0p5 l0p6 l0p7
 +    l1p0 l1p1 l1p2 l1p3 l1p4 l1p5 l1p6 l1p7
 +    l2p0 l2p1 l2p2 l2p3 l2p4 l2p5 l2p6 l2p7

@@ -58,7 +58,7 @@ Cwfb   fb 0     {0.15f*wire_scale}
 * Detector and pump
 * ----------------------------------------------------------------------------
 
-Xpfd vdd 0 en ref fb up upb dn dnb kbs_pfd
+Xpfd vdd 0 en ref fb up upb dn dnb vdd vdd kbs_pfd
 
 * pump at code 18 on its own supply with its bias, out held at vref
 Vvref  vref   0 {vdd/2}

@@ -60,9 +60,11 @@ Vm1    msel1   0 {msel1*vdd}
 * PLL
 * ----------------------------------------------------------------------------
 
-Xpll vdd 0 ref bias_en lf_en pump_en preset vsel b0 b1 b2
+* pfd_en and cp_en share the one enable source, which the closing run
+* alters by name, and both detector inputs are enabled
+Xpll vdd 0 ref bias_en lf_en pump_en pump_en preset vsel b0 b1 b2
 +    trim0 trim1 trim2 trim3 trim4 trim5 msel0 msel1
-+    ph0 ph1 ph2 ph3 ph4 ph5 ph6 ph7 div_clk kbs_pll
++    ph0 ph1 ph2 ph3 ph4 ph5 ph6 ph7 div_clk vdd vdd kbs_pll
 
 Cdiv div_clk 0 {0.15f*wire_scale}
 

@@ -14,7 +14,7 @@ kobringspine operating point of bias, pump and filter
 Vdd    vdd     0 {vdd}
 Vbias  bias_en 0 {vdd}
 Vlfen  lf_en   0 {vdd}
-Vpump  pump_en 0 0
+Vpump  cp_en   0 0
 Vpre   preset  0 0
 Vvsel  vsel    0 0
 Vup    up      0 0
@@ -29,7 +29,7 @@ Vt4    trim4   0 {trim4*vdd}
 Vt5    trim5   0 {trim5*vdd}
 
 Xbias  vdd 0 bias_en vbn vbp vbnc vbpc kbs_bias
-Xcp    vdd 0 pump_en up upb dn dnb vg vref trim0 trim1 trim2 trim3 trim4 trim5
+Xcp    vdd 0 cp_en up upb dn dnb vg vref trim0 trim1 trim2 trim3 trim4 trim5
 +      vbn vbp vbnc vbpc kbs_cp
 Xlf    vdd 0 vg vctrl vref preset vsel lf_en vbn vbp kbs_lf
 

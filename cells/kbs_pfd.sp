@@ -2,7 +2,7 @@
 * kbs_pfd.sp  Tri-state phase-frequency detector with reset delay
 * ============================================================================
 
-.subckt kbs_pfd vdd vss en ref fb up upb dn dnb
+.subckt kbs_pfd vdd vss en ref fb up upb dn dnb ref_en fb_en
 
 * Both flip-flops are clocked by the inverted inputs and change state on the
 * falling edge of refn or fbn, so up and dn follow the rising edges of ref
@@ -13,11 +13,18 @@
 * Input buffers
 * ----------------------------------------------------------------------------
 
-* fb gets the same buffer as ref so that both clock paths match
-Nmp_refn refn ref vdd vdd pmos_lvt nfin=3 l=21n   $ fanout of three into the flip-flop
-Nmn_refn refn ref vss vss nmos_lvt nfin=3 l=21n
-Nmp_fbn  fbn  fb  vdd vdd pmos_lvt nfin=3 l=21n
-Nmn_fbn  fbn  fb  vss vss nmos_lvt nfin=3 l=21n
+* refn = nand(ref, ref_en), fbn = nand(fb, fb_en)
+* Both sides are the same NAND so that the two clock paths stay matched. A low
+* enable holds its flip-flop's clock still, so the other side's first edge
+* sets its output and nothing resets it.
+Nmp_refn refn ref    vdd   vdd pmos_lvt nfin=3 l=21n   $ fanout of three into the flip-flop
+Nmp_refe refn ref_en vdd   vdd pmos_lvt nfin=3 l=21n
+Nmn_refn refn ref    refx  vss nmos_lvt nfin=6 l=21n   $ twice the inverter's, two in series
+Nmn_refe refx ref_en vss   vss nmos_lvt nfin=6 l=21n
+Nmp_fbn  fbn  fb     vdd   vdd pmos_lvt nfin=3 l=21n
+Nmp_fbe  fbn  fb_en  vdd   vdd pmos_lvt nfin=3 l=21n
+Nmn_fbn  fbn  fb     fbx   vss nmos_lvt nfin=6 l=21n
+Nmn_fbe  fbx  fb_en  vss   vss nmos_lvt nfin=6 l=21n
 
 * ----------------------------------------------------------------------------
 * up flip-flop
@@ -125,6 +132,8 @@ Nmn_dnb dnb       dn_statec vss       vss nmos_lvt nfin=6 l=21n
 
 Cwrefn      refn      vss {0.15f*wire_scale}
 Cwfbn       fbn       vss {0.15f*wire_scale}
+Cwrefx      refx      vss {0.15f*wire_scale}
+Cwfbx       fbx       vss {0.15f*wire_scale}
 Cwup_disarm up_disarm vss {0.15f*wire_scale}
 Cwup_armp   up_armp   vss {0.15f*wire_scale}
 Cwup_armn   up_armn   vss {0.15f*wire_scale}

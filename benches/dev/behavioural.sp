@@ -60,7 +60,8 @@ aout [dfb dfb] [fb div_clk] beh_dac
 * Tri-state detector with delayed reset
 * ----------------------------------------------------------------------------
 
-.subckt beh_pfd vdd vss en ref fb up upb dn dnb
+.subckt beh_pfd vdd vss en ref fb up upb dn dnb ref_en fb_en
+* ref_en and fb_en are not modelled, the loop runs with both high
 ain [ref fb en] [dref dfb den] beh_adc
 ahigh dhigh beh_high
 alow dlow beh_low

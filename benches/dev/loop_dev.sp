@@ -42,8 +42,8 @@ Vbnc vbnc 0 0  $ behavioural bias
 Vbpc vbpc 0 0  $ behavioural bias
 
 * detector
-Xpfd vdd 0 pump_en ref fb up upb dn dnb kbs_pfd  $ transistor pfd
-Xpfd vdd 0 pump_en ref fb up upb dn dnb beh_pfd  $ behavioural pfd
+Xpfd vdd 0 pump_en ref fb up upb dn dnb vdd vdd kbs_pfd  $ transistor pfd
+Xpfd vdd 0 pump_en ref fb up upb dn dnb vdd vdd beh_pfd  $ behavioural pfd
 
 * pump
 Xcp vdd 0 pump_en up upb dn dnb vg vref trim0 trim1 trim2 trim3 trim4 trim5 vbn vbp vbnc vbpc kbs_cp  $ transistor cp
