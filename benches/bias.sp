@@ -80,6 +80,12 @@ Nprp  pp  vbpa vpp vpp pmos_lvt nfin=2 l=42n  $ the 10 uA device that vbp is def
 op
 let vbn_op = v(vbnr)
 let vbp_op = v(vbpr)
+let i_core_ua = @r.xbiasr.rset[i]*1e6
+let i_startup_ua = @n.xbiasr.nmn7[ids]*1e6
+let power_dc_uw = -i(vsupr)*v(vddr)*1e6
+set i_core_dc = $&i_core_ua
+set i_startup_dc = $&i_startup_ua
+set power_dc = $&power_dc_uw
 set vbn_dc = $&vbn_op
 set vbp_dc = $&vbp_op
 alter vsupr dc=0
@@ -99,7 +105,8 @@ let vbnc_v = v(vbnca)[n_end]
 let vbpc_v = v(vbpca)[n_end]
 let power_uw = -i(vsupa)[n_end]*v(vdda)[n_end]*1e6
 
-* both starts must land on the DC bias point, and en low must cut it off
+* both starts must land on the DC bias point with the start-up below 1% of
+* the unit, and en low must cut every user off
 let err_a = abs(v(vbna)[n_end]-$vbn_dc) + abs(v(vbpa)[n_end]-$vbp_dc)
 let err_b = abs(v(vbnb)[n_end]-$vbn_dc) + abs(v(vbpb)[n_end]-$vbp_dc)
 let startup_ok = 0
@@ -107,11 +114,26 @@ if tend > 449.9n
   if err_a < 5m
     if err_b < 5m
       if v(vbnb)[n_off] < 20m
-        let startup_ok = 1
+        if v(vbpb)[n_off] > v(vddb)[n_off]-20m
+          if abs($i_startup_dc) < 0.1
+            let startup_ok = 1
+          end
+        end
       end
     end
   end
 end
+
+* settling after the last en edge, to within 5 mV of the DC point
+let miss_b = abs(v(vbnb)-$vbn_dc) + abs(v(vbpb)-$vbp_dc)
+let n_late = n_end
+while n_late > 351
+  if miss_b[n_late-1] > 5m
+    break
+  end
+  let n_late = n_late-1
+end
+let settle_en_ns = time[n_late]*1e9-350
 
 echo "i_ref_ua = $&i_ref_ua"
 echo "i_ref_p_ua = $&i_ref_p_ua"
@@ -121,6 +143,10 @@ echo "vbp_v = $&vbp_v"
 echo "vbnc_v = $&vbnc_v"
 echo "vbpc_v = $&vbpc_v"
 echo "power_uw = $&power_uw"
+echo "i_core_ua = $i_core_dc"
+echo "power_dc_uw = $power_dc"
+echo "i_startup_ua = $i_startup_dc"
+echo "settle_en_ns = $&settle_en_ns"
 .endc
 
 .end

@@ -80,7 +80,7 @@ echo "vref = $&vrefv" >> table.txt
 echo "sat = $&satv" >> table.txt
 echo "iring = $&iring" >> table.txt
 echo "iq = $&iq" >> table.txt
-foreach node vring vringr vlp sat vbn vbp vbnc vbpc xbias.rset_top xbias.kick xbias.kick_feed xbias.enb
+foreach node vring vringr vlp sat vbn vbp vbnc vbpc xbias.rfoot xbias.tap xbias.atail xbias.amir xbias.kfeed xbias.enb
   let value = v($node)
   echo "ic $node $&value" >> table.txt
 end

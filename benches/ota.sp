@@ -87,6 +87,8 @@ Xol vddol 0 inol vctrlol vrefol preol vsel en vbn vbp kbs_lf
 Vpreol preol 0 0
 Vinol inol 0 dc {vdd/2} ac 0
 
+.csparam rscale_value = {rscale}
+
 .control
 set noaskquit
 
@@ -226,6 +228,26 @@ if phase_at_ugf > 0
 end
 echo "ugf_mhz = $&ugf_mhz"
 echo "phase_margin_deg = $&phase_margin_deg"
+
+* ----------------------------------------------------------------------------
+* Preset switch on-resistance
+* ----------------------------------------------------------------------------
+
+* The open-loop copy is preset with its input at the level that puts its
+* output at vdd/2, so both ends of the switch sit near vref with no current.
+* The channel conductances at that point give the switch's resistance.
+alter vinj acmag = 0
+alter vpreol dc = $vsupply
+alter vinol dc = $in_mid_fine
+op
+let r_preset_ohm = 1/(@n.xol.nmn_pre[gds] + @n.xol.nmp_pre[gds])
+let r_preset_pct = 100*r_preset_ohm/(4.7e3*rscale_value)
+let preset_vds_mv = 1000*abs(v(xol.mid)-v(inol))
+echo "preset_vds_mv = $&preset_vds_mv"
+if preset_vds_mv < 5
+  echo "r_preset_ohm = $&r_preset_ohm"
+  echo "r_preset_pct = $&r_preset_pct"
+end
 .endc
 
 .end

@@ -58,7 +58,12 @@ Cwfb   fb 0     {0.15f*wire_scale}
 * Detector and pump
 * ----------------------------------------------------------------------------
 
-Xpfd vdd 0 en ref fb up upb dn dnb vdd vdd kbs_pfd
+* input enables, both high except in the forced runs
+.param refen_on=1 fben_on=1
+Vrefen ref_en 0 {vdd*refen_on}
+Vfben  fb_en  0 {vdd*fben_on}
+
+Xpfd vdd 0 en ref fb up upb dn dnb ref_en fb_en kbs_pfd
 
 * pump at code 18 on its own supply with its bias, out held at vref
 Vvref  vref   0 {vdd/2}
@@ -261,6 +266,35 @@ echo "charge_deadzone_ps = $&qdeadzone"
 echo "skew_ps = $&worst"
 echo "en_off_pulses = $enpulses"
 echo "power_uw = $&power"
+
+* Forced runs, one input blocked: the other side's output must rise at its
+* first edge and stay high, and the blocked side's must stay low.
+alterparam fben_on = 0
+reset
+tran 1p 9.5n 0 2p
+let vh = 0.5*v(vdd)[0]
+let missed = 0
+meas tran low min v(up) from=1.5n to=9.5n > /dev/null
+meas tran high max v(dn) from=0.6n to=9.5n > /dev/null
+if low < vh or high > vh
+  let missed = 1
+  echo "fb_en low: up falls to $&low V, dn reaches $&high V"
+end
+set forced_up = $&missed
+
+alterparam fben_on = 1
+alterparam refen_on = 0
+reset
+tran 1p 9.5n 0 2p
+let vh = 0.5*v(vdd)[0]
+let missed = $forced_up
+meas tran low min v(dn) from=1.5n to=9.5n > /dev/null
+meas tran high max v(up) from=0.6n to=9.5n > /dev/null
+if low < vh or high > vh
+  let missed = missed + 1
+  echo "ref_en low: dn falls to $&low V, up reaches $&high V"
+end
+echo "forced_failures = $&missed"
 .endc
 
 .end

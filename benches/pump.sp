@@ -23,16 +23,22 @@ Cwout out vss {0.15f*wire_scale}
 * Pump under test
 * ----------------------------------------------------------------------------
 
-Vdd   vdd 0 {vdd}
-Xbias vdd 0 vdd vbn vbp vbnc vbpc kbs_bias
+Vdd   vdd  0 {vdd}
+Vbias vddb 0 {vdd}
+Xbias vddb 0 vddb vbn vbp vbnc vbpc kbs_bias
 
 * Every new trim code of a sweep sends the solver back to gmin stepping from
-* zero volts, and at ss -20 C and at ff -20 C with slow passives that failed
-* on vbn, where the bias core also has a zero-current state. vbn and vbp are
-* therefore seeded with the bench's own first operating point, which itself
-* starts from vdd/2.
+* zero volts, and the bias core, which also has a zero-current state, was
+* lost there (on vbn at ss -20 C and ff -20 C with slow passives, on its
+* divider tap at tt with the degenerated pump). The bias is therefore solved
+* alone, seeded with its own first operating point from vdd/2, and then
+* switched off; the pump runs on its lines held by sources at that point.
 .param vbnseed={vdd/2} vbpseed={vdd/2}
 .nodeset v(vbn)={vbnseed} v(vbp)={vbpseed}
+Vhvbn  hvbn  0 {vdd/2}
+Vhvbp  hvbp  0 {vdd/2}
+Vhvbnc hvbnc 0 {vdd/2}
+Vhvbpc hvbpc 0 {vdd/2}
 
 * virtual ground held by the ammeter, reference at vdd/2
 Vout out  0 {vdd/2}
@@ -68,7 +74,7 @@ Brem0  rem0  0 v = v(rem1) - 2*v(trim1)/{vdd}
 Btrim0 trim0 0 v = {vdd}*u(v(rem0) - 0.5)
 
 Xcp vdd 0 en up upb dn dnb out vref trim0 trim1 trim2 trim3 trim4 trim5
-+ vbn vbp vbnc vbpc kbs_cp
++ hvbn hvbp hvbnc hvbpc kbs_cp
 
 * ----------------------------------------------------------------------------
 * Analysis
@@ -97,6 +103,17 @@ set vlo = $&vlo
 set vhi = $&vhi
 set vlo20 = $&vlo20
 set vhi20 = $&vhi20
+
+* lines held, bias off
+let line = v(vbn)
+alter vhvbn dc = $&line
+let line = v(vbp)
+alter vhvbp dc = $&line
+let line = v(vbnc)
+alter vhvbnc dc = $&line
+let line = v(vbpc)
+alter vhvbpc dc = $&line
+alter vbias dc = 0
 
 * static sweeps: out at vref - 50 mV, vref and vref + 50 mV for every code,
 * then out at vref -+ 20 mV for code 26
@@ -243,6 +260,16 @@ end
 foreach c 1 2 4 8 16 26 32 63
   let value = dn[$c]
   echo "i_dn_ua_$c = $&value"
+end
+
+* each leg alone, out at vref
+set unit = _ua
+foreach b 0 1 2 3 4 5
+  let leg = 2^$b
+  let value = up[leg]
+  echo "up_leg$b$unit = $&value"
+  let value = dn[leg]
+  echo "dn_leg$b$unit = $&value"
 end
 echo "i_unit_ua = $&i_unit"
 echo "linearity_pct = $&linearity"

@@ -9,8 +9,15 @@
 * cascode above 100 kOhm in the 0.33 V left at ss. They make their own
 * cascode gates for that density, so vbnc and vbpc are not used here.
 
+* Every source device, the references' included, sits on a resistor that
+* drops 50 mV at its own current (50 kOhm a unit). A 20 mV threshold offset
+* then moves a leg by about 18% instead of 70%, and legs and references stay
+* a ratio of fins at every corner because the unit scales as 1/rscale. More
+* drop would be taken from the cascodes, which at ss already leave the
+* saturation edge with out at 0.18 V or vdd - 0.18 V.
+
 * The unit current is (vdd - vref) / Rref rather than a copy of the
-* constant-gm bias, so it follows the filter's resistors and the supply.
+* bias unit, so it follows the filter's resistors and the supply.
 * The trimmed loop then runs faster at ff and slower at ss, which keeps the
 * peaking at ff and the bandwidth at ss inside their limits.
 
@@ -21,24 +28,30 @@
 * nmos side, 10 uA at tt, top held at vref by the amplifier below
 Rref  vdd    rtop  {35k*rscale}
 Nmnr1 rtop   ncasc nref1 vss nmos_lvt nfin=20 l=42n   $ ten units at the legs' density
-Nmnr2 nref1  ngate nref2 vss nmos_lvt nfin=20 l=42n
+Nmnr2 nref1  ngate ndegr vss nmos_lvt nfin=20 l=42n
+Rndr  ndegr  nref2 {5k*rscale}                       $ ten units of Rnd0
 Nmnr3 nref2  vdd   vss   vss nmos_lvt nfin=10 l=21n   $ replica of the trim switches
 
 * reference amplifier
 Nmnq1 amir   rtop  atail vss nmos_lvt nfin=10 l=42n   $ weak inversion at the vref common mode
 Nmnq2 ngate  vref  atail vss nmos_lvt nfin=10 l=42n
 Nmnq3 atail  vbn   vss   vss nmos_lvt nfin=1  l=42n   $ 5 uA, unity gain near 40 MHz on Cdngate
-Nmpq1 amir   amir  vdd   vdd pmos_lvt nfin=4  l=42n
-Nmpq2 ngate  amir  vdd   vdd pmos_lvt nfin=4  l=42n
+Nmpq1 amir   amir  aload1 vdd pmos_lvt nfin=4  l=42n
+Nmpq2 ngate  amir  aload2 vdd pmos_lvt nfin=4  l=42n
+Rql1  vdd    aload1 {50k*rscale}                     $ 0.1 V, cuts the load's share of the offset to a third
+Rql2  vdd    aload2 {50k*rscale}
 
 * pmos side, fed by a copy of the nmos reference so up and dn track
 Nmnr4 pgate  ncasc nref3 vss nmos_lvt nfin=20 l=42n
-Nmnr5 nref3  ngate nref4 vss nmos_lvt nfin=20 l=42n
+Nmnr5 nref3  ngate ndegc vss nmos_lvt nfin=20 l=42n
+Rndc  ndegc  nref4 {5k*rscale}
 Nmnr6 nref4  vdd   vss   vss nmos_lvt nfin=10 l=21n
 Nmpr2 pgate  pcasc pref1 vdd pmos_lvt nfin=20 l=42n
-Nmpr3 pref1  pgate vdd   vdd pmos_lvt nfin=20 l=42n
+Nmpr3 pref1  pgate pdegr vdd pmos_lvt nfin=20 l=42n
+Rpdr  vdd    pdegr {5k*rscale}
 
-* cascode gates, about 0.15 V across each source device
+* cascode gates, about 70 mV across each source device at tt (60 mV at ff,
+* 90 mV at ss) above its resistor
 Nmpc1 ncasc  vbp   vdd   vdd pmos_lvt nfin=2  l=42n
 Nmnc1 ncasc  ncasc ncgen vss nmos_lvt nfin=21 l=42n
 Nmnc2 ncgen  ncasc vss   vss nmos_lvt nfin=2  l=42n
@@ -51,22 +64,28 @@ Nmpc3 pcgen  pcasc vdd   vdd pmos_lvt nfin=3  l=42n
 * ----------------------------------------------------------------------------
 
 Nmnk0 nsum  ncasc nsrc0  vss nmos_lvt nfin=2   l=42n
-Nmns0 nsrc0 ngate ntrim0 vss nmos_lvt nfin=2   l=42n
+Nmns0 nsrc0 ngate ndeg0  vss nmos_lvt nfin=2   l=42n
+Rnd0  ndeg0  ntrim0 {50k*rscale}                     $ 50 mV at the unit
 Nmnt0 ntrim0 trim0 vss   vss nmos_lvt nfin=1   l=21n   $ half the leg, as Nmnr3
 Nmnk1 nsum  ncasc nsrc1  vss nmos_lvt nfin=4   l=42n
-Nmns1 nsrc1 ngate ntrim1 vss nmos_lvt nfin=4   l=42n
+Nmns1 nsrc1 ngate ndeg1  vss nmos_lvt nfin=4   l=42n
+Rnd1  ndeg1  ntrim1 {25k*rscale}
 Nmnt1 ntrim1 trim1 vss   vss nmos_lvt nfin=2   l=21n
 Nmnk2 nsum  ncasc nsrc2  vss nmos_lvt nfin=8   l=42n
-Nmns2 nsrc2 ngate ntrim2 vss nmos_lvt nfin=8   l=42n
+Nmns2 nsrc2 ngate ndeg2  vss nmos_lvt nfin=8   l=42n
+Rnd2  ndeg2  ntrim2 {12.5k*rscale}
 Nmnt2 ntrim2 trim2 vss   vss nmos_lvt nfin=4   l=21n
 Nmnk3 nsum  ncasc nsrc3  vss nmos_lvt nfin=16  l=42n
-Nmns3 nsrc3 ngate ntrim3 vss nmos_lvt nfin=16  l=42n
+Nmns3 nsrc3 ngate ndeg3  vss nmos_lvt nfin=16  l=42n
+Rnd3  ndeg3  ntrim3 {6.25k*rscale}
 Nmnt3 ntrim3 trim3 vss   vss nmos_lvt nfin=8   l=21n
 Nmnk4 nsum  ncasc nsrc4  vss nmos_lvt nfin=32  l=42n
-Nmns4 nsrc4 ngate ntrim4 vss nmos_lvt nfin=32  l=42n
+Nmns4 nsrc4 ngate ndeg4  vss nmos_lvt nfin=32  l=42n
+Rnd4  ndeg4  ntrim4 {3.125k*rscale}
 Nmnt4 ntrim4 trim4 vss   vss nmos_lvt nfin=16  l=21n
 Nmnk5 nsum  ncasc nsrc5  vss nmos_lvt nfin=64  l=42n
-Nmns5 nsrc5 ngate ntrim5 vss nmos_lvt nfin=64  l=42n
+Nmns5 nsrc5 ngate ndeg5  vss nmos_lvt nfin=64  l=42n
+Rnd5  ndeg5  ntrim5 {1.5625k*rscale}
 Nmnt5 ntrim5 trim5 vss   vss nmos_lvt nfin=32  l=21n
 
 * ----------------------------------------------------------------------------
@@ -74,17 +93,23 @@ Nmnt5 ntrim5 trim5 vss   vss nmos_lvt nfin=32  l=21n
 * ----------------------------------------------------------------------------
 
 Nmpk0 psum  pcasc0 psrc0  vdd pmos_lvt nfin=2   l=42n
-Nmps0 psrc0 pgate0 vdd   vdd pmos_lvt nfin=2   l=42n
+Nmps0 psrc0 pgate0 pdeg0 vdd pmos_lvt nfin=2   l=42n
+Rpd0  vdd    pdeg0  {50k*rscale}                     $ as Rnd0
 Nmpk1 psum  pcasc1 psrc1  vdd pmos_lvt nfin=4   l=42n
-Nmps1 psrc1 pgate1 vdd   vdd pmos_lvt nfin=4   l=42n
+Nmps1 psrc1 pgate1 pdeg1 vdd pmos_lvt nfin=4   l=42n
+Rpd1  vdd    pdeg1  {25k*rscale}
 Nmpk2 psum  pcasc2 psrc2  vdd pmos_lvt nfin=8   l=42n
-Nmps2 psrc2 pgate2 vdd   vdd pmos_lvt nfin=8   l=42n
+Nmps2 psrc2 pgate2 pdeg2 vdd pmos_lvt nfin=8   l=42n
+Rpd2  vdd    pdeg2  {12.5k*rscale}
 Nmpk3 psum  pcasc3 psrc3  vdd pmos_lvt nfin=16  l=42n
-Nmps3 psrc3 pgate3 vdd   vdd pmos_lvt nfin=16  l=42n
+Nmps3 psrc3 pgate3 pdeg3 vdd pmos_lvt nfin=16  l=42n
+Rpd3  vdd    pdeg3  {6.25k*rscale}
 Nmpk4 psum  pcasc4 psrc4  vdd pmos_lvt nfin=32  l=42n
-Nmps4 psrc4 pgate4 vdd   vdd pmos_lvt nfin=32  l=42n
+Nmps4 psrc4 pgate4 pdeg4 vdd pmos_lvt nfin=32  l=42n
+Rpd4  vdd    pdeg4  {3.125k*rscale}
 Nmpk5 psum  pcasc5 psrc5  vdd pmos_lvt nfin=64  l=42n
-Nmps5 psrc5 pgate5 vdd   vdd pmos_lvt nfin=64  l=42n
+Nmps5 psrc5 pgate5 pdeg5 vdd pmos_lvt nfin=64  l=42n
+Rpd5  vdd    pdeg5  {1.5625k*rscale}
 
 * dn leg select
 * A deselected dn leg has its source and cascode gates at vdd rather than a
@@ -160,11 +185,19 @@ Nmnd2 dn_dump enb    vss   vss nmos_lvt nfin=3 l=21n
 * Dump follower
 * ----------------------------------------------------------------------------
 
+* The follower holds dump at out, not at vref. out sits at vref plus the
+* OTA's input offset, and every transfer shares the charge on nsum and psum
+* times the step between dump and out into out, with the same sign for up
+* and dn, which the loop cancels with a static phase offset. Following out
+* leaves only the follower's own offset in that step, whatever the OTA's.
+
 Nmnf1 ftail   vbn    vss   vss nmos_lvt nfin=2  l=42n
 Nmnf2 fmirror dump   ftail vss nmos_lvt nfin=10 l=42n   $ weak inversion, for 0.33 V of common mode
-Nmnf3 fout    vref   ftail vss nmos_lvt nfin=10 l=42n
-Nmpf1 fmirror fmirror vdd  vdd pmos_lvt nfin=4  l=42n
-Nmpf2 fout    fmirror vdd  vdd pmos_lvt nfin=4  l=42n
+Nmnf3 fout    out    ftail vss nmos_lvt nfin=10 l=42n
+Nmpf1 fmirror fmirror fload1 vdd pmos_lvt nfin=4  l=42n
+Nmpf2 fout    fmirror fload2 vdd pmos_lvt nfin=4  l=42n
+Rfl1  vdd     fload1 {25k*rscale}                    $ 0.1 V, as Rql1
+Rfl2  vdd     fload2 {25k*rscale}
 Nmpf3 dump    fout   vdd   vdd pmos_lvt nfin=12 l=21n   $ class AB, holds dump within 60 mV at code 50, ss
 Nmnf4 dump    fout   vss   vss nmos_lvt nfin=8  l=21n
 Cfc   fout    dump   {200f*cscale}                       $ 62 degrees of phase margin
@@ -243,5 +276,24 @@ Cwftail   ftail   vss {0.15f*wire_scale}
 Cwfmirror fmirror vss {0.15f*wire_scale}
 Cwfout    fout    vss {0.15f*wire_scale}
 Cwout     out     vss {0.15f*wire_scale}
+Cwaload1  aload1  vss {0.15f*wire_scale}
+Cwaload2  aload2  vss {0.15f*wire_scale}
+Cwfload1  fload1  vss {0.15f*wire_scale}
+Cwfload2  fload2  vss {0.15f*wire_scale}
+Cwndegr   ndegr   vss {0.15f*wire_scale}
+Cwndegc   ndegc   vss {0.15f*wire_scale}
+Cwpdegr   pdegr   vss {0.15f*wire_scale}
+Cwndeg0   ndeg0   vss {0.15f*wire_scale}
+Cwndeg1   ndeg1   vss {0.15f*wire_scale}
+Cwndeg2   ndeg2   vss {0.15f*wire_scale}
+Cwndeg3   ndeg3   vss {0.15f*wire_scale}
+Cwndeg4   ndeg4   vss {0.15f*wire_scale}
+Cwndeg5   ndeg5   vss {0.15f*wire_scale}
+Cwpdeg0   pdeg0   vss {0.15f*wire_scale}
+Cwpdeg1   pdeg1   vss {0.15f*wire_scale}
+Cwpdeg2   pdeg2   vss {0.15f*wire_scale}
+Cwpdeg3   pdeg3   vss {0.15f*wire_scale}
+Cwpdeg4   pdeg4   vss {0.15f*wire_scale}
+Cwpdeg5   pdeg5   vss {0.15f*wire_scale}
 
 .ends kbs_cp

@@ -13,18 +13,21 @@
 * Input buffers
 * ----------------------------------------------------------------------------
 
-* refn = nand(ref, ref_en), fbn = nand(fb, fb_en)
-* Both sides are the same NAND so that the two clock paths stay matched. A low
-* enable holds its flip-flop's clock still, so the other side's first edge
-* sets its output and nothing resets it.
-Nmp_refn refn ref    vdd   vdd pmos_lvt nfin=3 l=21n   $ fanout of three into the flip-flop
-Nmp_refe refn ref_en vdd   vdd pmos_lvt nfin=3 l=21n
-Nmn_refn refn ref    refx  vss nmos_lvt nfin=6 l=21n   $ twice the inverter's, two in series
-Nmn_refe refx ref_en vss   vss nmos_lvt nfin=6 l=21n
-Nmp_fbn  fbn  fb     vdd   vdd pmos_lvt nfin=3 l=21n
-Nmp_fbe  fbn  fb_en  vdd   vdd pmos_lvt nfin=3 l=21n
-Nmn_fbn  fbn  fb     fbx   vss nmos_lvt nfin=6 l=21n
-Nmn_fbe  fbx  fb_en  vss   vss nmos_lvt nfin=6 l=21n
+* fb gets the same buffer as ref so that both clock paths match
+Nmp_refn refn ref vdd vdd pmos_lvt nfin=3 l=21n   $ fanout of three into the flip-flop
+Nmn_refn refn ref vss vss nmos_lvt nfin=3 l=21n
+Nmp_fbn  fbn  fb  vdd vdd pmos_lvt nfin=3 l=21n
+Nmn_fbn  fbn  fb  vss vss nmos_lvt nfin=3 l=21n
+
+* input enables
+* A low enable keeps its state latch from setting, so the other side's first
+* edge sets its output and nothing resets it. The gating sits in the latch
+* rather than the clock buffer: a NAND there loaded ref and fb with twice the
+* nmos gate and stopped the hold bench's solver at ff, -20 C.
+Nmp_refb ref_enb ref_en vdd vdd pmos_lvt nfin=1 l=21n   $ static, minimum
+Nmn_refb ref_enb ref_en vss vss nmos_lvt nfin=1 l=21n
+Nmp_fbb  fb_enb  fb_en  vdd vdd pmos_lvt nfin=1 l=21n
+Nmn_fbb  fb_enb  fb_en  vss vss nmos_lvt nfin=1 l=21n
 
 * ----------------------------------------------------------------------------
 * up flip-flop
@@ -41,12 +44,14 @@ Nmp_uarm up_arm    up_disarm vdd  vdd pmos_lvt nfin=1 l=21n   $ feedback only
 Nmn_uarm up_arm    up_disarm vss  vss nmos_lvt nfin=1 l=21n
 
 * state latch, up_state = not((refn + up_disarm).(up_stateb + reset))
-Nmp_ust1 up_setp   refn      vdd      vdd pmos_lvt nfin=4 l=21n   $ fast set, see drivers
+Nmp_ust0 up_enp    ref_enb   vdd      vdd pmos_lvt nfin=4 l=21n   $ as Nmp_ust1, the enable in the set path
+Nmp_ust1 up_setp   refn      up_enp   vdd pmos_lvt nfin=4 l=21n   $ fast set, see drivers
 Nmp_ust2 up_state  up_disarm up_setp  vdd pmos_lvt nfin=4 l=21n
 Nmp_ust3 up_holdp  up_stateb vdd      vdd pmos_lvt nfin=3 l=21n
 Nmp_ust4 up_state  reset     up_holdp vdd pmos_lvt nfin=3 l=21n
 Nmn_ust1 up_state  refn      up_clrn  vss nmos_lvt nfin=2 l=21n
 Nmn_ust2 up_state  up_disarm up_clrn  vss nmos_lvt nfin=2 l=21n
+Nmn_ust5 up_state  ref_enb   up_clrn  vss nmos_lvt nfin=1 l=21n   $ static, holds the latch clear
 Nmn_ust3 up_clrn   up_stateb vss      vss nmos_lvt nfin=2 l=21n
 Nmn_ust4 up_clrn   reset     vss      vss nmos_lvt nfin=2 l=21n
 Nmp_ustb up_stateb up_state  vdd      vdd pmos_lvt nfin=4 l=21n   $ drives both driver paths
@@ -67,12 +72,14 @@ Nmp_darm dn_arm    dn_disarm vdd  vdd pmos_lvt nfin=1 l=21n   $ feedback only
 Nmn_darm dn_arm    dn_disarm vss  vss nmos_lvt nfin=1 l=21n
 
 * state latch, dn_state = not((fbn + dn_disarm).(dn_stateb + reset))
-Nmp_dst1 dn_setp   fbn       vdd      vdd pmos_lvt nfin=4 l=21n   $ fast set, see drivers
+Nmp_dst0 dn_enp    fb_enb    vdd      vdd pmos_lvt nfin=4 l=21n   $ as Nmp_dst1, the enable in the set path
+Nmp_dst1 dn_setp   fbn       dn_enp   vdd pmos_lvt nfin=4 l=21n   $ fast set, see drivers
 Nmp_dst2 dn_state  dn_disarm dn_setp  vdd pmos_lvt nfin=4 l=21n
 Nmp_dst3 dn_holdp  dn_stateb vdd      vdd pmos_lvt nfin=3 l=21n
 Nmp_dst4 dn_state  reset     dn_holdp vdd pmos_lvt nfin=3 l=21n
 Nmn_dst1 dn_state  fbn       dn_clrn  vss nmos_lvt nfin=2 l=21n
 Nmn_dst2 dn_state  dn_disarm dn_clrn  vss nmos_lvt nfin=2 l=21n
+Nmn_dst5 dn_state  fb_enb    dn_clrn  vss nmos_lvt nfin=1 l=21n   $ static, holds the latch clear
 Nmn_dst3 dn_clrn   dn_stateb vss      vss nmos_lvt nfin=2 l=21n
 Nmn_dst4 dn_clrn   reset     vss      vss nmos_lvt nfin=2 l=21n
 Nmp_dstb dn_stateb dn_state  vdd      vdd pmos_lvt nfin=4 l=21n   $ drives both driver paths
@@ -132,8 +139,10 @@ Nmn_dnb dnb       dn_statec vss       vss nmos_lvt nfin=6 l=21n
 
 Cwrefn      refn      vss {0.15f*wire_scale}
 Cwfbn       fbn       vss {0.15f*wire_scale}
-Cwrefx      refx      vss {0.15f*wire_scale}
-Cwfbx       fbx       vss {0.15f*wire_scale}
+Cwref_enb   ref_enb   vss {0.15f*wire_scale}
+Cwfb_enb    fb_enb    vss {0.15f*wire_scale}
+Cwup_enp    up_enp    vss {0.15f*wire_scale}
+Cwdn_enp    dn_enp    vss {0.15f*wire_scale}
 Cwup_disarm up_disarm vss {0.15f*wire_scale}
 Cwup_armp   up_armp   vss {0.15f*wire_scale}
 Cwup_armn   up_armn   vss {0.15f*wire_scale}

@@ -31,8 +31,10 @@ vdd, vss               supply     0.7 V within 5%
 ref                    input      250 MHz reference
 bias_en                input      bias enable
 lf_en                  input      filter OTA enable
-pump_en                input      PFD and pump enable, low whenever preset is
-                                  high
+pfd_en, cp_en          input      PFD and pump enables, high with the loop
+                                  closed and while the pump gain is measured
+ref_en, fb_en          input      PFD input enables, one held low to force
+                                  the pump up (fb_en) or down (ref_en)
 preset, vsel           input      C1 short, and vref (low) or vhigh (high)
                                   as the filter's reference
 b0, b1, b2             input      band code, 0 fastest, 7 slowest
@@ -92,9 +94,10 @@ Quantity               Value
 R1, C1                 4.7 kOhm, 30 pF
 R3, C3                 1.5 kOhm, 1.5 pF
 Virtual ground         200 fF to vss, 100 fF across R1
-Trim target            Icp Kvco / N of 10.7 kA Hz/V (K = 329)
-Pump unit              (vdd - vref) / 35 kOhm, 1.01 uA at tt, 0.81 uA
-                       at ss, 1.32 uA at ff
+Trim aim               (Iup + Idn)/2 (R1 + Rpreset) Kvco / N of
+                       37.85 MHz, T = 155 (section 8.1)
+Pump unit              (vdd - vref) / 35 kOhm, 1.00 uA at tt, 0.79 uA
+                       at ss, 1.31 uA at ff
 =====================  ===============================================
 
 The capacitor on the virtual ground takes the charge of a pump pulse, which
@@ -746,10 +749,10 @@ with the ring as its load, and is not yet placed in kbs_top.
 ================  =======  ====================================================
 Cell              Devices  Content
 ================  =======  ====================================================
-kbs_bias          17       beta multiplier with start-up, 10 uA unit
-kbs_pfd           66       tri-state PFD, static flip-flops, delayed reset
-kbs_cp            102      cascoded steering pump, 1 uA unit, six binary legs, dump follower
-kbs_lf            23       two-stage OTA, R1 C1, R3 C3, Cin and Cf, reference divider
+kbs_bias          18       3/4 vdd across a resistor held by an amplifier, 10 uA unit
+kbs_pfd           74       tri-state PFD, static flip-flops, delayed reset, input enables
+kbs_cp            102      cascoded steering pump, 1 uA unit, six binary legs with 50 mV source resistors, dump follower on out
+kbs_lf            27       two-stage OTA with degenerated loads, R1 C1, R3 C3, Cin and Cf, reference divider
 kbs_ring_stage    15       pseudo-differential stage, 40-fin latch pmos, footer, 16/32/64 fF bands
 kbs_phase_buf     2        inverter of 5 n and 7 p fins
 kbs_div2          13       TSPC divide-by-2
@@ -767,8 +770,9 @@ kbs_ldo           73       regulated ring supply, 8000-fin pass pmos, two-stage 
 
 The calibration logic (rtl/, top module kbs_cal) runs on the reference
 clock. After reset it starts the bias, counts the ring's bands against the
-reference, chooses a band for the target N, trims the pump to the measured
-oscillator gain, closes the loop and watches lock. The divider output
+reference, chooses a band for the target N, measures the loop's gain with
+the pump forced up and down through R1, trims the pump to it, closes the
+loop and watches lock. The divider output
 div_clk drives only a 14-bit Gray counter. Its value is sampled on the
 falling reference edge through two flip-flops, half a period from the locked
 edge, converted to binary and registered on the next rising edge. Only the
@@ -779,8 +783,9 @@ has a whole reference period.
 ------------
 
 The steps of a cold start are listed below. The loop stays open with vctrl
-preset until the close, and the PFD and pump enables are low whenever preset
-is high, because both come from one flip-flop.
+preset until the close. The PFD and pump enables are low whenever preset is
+high, except in the pump-gain step, when both are high and one PFD input is
+blocked.
 
 ==============  ==================================================  ===========
 Step            Action                                              Ref. cycles
@@ -793,12 +798,30 @@ Band choice     band whose predicted lock voltage lies nearest      8
                 nominal 60 mV step); a rising band only
 Confirm         128-cycle count at vref and the target N, within    136
                 2 counts of C_ref / N
-Trim            round(K N / (C_high - C_ref)), half up, 1 to 63     8
+Pump gain       at the target N and chosen band, preset high, pump  6 x 1056
+                forced up (fb_en low), then down (ref_en low),
+                each for a 16-cycle wait and a 512-cycle count;
+                one code a trim bit from code 32, the bit kept
+                where D = C_up - C_dn is T or less
+Trim            rounded up where T lies nearer D(c + 1) than        17
+                D(c), 1 to 63; K_m = round(8 c dC / N) is kept
 Close           preset released, PFD and pump enabled, one edge     1
 Lock            4 windows of 32 cycles that count exactly 32        128
 ==============  ==================================================  ===========
 
-A write of N repeats the steps from the band choice with the table in hand.
+With C1 shorted by the preset switch, the OTA holds vctrl at vref plus its
+offset plus the pump current through R1 and the switch, so D counts
+(Iup + Idn)(R1 + Rpreset) Kvco / N over the window, the product that sets
+the bandwidth. The OTA's offset and any leak cancel in the difference. The
+pump's unit is (vdd - vref) / Rref and R1 follows the same resistors, so
+the product does not depend on the resistor corner, and C1 is not in it. A
+D of 0 or less, or a pump whose D at code 63 stays below 126/127 of T, sets
+cal_fail and the status bit pump_fail. The step adds 25.4 us to a cold
+start, which then locks at 159.0 us in the logic bench.
+
+A write of N repeats the steps from the band choice with the table in hand,
+and takes its trim from K_m and the new band's table difference dC as
+round(K_m N / (8 dC)), with no new measurement.
 With the loop open for a confirm the ring moves by about 11 MHz per mV of
 supply, so a few mV of drift after calibration can fail the confirm. A
 confirm that misses by less than 1/16 therefore takes its own count as the
@@ -828,16 +851,23 @@ Address  Register  Fields                                               Reset
 =======  ========  ===================================================  =====
 0        CTRL      start (0), msel (2:1), manual (3), clear_fail (4)    0x02
 1        STATUS    lock (0), cal_busy (1), cal_fail (2),                read
-                   write_error (3)
+                   write_error (3), pump_fail (4)
 2        BAND      band code, used in manual mode; reads the band in    0x00
                    use
 3        TRIM      trim code, used in manual mode; reads the trim in    0x10
                    use
-4        TARGET_L  K, bits 7:0                                          0x49
+4        TARGET_L  T, bits 7:0                                          0x9B
 5        LOCKCFG   window (1:0: 16, 32, 64, 128 cycles), lock windows   0x31
                    (4:2), unlock windows (7:5)
-6        TARGET_H  K, bits 9:8                                          0x01
+6        TARGET_H  T, bits 9:8                                          0x00
+7        MEASURED  D of the last pump measurement, held at 255          read
 =======  ========  ===================================================  =====
+
+T is the count difference D that the trim aims at, for 512 reference cycles
+a direction. The reset value 155 aims at (Iup + Idn)/2 (R1 + Rpreset) Kvco /
+N of 37.85 MHz, which keeps the most margin to the bandwidth, peaking and
+trimmed Floquet rows over the three corners and N = 14, 16 and 18 in the
+model's own rule (smallest margin 12%, at ss for the Floquet multiplier).
 
 start and clear_fail act once when written as 1. start counts a new table.
 clear_fail clears cal_fail and write_error and leaves the loop open until a

@@ -954,3 +954,113 @@ model's NaN inside fast edges needs it). A 10 MHz fit over half a period
 took the settling into the tone and read -27 dB at ss, so the fit keeps a
 whole period. The bench takes 885 CPU s for the three corners, against the
 8 minutes planned.
+
+10. Loop under offsets
+======================
+
+10.1 Detector enables in the clock buffer
+-----------------------------------------
+
+The first kbs_pfd with ref_en and fb_en made each input buffer a NAND of the
+input and its enable, with two 6-fin nmos in series. The hold bench at ff
+then stopped with "timestep too small" at the first ref or fb edge, with
+gear, with a smaller reltol and with more iterations a point. A single
+nmos of 4 or 6 fins on ref stopped it the same way and one of 3 fins ran,
+so the load on ref and fb was kept as it was. The enables now act inside
+each state latch, as a third series pmos in its set path and an nmos that
+holds it clear, and the hold bench ran at every corner.
+
+10.2 Two-stage bias amplifier under offsets
+-------------------------------------------
+
+The first supply-ratio bias used a two-stage amplifier whose first stage
+had resistor loads and whose tails were mirrored from a resistor branch.
+Under offsets the tail mirror moved by tens of percent, and in seeds with a
+high tail the first-stage outputs rose to 0.54 V and cut off the second
+stage, so vbn went to vdd (core sigma 10.1%, probe sigma 80%). A single
+stage with a resistor tail replaced it. With 4-fin inputs and a 1-fin
+mirror of 84 nm the mirror node met the tail node, an 80 mV systematic
+offset, so the inputs are 1-fin devices of 84 nm and the mirror 2 fins.
+
+10.3 Bias lost in the pump bench's sweeps
+-----------------------------------------
+
+The pump bench restarts gmin stepping at every trim code, and with the new
+bias some sweeps failed on the divider tap: at ff with a 0.5 uA divider or a
+4-fin start-up follower, and at tt or ss depending on the divider current
+with no pattern. The bench now solves the bias once, holds its four lines
+with sources and switches the cell off for the sweeps.
+
+10.4 Cascode gates that hid the offsets
+---------------------------------------
+
+More fins in the pump's cascode-gate generators looked better in the seed
+study, but they left the source devices in deep triode (8 mV across them at
+tt), where the cascodes set the current. That change was not kept.
+
+10.5 Degenerated OTA loads at ss
+--------------------------------
+
+Source resistors under the OTA's loads with a 400-fin driver raised o1 and
+left the second load in triode at ss, where a 40 mV tail offset cost 9 dB
+and 9 mV. A 300-fin driver with 120-fin loads and 1.6 kOhm fixed it. With
+60-fin loads d1 sat 32 to 43 mV below o1, which gave 0.6 to 1.4 mV of
+offset with no mismatch, paid in full by the preset hold. The worst seed's
+gain loss came from the output sink's mirror, which now has its own
+degenerated diode.
+
+10.6 Seed draws that moved with the device list
+-----------------------------------------------
+
+Drawing one normal value per device in sorted order reassigns every offset
+when a device is added, so a study before and after a change compared other
+samples. The OTA study draws each device from its seed and the CRC32 of its
+name, and the loop's seed run draws each cell from its own stream.
+
+10.7 Proportional trim update in the bend of the curve
+------------------------------------------------------
+
+The first pump measurement updated the code as c T / D three times from
+code 32. With the loop open the pump pushes vctrl about 0.12 V from vref at
+the nominal code, into the bend of the ring's curve, so D flattened at
+large codes (176 to 187 counts over codes 19 to 32 for a pump at 2.3 times
+nominal) and three updates ended at code 16 against an aim of 10.9. The
+search now sets the code bit by bit, one measurement a bit.
+
+10.8 Testbench cases of the measurement
+---------------------------------------
+
+The made-up bands of 1.5 GHz/V cannot reach T at all, even with vctrl
+swept from rail to rail, so their midway and offset cases now write T for
+code 26 of their own band. The testbench's aim scan read the count at codes
+above 63 through six bits and reported an aim of 177.9, and its frequency
+ceiling also held while the pump was forced, so the up count read 7. Both
+were testbench bugs.
+
+10.9 Bandwidth of a loop with unequal currents
+----------------------------------------------
+
+The model's continuous bandwidth and peaking take the up current as the
+pump current. In lock the side whose pulse widens with a phase step sets
+the gain, so seed 306 read 10.1 MHz continuous and 5.7 MHz on the sampled
+loop. The seed run counts the sampled bandwidth and peaking.
+
+10.10 Stale values in the seed run
+----------------------------------
+
+In ngspice's control loop a failed analysis or measure leaves the previous
+seed's values in place. Each value is now printed from its own analysis
+only, and a seed with a missing value is a listed miss.
+
+10.11 OTA offset between two bands
+----------------------------------
+
+In the seed run at N = 16 seven seeds of 30 left the bandwidth and peaking
+rows. The bands lock about 110 mV apart there, and with offsets of -40 to
+-73 mV the logic measures the pump at vref plus the offset, midway between
+two bands, and chooses the lower one. The loop then locks at 0.23 to
+0.27 V, where the ring's gain is 2.7 to 5 GHz/V against 6.6 to 10 GHz/V at
+the measuring level, and the bandwidth falls to 2.5 to 4.6 MHz. With the
+offset set to zero in the same seeds the calibration and model meet the
+rows in 29 or 30 seeds at every N. The fix is open: a measurement near the
+predicted lock point, or an OTA offset well below half the band spacing.

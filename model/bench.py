@@ -18,8 +18,8 @@ from model import loop_model as lm          # noqa: E402
 from model import measure                   # noqa: E402
 from model import spice                     # noqa: E402
 from model.fits import (                    # noqa: E402
-    FREF, LOOP_N, Blocks, filter_values, logic_codes, logic_parameters,
-    loop_parameters, read_blocks, read_filter_pump, run_blocks)
+    FREF, LOOP_N, Blocks, aimed_target, filter_values, logic_codes,
+    logic_parameters, loop_parameters, read_blocks, read_filter_pump, run_blocks)
 from model.spice import ROOT, SimulationError   # noqa: E402
 
 # the pushing bench takes these two through this module
@@ -44,19 +44,26 @@ FAST_STEP_S   = 1e-12     # whole IP at ff
 
 def model_mode(corner):
     blocks = read_blocks(run_blocks(corner))
-    K = round(lm.trim_constant())
+    target = aimed_target()
+    print(f"target_count = {target}")
     print(f"tanh_fit_error_mhz = {blocks.fit_error_hz / 1e6:.4f}")
     print(f"ota_gain = {blocks.A0:.2f}")
     values = filter_values(corner)
     print(f"epsilon_rad_s = {lm.epsilon(blocks.A0, blocks.Rout, values['r1'], values['c1']):.2f}")
+    print(f"r_preset_ohm = {blocks.r_preset:.1f}")
 
     codes = logic_codes(corner, blocks)
     for N in N_CHANNELS:
-        band, trim, params = logic_parameters(corner, blocks, codes, N, K)
+        band, trim, params = logic_parameters(corner, blocks, codes, N, target)
         kvco = params.curve.kvco(params.v_lock)
+        up, dn = blocks.pump.currents(trim)
+        product = (up + dn) / 2 * (values["r1"] + blocks.r_preset) * kvco / N
         print(f"band_n{N} = {band}")
         print(f"trim_n{N} = {trim}")
         print(f"kvco_n{N}_ghz_per_v = {kvco / 1e9:.4f}")
+        print(f"pump_up_n{N}_ua = {up * 1e6:.3f}")
+        print(f"pump_dn_n{N}_ua = {dn * 1e6:.3f}")
+        print(f"product_at_lock_n{N}_mhz = {product / 1e6:.3f}")
         print(f"vlock_n{N}_v = {params.v_lock:.4f}")
         print(f"bandwidth_mhz = {lm.bandwidth_mhz(params):.4f}")
         print(f"peaking_db = {lm.peaking_db(params):.4f}")
@@ -64,6 +71,8 @@ def model_mode(corner):
         print(f"sampled_peaking_n{N}_db = {lm.sampled_peaking_db(params):.4f}")
         print(f"floquet_trimmed = {lm.floquet_trimmed(params):.6f}")
         print(f"floquet_max = {lm.floquet_max(params):.6f}")
+        print(f"model_static_offset_n{N}_ps = {lm.static_offset_ps(params):.3f}")
+        print(f"model_spur_n{N}_dbc = {lm.reference_spur_dbc(params):.2f}")
         if N == 18:
             print(f"lock_time_model_us = {lm.lock_time_us(params):.4f}")
     print(f"lock_time_us = {codes['lock_time_us']:.4f}")
@@ -241,12 +250,12 @@ def checked(name, text, tstop):
 
 def loop_codes(corner, blocks, from_logic=True):
     """Band, trim and loop parameters at LOOP_N, printed with their source."""
-    K = round(lm.trim_constant())
+    target = aimed_target()
     if from_logic:
         band, trim, params = logic_parameters(corner, blocks, logic_codes(corner, blocks),
-                                              LOOP_N, K)
+                                              LOOP_N, target)
     else:
-        band, trim, params = loop_parameters(corner, blocks, LOOP_N, K)
+        band, trim, params = loop_parameters(corner, blocks, LOOP_N, target)
     print(f"band = {band}")
     print(f"trim = {trim}")
     print(f"codes_from_logic = {int(from_logic)}")

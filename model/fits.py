@@ -3,7 +3,10 @@
 # ============================================================================
 
 import math
+import re
+import time
 from dataclasses import dataclass, replace
+from pathlib import Path
 
 import numpy as np
 
@@ -17,6 +20,11 @@ FREF          = lm.FREF_HZ
 LOOP_N        = 16
 WINDOW_NUM    = 17        # usable prediction: 17/6 table steps from vref
 WINDOW_DEN    = 6
+BLOCK_RUNS    = 2         # block benches at once
+
+UP_LEGS       = tuple(f"up_leg{bit}_ua" for bit in range(lm.TRIM_BITS))
+DN_LEGS       = tuple(f"dn_leg{bit}_ua" for bit in range(lm.TRIM_BITS))
+CHECKED       = UP_LEGS + DN_LEGS + ("r_preset_ohm",)
 
 
 # ----------------------------------------------------------------------------
@@ -32,16 +40,49 @@ class Blocks:
     i_unit: float
     vref: float
     vhigh: float
+    legs: lm.PumpLegs = None
+    r_preset: float = 0.0
+
+    @property
+    def pump(self):
+        """Pump legs, binary from the unit where the bench printed none."""
+        return self.legs or lm.PumpLegs.binary(self.i_unit)
+
+
+def block_figures(text):
+    """Figures of one block log. A leg or preset line whose value does not
+    parse is kept as NaN, so that it fails instead of looking absent."""
+    found = spice.figures(text)
+    for match in re.finditer(r"^\s*([a-z_0-9]+)\s*=(.*)$", text, re.MULTILINE):
+        if match.group(1) in CHECKED and match.group(1) not in found:
+            found[match.group(1)] = math.nan
+    return found
 
 
 def run_blocks(corner, names=("ring", "ota", "pump")):
-    """Runs the ring, OTA and pump decks side by side and returns their figures."""
-    jobs = []
-    for name in names:
-        deck = spice.assemble(corner, ROOT / "benches" / f"{name}.sp")
-        jobs.append((name, deck, corner.folder / name))
-    logs = spice.run_many(jobs)
-    return {name: spice.figures(text) for name, text in logs.items()}
+    """Runs the ring, OTA and pump decks, at most BLOCK_RUNS at a time, and
+    returns their figures. A failed run stops the others that are still going."""
+    pending = [(name, spice.assemble(corner, ROOT / "benches" / f"{name}.sp"),
+                corner.folder / name) for name in names]
+    running, logs = [], {}
+    try:
+        while pending or running:
+            while pending and len(running) < BLOCK_RUNS:
+                name, deck, folder = pending.pop(0)
+                running.append((name, spice.start(deck, folder)))
+            ended = [item for item in running if item[1][0].poll() is not None]
+            if not ended:
+                time.sleep(0.2)
+                continue
+            for item in ended:
+                running.remove(item)
+                logs[item[0]] = spice.finish(item[1])
+    finally:
+        for _, (process, log, _) in running:
+            process.kill()
+            process.wait()
+            log.close()
+    return {name: block_figures(logs[name]) for name in names}
 
 
 def read_blocks(found):
@@ -68,11 +109,36 @@ def read_filter_pump(blocks, found):
             found["ota"], ["gain_db", "vref_v", "vhigh_step_mv"], "ota")
         blocks = replace(blocks, A0=10 ** (gain_db / 20), vref=vref,
                          vhigh=vref + step_mv * 1e-3)
+        if "r_preset_ohm" in found["ota"]:
+            r_preset = found["ota"]["r_preset_ohm"]
+            if not (math.isfinite(r_preset) and r_preset >= 0):
+                raise SimulationError(f"ota printed r_preset_ohm = {r_preset}")
+            blocks = replace(blocks, r_preset=r_preset)
+        else:
+            print("note: the OTA bench printed no r_preset_ohm, so the pump "
+                  "measurement is modelled through R1 alone")
     if "pump" in found:
         i_unit_ua, rout_kohm = spice.require(
             found["pump"], ["i_unit_ua", "rout_kohm"], "pump")
-        blocks = replace(blocks, Rout=rout_kohm * 1e3, i_unit=i_unit_ua * 1e-6)
+        blocks = replace(blocks, Rout=rout_kohm * 1e3, i_unit=i_unit_ua * 1e-6,
+                         legs=read_legs(found["pump"]))
     return blocks
+
+
+def read_legs(pump):
+    """Pump legs from the bench's per-leg figures, or None where it printed none."""
+    printed = [name for name in UP_LEGS + DN_LEGS if name in pump]
+    if not printed:
+        print("note: the pump bench printed no per-leg currents, so every leg "
+              "is taken as i_unit times 2^b")
+        return None
+    up = spice.require(pump, UP_LEGS, "pump")
+    dn = spice.require(pump, DN_LEGS, "pump")
+    try:
+        return lm.PumpLegs(tuple(value * 1e-6 for value in up),
+                           tuple(value * 1e-6 for value in dn))
+    except ValueError as error:
+        raise SimulationError(f"pump bench: {error}") from error
 
 
 # ----------------------------------------------------------------------------
@@ -113,6 +179,23 @@ def choose_band(table, N):
     return best[0]
 
 
+def target_reset(path=ROOT / "rtl" / "kbs_cal_registers.sv"):
+    """T that the logic's TARGET register holds after reset."""
+    found = re.findall(r"TARGET_RESET\s*=\s*10'd(\d+)", Path(path).read_text())
+    if len(found) != 1:
+        raise SimulationError(f"{path} gives TARGET_RESET {len(found)} times, not once")
+    return int(found[0])
+
+
+def aimed_target():
+    """T of the logic, with a note where the model's aim gives another."""
+    target = target_reset()
+    if target != lm.target_count():
+        print(f"note: TARGET_RESET is {target}, the model's aim of "
+              f"{lm.TRIM_AIM_HZ / 1e6:.2f} MHz gives {lm.target_count()}")
+    return target
+
+
 def filter_values(corner):
     """R1, C1, R3, C3 of kbs_lf at this corner."""
     values = spice.subckt_defaults(ROOT / "cells" / "kbs_lf.sp", "kbs_lf")
@@ -120,17 +203,44 @@ def filter_values(corner):
             "r3": values["r3"] * corner.rscale, "c3": values["c3"] * corner.cscale}
 
 
-def loop_parameters(corner, blocks, N, K):
+def preset_resistance(corner, blocks):
+    """Transresistance g (R1 + Rpreset) from pump current to vctrl under preset."""
+    values = filter_values(corner)
+    probe = lm.LoopParameters(R1=values["r1"], C1=values["c1"], A0=blocks.A0,
+                              Rout=blocks.Rout)
+    return lm.filter_coefficients(probe)[2] * (values["r1"] + blocks.r_preset)
+
+
+def measure_pump(corner, blocks, N, band, target):
+    """The logic's pump measurement at N on one band, with the bench's legs."""
+    try:
+        return lm.pump_measurement(blocks.curves[band], blocks.vref, blocks.pump,
+                                   preset_resistance(corner, blocks), N, target,
+                                   vdd=corner.vdd)
+    except ValueError as error:
+        raise SimulationError(f"N = {N}, band {band}: {error}") from error
+
+
+def loop_parameters(corner, blocks, N, target, start_n=LOOP_N):
+    """Band, trim and loop at N by the logic's sequence: a cold start at
+    start_n measures the pump, and a write of any other N re-searches the
+    band and scales the measured gain by the new band's table."""
     table = gain_table(blocks)
-    band = choose_band(table, N)
-    trim = lm.trim_code(K, N, *table[band])
+    band = choose_band(table, start_n)
+    found = measure_pump(corner, blocks, start_n, band, target)
+    trim = found.code
+    if N != start_n:
+        gain = lm.measured_gain(found.code, *table[band], start_n)
+        band = choose_band(table, N)
+        trim = lm.research_trim(gain, N, *table[band])
     return band, trim, parameters_for(corner, blocks, N, band, trim)
 
 
 def parameters_for(corner, blocks, N, band, trim):
     values = filter_values(corner)
+    up, dn = blocks.pump.currents(trim)
     return lm.LoopParameters(
-        N=N, Icp=trim * blocks.i_unit,
+        N=N, Icp=up, dn_ratio=dn / up,
         R1=values["r1"], C1=values["c1"], R3=values["r3"], C3=values["c3"],
         A0=blocks.A0, Rout=blocks.Rout, vref=blocks.vref,
         curve=blocks.curves[band])
@@ -148,7 +258,9 @@ def write_pll_params(path, corner, blocks):
                      vref=blocks.vref, vhigh=blocks.vhigh, i_unit=blocks.i_unit,
                      r1=values["r1"], c1=values["c1"], r3=values["r3"],
                      c3=values["c3"], a0=blocks.A0, rout=blocks.Rout,
-                     t_reset=defaults.t_reset, dn_ratio=defaults.dn_ratio)
+                     t_reset=defaults.t_reset, dn_ratio=defaults.dn_ratio,
+                     up_legs=blocks.pump.up, dn_legs=blocks.pump.dn,
+                     r_preset=blocks.r_preset)
 
 
 def logic_codes(corner, blocks):
@@ -179,12 +291,12 @@ def logic_code(codes, N):
     return tuple(found)
 
 
-def logic_parameters(corner, blocks, codes, N, K):
+def logic_parameters(corner, blocks, codes, N, target):
     """Loop at N with the logic's codes, and a note where the model's own
     rule would choose otherwise."""
     band, trim = logic_code(codes, N)
-    own_band, own_trim, _ = loop_parameters(corner, blocks, N, K)
-    if (own_band, own_trim) != (band, trim):
+    own_band, own_code, _ = loop_parameters(corner, blocks, N, target)
+    if (own_band, own_code) != (band, trim):
         print(f"note: N = {N}: the logic chose band {band} trim {trim}, "
-              f"the model's own rule band {own_band} trim {own_trim}")
+              f"the model's own rule band {own_band} trim {own_code}")
     return band, trim, parameters_for(corner, blocks, N, band, trim)

@@ -52,7 +52,7 @@ GUESS_FRACTIONS = {
     "xldo.nbs": 0.532, "xldo.tsw": 0.011, "xldo.t2w": 0.011, "xldo.ltw": 0.015,
     "xldo.rg": 0.034, "xldo.kg": 0.0, "xldo.kf": 0.0, "xldo.enb": 0.0, "xldo.fast": 0.0, "xldo.fastb": 1.0,
     "xldo.tim": 1.0, "xldo.timb": 0.0, "vbn": 0.532, "vbnc": 0.693, "vbp": 0.403,
-    "vbpc": 0.199, "xbias.rset_top": 0.111, "xbias.kick": 0.011}
+    "vbpc": 0.199, "xbias.rfoot": 0.254, "xbias.kfeed": 1.0}
 SHIFTED_NODES   = ("vring", "vringr", "vlp", "xldo.vref", "xldo.vtap", "xldo.tail", "xldo.lt", "xldo.rs")
 GUESS_BELOW_RING = {"xldo.tail": -0.28, "xldo.lt": -0.23, "xldo.rs": -0.099}
 # the detector's two states, as fractions of vdd: drop above and below its threshold

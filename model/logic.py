@@ -26,6 +26,10 @@ CASES = ROOT / "tests" / "cases"
 MEASURED = CASES / "pll_fit_tt.txt"
 GAIN_1P5 = CASES / "pll_gain_1p5.txt"
 GAIN_3P0 = CASES / "pll_gain_3p0.txt"
+PUMP_0P3 = CASES / "pll_pump_0p3.txt"
+PUMP_2P3 = CASES / "pll_pump_2p3.txt"
+PUMP_UNEQUAL = CASES / "pll_pump_unequal.txt"
+PUMP_WEAK = CASES / "pll_pump_weak.txt"
 
 # case name, parameter file, seed
 BENCH_CASES = [
@@ -57,8 +61,13 @@ BENCH_CASES = [
     ("drift_fast_2", MEASURED, 1),
     ("drift_fast_3", MEASURED, 1),
     ("drift_no_band", MEASURED, 1),
-    ("target_above_255", MEASURED, 1),
+    ("target_above_255", PUMP_2P3, 1),
     ("registers", MEASURED, 1),
+    ("pump_low", PUMP_0P3, 1),
+    ("pump_scaled", PUMP_2P3, 1),
+    ("pump_scaled", PUMP_UNEQUAL, 1),
+    ("pump_weak", PUMP_WEAK, 1),
+    ("pump_weak", PUMP_0P3, 1),
 ]
 
 RESULT = re.compile(r"^case (\S+): (\d+) checks, (\d+) failed$")

@@ -9,16 +9,22 @@ import numpy as np
 from scipy.optimize import brentq, least_squares, minimize_scalar
 
 FREF_HZ        = 250e6     # reference frequency
-TRIM_UNIT_A    = 1e-6      # pump current of one trim LSB at tt
 TRIM_MIN       = 1
 TRIM_MAX       = 63
 TABLE_N        = 16        # divider ratio of the gain table
 TABLE_CYCLES   = 2048      # reference cycles of one gain-table count
 TABLE_STEP_V   = 0.06      # vhigh - vref
-TRIM_TARGET    = 10.7e3    # Icp Kvco / N after trim, A Hz/V (K = 329)
+TRIM_BITS      = 6         # binary legs of the pump
+TRIM_AIM_HZ    = 37.85e6   # (Iup + Idn)/2 (R1 + Rpreset) Kvco / N after trim, T = 155
+MEASURE_WAIT   = 16        # reference cycles before each forced-pump window
+MEASURE_CYCLES = 512       # reference cycles of each forced-pump window
+MEASURE_CODE   = 32        # trim code of the first pass, its top bit
+MEASURE_PASSES = 6         # one pass a trim bit
+GAIN_POINT     = 3         # fraction bits of the measured gain
+COUNT_BITS     = 14        # width of the logic's counts and quotients
 TARGET_BITS    = 10        # width of the logic's TARGET register
 
-SEARCH_CYCLES  = 8 + 136 + 8 + 1    # band choice, confirm, trim, close
+SEARCH_CYCLES  = 16 + 136 + 17 + 1  # band choice, confirm, trim, close
 LOCK_WINDOW    = 32        # reference cycles of one lock-detector window
 LOCK_WINDOWS   = 4         # exact windows before lock is asserted
 LOCK_MAX       = 1500      # reference cycles simulated before giving up
@@ -124,20 +130,22 @@ def fit_tanh(v, f):
 @dataclass(frozen=True)
 class LoopParameters:
     """One loop at one corner, in SI units (A0 in V/V, curve in Hz)."""
-    N:        int   = 16
-    Icp:      float = 72e-6
-    R1:       float = 4.7e3
-    C1:       float = 30e-12
-    R3:       float = 1.5e3
-    C3:       float = 1.5e-12
-    A0:       float = 56.0          # 35 dB
-    Rout:     float = 100e3
-    vref:     float = 0.35
-    curve:    TanhCurve = field(default_factory=lambda:
-                                TanhCurve(4.0e9, 0.6e9, 0.35, 0.3))
-    t_reset:  float = 40e-12
-    dn_ratio: float = 1.0           # dn current over up current
-    fref:     float = FREF_HZ
+    N:          int   = 16
+    Icp:        float = 72e-6
+    R1:         float = 4.7e3
+    C1:         float = 30e-12
+    R3:         float = 1.5e3
+    C3:         float = 1.5e-12
+    A0:         float = 56.0          # 35 dB
+    Rout:       float = 100e3
+    vref:       float = 0.35
+    curve:      TanhCurve = field(default_factory=lambda:
+                                  TanhCurve(4.0e9, 0.6e9, 0.35, 0.3))
+    t_reset:    float = 40e-12
+    dn_ratio:   float = 1.0           # dn current over up current
+    fref:       float = FREF_HZ
+    leak:       float = 0.0           # pump leak while enabled, raising vctrl as up does
+    ota_offset: float = 0.0           # input offset of the OTA, moving vctrl with it
 
     def __post_init__(self):
         if int(self.N) != self.N or self.N < 1:
@@ -151,12 +159,18 @@ class LoopParameters:
                 raise ValueError(f"{name} must be positive (inf allowed)")
         if not (math.isfinite(self.t_reset) and self.t_reset >= 0):
             raise ValueError("t_reset must be finite and not negative")
-        if not math.isfinite(self.vref):
-            raise ValueError("vref is not finite")
+        for name in ("vref", "leak", "ota_offset"):
+            if not math.isfinite(getattr(self, name)):
+                raise ValueError(f"{name} is not finite")
 
     @property
     def period(self):
         return 1.0 / self.fref
+
+    @property
+    def v_rest(self):
+        """vctrl that the OTA holds with no current through R1."""
+        return self.vref + self.ota_offset
 
     @property
     def v_lock(self):
@@ -197,8 +211,8 @@ def filter_coefficients(p):
 def rates(p, x, i):
     """State equations for a pump current i (A, into the virtual ground).
 
-    x = (v1, vc, phi): v1 across C1, vc = vctrl - vref, and phi the oscillator
-    phase in cycles minus the ideal N fref t.
+    x = (v1, vc, phi): v1 across C1, vc = vctrl - v_rest, and phi the
+    oscillator phase in cycles minus the ideal N fref t.
     """
     v1, vc, phi = x
     _, _, g = filter_coefficients(p)
@@ -207,7 +221,7 @@ def rates(p, x, i):
     vx = -vo / p.A0                               # virtual ground
     dv1 = (vo - vx - v1) / (p.R1 * p.C1)          # current through R1, C1
     dvc = (vo - vc) / (p.R3 * p.C3)
-    dphi = p.curve.frequency(p.vref + vc) - p.N * p.fref
+    dphi = p.curve.frequency(p.v_rest + vc) - p.N * p.fref
     return np.array([dv1, dvc, dphi])
 
 
@@ -266,7 +280,7 @@ class Transient:
 
     # pump
     def current(self):
-        return self.p.Icp * (self.p.dn_ratio * self.dn - self.up)
+        return self.p.Icp * (self.p.dn_ratio * self.dn - self.up) - self.p.leak
 
     # closed form over s seconds at constant current (s may be an array)
     def filter_state(self, i, s):
@@ -288,7 +302,7 @@ class Transient:
         _, vc = self.filter_state(i, s * GAUSS_NODES)
         c = self.p.curve
         offset = self.detuning + c.df * np.tanh(
-            (self.p.vref + vc - c.v0) / c.vs)
+            (self.p.v_rest + vc - c.v0) / c.vs)
         return self.x[2] + s * float(np.dot(GAUSS_WEIGHTS, offset))
 
     def advance(self, i, s):
@@ -319,7 +333,7 @@ class Transient:
             else:
                 high = s
             _, vc = self.filter_state(i, s)
-            step = value / float(p.curve.frequency(p.vref + vc))
+            step = value / float(p.curve.frequency(p.v_rest + vc))
             s_new = s - step
             if not low <= s_new <= high:
                 s_new = 0.5 * (low + high)
@@ -424,10 +438,10 @@ def locked_state(p, iterations=20):
     reference edge. The start point takes that offset from the averaged loop.
     """
     eps, kappa, g = filter_coefficients(p)
-    vc = p.v_lock - p.vref
+    vc = p.v_lock - p.v_rest
     v1 = vc / g
     i_average = -eps * v1 / kappa
-    phi = i_average * p.N / p.Icp
+    phi = (i_average + p.leak) * p.N / p.Icp
     x = np.array([v1, vc, phi])
 
     tolerance = np.array([1e-13, 1e-13, 1e-12])
@@ -454,8 +468,9 @@ def resolved_locked_state(p, step_s):
                          f"the third pole")
     x = locked_state(p)
     segments = Transient(p, x).run(1).segments
+    idle = -p.leak
     longest = max((span for (_, before), (span, _) in zip(segments, segments[1:])
-                   if before != 0), default=0.0)
+                   if before != idle), default=0.0)
     if longest > SPAN_POLES * tau:
         raise ValueError(f"a segment after a pump pulse spans {longest / tau:.0f} "
                          f"times R3 C3 = {tau:.3g} s, over the {SPAN_POLES} that "
@@ -467,6 +482,33 @@ def static_offset_ps(p):
     """Divider edge time minus reference edge time in lock, in ps."""
     run = Transient(p, locked_state(p)).run(1)
     return (run.divider_edge(0) - run.ref_edges[0]) * 1e12
+
+
+def reference_spur_dbc(p):
+    """Reference sideband of the oscillator in lock, in dBc (-inf for none).
+
+    The oscillator's frequency over one locked period is integrated against
+    exp(-j 2 pi fref t) by the segments' quadrature, and its fundamental F1
+    gives the narrowband FM sideband 20 log10(F1 / (2 fref)). Unequal up and
+    dn currents, the leak and the integrator's own leak all set it.
+    """
+    x = locked_state(p)
+    segments = Transient(p, x).run(1).segments
+    replay = Transient(p, x)
+    c = p.curve
+    fundamental = 0.0
+    for span, current in segments:
+        if span > 0:
+            times = replay.t + span * GAUSS_NODES
+            _, vc = replay.filter_state(current, span * GAUSS_NODES)
+            frequency = c.df * np.tanh((p.v_rest + vc - c.v0) / c.vs)
+            fundamental += span * np.dot(GAUSS_WEIGHTS,
+                                         frequency * np.exp(-2j * np.pi * p.fref * times))
+        replay.advance(current, span)
+    amplitude = 2 * abs(fundamental) * p.fref
+    if amplitude == 0:
+        return -math.inf
+    return 20 * math.log10(amplitude / (2 * p.fref))
 
 
 def floquet(p):
@@ -615,7 +657,7 @@ def step_response_from(p, first_error_ps, frequency_error_hz, cycles):
         if not math.isfinite(value):
             raise ValueError(f"{name} is not finite")
     _, _, g = filter_coefficients(p)
-    vc = p.curve.voltage(p.N * p.fref + frequency_error_hz) - p.vref
+    vc = p.curve.voltage(p.N * p.fref + frequency_error_hz) - p.v_rest
     x = np.array([vc / g, vc, 0.0])
 
     def first_error(shift):
@@ -660,13 +702,8 @@ def lock_time_us(p, phases=LOCK_PHASES):
 
 
 # ----------------------------------------------------------------------------
-# Gain table and pump trim
+# Gain table
 # ----------------------------------------------------------------------------
-
-def trim_constant(target=TRIM_TARGET, fref=FREF_HZ):
-    """K of trim = K N / (C_high - C_ref) for a target Icp Kvco / N."""
-    return target * TABLE_CYCLES * TABLE_STEP_V / (TRIM_UNIT_A * TABLE_N * fref)
-
 
 def gain_counts(curve, vref, fref=FREF_HZ):
     """Gain-table counts (C_ref, C_high) of div_clk at vref and vref + 60 mV."""
@@ -675,21 +712,177 @@ def gain_counts(curve, vref, fref=FREF_HZ):
     return counts[0], counts[1]
 
 
-def trim_code(K, N, count_ref, count_high):
-    """Pump trim code as the logic computes it, round(K N / dC) in 1 to 63.
+# ----------------------------------------------------------------------------
+# Pump legs and the measured trim
+# ----------------------------------------------------------------------------
 
-    The division rounds half up in integers. A band whose counts differ by 0
-    or less is unusable and raises, and so does a K that the TARGET register
-    cannot hold.
+@dataclass(frozen=True)
+class PumpLegs:
+    """Current of each binary leg of the pump, up sinking and dn sourcing, in A."""
+    up: tuple
+    dn: tuple
+
+    def __post_init__(self):
+        for name in ("up", "dn"):
+            legs = tuple(getattr(self, name))
+            if len(legs) != TRIM_BITS:
+                raise ValueError(f"{len(legs)} {name} legs, {TRIM_BITS} needed")
+            for bit, value in enumerate(legs):
+                if isinstance(value, bool) or not (math.isfinite(value) and value > 0):
+                    raise ValueError(f"{name} leg {bit} is {value}, not a positive current")
+            object.__setattr__(self, name, tuple(float(value) for value in legs))
+
+    @classmethod
+    def binary(cls, unit, dn_ratio=1.0):
+        """Ideal legs of unit 2^b, dn scaled by dn_ratio."""
+        return cls(tuple(unit * 2 ** bit for bit in range(TRIM_BITS)),
+                   tuple(dn_ratio * unit * 2 ** bit for bit in range(TRIM_BITS)))
+
+    def currents(self, code):
+        """(up, dn) at a trim code."""
+        if isinstance(code, bool) or int(code) != code or not 0 <= code < 2 ** TRIM_BITS:
+            raise ValueError(f"trim code {code} is not a code from 0 to {2 ** TRIM_BITS - 1}")
+        bits = [(int(code) >> bit) & 1 for bit in range(TRIM_BITS)]
+        return (sum(b * i for b, i in zip(bits, self.up)),
+                sum(b * i for b, i in zip(bits, self.dn)))
+
+
+@dataclass(frozen=True)
+class Measurement:
+    """Pump measurement of the logic: the code of every pass and its count
+    difference D, and the trim code that the search ends on."""
+    codes: tuple
+    differences: tuple
+    code: int
+
+
+def trim_constant(aim=TRIM_AIM_HZ, cycles=MEASURE_CYCLES, fref=FREF_HZ):
+    """Target count T of the TARGET register for an aimed product.
+
+    The aim is (Iup + Idn)/2 (R1 + Rpreset) Kvco / N in Hz, so the count
+    difference over two windows of the given cycles is 2 cycles aim / fref.
     """
-    for name, value in (("K", K), ("N", N), ("count_ref", count_ref),
-                        ("count_high", count_high)):
-        if isinstance(value, bool) or int(value) != value or value < 0:
-            raise ValueError(f"{name} must be a non-negative integer")
-    if K >= 2 ** TARGET_BITS:
-        raise ValueError(f"K = {K} does not fit the {TARGET_BITS}-bit TARGET register")
-    difference = int(count_high) - int(count_ref)
+    return 2 * cycles * aim / fref
+
+
+def target_count(aim=TRIM_AIM_HZ):
+    """T as the TARGET register holds it."""
+    target = round(trim_constant(aim))
+    if not 0 < target < 2 ** TARGET_BITS:
+        raise ValueError(f"T = {target} does not fit the {TARGET_BITS}-bit TARGET register")
+    return target
+
+
+def _whole(name, value):
+    if isinstance(value, bool) or not isinstance(value, (int, np.integer)):
+        if not (isinstance(value, float) and value.is_integer()):
+            raise ValueError(f"{name} must be an integer, got {value}")
+    return int(value)
+
+
+def rounded_quotient(numerator, denominator, bits=COUNT_BITS):
+    """round(A / B) half up as the logic's divider gives it, all ones on overflow."""
+    numerator, denominator = _whole("numerator", numerator), _whole("denominator", denominator)
+    if numerator < 0 or denominator <= 0:
+        raise ValueError(f"{numerator} / {denominator} is not a division the logic makes")
+    return min((2 * numerator + denominator) // (2 * denominator), 2 ** bits - 1)
+
+
+def pump_counts(curve, vref, up, dn, resistance, N, cycles=MEASURE_CYCLES,
+                fref=FREF_HZ, offset=0.0, leak=0.0, vdd=math.inf):
+    """Counts (C_up, C_dn) of div_clk over the two forced-pump windows.
+
+    With C1 shorted by the preset switch, the OTA holds vctrl at its
+    reference plus its offset plus the pump current through the
+    transresistance g (R1 + Rpreset): up and the leak raise vctrl, dn lowers
+    it. The OTA output stops at 0 and vdd.
+    """
+    for name, value in (("up", up), ("dn", dn), ("resistance", resistance)):
+        if not (math.isfinite(value) and value > 0):
+            raise ValueError(f"{name} must be finite and positive, got {value}")
+    for name, value in (("offset", offset), ("leak", leak)):
+        if not math.isfinite(value):
+            raise ValueError(f"{name} is not finite")
+    levels = (vref + offset + resistance * (up + leak),
+              vref + offset - resistance * (dn - leak))
+    counts = [math.floor(cycles * curve.frequency(min(max(v, 0.0), vdd)) / (N * fref))
+              for v in levels]
+    return counts[0], counts[1]
+
+
+def trim_code(target, kept, below, above):
+    """Trim at the end of the search from the code kept and the D around T.
+
+    The kept code c rounds up to c + 1 where T lies above the mean of D(c)
+    and D(c + 1), and 0 is held at 1. At 63, D(63) was never compared with a
+    larger code, so 63 T / D(63) above 63.5 fails as a pump too weak.
+    """
+    target, kept, below, above = (_whole("target", target), _whole("kept", kept),
+                                  _whole("below", below), _whole("above", above))
+    if not 0 < target < 2 ** TARGET_BITS:
+        raise ValueError(f"T = {target} does not fit the {TARGET_BITS}-bit TARGET register")
+    if not 0 <= kept <= TRIM_MAX:
+        raise ValueError(f"kept code {kept} is not a code from 0 to {TRIM_MAX}")
+    if kept == 0:
+        return TRIM_MIN
+    if kept == TRIM_MAX:
+        if 2 * TRIM_MAX * target > (2 * TRIM_MAX + 1) * below:
+            raise ValueError(f"63 x T {target} / D {below} is over 63.5: pump too weak")
+        return TRIM_MAX
+    return kept + int(2 * target > below + above)
+
+
+def pump_measurement(curve, vref, legs, resistance, N, target, cycles=MEASURE_CYCLES,
+                     fref=FREF_HZ, offset=0.0, leak=0.0, vdd=math.inf):
+    """The logic's pump measurement at N on one band.
+
+    The code is found bit by bit from MEASURE_CODE down, a bit kept where D
+    stays at or below T. A D of 0 or less on any pass fails, as the logic
+    then sets cal_fail, and so does a pump too weak at 63.
+    """
+    target = _whole("target", target)
+    kept, below, above = 0, 0, 0
+    codes, differences = [], []
+    bit = MEASURE_CODE
+    for _ in range(MEASURE_PASSES):
+        code = kept | bit
+        up, dn = legs.currents(code)
+        count_up, count_dn = pump_counts(curve, vref, up, dn, resistance, N,
+                                         cycles, fref, offset, leak, vdd)
+        difference = count_up - count_dn
+        codes.append(code)
+        differences.append(difference)
+        if difference <= 0:
+            raise ValueError(f"count difference {difference} at code {code}: "
+                             f"the pump moves no frequency")
+        if difference <= target:
+            kept, below = code, difference
+        else:
+            above = difference
+        bit >>= 1
+    return Measurement(tuple(codes), tuple(differences),
+                       trim_code(target, kept, below, above))
+
+
+def measured_trim(curve, vref, legs, resistance, N, target, **options):
+    """(code, count differences) of the pump measurement, see pump_measurement."""
+    found = pump_measurement(curve, vref, legs, resistance, N, target, **options)
+    return found.code, list(found.differences)
+
+
+def measured_gain(code, count_ref, count_high, N):
+    """K_m = round(8 c dC / N) that a re-search keeps, dC of the measured band."""
+    difference = _whole("count_high", count_high) - _whole("count_ref", count_ref)
     if difference <= 0:
         raise ValueError(f"count difference {difference}: band unusable")
-    code = (2 * int(K) * int(N) + difference) // (2 * difference)
+    return rounded_quotient((_whole("code", code) << GAIN_POINT) * difference, _whole("N", N))
+
+
+def research_trim(gain, N, count_ref, count_high):
+    """Trim of a re-search after an N write, round(K_m N / (8 dC)) in 1 to 63
+    with dC of the new band."""
+    difference = _whole("count_high", count_high) - _whole("count_ref", count_ref)
+    if difference <= 0:
+        raise ValueError(f"count difference {difference}: band unusable")
+    code = rounded_quotient(_whole("gain", gain) * _whole("N", N), difference << GAIN_POINT)
     return min(max(code, TRIM_MIN), TRIM_MAX)

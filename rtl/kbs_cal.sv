@@ -18,6 +18,8 @@ module kbs_cal (
   output logic       vsel,
   output logic       pfd_en,
   output logic       cp_en,
+  output logic       ref_en,
+  output logic       fb_en,
   output logic [2:0] band,
   output logic [5:0] trim,
   output logic [1:0] msel,
@@ -43,6 +45,8 @@ module kbs_cal (
   logic [2:0]             manual_band;
   logic [5:0]             manual_trim;
   logic [9:0]             target;
+  logic                   pump_fail;
+  logic [7:0]             measured;
   logic [1:0]             window_code;
   logic [2:0]             lock_windows;
   logic [2:0]             unlock_windows;
@@ -97,8 +101,14 @@ module kbs_cal (
     .msel         (msel),
     .vsel         (vsel),
     .closed       (closed),
+    .pfd_en       (pfd_en),
+    .cp_en        (cp_en),
+    .ref_en       (ref_en),
+    .fb_en        (fb_en),
     .cal_busy     (cal_busy),
-    .cal_fail     (cal_fail)
+    .cal_fail     (cal_fail),
+    .pump_fail    (pump_fail),
+    .measured     (measured)
   );
 
   // lock detector
@@ -125,6 +135,8 @@ module kbs_cal (
     .lock           (lock),
     .cal_busy       (cal_busy),
     .cal_fail       (cal_fail),
+    .pump_fail      (pump_fail),
+    .measured       (measured),
     .band_used      (band),
     .trim_used      (trim),
     .start          (start),
@@ -140,9 +152,8 @@ module kbs_cal (
     .unlock_windows (unlock_windows)
   );
 
-  // the PFD and pump run only with preset released
+  // The PFD and pump run with preset high only while the search forces
+  // the pump for its gain measurement, one PFD input blocked.
   assign preset = !closed;
-  assign pfd_en = closed;
-  assign cp_en  = closed;
 
 endmodule

@@ -19,9 +19,9 @@ module kbs_cal_lock_detector #(
   logic [COUNT_WIDTH-1:0] window_start;
   logic [7:0]             cycles;
   logic                   started;
-  logic [2:0]             exact_run;
-  logic [2:0]             bad_run;
+  logic [2:0]             run;             // exact windows out of lock, bad ones in lock
 
+  // run restarts from 0 at every change of lock
   wire [7:0]             window_length = 8'd16 << window_code;
   wire [COUNT_WIDTH-1:0] counted       = count - window_start;
   wire                   exact         = (counted == COUNT_WIDTH'(window_length));
@@ -31,19 +31,17 @@ module kbs_cal_lock_detector #(
       window_start <= '0;
       cycles       <= '0;
       started      <= 1'b0;
-      exact_run    <= '0;
-      bad_run      <= '0;
+      run          <= '0;
       lock         <= 1'b0;
       unlock_event <= 1'b0;
     end else begin
       unlock_event <= 1'b0;
 
       if (!enable) begin
-        cycles    <= '0;
-        started   <= 1'b0;
-        exact_run <= '0;
-        bad_run   <= '0;
-        lock      <= 1'b0;
+        cycles  <= '0;
+        started <= 1'b0;
+        run     <= '0;
+        lock    <= 1'b0;
 
       end else if (!started) begin
         window_start <= count;
@@ -57,22 +55,22 @@ module kbs_cal_lock_detector #(
 
         if (!lock) begin
           if (!exact)
-            exact_run <= '0;
-          else if (exact_run + 3'd1 >= lock_windows) begin
-            exact_run <= '0;
-            lock      <= 1'b1;
+            run <= '0;
+          else if (run + 3'd1 >= lock_windows) begin
+            run  <= '0;
+            lock <= 1'b1;
           end else
-            exact_run <= exact_run + 3'd1;
+            run <= run + 3'd1;
 
         end else begin
           if (exact)
-            bad_run <= '0;
-          else if (bad_run + 3'd1 >= unlock_windows) begin
-            bad_run      <= '0;
+            run <= '0;
+          else if (run + 3'd1 >= unlock_windows) begin
+            run          <= '0;
             lock         <= 1'b0;
             unlock_event <= 1'b1;
           end else
-            bad_run <= bad_run + 3'd1;
+            run <= run + 3'd1;
         end
 
       end else begin

@@ -17,8 +17,9 @@ module kbs_cal_ratio #(
 
   logic [COUNT_WIDTH:0]          remainder;
   logic [COUNT_WIDTH-1:0]        divisor;
-  logic [$clog2(FRACTION+2)-1:0] step;
-  logic                          busy;
+  logic [$clog2(FRACTION+3)-1:0] steps_left;   // 1 while done is high
+
+  assign done = (steps_left == 1);
 
   // M below 2 C keeps the remainder below 2 C after every step
   wire [COUNT_WIDTH:0] difference = remainder - {1'b0, divisor};
@@ -26,31 +27,24 @@ module kbs_cal_ratio #(
 
   always_ff @(posedge clk or negedge rst_n) begin
     if (!rst_n) begin
-      remainder <= '0;
-      divisor   <= '0;
-      ratio     <= '0;
-      step      <= '0;
-      busy      <= 1'b0;
-      done      <= 1'b0;
+      remainder  <= '0;
+      divisor    <= '0;
+      ratio      <= '0;
+      steps_left <= '0;
     end else begin
-      done <= 1'b0;
-
       if (start) begin
-        remainder <= measured;
-        divisor   <= reference;
-        ratio     <= '0;
-        step      <= '0;
-        busy      <= 1'b1;
+        remainder  <= measured;
+        divisor    <= reference;
+        ratio      <= '0;
+        steps_left <= $bits(steps_left)'(FRACTION + 2);
 
       // restoring division, one ratio bit a cycle from the integer bit down
-      end else if (busy) begin
-        remainder <= (fits ? difference : remainder) << 1;
-        ratio     <= {ratio[FRACTION-1:0], fits};
-        step      <= step + 1'b1;
-        if (step == FRACTION[$bits(step)-1:0]) begin
-          busy <= 1'b0;
-          done <= 1'b1;
-        end
+      end else if (steps_left > 1) begin
+        remainder  <= (fits ? difference : remainder) << 1;
+        ratio      <= {ratio[FRACTION-1:0], fits};
+        steps_left <= steps_left - 1'b1;
+      end else begin
+        steps_left <= '0;
       end
     end
   end

@@ -3,7 +3,7 @@
 // ============================================================================
 
 module kbs_cal_registers #(
-  parameter logic [9:0] TARGET_RESET  = 10'd329,
+  parameter logic [9:0] TARGET_RESET  = 10'd155,   // codes 30, 30, 27 at tt, N = 14, 16, 18
   parameter logic [7:0] LOCKCFG_RESET = 8'h31     // 32 cycles, 4 to lock, 1 to unlock
 ) (
   input  logic       clk,
@@ -19,6 +19,8 @@ module kbs_cal_registers #(
   input  logic       lock,
   input  logic       cal_busy,
   input  logic       cal_fail,
+  input  logic       pump_fail,
+  input  logic [7:0] measured,
   input  logic [2:0] band_used,
   input  logic [5:0] trim_used,
 
@@ -43,6 +45,12 @@ module kbs_cal_registers #(
   localparam logic [2:0] TARGET_L = 3'd4;
   localparam logic [2:0] LOCKCFG  = 3'd5;
   localparam logic [2:0] TARGET_H = 3'd6;
+  localparam logic [2:0] MEASURED = 3'd7;
+
+  // TARGET holds T, the count difference D = C_up - C_dn over 512 reference
+  // cycles a direction that the pump trim aims at. MEASURED reads back D of
+  // the last measurement, held at 255, and takes no write. STATUS bit 4
+  // tells that cal_fail comes from the pump measurement.
 
   logic write_error;
 
@@ -114,12 +122,13 @@ module kbs_cal_registers #(
   always_comb begin
     case (address)
       CTRL:     read_data = {4'b0000, manual, msel, 1'b0};
-      STATUS:   read_data = {4'b0000, write_error, cal_fail, cal_busy, lock};
+      STATUS:   read_data = {3'b000, pump_fail, write_error, cal_fail, cal_busy, lock};
       BAND:     read_data = {5'b00000, band_used};
       TRIM:     read_data = {2'b00, trim_used};
       TARGET_L: read_data = target[7:0];
       LOCKCFG:  read_data = {unlock_windows, lock_windows, window_code};
       TARGET_H: read_data = {6'b000000, target[9:8]};
+      MEASURED: read_data = measured;
       default:  read_data = 8'h00;
     endcase
   end

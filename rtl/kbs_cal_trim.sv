@@ -1,77 +1,62 @@
 // ============================================================================
-// kbs_cal_trim.sv  Pump trim from the gain table, round(K N / dC)
+// kbs_cal_trim.sv  Rounding divider of the pump trim, round(A / B)
 // ============================================================================
 
 module kbs_cal_trim #(
-  parameter int COUNT_WIDTH = 14
+  parameter int NUM_WIDTH = 23,
+  parameter int DEN_WIDTH = 17,
+  parameter int QUOTIENT  = 14
 ) (
-  input  logic                   clk,
-  input  logic                   rst_n,
-  input  logic                   start,
-  input  logic [9:0]             target,        // K
-  input  logic [4:0]             divide_ratio,  // N
-  input  logic [COUNT_WIDTH-1:0] difference,    // C_high - C_ref, above 0
-  output logic                   done,
-  output logic [5:0]             trim
+  input  logic                 clk,
+  input  logic                 rst_n,
+  input  logic                 start,
+  input  logic [NUM_WIDTH-1:0] numerator,
+  input  logic [DEN_WIDTH-1:0] denominator,   // held while dividing
+  output logic                 done,
+  output logic [QUOTIENT-1:0]  quotient,      // all ones on overflow
+  output logic                 overflow
 );
 
-  localparam int NUM_WIDTH = 17;
-  localparam int QUOTIENT  = 7;
-  localparam int DIV_WIDTH = COUNT_WIDTH + QUOTIENT + 1;
+  // One step more than the quotient has bits, so the first quotient bit is
+  // the overflow. The denominator is read on every step, not held here, so
+  // the caller must keep it steady until done.
+  localparam int STEPS     = QUOTIENT + 1;
+  localparam int ROUNDED   = NUM_WIDTH + 2;
+  localparam int REM_WIDTH = (DEN_WIDTH + 1 > ROUNDED - STEPS) ? DEN_WIDTH + 1 : ROUNDED - STEPS;
 
-  // half-up rounding: (2 K N + dC) / (2 dC)
-  logic [NUM_WIDTH-1:0]             remainder;
-  logic [DIV_WIDTH-1:0]             divisor;
-  logic [QUOTIENT-1:0]              quotient;
-  logic [$clog2(QUOTIENT+1)-1:0]    step;
-  logic                             busy;
-  logic                             overflow;
+  // half-up rounding: (2 A + B) / (2 B)
+  logic [REM_WIDTH-1:0]       remainder;     // below 2 B once past the first step
+  logic [STEPS-1:0]           bits;          // dividend bits out, quotient bits in
+  logic [$clog2(STEPS+1)-1:0] steps_left;
 
-  wire [NUM_WIDTH-1:0] numerator =
-    (NUM_WIDTH'(target) * NUM_WIDTH'(divide_ratio) << 1) + NUM_WIDTH'(difference);
-  wire [DIV_WIDTH-1:0] shifted = divisor >> step;
+  wire [ROUNDED-1:0]   rounded = {numerator, 1'b0} + ROUNDED'(denominator);
+  wire [REM_WIDTH:0]   shifted = {remainder, bits[STEPS-1]};
+  wire [REM_WIDTH:0]   twice   = (REM_WIDTH+1)'({denominator, 1'b0});
+  wire                 fits    = shifted >= twice;
+
+  assign overflow = bits[STEPS-1];
+  assign quotient = overflow ? '1 : bits[QUOTIENT-1:0];
 
   always_ff @(posedge clk or negedge rst_n) begin
     if (!rst_n) begin
-      remainder <= '0;
-      divisor   <= '0;
-      quotient  <= '0;
-      step      <= '0;
-      busy      <= 1'b0;
-      overflow  <= 1'b0;
-      done      <= 1'b0;
-      trim      <= 6'd1;
+      remainder  <= '0;
+      bits       <= '0;
+      steps_left <= '0;
+      done       <= 1'b0;
     end else begin
       done <= 1'b0;
 
       if (start) begin
-        remainder <= numerator;
-        divisor   <= DIV_WIDTH'(difference) << QUOTIENT;     // 2 dC << 6
-        quotient  <= '0;
-        step      <= '0;
-        busy      <= 1'b1;
-        overflow  <= (DIV_WIDTH'(numerator) >= (DIV_WIDTH'(difference) << (QUOTIENT + 1)));
+        remainder  <= REM_WIDTH'(rounded >> STEPS);
+        bits       <= rounded[STEPS-1:0];
+        steps_left <= STEPS[$bits(steps_left)-1:0];
 
       // restoring division, one quotient bit a cycle
-      end else if (busy) begin
-        if (step == QUOTIENT[$bits(step)-1:0]) begin
-          busy <= 1'b0;
-          done <= 1'b1;
-          if (overflow || quotient > 7'd63)
-            trim <= 6'd63;
-          else if (quotient == 7'd0)
-            trim <= 6'd1;
-          else
-            trim <= quotient[5:0];
-        end else begin
-          if (DIV_WIDTH'(remainder) >= shifted) begin
-            remainder <= remainder - shifted[NUM_WIDTH-1:0];
-            quotient  <= {quotient[QUOTIENT-2:0], 1'b1};
-          end else begin
-            quotient  <= {quotient[QUOTIENT-2:0], 1'b0};
-          end
-          step <= step + 1'b1;
-        end
+      end else if (steps_left != '0) begin
+        remainder  <= REM_WIDTH'(fits ? shifted - twice : shifted);
+        bits       <= {bits[STEPS-2:0], fits};
+        steps_left <= steps_left - 1'b1;
+        done       <= (steps_left == 1);
       end
     end
   end

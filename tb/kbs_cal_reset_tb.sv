@@ -15,7 +15,7 @@ module kbs_cal_reset_tb;
   logic       reg_write = 1'b0;
 
   logic [7:0] reg_read_data;
-  logic       bias_en, lf_en, preset, vsel, pfd_en, cp_en;
+  logic       bias_en, lf_en, preset, vsel, pfd_en, cp_en, ref_en, fb_en;
   logic [2:0] band;
   logic [5:0] trim;
   logic [1:0] msel;
@@ -35,6 +35,8 @@ module kbs_cal_reset_tb;
     .vsel           (vsel),
     .pfd_en         (pfd_en),
     .cp_en          (cp_en),
+    .ref_en         (ref_en),
+    .fb_en          (fb_en),
     .band           (band),
     .trim           (trim),
     .msel           (msel),
@@ -47,10 +49,10 @@ module kbs_cal_reset_tb;
   always #2000 clk = ~clk;
   always #2024 if (div_running) div_clk = ~div_clk;
 
-  localparam int OUTPUT_BITS = 28;
+  localparam int OUTPUT_BITS = 30;
 
   wire [OUTPUT_BITS-1:0] outputs = {reg_read_data, bias_en, lf_en, preset, vsel,
-                                    pfd_en, cp_en, band, trim, msel, lock,
+                                    pfd_en, cp_en, ref_en, fb_en, band, trim, msel, lock,
                                     cal_busy, cal_fail};
 
   logic [OUTPUT_BITS-1:0] unknown_seen = '0;

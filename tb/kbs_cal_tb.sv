@@ -17,7 +17,7 @@ module kbs_cal_tb;
   logic [7:0] reg_write_data;
   logic       reg_write;
   logic [7:0] reg_read_data;
-  logic       bias_en, lf_en, preset, vsel, pfd_en, cp_en;
+  logic       bias_en, lf_en, preset, vsel, pfd_en, cp_en, ref_en, fb_en;
   logic [2:0] band;
   logic [5:0] trim;
   logic [1:0] msel;
@@ -32,6 +32,8 @@ module kbs_cal_tb;
     .vsel    (vsel),
     .pfd_en  (pfd_en),
     .cp_en   (cp_en),
+    .ref_en  (ref_en),
+    .fb_en   (fb_en),
     .band    (band),
     .trim    (trim),
     .msel    (msel)
@@ -51,6 +53,8 @@ module kbs_cal_tb;
     .vsel           (vsel),
     .pfd_en         (pfd_en),
     .cp_en          (cp_en),
+    .ref_en         (ref_en),
+    .fb_en          (fb_en),
     .band           (band),
     .trim           (trim),
     .msel           (msel),
@@ -66,6 +70,13 @@ module kbs_cal_tb;
   localparam logic [2:0] TARGET_L = 3'd4;
   localparam logic [2:0] LOCKCFG  = 3'd5;
   localparam logic [2:0] TARGET_H = 3'd6;
+  localparam logic [2:0] MEASURED = 3'd7;
+
+  // the logic's own settings, read at time 0
+  int target_reset;
+  int measure_cycles;
+  int gain_point;
+  int confirm_cycles;
 
   localparam real USABLE_MARGIN = 0.18;      // usable vctrl: 0.18 V to vdd - 0.18 V
   localparam real TABLE_STEP    = 0.06;      // nominal vhigh - vref
@@ -89,13 +100,62 @@ module kbs_cal_tb;
     end
   endtask
 
-  // PFD and pump off whenever preset is high
-  always @(preset or pfd_en or cp_en) begin
+  // PFD and pump off whenever preset is high, except while the pump is
+  // forced with one PFD input blocked, and both inputs open otherwise
+  always @(preset or pfd_en or cp_en or ref_en or fb_en) begin
     #1;
-    if (rst_n === 1'b1 && preset === 1'b1 && (pfd_en !== 1'b0 || cp_en !== 1'b0)) begin
+    if (rst_n === 1'b1 &&
+        ((preset === 1'b1 && (pfd_en !== 1'b0 || cp_en !== 1'b0) &&
+          !(pfd_en === 1'b1 && cp_en === 1'b1 && (ref_en ^ fb_en) === 1'b1)) ||
+         ((pfd_en !== 1'b1 || preset !== 1'b1) && (ref_en !== 1'b1 || fb_en !== 1'b1)))) begin
       dr4_violations++;
-      $display("check failed: %s: PFD or pump enabled with preset high at %0.3f us",
-               case_name, $realtime / 1e6);
+      $display("check failed: %s: PFD controls (preset %b pfd %b cp %b ref %b fb %b) at %0.3f us",
+               case_name, preset, pfd_en, cp_en, ref_en, fb_en, $realtime / 1e6);
+    end
+  end
+
+  // --------------------------------------------------------------------------
+  // Pump measurements
+  // --------------------------------------------------------------------------
+
+  // Each measurement is printed with its two directions against the confirm
+  // count at vref, scaled to the measurement window.
+  int confirm_count;
+  int measure_up;
+  int measure_dn;
+  int measurements;
+  int up_share;
+  int dn_share;
+  int pass_code [6];
+  int pass_difference [6];
+  bit trim_measured;      // the last trim came from a measurement, not K_m
+
+  always @(posedge clk) begin
+    if (dut.u_search.state == dut.u_search.GAIN_DIVIDE)
+      trim_measured = 1'b1;
+    if (dut.u_search.state == dut.u_search.TRIM)
+      trim_measured = 1'b0;
+    if (dut.u_search.state == dut.u_search.CONFIRM_COUNT &&
+        int'(dut.u_search.cycles) == confirm_cycles - 1)
+      confirm_count = int'(dut.u_search.counted);
+    if (dut.u_search.state == dut.u_search.MEASURE_COUNT &&
+        int'(dut.u_search.cycles) == measure_cycles - 1) begin
+      if (dut.u_search.forcing_dn === 1'b0) begin
+        measure_up = int'(dut.u_search.counted);
+      end else begin
+        measure_dn = int'(dut.u_search.counted);
+        for (int k = 0; k < 6; k++)
+          if (dut.u_search.trial_bit == 6'(32 >> k)) begin
+            pass_code[k]       = int'(trim);
+            pass_difference[k] = measure_up - measure_dn;
+          end
+        measurements++;
+        up_share = measure_up - confirm_count * measure_cycles / confirm_cycles;
+        dn_share = confirm_count * measure_cycles / confirm_cycles - measure_dn;
+        $display("measure: %s band %0d N %0d code %0d C_up %0d C_dn %0d D %0d up %0d dn %0d",
+                 case_name, band, divide_ratio(), trim, measure_up, measure_dn,
+                 measure_up - measure_dn, up_share, dn_share);
+      end
     end
   end
 
@@ -190,21 +250,96 @@ module kbs_cal_tb;
     end
   endtask
 
-  // trim = round(K N / dC) with the exact counts of the chosen band
-  function automatic real ideal_trim(input int target, input int n, input int band_code);
-    real difference;
-    difference = 2048.0 / (16.0 * pll.fref) *
-                 (band_frequency(band_code, pll.vhigh) -
-                  band_frequency(band_code, pll.vref));
-    return target * n / difference;
+  // Exact D of the pump measurement at a code: the forced vctrl of each
+  // direction in the behavioural PLL, and the counts without rounding.
+  function automatic real forced_difference(input int code, input int n, input int band_code);
+    real i_up, i_dn, r, v_up, v_dn, f_up, f_dn;
+    i_up = 0.0;
+    i_dn = 0.0;
+    for (int k = 0; k < 6; k++)
+      if (((code >> k) & 1) != 0) begin
+        i_up += pll.up_leg[k];
+        i_dn += pll.dn_leg[k];
+      end
+    r    = pll.g * (pll.r1 + pll.r_preset);
+    v_up = pll.vref + pll.ota_offset + r * (i_up + pll.leak);
+    v_dn = pll.vref + pll.ota_offset - r * (i_dn - pll.leak);
+    if (v_up > pll.vdd) v_up = pll.vdd;
+    if (v_dn < 0.0) v_dn = 0.0;
+    f_up = pll.freq_scale * band_frequency(band_code, v_up);
+    f_dn = pll.freq_scale * band_frequency(band_code, v_dn);
+    return measure_cycles * (f_up - f_dn) / (n * pll.fref);
   endfunction
 
+  // Code of the logic's bit-by-bit search with exact counts: each bit kept
+  // where D stays at or below T, then rounded between D(c) and D(c + 1).
+  // Returns 64 for a pump too weak at code 63.
+  function automatic real ideal_trim(input int target, input int n, input int band_code);
+    int  code;
+    int  trial;
+    real difference, below, above;
+    code  = 0;
+    below = 0.0;
+    above = 0.0;
+    for (int k = 0; k < 6; k++) begin
+      trial      = code | (32 >> k);
+      difference = forced_difference(trial, n, band_code);
+      if (difference <= target) begin
+        code  = trial;
+        below = difference;
+      end else begin
+        above = difference;
+      end
+    end
+    if (code == 0) return 1.0;
+    if (code == 63) return (126.0 * target > 127.0 * below) ? 64.0 : 63.0;
+    return (2.0 * target > below + above) ? code + 1 : code;
+  endfunction
+
+  // code at which the measurement meets T, interpolated between codes, or
+  // 64 where code 63 falls short
+  function automatic real aim_code(input int target, input int n, input int band_code);
+    real below, above;
+    below = 0.0;
+    for (int code = 1; code < 64; code++) begin
+      above = forced_difference(code, n, band_code);
+      if (above >= target)
+        return code - 1 + (target - below) / (above - below);
+      below = above;
+    end
+    return 64.0;
+  endfunction
+
+  // Trim of the logic's own rule, from the counts that it measured: the
+  // codes tried bit by bit and the rounding between D(c) and D(c + 1), or
+  // round(K_m N / (8 dC)) with its measured K_m and its table on a re-search.
+  // Returns -1 where the logic tried a code out of turn.
   function automatic int logic_trim(input int target, input int n, input int band_code);
     int difference;
     int code;
+    int below;
+    int above;
+    if (trim_measured) begin
+      code  = 0;
+      below = 0;
+      above = 0;
+      for (int k = 0; k < 6; k++) begin
+        if (pass_code[k] != (code | (32 >> k))) return -1;
+        if (pass_difference[k] <= target) begin
+          code  = pass_code[k];
+          below = pass_difference[k];
+        end else begin
+          above = pass_difference[k];
+        end
+      end
+      if (code == 0) return 1;
+      if (code == 63) return (126 * target > 127 * below) ? -1 : 63;
+      return (2 * target > below + above) ? code + 1 : code;
+    end
     difference = int'(dut.u_search.count_high[band_code]) - int'(dut.u_search.count_ref[band_code]);
     if (difference <= 0) return -1;
-    code = (2 * target * n + difference) / (2 * difference);
+    difference = difference << gain_point;
+    code = (2 * int'(dut.u_search.gain) * n + difference) / (2 * difference);
     return (code < 1) ? 1 : (code > 63) ? 63 : code;
   endfunction
 
@@ -218,10 +353,11 @@ module kbs_cal_tb;
     check(vctrl >= USABLE_MARGIN && vctrl <= pll.vdd - USABLE_MARGIN,
           $sformatf("vctrl %0.3f V inside the usable range", vctrl));
     check(int'(trim) == logic_trim(target, n, int'(band)),
-          $sformatf("trim %0d is round(K N / dC) of the table (%0d)", trim,
+          $sformatf("trim %0d is the logic's rule (%0d)", trim,
                     logic_trim(target, n, int'(band))));
-    $display("state: %s N %0d band %0d trim %0d ideal %0.2f vctrl %0.4f V",
-             case_name, n, band, trim, ideal_trim(target, n, int'(band)), vctrl);
+    $display("state: %s N %0d band %0d trim %0d rule %0.2f aim %0.2f vctrl %0.4f V",
+             case_name, n, band, trim, ideal_trim(target, n, int'(band)),
+             aim_code(target, n, int'(band)), vctrl);
   endtask
 
   // --------------------------------------------------------------------------
@@ -233,7 +369,7 @@ module kbs_cal_tb;
     bit locked;
     reset_logic();
     if (n != 16) set_n(n);
-    if (target != 329) begin
+    if (target != target_reset) begin
       write_register(TARGET_L, 8'(target % 256));
       write_register(TARGET_H, 8'(target / 256));
     end
@@ -247,7 +383,7 @@ module kbs_cal_tb;
 
   task automatic case_cold(input int n);
     real lock_us;
-    cold_start(n, 329, lock_us);
+    cold_start(n, target_reset, lock_us);
     $display("cold_lock_us_n%0d = %0.3f", n, lock_us);
   endtask
 
@@ -265,14 +401,14 @@ module kbs_cal_tb;
     lock_time_us = locked ? at_us - written_us : -1.0;
     if (locked) begin
       run_cycles(64);
-      check_locked_state(n, 329);
+      check_locked_state(n, target_reset);
     end
   endtask
 
   task automatic case_step();
     real lock_us;
     real lock_time_us;
-    cold_start(16, 329, lock_us);
+    cold_start(16, target_reset, lock_us);
     step_n(18, lock_time_us);
     check(lock_time_us > 0.0 && lock_time_us <= 3.0,
           $sformatf("lock time %0.3f us within 3 us", lock_time_us));
@@ -284,7 +420,7 @@ module kbs_cal_tb;
     real lock_us;
     real lock_time_us;
     real dummy;
-    cold_start(16, 329, lock_us);
+    cold_start(16, target_reset, lock_us);
     $display("band_n16 = %0d", band);
     $display("trim_n16 = %0d", trim);
     step_n(18, lock_time_us);
@@ -324,10 +460,13 @@ module kbs_cal_tb;
     check(locked, "a new start after clear_fail locks");
   endtask
 
-  // target placed between bands by scaling every band's frequency
+  // Target placed between bands by scaling every band's frequency. T is the
+  // count difference of code 26 in the lower band, so the pump aim follows
+  // the made-up gain, which at 1.5 GHz/V cannot reach the reset T at all.
   task automatic case_placed(input int n, input real offset_v, input string how);
     bit  locked;
     real lock_us;
+    int  target;
     real target_hz;
     real f_low;
     real f_high;
@@ -351,8 +490,9 @@ module kbs_cal_tb;
       scale = target_hz / band_frequency(pair, pll.vref + offset_v);
     end
     pll.freq_scale = scale;
-    $display("state: %s band %0d scaled by %0.4f", case_name, pair, scale);
-    cold_start(n, 329, lock_us);
+    target = int'(forced_difference(26, n, pair));
+    $display("state: %s band %0d scaled by %0.4f, T %0d", case_name, pair, scale, target);
+    cold_start(n, target, lock_us);
   endtask
 
   // Oscillator held 0.2% short of the target. A slip is taken where the
@@ -365,8 +505,15 @@ module kbs_cal_tb;
     real previous_ps;
     real slip_us;
     real drop_us;
-    #1;   // the PLL reads its parameter file at time 0
-    pll.freq_ceiling_hz = 0.998 * 18 * pll.fref;
+    // The ceiling holds only with the loop closed. Under preset the forced
+    // pump lifts vctrl far above the lock point, where a ceiling this close
+    // would flatten the up count and fail the pump measurement first.
+    fork
+      forever begin
+        pll.freq_ceiling_hz = (preset === 1'b0) ? 0.998 * 18 * pll.fref : 0.0;
+        @(preset);
+      end
+    join_none
     reset_logic();
     set_n(18);
     wait_lock_or_fail(60000, locked, at_us);
@@ -409,7 +556,9 @@ module kbs_cal_tb;
     real ideal;
     int  target;
     pll.start_phase = real'($urandom(seed) % 1000) / 1000.0;
-    if (!$value$plusargs("target=%d", target)) target = 101;
+    #1;   // the PLL reads its parameter file at time 0
+    if (!$value$plusargs("target=%d", target))
+      target = int'(forced_difference(40, 18, nearest_band(18)));
     cold_start(18, target, lock_us);
     ideal = ideal_trim(target, 18, int'(band));
     check(lock === 1'b1 && int'(trim) >= ideal - 1.0 && int'(trim) <= ideal + 1.0,
@@ -448,7 +597,7 @@ module kbs_cal_tb;
     int  recounts;
     int  rescales;
     int  unlocks;
-    cold_start(16, 329, lock_us);
+    cold_start(16, target_reset, lock_us);
     fork
       begin
         pll.freq_scale = 0.92;
@@ -485,7 +634,7 @@ module kbs_cal_tb;
     int  table_before [16];
     int  table_after  [16];
     int  off;
-    cold_start(16, 329, lock_us);
+    cold_start(16, target_reset, lock_us);
     drops        = 0;
     lock_time_us = -1.0;
     fork
@@ -558,7 +707,7 @@ module kbs_cal_tb;
     scale  = 18.0 * pll.fref / (f_ref + 0.16 / (pll.vhigh - pll.vref) * (f_high - f_ref));
     pll.freq_scale = scale;
     $display("state: %s band 0 scaled by %0.4f", case_name, scale);
-    cold_start(16, 329, lock_us);
+    cold_start(16, target_reset, lock_us);
     fork
       begin
         for (int cycle = 1; cycle <= 3000; cycle++) begin
@@ -582,10 +731,121 @@ module kbs_cal_tb;
     check(preset === 1'b1 && pfd_en === 1'b0, "loop left open");
   endtask
 
-  // trim constant above 255
-  task automatic case_target();
+  // band whose vref frequency lies nearest the target, for aims set ahead
+  function automatic int nearest_band(input int n);
+    int  best;
+    real error;
+    best = 0;
+    for (int b = 1; b < 8; b++) begin
+      error = band_frequency(b, pll.vref) - n * pll.fref;
+      if (error * error < (band_frequency(best, pll.vref) - n * pll.fref) *
+                          (band_frequency(best, pll.vref) - n * pll.fref))
+        best = b;
+    end
+    return best;
+  endfunction
+
+  // Exact share of each direction in counts over one window, against vref
+  // plus the OTA offset and leak that the confirm count also sees.
+  task automatic check_shares(input int n, input int band_code, input int code);
+    real i_up, i_dn, r, base, up_exact, dn_exact;
+    i_up = 0.0;
+    i_dn = 0.0;
+    for (int k = 0; k < 6; k++)
+      if (((code >> k) & 1) != 0) begin
+        i_up += pll.up_leg[k];
+        i_dn += pll.dn_leg[k];
+      end
+    r        = pll.g * (pll.r1 + pll.r_preset);
+    base     = pll.vref + pll.ota_offset + r * pll.leak;
+    up_exact = measure_cycles * pll.freq_scale * (band_frequency(band_code, base + r * i_up) -
+               band_frequency(band_code, base)) / (n * pll.fref);
+    dn_exact = measure_cycles * pll.freq_scale * (band_frequency(band_code, base) -
+               band_frequency(band_code, base - r * i_dn)) / (n * pll.fref);
+    check(up_share > up_exact - 6.0 && up_share < up_exact + 6.0,
+          $sformatf("up share %0d counts against %0.1f", up_share, up_exact));
+    check(dn_share > dn_exact - 6.0 && dn_share < dn_exact + 6.0,
+          $sformatf("dn share %0d counts against %0.1f", dn_share, dn_exact));
+    $display("up_share = %0d", up_share);
+    $display("dn_share = %0d", dn_share);
+  endtask
+
+  // Pump scaled against nominal, or up and dn unequal. The trim must be the
+  // rule's code within one, land within 10% (one code below 10) of the code
+  // at which the measurement meets T, and report both directions.
+  task automatic case_pump(input int target);
     real lock_us;
-    cold_start(16, 700, lock_us);
+    real ideal;
+    real aim;
+    real allowed;
+    cold_start(16, target, lock_us);
+    if (lock !== 1'b1) return;
+    ideal   = ideal_trim(target, 16, int'(band));
+    aim     = aim_code(target, 16, int'(band));
+    allowed = aim > 10.0 ? 0.1 * aim : 1.0;
+    check(int'(trim) >= ideal - 1.0 && int'(trim) <= ideal + 1.0,
+          $sformatf("trim %0d within one code of the rule's %0.2f", trim, ideal));
+    check(int'(trim) >= aim - allowed && int'(trim) <= aim + allowed,
+          $sformatf("trim %0d within %0.1f of the aim's %0.2f", trim, allowed, aim));
+    check_shares(16, int'(band), int'(trim));
+    $display("trim_code = %0d", trim);
+    $display("aim_code = %0.2f", aim);
+  endtask
+
+  // A pump that reaches the aim only near code 50: T is set to the count
+  // difference of code 50 in the band nearest the target.
+  task automatic case_pump_low();
+    int target;
+    #1;   // the PLL reads its parameter file at time 0
+    target = int'(forced_difference(50, 16, nearest_band(16)));
+    $display("state: %s T %0d", case_name, target);
+    case_pump(target);
+  endtask
+
+  // Pump too weak at code 63: cal_fail with its cause, loop open at vref
+  task automatic case_pump_weak();
+    bit         locked;
+    real        at_us;
+    logic [7:0] status;
+    reset_logic();
+    wait_lock_or_fail(60000, locked, at_us);
+    check(!locked && cal_fail === 1'b1, "a weak pump sets cal_fail");
+    check(measurements == 6,
+          $sformatf("measured %0d times before the failure", measurements));
+    check(trim === 6'd63, "the last measurement at code 63");
+    run_cycles(200);
+    check(preset === 1'b1 && vsel === 1'b0 && pfd_en === 1'b0 && cp_en === 1'b0 &&
+          ref_en === 1'b1 && fb_en === 1'b1, "loop left open at vref");
+    check(pll.vctrl_v > pll.vref + pll.ota_offset - 0.002 &&
+          pll.vctrl_v < pll.vref + pll.ota_offset + 0.002 + pll.g * pll.r1 * pll.leak,
+          $sformatf("vctrl %0.4f V held at vref", pll.vctrl_v));
+    read_register(STATUS, status);
+    check(status[2] === 1'b1 && status[4] === 1'b1, "STATUS shows cal_fail from the pump");
+    write_register(CTRL, ctrl_value(16, 1'b0, 1'b0, 1'b1));
+    run_cycles(4);
+    read_register(STATUS, status);
+    check(status[2] === 1'b0 && status[4] === 1'b0, "clear_fail clears both");
+  endtask
+
+  // TARGET of 300 on a pump 2.3 times nominal. No code reaches it, because
+  // the forced swing covers the whole curve near 190 counts, while a lost
+  // high byte (T = 44) would lock near code 3.
+  task automatic case_target();
+    bit         locked;
+    real        at_us;
+    logic [7:0] value;
+    reset_logic();
+    write_register(TARGET_L, 8'(300 % 256));
+    write_register(TARGET_H, 8'(300 / 256));
+    wait_lock_or_fail(60000, locked, at_us);
+    check(!locked && cal_fail === 1'b1 && dut.pump_fail === 1'b1,
+          "T of 300 is out of reach and sets cal_fail from the pump");
+    check(measurements == 6 && trim === 6'd63,
+          $sformatf("every code kept up to 63 (%0d measurements, code %0d)", measurements, trim));
+    read_register(TARGET_H, value);
+    check(value === 8'h01, "TARGET high byte holds 1");
+    read_register(TARGET_L, value);
+    check(value === 8'd44, "TARGET low byte holds 44");
   endtask
 
   // bad writes, manual mode
@@ -596,15 +856,17 @@ module kbs_cal_tb;
     logic [5:0] trim_before;
     bit   locked;
     real  at_us;
-    cold_start(16, 329, lock_us);
+    cold_start(16, target_reset, lock_us);
     band_before = band;
     trim_before = trim;
 
-    write_register(3'd7, 8'h55);
+    write_register(MEASURED, 8'h55);
     read_register(STATUS, value);
-    check(value[3] === 1'b1, "write to an unused address flags write_error");
-    read_register(3'd7, value);
-    check(value === 8'h00, "unused address reads 0");
+    check(value[3] === 1'b1, "write to the read-only MEASURED flags write_error");
+    read_register(MEASURED, value);
+    check(value !== 8'h00 && value === ((dut.u_search.measured > 14'd255) ? 8'hff :
+                                        dut.u_search.measured[7:0]),
+          $sformatf("MEASURED reads D (%0d)", value));
     write_register(BAND, 8'd9);
     write_register(TRIM, 8'd0);
     write_register(TRIM, 8'd64);
@@ -617,7 +879,7 @@ module kbs_cal_tb;
     read_register(CTRL, value);
     check(value[2:1] === 2'b01, "msel 11 rejected");
     read_register(TARGET_H, value);
-    check(value === 8'h01, "TARGET high bits unchanged");
+    check(value === 8'(target_reset / 256), "TARGET high bits unchanged");
 
     // manual mode with legal codes
     write_register(BAND, 8'(band_before));
@@ -647,6 +909,11 @@ module kbs_cal_tb;
   initial begin
     checks         = 0;
     failures       = 0;
+    measurements   = 0;
+    target_reset   = int'(dut.u_registers.TARGET_RESET);
+    measure_cycles = dut.u_search.MEASURE_CYCLES;
+    gain_point     = dut.u_search.GAIN_POINT;
+    confirm_cycles = dut.u_search.CONFIRM_CYCLES;
     dr4_violations = 0;
     rst_n          = 1'b0;
     reg_address    = '0;
@@ -675,6 +942,9 @@ module kbs_cal_tb;
       "drift_fast_3":    case_small_drift(1.03, 1'b1);
       "drift_no_band":   case_drift_no_band();
       "target_above_255": case_target();
+      "pump_scaled":     case_pump(target_reset);
+      "pump_low":        case_pump_low();
+      "pump_weak":       case_pump_weak();
       "registers":       case_registers();
       default:           $fatal(1, "unknown case %s", case_name);
     endcase

@@ -7,7 +7,7 @@
 module kbs_pll_check_tb;
 
   logic       ref_clk, div_clk;
-  logic       bias_en, lf_en, preset, vsel, pfd_en, cp_en;
+  logic       bias_en, lf_en, preset, vsel, pfd_en, cp_en, ref_en, fb_en;
   logic [2:0] band;
   logic [5:0] trim;
   logic [1:0] msel;
@@ -21,6 +21,8 @@ module kbs_pll_check_tb;
     .vsel    (vsel),
     .pfd_en  (pfd_en),
     .cp_en   (cp_en),
+    .ref_en  (ref_en),
+    .fb_en   (fb_en),
     .band    (band),
     .trim    (trim),
     .msel    (msel)
@@ -48,6 +50,8 @@ module kbs_pll_check_tb;
     vsel    = 1'b0;
     pfd_en  = 1'b1;
     cp_en   = 1'b1;
+    ref_en  = 1'b1;
+    fb_en   = 1'b1;
     band    = 3'd0;
     trim    = 6'd0;
     msel    = 2'b01;
@@ -57,6 +61,8 @@ module kbs_pll_check_tb;
     void'($value$plusargs("vsel=%d", vsel));
     void'($value$plusargs("pfd_en=%d", pfd_en));
     void'($value$plusargs("cp_en=%d", cp_en));
+    void'($value$plusargs("ref_en=%d", ref_en));
+    void'($value$plusargs("fb_en=%d", fb_en));
     void'($value$plusargs("band=%d", band));
     void'($value$plusargs("trim=%d", trim));
     void'($value$plusargs("msel=%d", msel));

@@ -8,6 +8,7 @@ module kbs_pll_model #(parameter string PARAMS = "") (
   output logic       ref_clk,   // 250 MHz, rises at (k + 1/2) T
   output logic       div_clk,   // rises at each divider edge, falls half a divider period later
   input  logic       bias_en, lf_en, preset, vsel, pfd_en, cp_en,
+  input  logic       ref_en, fb_en,  // PFD inputs, a low one blocks its edges
   input  logic [2:0] band,
   input  logic [5:0] trim,
   input  logic [1:0] msel
@@ -46,7 +47,9 @@ module kbs_pll_model #(parameter string PARAMS = "") (
   // --------------------------------------------------------------------------
 
   localparam int  SETTINGS   = 13;
-  localparam int  ENTRIES    = SETTINGS + 8 * 4;
+  localparam int  REQUIRED   = SETTINGS + 8 * 4;
+  localparam int  OPTIONAL   = 15;
+  localparam int  ENTRIES    = REQUIRED + OPTIONAL;
   localparam real NEVER      = 1.0e30;
   localparam real TOL_V      = 1.0e-12;
   localparam real MIN_STEP_S = 1.0e-15;
@@ -69,7 +72,13 @@ module kbs_pll_model #(parameter string PARAMS = "") (
       10: return "rout";
       11: return "t_reset_s";
       12: return "dn_ratio";
+      REQUIRED + 12: return "leak_a";
+      REQUIRED + 13: return "ota_offset_v";
+      REQUIRED + 14: return "r_preset";
       default: begin
+        if (index >= REQUIRED)
+          return $sformatf("%s_leg%0d", index < REQUIRED + 6 ? "up" : "dn",
+                           (index - REQUIRED) % 6);
         case ((index - SETTINGS) % 4)
           0:       return $sformatf("band%0d_f0", (index - SETTINGS) / 4);
           1:       return $sformatf("band%0d_df", (index - SETTINGS) / 4);
@@ -173,7 +182,7 @@ module kbs_pll_model #(parameter string PARAMS = "") (
     end
     $fclose(fd);
 
-    for (k = 0; k < ENTRIES; k++)
+    for (k = 0; k < REQUIRED; k++)
       if (!entry_seen[k]) $fatal(1, "kbs_pll_model: %s has no '%s'", path, entry_name(k));
   endtask
 
@@ -188,6 +197,9 @@ module kbs_pll_model #(parameter string PARAMS = "") (
   real v0 [0:7];
   real vs [0:7];
   real eps, kappa, g, b;
+  real up_leg [0:5];
+  real dn_leg [0:5];
+  real leak, ota_offset, r_preset;
 
   task automatic apply_parameters();
     fref     = entry[0];
@@ -211,6 +223,21 @@ module kbs_pll_model #(parameter string PARAMS = "") (
       if (!(df[k] > 0.0 && vs[k] > 0.0 && f0[k] - df[k] > 0.0))
         $fatal(1, "kbs_pll_model: band %0d needs df > 0, vs > 0 and f0 > df", k);
     end
+
+    // optional pump legs, leak and offsets
+    for (int k = 0; k < 6; k++) begin
+      up_leg[k] = entry_seen[REQUIRED + k] ? entry[REQUIRED + k] : i_unit * real'(1 << k);
+      dn_leg[k] = entry_seen[REQUIRED + 6 + k] ? entry[REQUIRED + 6 + k]
+                                               : i_unit * real'(1 << k) * dn_ratio;
+      if (!(up_leg[k] >= 0.0 && dn_leg[k] >= 0.0))
+        $fatal(1, "kbs_pll_model: pump legs must not be negative");
+    end
+    leak       = entry_seen[REQUIRED + 12] ? entry[REQUIRED + 12] : 0.0;
+    ota_offset = entry_seen[REQUIRED + 13] ? entry[REQUIRED + 13] : 0.0;
+    r_preset   = entry_seen[REQUIRED + 14] ? entry[REQUIRED + 14] : 0.0;
+    if (!(r_preset >= 0.0))
+      $fatal(1, "kbs_pll_model: r_preset must not be negative");
+
     if (!(fref > 0.0 && r1 > 0.0 && c1 > 0.0 && r3 > 0.0 && c3 > 0.0 && a0 > 0.0
           && rout > 0.0 && dn_ratio > 0.0 && i_unit >= 0.0 && t_reset >= 0.0))
       $fatal(1, "kbs_pll_model: fref, R, C, a0, rout and dn_ratio must be positive");
@@ -361,7 +388,7 @@ module kbs_pll_model #(parameter string PARAMS = "") (
 
   task automatic plan();
     bit  active, pump_on;
-    real icp, offset, top, bottom, a_free, raw, v1_high, v1_low, v_inf, t_bound;
+    real i_up, i_dn, r_path, offset, top, bottom, a_free, raw, v1_high, v1_low, v_inf, t_bound;
     int  direction;
 
     // An unknown enable counts as low, an unknown band keeps the last one,
@@ -381,14 +408,21 @@ module kbs_pll_model #(parameter string PARAMS = "") (
     // pump, UP sinks current from the virtual ground
     active  = bias_en === 1'b1 && lf_en === 1'b1;
     pump_on = active && cp_en === 1'b1 && !$isunknown(trim);
-    icp     = pump_on ? trim * i_unit : 0.0;
-    i_pump  = icp * ((dn ? dn_ratio : 0.0) - (up ? 1.0 : 0.0));
+    i_up    = 0.0;
+    i_dn    = 0.0;
+    for (int k = 0; k < 6; k++)
+      if (pump_on && trim[k]) begin
+        i_up += up_leg[k];
+        i_dn += dn_leg[k];
+      end
+    i_pump  = (dn ? i_dn : 0.0) - (up ? i_up : 0.0) - (active ? leak : 0.0);
 
-    // vsel moves the OTA's reference input, preset shorts C1
-    offset  = vsel === 1'b1 ? vhigh - vref : 0.0;
+    // vsel moves the OTA's reference input, preset shorts C1 through its switch
+    offset  = (vsel === 1'b1 ? vhigh - vref : 0.0) + ota_offset;
+    r_path  = preset === 1'b1 ? r1 + r_preset : r1;
     top     = vdd - vref;
     bottom  = -vref;
-    a_free  = offset - g * r1 * i_pump;
+    a_free  = offset - g * r_path * i_pump;
     lambda  = 0.0;
     u1      = 0.0;
     t_bound = NEVER;
@@ -516,7 +550,7 @@ module kbs_pll_model #(parameter string PARAMS = "") (
     slips = ref_edges - divider_edges - slip_base;
     if ($isunknown(msel) || msel == 2'b11) illegal_msel++;
     else modulus = 2 * (7 + int'(msel));
-    if (pfd_en === 1'b1) begin
+    if (pfd_en === 1'b1 && fb_en === 1'b1) begin
       dn = 1;
       arm_reset();
     end
@@ -536,7 +570,7 @@ module kbs_pll_model #(parameter string PARAMS = "") (
     if (t_now == t_rise) begin
       ref_edges++;
       rise_index++;
-      if (pfd_en === 1'b1) begin
+      if (pfd_en === 1'b1 && ref_en === 1'b1) begin
         up = 1;
         arm_reset();
       end
@@ -567,7 +601,8 @@ module kbs_pll_model #(parameter string PARAMS = "") (
     end
   endtask
 
-  always @(bias_en or lf_en or preset or vsel or pfd_en or cp_en or band or trim
+  always @(bias_en or lf_en or preset or vsel or pfd_en or cp_en or ref_en or fb_en
+           or band or trim
            or freq_scale or freq_ceiling_hz)
     -> wake;
 

@@ -9,8 +9,9 @@ import pytest
 from model import bench, fits, logic, spice
 from model.spice import SimulationError
 
-# the model's own rule gives band 5, trim 44 at N = 16 on these blocks
-OWN_BAND, OWN_TRIM = 5, 44
+# the model's own rule gives band 5, trim 36 at N = 16 on these blocks at T = 155
+OWN_BAND, OWN_TRIM = 5, 36
+TARGET = 155
 
 
 @pytest.fixture
@@ -41,7 +42,7 @@ def codes(band, trim):
 # ----------------------------------------------------------------------------
 
 def test_own_rule_of_the_behavioural_blocks(corner, blocks):
-    assert fits.loop_parameters(corner, blocks, 16, 329)[:2] == (OWN_BAND, OWN_TRIM)
+    assert fits.loop_parameters(corner, blocks, 16, TARGET)[:2] == (OWN_BAND, OWN_TRIM)
 
 
 @pytest.mark.parametrize("band, trim", [(4, 45), (6, 43)])

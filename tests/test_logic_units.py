@@ -1,5 +1,5 @@
 # ============================================================================
-# test_logic_units.py  Trim divider and reset test of the calibration logic
+# test_logic_units.py  Dividers and reset test of the calibration logic
 # ============================================================================
 
 import random
@@ -10,7 +10,6 @@ from pathlib import Path
 
 import pytest
 
-from model import loop_model as lm
 from model.logic import ROOT, RTL, LogicError, reset_mode
 
 
@@ -24,39 +23,79 @@ def icarus(tmp_path, sources, name):
 
 
 # ----------------------------------------------------------------------------
-# Trim divider
+# Rounding divider
 # ----------------------------------------------------------------------------
 
-def test_trim_divider_matches_the_model_rule(tmp_path):
-    generator = random.Random(7)
-    vectors = [(329, 16, 184), (329, 18, 2), (1023, 18, 1), (1, 14, 16383),
-               (700, 16, 182), (329, 14, 300), (100, 16, 64), (96, 16, 64)]
-    vectors += [(generator.randrange(1, 1024), generator.choice((14, 16, 18)),
-                 generator.randrange(1, 600)) for _ in range(150)]
-    (tmp_path / "vectors.txt").write_text(
-        "".join(f"{k} {n} {d}\n" for k, n, d in vectors))
+QUOTIENT = 14
+
+
+def rounded(a, b):
+    """round(a / b) half up, or None where the 14-bit quotient overflows."""
+    if b == 0:
+        return None
+    q = (2 * a + b) // (2 * b)
+    return q if q < 2 ** QUOTIENT else None
+
+
+def run_divider(tmp_path, vectors):
+    (tmp_path / "vectors.txt").write_text("".join(f"{a} {b}\n" for a, b in vectors))
     image = icarus(tmp_path, [ROOT / "tb" / "kbs_cal_trim_tb.sv",
-                              ROOT / "rtl" / "kbs_cal_trim.sv"], "trim")
+                              ROOT / "rtl" / "kbs_cal_trim.sv"], "divide")
     run = subprocess.run(["vvp", "-n", str(image), f"+vectors={tmp_path / 'vectors.txt'}"],
                          capture_output=True, text=True, check=True)
     results = {}
+    latency = set()
     for line in run.stdout.splitlines():
-        match = re.match(r"trim (\d+) (\d+) (\d+) = (\d+)", line)
+        match = re.match(r"divide (\d+) (\d+) = (\d+) overflow (\d) in (\d+)", line)
         if match:
-            k, n, d, code = map(int, match.groups())
-            results[(k, n, d)] = code
+            a, b, q, overflow, cycles = map(int, match.groups())
+            results[(a, b)] = (q, overflow)
+            latency.add(cycles)
+    # the search waits for done, so its timing is part of the result
+    assert latency == {QUOTIENT + 2}, latency
+    return results
+
+
+def test_divider_known_answers(tmp_path):
+    # 7 / 2 = 3.5 goes up, 9 / 4 = 2.25 goes down, 4160 / 160 = 26
+    known = {(7, 2): 4, (5, 2): 3, (9, 4): 2, (10, 4): 3, (0, 5): 0,
+             (4160, 160): 26, (4159, 160): 26, (4079, 160): 25,
+             (32765, 2): 16383}
+    results = run_divider(tmp_path, list(known))
+    assert len(results) == len(known)
+    for pair, q in known.items():
+        assert results[pair] == (q, 0), pair
+
+
+def test_divider_overflow_gives_all_ones(tmp_path):
+    # 32767 / 2 = 16383.5 rounds to 16384, one past 14 bits
+    vectors = [(32767, 2), (2 ** 23 - 1, 1), (5, 0)]
+    results = run_divider(tmp_path, vectors)
+    for pair in vectors:
+        assert results[pair] == (2 ** QUOTIENT - 1, 1), pair
+
+
+def test_divider_matches_the_rounding_rule(tmp_path):
+    generator = random.Random(7)
+    vectors = [(generator.randrange(0, 2 ** 23), generator.randrange(1, 2 ** 17))
+               for _ in range(120)]
+    vectors += [(generator.randrange(0, 2 ** 16), generator.randrange(1, 600))
+                for _ in range(80)]
+    results = run_divider(tmp_path, vectors)
     assert len(results) == len(set(vectors))
-    for (k, n, d), code in results.items():
-        assert code == lm.trim_code(k, n, 0, d), (k, n, d)
+    for (a, b), (q, overflow) in results.items():
+        expected = rounded(a, b)
+        if expected is None:
+            assert (q, overflow) == (2 ** QUOTIENT - 1, 1), (a, b)
+        else:
+            assert (q, overflow) == (expected, 0), (a, b)
 
 
-def test_trim_rounds_half_up_and_clips():
-    # 100 * 16 / 64 = 25 exactly, 96 * 16 / 64 = 24, 2 * 18 / 8 = 4.5 goes up
-    assert lm.trim_code(100, 16, 0, 64) == 25
-    assert lm.trim_code(96, 16, 0, 64) == 24
-    assert lm.trim_code(2, 18, 0, 8) == 5
-    assert lm.trim_code(1023, 18, 0, 1) == 63
-    assert lm.trim_code(1, 14, 0, 16383) == 1
+def test_divider_without_vectors_fails(tmp_path):
+    image = icarus(tmp_path, [ROOT / "tb" / "kbs_cal_trim_tb.sv",
+                              ROOT / "rtl" / "kbs_cal_trim.sv"], "divide")
+    run = subprocess.run(["vvp", "-n", str(image)], capture_output=True, text=True)
+    assert "no +vectors given" in run.stdout + run.stderr
 
 
 # ----------------------------------------------------------------------------
@@ -147,7 +186,7 @@ def test_reset_test_without_its_line_fails(tmp_path, monkeypatch):
 def test_corner_codes_of_the_fitted_tt_file(tmp_path):
     from model.logic import corner_codes
     codes = corner_codes(ROOT / "tests" / "cases" / "pll_fit_tt.txt", tmp_path)
-    assert (codes["band_n16"], codes["trim_n16"]) == (2, 26)
+    assert (codes["band_n16"], codes["trim_n16"]) == (2, 30)
     assert 1.0 < codes["lock_time_us"] < 3.0
 
 

@@ -14,14 +14,14 @@ from scipy.optimize import brentq
 from scipy.linalg import expm
 
 from model import pll_params
-from model.loop_model import (LoopParameters, TanhCurve, Transient,
-                              bandwidth_mhz, epsilon, filter_impedance,
-                              fit_tanh, floquet, floquet_max,
+from model.loop_model import (LoopParameters, PumpLegs, TanhCurve, Transient,
+                              bandwidth_mhz, epsilon, filter_coefficients,
+                              filter_impedance, fit_tanh, floquet, floquet_max,
                               floquet_trimmed, gain_counts, jacobian,
                               lock_time_us, locked_state, peaking_db,
-                              period_map, rates, sampled_gain,
-                              static_offset_ps, step_response, trim_code,
-                              trim_constant)
+                              period_map, pump_measurement, rates,
+                              reference_spur_dbc, sampled_gain,
+                              static_offset_ps, step_response, target_count)
 
 ROOT = Path(__file__).resolve().parent.parent
 CASES = ROOT / "tests" / "cases"
@@ -186,6 +186,63 @@ def test_locked_state_is_a_fixed_point_with_offset():
     assert -2.0 < static_offset_ps(below) < -0.5
 
 
+def ideal(**changes):
+    """Ideal integrator at 50 uA, so that only the pump sets the offset."""
+    return LoopParameters(Icp=50e-6, A0=math.inf, Rout=math.inf, curve=CURVE,
+                          **changes)
+
+
+def test_static_offset_of_unequal_currents_and_leak():
+    # dn 10 % strong: up stays on (dn_ratio - 1) t_reset = 4 ps longer
+    assert static_offset_ps(ideal(dn_ratio=1.1)) == pytest.approx(4.0, abs=1e-3)
+    # dn 10 % weak: dn alone for (1 - dn_ratio) t_reset / dn_ratio = 4.44 ps
+    assert static_offset_ps(ideal(dn_ratio=0.9)) == pytest.approx(-4.0 / 0.9, abs=1e-3)
+    # a 100 nA leak raising vctrl is met by dn for leak T / Icp = 8 ps
+    assert static_offset_ps(ideal(leak=100e-9)) == pytest.approx(-8.0, abs=1e-3)
+    assert static_offset_ps(ideal(leak=-100e-9)) == pytest.approx(8.0, abs=1e-3)
+
+
+def test_static_offset_follows_the_ota_offset():
+    # The integrator's leak needs a current in proportion to v1, which is
+    # vctrl - vref - offset: no offset where the OTA offset meets vctrl at
+    # lock, twice the offset where it doubles v1.
+    p = LoopParameters(curve=curve_locking_at(0.45))
+    plain = static_offset_ps(p)
+    assert abs(static_offset_ps(replace(p, ota_offset=0.1))) < 1e-3
+    assert static_offset_ps(replace(p, ota_offset=-0.1)) == pytest.approx(2 * plain, rel=1e-3)
+
+
+def pump_to_vctrl(p, f):
+    """|vctrl / i| of the filter with its third pole at f."""
+    s = 2j * math.pi * f
+    return abs(filter_impedance(p, s) / (1 + s * p.R3 * p.C3))
+
+
+def test_reference_spur_of_a_leak():
+    # The leak is constant and the dn pulse that returns its charge is short,
+    # so the current's fundamental is 2 leak and the sideband
+    # kvco 2 leak |Z| / (2 fref).
+    p = ideal(leak=100e-9, t_reset=0.0)
+    expected = 20 * math.log10(CURVE.kvco(p.v_lock) * p.leak
+                               * pump_to_vctrl(p, p.fref) / p.fref)
+    assert reference_spur_dbc(p) == pytest.approx(expected, abs=0.05)
+    assert reference_spur_dbc(replace(p, leak=200e-9)) == pytest.approx(expected + 6.02, abs=0.05)
+
+
+def test_reference_spur_of_unequal_currents():
+    # Up alone for 4 ps, then the 40 ps overlap returns the charge: a doublet
+    # of Icp 4 ps whose centroids lie 22 ps apart.
+    p = ideal(dn_ratio=1.1)
+    charge, spread = p.Icp * 4e-12, 22e-12
+    fundamental = 2 * p.fref * charge * 2 * math.pi * p.fref * spread
+    expected = 20 * math.log10(CURVE.kvco(p.v_lock) * fundamental
+                               * pump_to_vctrl(p, p.fref) / (2 * p.fref))
+    assert reference_spur_dbc(p) == pytest.approx(expected, abs=0.2)
+    assert reference_spur_dbc(ideal(dn_ratio=0.9)) == pytest.approx(expected, abs=0.3)
+    # equal currents and no leak leave nothing
+    assert reference_spur_dbc(ideal()) < -200
+
+
 def test_floquet_max_picks_worst_in_both_orders():
     # underdamped: worst at the trimmed current
     low = LoopParameters(Icp=5e-6, curve=CURVE)
@@ -275,12 +332,16 @@ def test_every_corner_is_resolved():
     # at the top of the pump sweep
     scales = corner_scales()
     assert len(scales) == 3
-    K = round(trim_constant())
+    target = target_count()
     cases = sorted(CASES.glob("pll_*.txt"))
     assert len(cases) >= 4
-    checked = 0
+    checked = weak = 0
     for case in cases:
         curves, settings = pll_params.read(case)
+        unit = settings["i_unit"]
+        legs = PumpLegs(settings.get("up_legs", [unit * 2 ** bit for bit in range(6)]),
+                        settings.get("dn_legs", [unit * settings["dn_ratio"] * 2 ** bit
+                                                 for bit in range(6)]))
         for rscale, cscale in scales.values():
             scaled = dict(settings, r1=settings["r1"] * rscale, c1=settings["c1"] * cscale,
                           r3=settings["r3"] * rscale, c3=settings["c3"] * cscale)
@@ -289,14 +350,25 @@ def test_every_corner_is_resolved():
                              if curve.f0 - curve.df < N * settings["fref"] < curve.f0 + curve.df]
                 band = min(reachable, key=lambda band: abs(
                     curves[band].voltage(N * settings["fref"]) - settings["vref"]))
-                counts = gain_counts(curves[band], settings["vref"], settings["fref"])
-                trim = trim_code(K, N, *counts)
+                probe = pll_params.loop_parameters(curves, scaled, band, 1, N)
+                resistance = filter_coefficients(probe)[2] * (
+                    scaled["r1"] + settings.get("r_preset", 0.0))
+                try:
+                    trim = pump_measurement(curves[band], settings["vref"], legs,
+                                            resistance, N, target,
+                                            vdd=settings["vdd"]).code
+                except ValueError as error:
+                    # a pump too weak for T is the logic's cal_fail; its top code is checked
+                    assert "too weak" in str(error)
+                    weak += 1
+                    trim = 63
                 p = pll_params.loop_parameters(curves, scaled, band, trim, N)
                 for factor in (1.0, 2.5):
                     largest = floquet_trimmed(replace(p, Icp=factor * p.Icp))
                     assert 0 < largest < 1
                     checked += 1
     assert checked == len(cases) * 3 * 3 * 2
+    assert weak < checked / 4
 
 
 # ----------------------------------------------------------------------------
@@ -355,9 +427,9 @@ def test_step_response_rejects_bad_input():
 # ----------------------------------------------------------------------------
 
 def test_lock_time_without_slips():
-    # search, close and four windows: (153 + 128) x 4 ns
+    # search, close and four windows: (170 + 128) x 4 ns
     p = LoopParameters(N=18, curve=curve_locking_at(0.45, N=18))
-    assert lock_time_us(p, phases=[-0.3, 0.2]) == pytest.approx(1.124)
+    assert lock_time_us(p, phases=[-0.3, 0.2]) == pytest.approx(1.192)
 
 
 def test_lock_time_picks_worst_phase_in_both_orders():
@@ -377,55 +449,11 @@ def test_lock_time_out_of_band_never_locks():
 
 
 # ----------------------------------------------------------------------------
-# Gain table and trim
+# Gain table
 # ----------------------------------------------------------------------------
 
-def test_trim_constant_and_counts():
-    # 10.7e3 x 2048 x 0.06 / (1 uA x 16 x 250 MHz)
-    assert trim_constant() == pytest.approx(328.704)
+def test_gain_counts():
     count_ref, count_high = gain_counts(CURVE, 0.35)
     assert count_ref == 2048
     # secant over 60 mV: 0.6 GHz tanh(0.2) = 118.4 MHz, 60.6 counts
     assert count_high - count_ref == 60
-
-
-def test_trim_code_extremes_and_clipping():
-    assert trim_code(67, 16, 2048, 2109) == 18                # 17.57
-    assert trim_code(5, 14, 2000, 2004) == 18                 # 17.5 rounds up
-    assert trim_code(33, 14, 2000, 2028) == 17                # 16.5 rounds up
-    assert trim_code(67, 18, 2048, 2049) == 63                # smallest dC
-    assert trim_code(67, 14, 0, 4095) == 1                    # largest dC
-    assert trim_code(255, 18, 2048, 2049) == 63
-    assert trim_code(1, 14, 2048, 2100) == 1
-
-
-def test_trim_code_above_eight_bits():
-    K = round(trim_constant())
-    assert K == 329
-    assert trim_code(K, 16, 2048, 2250) == 26                # 26.06
-    assert trim_code(330, 14, 2000, 2280) == 17               # 16.5 rounds up
-    assert trim_code(1023, 18, 2048, 2049) == 63
-    # K wrapped to 8 bits would trim about 4.5 times low
-    assert trim_code(K & 0xFF, 16, 2048, 2250) == 6
-
-
-def test_trim_codes_of_the_measured_gain_range():
-    # count differences 155 to 234 span the ring's gain at the three corners,
-    # and no code may reach the clip at 63
-    K = round(trim_constant())
-    for N in (14, 16, 18):
-        for difference in (155, 234):
-            assert 16 <= trim_code(K, N, 2048, 2048 + difference) < 63
-
-
-@pytest.mark.parametrize("args", [
-    (1024, 16, 2048, 2100),
-    (67, 16, 2048, 2048),
-    (67, 16, 2100, 2048),
-    (67, 16, 2048.5, 2100),
-    (67, 16, -1, 2100),
-    (67, 16, True, 2100),
-])
-def test_trim_code_rejects_unusable_band_and_garbage(args):
-    with pytest.raises(ValueError):
-        trim_code(*args)

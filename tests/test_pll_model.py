@@ -29,8 +29,8 @@ CLOSED_EDGES  = 40
 
 SIGN_SWAP = """\
 Deliberate test bug: the pump's sign is swapped, so UP lowers vctrl.
--    i_pump  = icp * ((dn ? dn_ratio : 0.0) - (up ? 1.0 : 0.0));
-+    i_pump  = icp * ((up ? 1.0 : 0.0) - (dn ? dn_ratio : 0.0));
+-    i_pump  = (dn ? i_dn : 0.0) - (up ? i_up : 0.0) - (active ? leak : 0.0);
++    i_pump  = (up ? i_up : 0.0) - (dn ? i_dn : 0.0) - (active ? leak : 0.0);
 """
 
 
@@ -266,6 +266,45 @@ def test_pump_moves_vctrl_under_preset_unless_pfd_is_off(check):
 
 
 # ----------------------------------------------------------------------------
+# Forced pump with one PFD input blocked
+# ----------------------------------------------------------------------------
+
+UP_LEGS = (1.1e-6, 2.0e-6, 3.7e-6, 8.4e-6, 15.0e-6, 33.0e-6)
+DN_LEGS = (0.6e-6, 1.9e-6, 6.1e-6, 7.5e-6, 25.0e-6, 30.0e-6)
+LEAK_A, OFFSET_V, R_PRESET = 1.5e-6, -0.02, 1.3e3
+
+
+def legs_case(folder):
+    """Parameter file with the legs above, and the preset path's gain in V/A."""
+    curves, settings = pll_params.read(CASE)
+    path = folder / "pll_legs.txt"
+    pll_params.write(path, curves, up_legs=UP_LEGS, dn_legs=DN_LEGS, leak_a=LEAK_A,
+                     ota_offset_v=OFFSET_V, r_preset=R_PRESET, **settings)
+    a0, rout, r1 = settings["a0"], settings["rout"], settings["r1"]
+    g = 1.0 / ((1.0 + 1.0 / a0) * (1.0 + r1 / ((a0 + 1.0) * rout)))
+    return path, settings, g * (r1 + R_PRESET)
+
+
+@pytest.mark.parametrize("blocked, sign", [("fb_en", 1.0), ("ref_en", -1.0)])
+def test_forced_pump_sums_its_legs(check, tmp_path, blocked, sign):
+    # trim 21 switches legs 0, 2 and 4: up 19.8 uA, dn 31.7 uA
+    path, settings, gain = legs_case(tmp_path)
+    current = sum(UP_LEGS[bit] if sign > 0 else DN_LEGS[bit] for bit in (0, 2, 4))
+    expected = settings["vref"] + OFFSET_V + gain * (sign * current + LEAK_A)
+    found = simulate(check, params=path, cycles=400, watch_start=50, preset=1, pfd_en=1,
+                     cp_en=1, trim=21, band=5, msel=1, **{blocked: 0})
+    assert one(found, "vctrl_end_v") == pytest.approx(expected, abs=2e-3)
+
+
+def test_pump_off_leaves_the_offset_and_leak(check, tmp_path):
+    path, settings, gain = legs_case(tmp_path)
+    expected = settings["vref"] + OFFSET_V + gain * LEAK_A
+    found = simulate(check, params=path, cycles=400, watch_start=50, preset=1, pfd_en=0,
+                     cp_en=0, trim=21, band=5, msel=1)
+    assert one(found, "vctrl_end_v") == pytest.approx(expected, abs=2e-3)
+
+
+# ----------------------------------------------------------------------------
 # Parameter file
 # ----------------------------------------------------------------------------
 
@@ -285,6 +324,8 @@ def edited_case(folder, old, new):
     ("a0          1900", "a0          1e999", "a0"),
     ("dn_ratio    1.0", "dn_ratio    nan", "nan"),
     ("rout        500e3", "rout_ohm    500e3", "rout_ohm"),
+    ("dn_ratio    1.0", "dn_ratio    1.0\nup_leg3     -1e-6", "must not be negative"),
+    ("dn_ratio    1.0", "dn_ratio    1.0\nr_preset    -10", "r_preset"),
 ])
 def test_bad_parameter_file_stops_the_model(check, tmp_path, old, new, message):
     path = edited_case(tmp_path, old, new)
