@@ -12,7 +12,7 @@ RUNPATH := PATH=$(CURDIR)/$(VENV)/bin:$$PATH
 # the kit's stock OpenROAD flow, for the flow bench
 export FLOW_HOME ?= /opt/orfs/flow
 
-.PHONY: setup loop test unit signoff pending slice lock-full wire2 sensitivity pushing finscaled plots clean crossings logic pll-cases flow ldo-ramp ldo-spread
+.PHONY: setup loop test unit signoff pending slice lock-full wire2 sensitivity pushing finscaled plots clean crossings logic pll-cases flow ldo-ramp ldo-spread pump-seeds ota-seeds
 
 # ----------------------------------------------------------------------------
 # Set-up
@@ -191,6 +191,13 @@ ldo-ramp: setup
 # drop per code under one 20 mV offset per transistor, 30 seeds
 ldo-spread: setup
 	$(RUNPATH) signoff sim $(CONFIG) ldospread --corner $(TT) --out build/ldo-spread
+
+# pump legs and OTA offset under one 20 mV offset per transistor, 30 seeds each
+pump-seeds: setup
+	$(RUNPATH) signoff sim $(CONFIG) pumpseeds --corner $(TT) --out build/pump-seeds
+
+ota-seeds: setup
+	$(RUNPATH) signoff sim $(CONFIG) otaseeds --corner $(TT) --out build/ota-seeds
 
 # datasheet plots from the last sign-off run
 plots: setup

@@ -4,7 +4,7 @@ kobringspine regulated ring supply testbench with a linear load
 * ldo_lin.sp  Drop per code, rejection and noise of kbs_ldo
 * ============================================================================
 
-.include cells/kbs_bias.sp
+.include cells/kbs_bias_gm.sp
 .include cells/kbs_ldo.sp
 
 * The ring has no small-signal model while it oscillates, so a resistor and
@@ -32,7 +32,7 @@ Rd2    d2src d2 50
 * Regulator, its bias and the stand-in load
 * ----------------------------------------------------------------------------
 
-Xbias  vddl 0 en vbn vbp vbnc vbpc kbs_bias
+Xbias  vddl 0 en vbn vbp vbnc vbpc kbs_bias_gm
 Xldo   vddl 0 en vbn d0 d1 d2 vring vlp sat kbs_ldo
 Rvlp   vlp 0 {20k*rscale}
 Vmr    vring vringr 0
@@ -80,7 +80,7 @@ echo "vref = $&vrefv" >> table.txt
 echo "sat = $&satv" >> table.txt
 echo "iring = $&iring" >> table.txt
 echo "iq = $&iq" >> table.txt
-foreach node vring vringr vlp sat vbn vbp vbnc vbpc xbias.rfoot xbias.tap xbias.atail xbias.amir xbias.kfeed xbias.enb
+foreach node vring vringr vlp sat vbn vbp vbnc vbpc xbias.rset_top xbias.kick xbias.kick_feed xbias.enb
   let value = v($node)
   echo "ic $node $&value" >> table.txt
 end

@@ -6,7 +6,7 @@ kobringspine regulated ring supply power-up testbench
 
 .option method=trap
 
-.include cells/kbs_bias.sp
+.include cells/kbs_bias_gm.sp
 .include cells/kbs_ldo.sp
 
 * A microsecond-scale run cannot carry the ring on transistors, so the ring's
@@ -32,7 +32,7 @@ Rd0    d0src d0 50
 Rd1    d1src d1 50
 Rd2    d2src d2 50
 
-Xbias  vddl 0 ben vbn vbp vbnc vbpc kbs_bias
+Xbias  vddl 0 ben vbn vbp vbnc vbpc kbs_bias_gm
 Xldo   vddl 0 en vbn d0 d1 d2 vring vlp sat kbs_ldo
 Rvlp   vlp 0 {20k*rscale}
 Rload  vring 0 {rload}

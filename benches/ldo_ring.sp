@@ -6,7 +6,7 @@ kobringspine regulated ring supply testbench with the ring as load
 
 .option method=trap
 
-.include cells/kbs_bias.sp
+.include cells/kbs_bias_gm.sp
 .include cells/kbs_ldo.sp
 .include cells/kbs_ring_stage.sp
 .include cells/kbs_phase_buf.sp
@@ -55,7 +55,7 @@ Rb2    b2src b2 50
 * Regulator, its bias and its loads
 * ----------------------------------------------------------------------------
 
-Xbias  vddl 0 ben vbn vbp vbnc vbpc kbs_bias
+Xbias  vddl 0 ben vbn vbp vbnc vbpc kbs_bias_gm
 Xldo   vddl 0 en vbn d0 d1 d2 vring vlp sat kbs_ldo
 Rvlp   vlp 0 {20k*rscale}     $ the filter's reference divider
 

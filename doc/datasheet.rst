@@ -739,6 +739,85 @@ high. The drop at code 2 spread by 147 mV of sigma about a mean of 191 mV.
 The regulator is therefore not yet robust to offsets, and the item stands
 in ``signoff/pending``.
 
+6.12 Loop under offsets
+-----------------------
+
+The specification's mismatch is one 20 mV threshold offset on every
+transistor, whatever its size (delvtrand, normal with a sigma of 20 mV).
+Two seed runs at tt stand in CI with their own rows. The bench
+``biasseeds`` runs kbs_bias alone over seeds 101 to 200 with its users'
+gates as load, each seed from a zero-current and a running start. The bench
+``seeds`` draws offsets for every transistor of kbs_bias, kbs_cp, kbs_lf
+and kbs_ring over seeds 301 to 330, one stream a cell so that a seed's bias
+offsets are the same in every block. Per seed it takes the filter's offset,
+gain and preset switch from operating points and .ac, each pump leg from
+one DC sweep with out at the seed's own virtual ground, and the ring's
+scale from one period of a short transient in band 2 at vref, which scales
+the nominal tanh fits of every band. It then runs the logic's calibration
+in Verilator around the behavioural PLL with the seed's parameter file, and
+the model at N = 14, 16 and 18 with the logic's codes. The bandwidth and
+peaking of this run are those of the sampled loop, because with unequal up
+and down currents the continuous figures take the up current alone (design
+notes, section 10.9).
+
+The bias sets its unit from three quarters of vdd across Rset, held by a
+single-stage amplifier whose tail is a resistor, so the loop has no
+zero-current state. The pump's legs and references each sit on a resistor
+that drops 50 mV at their current, and its dump follower follows out
+instead of vref, so the OTA's offset no longer lies across the switches'
+nodes. The OTA's loads and output sink are degenerated, and the preset
+switch is wide enough to stay under 2% of R1. The figures before these
+changes are those of the design review's runs (third round, RB12 and RB17)
+on commit 605202e. The figures after them are from ``signoff sim`` of the
+benches ``biasseeds`` and ``seeds`` on commit a127f71 (schematic blocks,
+model with the RTL's codes).
+
+==================================  ===================  ====================
+Figure                              Before               After
+==================================  ===================  ====================
+Bias seeds running (of 100)         85                   100
+Bias core current, sigma            42%                  6.2%
+Bias core current, range (uA)       0.51 to 18.31        7.74 to 10.58
+Bias unit in a 2-fin probe, sigma                        24.5%
+OTA input offset (mV)               -69.4 to +86.1       -73.2 to +65.9
+Bandwidth met, N = 14, 16, 18                            30, 23, 30
+Peaking met, N = 14, 16, 18                              30, 23, 30
+Floquet met, N = 14, 16, 18                              30, 29, 30
+Seeds failing at some N (of 30)     24                   7
+Bandwidth (MHz)                     1.29 to 29.6         2.55 to 11.24
+Peaking, worst (dB)                 5.4                  2.81
+Floquet multiplier, largest         0.994                0.9809
+Static phase offset, worst (ps)     -276                 -45.8
+Reference spur, worst (dBc)                              -68.5
+Trim codes                                               10 to 31
+vctrl at lock (V)                   0.178 at seed 315    0.226 to 0.477
+Calibration failures                                     0
+==================================  ===================  ====================
+
+Every miss is at N = 16, in seeds 302, 305, 307, 308, 317, 323 and 328.
+There the bands lock about 110 mV apart, and the logic measures the pump at
+vref plus the OTA's offset. With offsets beyond about 40 mV that point falls
+midway between two bands, the loop locks 40 to 130 mV from it, where the
+ring's gain is a half to a third of the measured one, and the bandwidth
+falls to 2.55 to 4.61 MHz. With the offset set to zero in the same seeds
+the calibration and model meet the rows in 29 or 30 seeds at every N. Both
+rows stand in ``signoff/pending``. The 24.5% of the bias unit in a probe is
+the output device's own offset. The pump's unit and the OTA's tail do not
+hang on it, because the pump takes its unit from its own resistor.
+
+A study of kbs_cp alone over the same seeds (``make pump-seeds``, tt,
+schematic, bias without offsets, operating points, run on commit a127f71
+and on the pump of commit 605202e) moved the current at code 26 from
+0.50 to 2.12 times nominal (sigma 47%) up and 0.11 to 3.21 (81%) down to
+0.70 to 1.41 (19%) up and 0.34 to 1.62 (30%) down. The down side keeps
+three reference devices in its chain and limits both the spread and the
+up-to-down ratio (0.60 to 2.80), which the measurement of the sum does not
+correct and which sets the static offsets above. Every seed still has
+codes out of binary order. A study of kbs_lf alone (``make ota-seeds``,
+tt, schematic, 30 seeds drawn per device name, on the same two commits) moved the offset's sigma from 38.6 to
+36.5 mV against a floor of 28.3 mV from the input pair, and the worst gain
+at vdd - 0.18 V from 52.3 to 59.1 dB.
+
 7. Blocks
 =========
 
@@ -762,7 +841,20 @@ kbs_tap           4        two inverters of 8 n and 8 p fins
 kbs_ring          92       four stages and sixteen phase buffers
 kbs_spine         256      32 repeaters, 32 taps, 64 wire capacitors
 kbs_ldo           73       regulated ring supply, 8000-fin pass pmos, two-stage amplifier, low-passed reference with fast charge, dropout detector
+kbs_bias_gm       17       beta multiplier with start-up, 10 uA unit, the regulator's bias
 ================  =======  ====================================================
+
+The specification's block list names a constant-gm bias. The loop's
+blocks take kbs_bias instead, whose unit is three quarters of vdd across a
+resistor held by an amplifier, because under the specification's mismatch
+the constant-gm core moved by 42% of sigma and stuck below its unit in 15
+of 100 seeds (section 6.12). The regulator keeps the constant-gm reference
+as kbs_bias_gm. Its amplifier's gain and rejection rest on a gm that
+follows 1/R over the corners, and on the supply-ratio unit, about 12% lower
+at ss and 105 C, its rejection at 1 MHz at ss fell from 31.9 to 28.4 dB
+and its start-up did not settle in the bench (clean-clone CI run of commit
+a127f71). Its robustness to offsets is still open (``ldo-offsets`` in
+``signoff/pending``).
 
 
 8. Calibration logic
@@ -880,28 +972,33 @@ TRIM codes and no search.
 The self-checking testbench (tb/kbs_cal_tb.sv) closes the logic around a
 behavioural PLL (tb/kbs_pll_model.sv). That model takes a parameter file of
 a corner's fits, all eight tanh curves, the pump unit and the filter, and
+optionally each pump leg's up and down current, a leak, the OTA's offset
+and the preset switch's resistance, and
 steps the model's equations from event to event, as the Python loop model
 does. A pytest (tests/test_pll_model.py) runs both from one start for 40
 cycles of a closed-loop step, where they agreed within 0.0005 ps, the 1 fs
 time grid, and must agree within 0.5 ps or 1% of the step. The cases are listed below. The parameter files are the
-fits of the model bench at tt and made-up bands of 1.5 and 3 GHz/V. Every
-case also asserts that the PFD and pump enables are low whenever preset is
-high.
+fits of the model bench at tt, made-up bands of 1.5 and 3 GHz/V, and the
+fitted bands with a made-up pump. Every case also asserts that the PFD and
+pump enables are low whenever preset is high outside the pump-gain step.
 
 ===================  ===========================================================
 Case                 Check
 ===================  ===========================================================
 cold_n14, 16, 18     lock at N, vctrl inside 0.18 V to vdd - 0.18 V, trim equal
-                     to round(K N / dC) of the logic's own table
+                     to the logic's own rule from its measured D, and within
+                     one code of the aim where D meets T
 step_16_18           N written from 16 to 18 in lock, lock time within 3 us
 no_band              every band at half frequency, cal_fail, loop open at vref,
                      recovery after clear_fail and start
 midway, offset       target midway between two bands' vref points, and 0.15 V
-                     from one, at N = 14 and 18, fitted, 1.5 and 3 GHz/V bands
+                     from one, at N = 14 and 18, fitted, 1.5 and 3 GHz/V bands;
+                     the made-up bands write T for code 26 of their own band,
+                     since at 1.5 GHz/V no pump reaches the reset T
 short_target         oscillator 0.2% short of 4.5 GHz, lock drops at the first
                      slip, the search runs again, cal_fail after three tries
 start_phases         1.5 GHz/V, N = 18, four seeded start phases, trim within
-                     one code of K N over the exact count difference
+                     one code of the aim
 drift                ring 8% slower after calibration, then a write of N, the
                      table is counted again, lock without cal_fail
 drift_slow_2, 3      ring ramped 2% or 3% slower in lock at N = 16, then N
@@ -912,25 +1009,36 @@ drift_fast_2, 3      the same with the ring 2% or 3% faster
 drift_no_band        band 0 at the edge of the usable range, ring 3% slower:
                      the rescaled table finds no band, the table is counted
                      again, cal_fail with the loop open
-target_above_255     K = 700 over both TARGET addresses
+target_above_255     T = 300 over both TARGET addresses, beyond any pump:
+                     cal_fail with pump_fail, both bytes read back
+pump_low             pump at 0.3 times nominal, trim within one code of the
+                     aim (49 against 49.93)
+pump_scaled          pump at 2.3 times nominal (13 against 12.79), and dn legs
+                     1.5 times the up legs (27 against 27.25), each
+                     direction's share of D checked
+pump_weak            pump at 0.15 times nominal, and 0.3 times at the reset
+                     T: six passes end at code 63, cal_fail with pump_fail
 registers            every kind of dropped write, manual mode, back to search
 ===================  ===========================================================
 
-The bench (``signoff sim`` of the bench ``logic``, RTL in Verilator) ran 30
-cases with no failed check in the clean-clone CI run of commit 73d1158, and
-in 50 CPU s with a fresh Verilator build when run alone. The lock times
-after the write of N are given below, from that CI run.
+The bench (``signoff sim`` of the bench ``logic`` on commit a127f71, RTL in
+Verilator) ran 35 cases with no failed check. The lock times after the
+write of N are given below, from that run.
 
 ==============  =========  =========================================
 Case            Lock (us)  Table
 ==============  =========  =========================================
-step_16_18      1.274      as counted
-drift_slow_2    1.938      rescaled once (band 1 reference 2270 to 2232)
-drift_slow_3    1.938      rescaled once (2270 to 2213)
-drift_fast_2    1.146      as counted, the first confirm passed
-drift_fast_3    1.810      rescaled once (2270 to 2340)
-drift           133.818    counted again (8% drift, a miss above 1/16)
+step_16_18      1.206      as counted
+drift_slow_2    2.062      rescaled once
+drift_slow_3    1.934      rescaled once
+drift_fast_2    1.206      as counted, the first confirm passed
+drift_fast_3    2.062      rescaled once
+drift           159.26     counted again (8% drift, a miss above 1/16)
 ==============  =========  =========================================
+
+A re-search takes its trim from K_m, which lands 5 to 9% above the aim
+(29 against 26.5 in drift_fast_2), because the band's table difference is
+counted at vref and vhigh rather than over the forced swing.
 
 With the rescale taken out of a copy of the logic (a run of the bench
 ``logic`` on that copy, outside the project), the 2% and 3% cases each
@@ -995,13 +1103,17 @@ GDS of ``make flow``. No GDS or DEF is kept.
 
 Four deliberate design slips are kept as patches in tests/faults, and the
 sign-off run applies each to a copy of the project and requires the row
-named below to fail.
+named below to fail. The earlier circuit fault of the model rows, the pump's
+reference pair at one fin a unit, raised every leg by 1.8 units; the logic
+now measures the pump's current in the loop gain and trims it out, so that
+fault was retired and the C1 fault, which the measurement cannot see, took
+its place.
 
 ======================  ==================================================  ===============
 Fault                   Slip                                                Row
 ======================  ==================================================  ===============
-pump_reference_fins     pump reference pair at one fin a unit against the   bandwidth
-                        legs' two, so every leg carries about 1.8 units
+filter_c1_value         C1 written as 3 pF for 30 pF, shorted during the     peaking
+                        pump-gain measurement
 phase_buffer_ratio      phase buffer's fins swapped to 5 p and 7 n          tap_duty_low
 rescale_reference_only  drift rescale that leaves the vhigh counts          logic_bench
                         unscaled
@@ -1009,9 +1121,10 @@ derate_swapped          timing derate written the wrong way round in the    flow
                         SDC, 1.05 early and 0.95 late
 ======================  ==================================================  ===============
 
-In the faults check of the clean-clone CI run of commit c097887 the pump
-fault gave 13.5 to 20.4 MHz of bandwidth over every corner and N (model),
-the phase-buffer fault 44.0 to 45.3% of duty cycle (chain bench,
+On the tree of commit a127f71 the C1 fault gave 5.68 to 6.64 dB of peaking
+and 13.3 to 16.5 MHz of bandwidth at tt (model bench on the patched copy,
+model with the RTL's codes). In the faults check of the clean-clone CI run
+of commit c097887 the phase-buffer fault 44.0 to 45.3% of duty cycle (chain bench,
 schematic), the rescale fault three failed checks in the drift cases (RTL)
 and the derate fault 0.95 late and 1.05 early, with every slack and routing
 row met (0.475 ns of setup slack at the slow corner, because a swapped

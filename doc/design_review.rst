@@ -509,3 +509,68 @@ findings that belong to those steps have no cover yet.
 
 The fifth finding of the first review, RB6, holds for the design as built
 and is listed in section 4 with its fix and cover.
+
+6. Findings of the third review of the built regulator
+======================================================
+
+The third review read the built regulator and the plans of its next two
+steps, and measured the bias, the regulator and the loop under the
+specification's mismatch with fixed seeds at tt. The findings on the loop
+and the bias are listed below with their fixes. RB11 and RB13 to RB16 belong
+to the regulator's robustness under offsets and to the IP on vring, which
+are not built yet.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 8 30 26
+
+   * - Finding
+     - Failing case
+     - Severity
+     - Fix
+     - Cover
+   * - RB12
+     - kbs_bias, a beta multiplier, set its current against 74 mV across
+       Rset, so one 20 mV offset moved it by 22 to 38%; over 100 seeds the
+       core ran at 0.51 to 18.31 uA (sigma 42%) and in 15 seeds it sat at
+       0.51 to 5.92 uA with the start-up kick still on.
+     - high
+     - The unit is three quarters of vdd across Rset, held by a
+       single-stage amplifier with a resistor tail, so there is no
+       zero-current state and an offset moves the unit only through the
+       amplifier. A follower that lifts vbn only while Nmn1 draws nothing
+       speeds the start after en.
+     - Bench ``biasseeds`` (seeds 101 to 200, two starts), rows
+       bias_seeds_running (100 of 100) and bias_current_sigma (6.2%);
+       bench ``bias``, row bias_startup at every corner. The regulator's
+       drop under offsets stays open (``ldo-offsets``).
+   * - RB17
+     - The pump's mirrors ran at 0.5 uA a fin, where one offset moved a
+       leg by 53%, and the logic trimmed from the oscillator's gain alone:
+       24 of 30 seeds left the bandwidth, peaking or Floquet rows at some
+       N (1.29 to 29.6 MHz, up to 5.4 dB and 0.994).
+     - high
+     - The logic measures D = C_up - C_dn with preset high and the pump
+       forced up and then down, which counts (Iup + Idn)(R1 + Rpreset)
+       Kvco / N, and sets the code bit by bit against T = 155. Every leg
+       and reference of the pump sits on a resistor dropping 50 mV.
+     - Bench ``seeds`` (30 seeds, offsets on kbs_bias, kbs_cp, kbs_lf and
+       kbs_ring), rows seeds_bandwidth, seeds_peaking and seeds_floquet at
+       N = 14, 16, 18 and seeds_cal_fail: met at N = 14 and 18 and for
+       the calibration, 23 of 30 for bandwidth and peaking at N = 16
+       (pending, see RB18); logic bench cases pump_low, pump_scaled and
+       pump_weak.
+   * - RB18
+     - The OTA's offset (-69 to +86 mV) moved the lock point toward the
+       edge of the control range and its leak set static offsets of up to
+       -276 ps; one seed's gain at vdd - 0.18 V was 32.9 dB.
+     - medium
+     - The dump follower follows out, so the pump's switch nodes no
+       longer sit at vref while out sits at vref plus the offset, and the
+       OTA's loads and sink are degenerated (worst gain 59.1 dB in the
+       study). The static offset and the spur are printed for the worst
+       seed (-45.8 ps and -68.5 dBc).
+     - Bench ``seeds``, figures seeds_static_offset_max_ps,
+       seeds_spur_max_dbc and seeds_vlock_min_v (0.226 V). Open: with
+       offsets beyond about 40 mV the pump is measured midway between two
+       bands at N = 16 and seven seeds miss (design notes, section 10.11).

@@ -52,7 +52,7 @@ GUESS_FRACTIONS = {
     "xldo.nbs": 0.532, "xldo.tsw": 0.011, "xldo.t2w": 0.011, "xldo.ltw": 0.015,
     "xldo.rg": 0.034, "xldo.kg": 0.0, "xldo.kf": 0.0, "xldo.enb": 0.0, "xldo.fast": 0.0, "xldo.fastb": 1.0,
     "xldo.tim": 1.0, "xldo.timb": 0.0, "vbn": 0.532, "vbnc": 0.693, "vbp": 0.403,
-    "vbpc": 0.199, "xbias.rfoot": 0.254, "xbias.kfeed": 1.0}
+    "vbpc": 0.199, "xbias.rset_top": 0.111, "xbias.kick": 0.011}
 SHIFTED_NODES   = ("vring", "vringr", "vlp", "xldo.vref", "xldo.vtap", "xldo.tail", "xldo.lt", "xldo.rs")
 GUESS_BELOW_RING = {"xldo.tail": -0.28, "xldo.lt": -0.23, "xldo.rs": -0.099}
 # the detector's two states, as fractions of vdd: drop above and below its threshold
@@ -634,7 +634,7 @@ def seed_outcome(drops, sat):
 
 def spread_mode(corner):
     print(f"note: schematic; one {SPREAD_SIGMA_V * 1e3:g} mV sigma delvtrand offset on every"
-          f" transistor of kbs_ldo and kbs_bias, {len(SPREAD_SEEDS)} fixed seeds, linear stand-in load;"
+          f" transistor of kbs_ldo and kbs_bias_gm, {len(SPREAD_SEEDS)} fixed seeds, linear stand-in load;"
           " a seed's threshold is the midpoint of the drops at its chosen code and the code below")
     from model import mismatch
     rload, cload = measured_stand_in(corner)

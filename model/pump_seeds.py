@@ -85,9 +85,8 @@ def header(corner, cell):
         f".temp {corner.temp:g}",
         f".param vdd={corner.vdd:g} rscale={corner.rscale:g} cscale={corner.cscale:g}"
         f" wire_scale={corner.wire_scale:g}",
-        f".include {BIAS}",
-        f".include {Path(cell).resolve()}",
-    ])
+    ] + ([] if ".subckt kbs_bias" in Path(cell).read_text().lower() else [f".include {BIAS}"])
+      + [f".include {Path(cell).resolve()}"])
 
 
 def offset_devices(cell=CELL):
@@ -359,7 +358,8 @@ def main(argv=None):
     started = time.process_time()
     parser = argparse.ArgumentParser(description="kbs_cp currents over fixed offset seeds")
     parser.add_argument("--corner", default=os.environ.get("SIGNOFF_CORNER", "tt_0p70v_25c"))
-    parser.add_argument("--cell", default=str(CELL), help="file holding kbs_cp")
+    parser.add_argument("--cell", default=os.environ.get("SIGNOFF_NETLIST", str(CELL)),
+                        help="file holding kbs_cp, and kbs_bias where it also holds that")
     parser.add_argument("--out", default=None, help="run folder")
     parser.add_argument("--out-offset-mv", type=float, default=0.0,
                         help="out above vref, as an OTA offset would hold it")

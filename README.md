@@ -20,7 +20,7 @@ multipliers of its locked cycle.
    |                                                                  v
    +-- fb <-- [kbs_div789] <-- [kbs_div2] <-- [divider buffer, ph0]
                  ^msel<1:0>
- [kbs_bias: constant gm] --> vbn, vbp, vbnc, vbpc
+ [kbs_bias: 3/4 vdd over Rset] --> vbn, vbp, vbnc, vbpc
  [kbs_ldo: pass device, two-stage amplifier, 1.1 nF] --> vring, vlp, sat    (own bench, ^drop<2:0>)
 ```
 
@@ -179,6 +179,7 @@ machine of 8 cores that was running other benches beside it.
 | `make lock-full` | Whole IP on transistors from the settling run's start, every corner (outside CI) |
 | `make logic` | Logic testbench cases and reset test |
 | `make flow` | Logic through the stock asap7 flow, slack at both library corners, and the layout plot |
+| `make pump-seeds`, `make ota-seeds` | The pump's legs and the OTA's offset and gains alone over 30 offset seeds at tt (outside CI) |
 | `make plots` | Datasheet plots from the last sign-off run |
 | `make pll-cases` | Model bench at tt, then the logic testbench's parameter files from its fits |
 | `make crossings` | Block benches at the crossings of the ranges (outside CI) |
