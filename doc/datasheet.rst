@@ -155,35 +155,38 @@ the earlier ring stage to 2.55 to 8.86 GHz/V. The divider's sweep stops at
 The model bench runs the ring, OTA and pump benches at the corner, fits each
 band with a tanh, takes epsilon from the OTA gain and the pump's output
 resistance, and takes band and trim from the RTL of the logic, run around a
-behavioural PLL with the corner's fitted parameters (section 8). Its figures
-over N = 14, 16 and 18 are given below, from the bench ``model`` in the
-clean-clone CI run of commit 4feae5a (model, fitted to the schematic's block
-benches).
+behavioural PLL with the corner's fitted parameters and the pump bench's
+leg currents (section 8). Its figures over N = 14, 16 and 18 are given
+below, from the bench ``model`` in the clean-clone CI run of commit a127f71
+(model, fitted to the schematic's block benches).
 
 ==================  ==============  ===============  ===============  ===============
 Row                 Limit           tt               ss               ff
 ==================  ==============  ===============  ===============  ===============
-bandwidth           5 to 12 MHz     7.53 to 10.86    8.36 to 10.42    10.40 to 11.13
-peaking             <= 1.5 dB       0.81 to 1.08     0.63 to 0.75     1.13 to 1.20
-floquet_trimmed     <= 0.98         0.9631-0.9672    0.9775-0.9782    0.9392-0.9419
-floquet_range       < 0.9999        0.9697-0.9706    0.9795-0.9797    0.9527-0.9531
-lock_time           <= 3 us         1.274            1.146            1.146
-Trim code           (1 to 63)       16 to 19         16 to 20         21 to 22
-Sampled bandwidth   (MHz)           7.65 to 11.14    8.48 to 10.60    10.75 to 11.55
-Sampled peaking     (dB)            0.78 to 1.05     0.62 to 0.73     1.07 to 1.14
-epsilon             (< 1e4 rad/s)   8.5              30.7             8.4
+bandwidth           5 to 12 MHz     6.60 to 9.07     6.78 to 8.48     9.43 to 10.12
+peaking             <= 1.5 dB       0.93 to 1.21     0.74 to 0.88     1.23 to 1.30
+floquet_trimmed     <= 0.98         0.9597-0.9657    0.9765-0.9776    0.9327-0.9378
+floquet_range       < 0.9999        0.9692-0.9702    0.9793-0.9795    0.9521-0.9525
+lock_time           <= 3 us         1.334            1.334            1.334
+Trim code           (1 to 63)       14 to 16         13 to 16         19 to 20
+Sampled bandwidth   (MHz)           6.69 to 9.26     6.85 to 8.60     9.71 to 10.45
+Sampled peaking     (dB)            0.90 to 1.18     0.72 to 0.86     1.17 to 1.24
+epsilon             (< 1e4 rad/s)   6.3              17.0             6.8
 ==================  ==============  ===============  ===============  ===============
 
 lock_time is the time from the write of N = 18 to lock in the RTL
 (Verilator) around the behavioural PLL with the corner's fits. The model's
 own rule for the codes can differ from the logic by one trim code, where the
 logic's counts of the behavioural PLL fall on the other side of a rounding
-step. The rows bandwidth and peaking are the continuous-time figures of the
+step; in this run they agreed at every corner and N. The rows bandwidth and
+peaking are the continuous-time figures of the
 closed loop. The sampled figures beside them come from the loop linearised
 over one reference period, whose poles are the Floquet multipliers, and
-that bandwidth lies 1 to 4% above the continuous one. The lowest bandwidth,
-7.53 MHz, is that of N = 18 at tt, where the logic chose band 1 and trim 16
-and the loop locks at 0.302 V.
+that bandwidth lies 1 to 3% above the continuous one. The lowest bandwidth,
+6.60 MHz, is that of N = 18 at tt, where the logic chose band 1 and trim 14
+and the loop locks at 0.302 V. The trimmed Floquet multiplier at ss, 0.9776
+against 0.98, lies near the floor that exp(-T / (R1 C1)) sets at that
+corner (0.9805), which no aim of the trim moves.
 
 6.3 Loop on transistors
 -----------------------
@@ -198,7 +201,7 @@ reference is then placed 50 ps ahead of the next divider edge, the PFD and
 pump are enabled, and the loop runs 10 reference cycles to settle and 16
 measured cycles. The model runs the same step from the frequency error and
 the first edge's error measured at the close. The figures below are from the
-schematic (the bench ``loop`` in the clean-clone CI run of commit 4feae5a,
+schematic (the bench ``loop`` in the clean-clone CI run of commit a127f71,
 2 ps maximum step at every corner). The static offset is the mean phase
 error over the 16 measured cycles, and the model's is taken in the same way
 from its own run. CPU time was taken on a machine that was also running
@@ -207,17 +210,17 @@ other simulations.
 =======================  ============  =======  =======  =======
 Figure                   Limit         tt       ss       ff
 =======================  ============  =======  =======  =======
-Band, trim (logic)       (code)        2, 18    1, 20    5, 22
-Free-running error       (< 0.1 %)     -0.0052  -0.0052  0.0332
-phase_error_ps           <= 10 ps      1.42     1.76     5.63
+Band, trim (logic)       (code)        2, 15    1, 16    5, 20
+Free-running error       (< 0.1 %)     -0.0048  -0.0048  0.0332
+phase_error_ps           <= 10 ps      3.85     4.83     5.58
 count_error              0             0        0        0
 correction_sign          1             1        1        1
-step_mismatch_pct        <= 20 %       4.51     3.16     6.73
-spur_dbc                 <= -30 dBc    -64.9    -74.5    -50.9
-Static offset            (ps)          -0.17    0.12     -4.69
-Static offset, model     (ps)          -2.43    -1.46    -8.05
+step_mismatch_pct        <= 20 %       6.26     3.82     7.96
+spur_dbc                 <= -30 dBc    -66.4    -77.8    -51.0
+Static offset            (ps)          0.98     1.39     -4.73
+Static offset, model     (ps)          -2.15    -0.52    -8.71
 power_mw                 <= 18 mW      6.50
-CPU time                 (s)           1177     773      838
+CPU time                 (s)           1488     1021     1092
 =======================  ============  =======  =======  =======
 
 The bench takes band and trim for N = 16 from the logic's run at the corner
@@ -274,33 +277,34 @@ section 3.14).
 -----------------------------
 
 The project's own block rows are given below. Every figure is from the
-schematic, in the clean-clone CI run of commit 4feae5a, and each is the same
-as in the earlier runs, since the ring stage is in none of these benches but
-the ring bench's start-up row.
+schematic, in the clean-clone CI run of commit a127f71, on the bias, pump,
+filter and detector of section 6.12.
 
 =======================  ==============  ======  ======  =========  ==============
 Row                      Limit           tt      ss      ff         Run
 =======================  ==============  ======  ======  =========  ==============
-pump_mismatch            <= 2 %          0.29    1.18    0.23       pump bench
-pump_output_resistance   >= 100 kOhm     2049    1011    1794       pump bench
-detector_offset          <= 5 ps         2.13    2.27    2.58       detector bench
-pfd_reset_pulse          >= 30 ps        39.3    52.5    31.4       pfd bench
+pump_mismatch            <= 2 %          0.11    0.53    0.06       pump bench
+pump_output_resistance   >= 100 kOhm     1379    842     1184       pump bench
+detector_offset          <= 5 ps         2.46    2.35    2.80       detector bench
+pfd_reset_pulse          >= 30 ps        39.8    53.4    31.7       pfd bench
 pfd_enable               0 pulses        0       0       0          pfd bench
+pfd_force                0 failures      0       0       0          pfd bench
 bias_startup             1               1       1       1          bias bench
 ring_startup             0 failures      0       0       0          ring bench
 divider_counts           0 errors        0       0       0          divider bench
 divider_self_start       0 failures      0       0       0          divider bench
-ota_gain                 >= 35 dB        65.6    59.0    68.8       ota bench
-ota_gain_range           >= 35 dB        62.1    55.2    65.5       ota bench
-ota_gain_range_high      >= 35 dB        60.1    51.8    64.5       ota bench
-preset_hold              <= 1 mV         0.086   0.149   0.057      hold bench
+ota_gain                 >= 35 dB        71.7    65.8    74.3       ota bench
+ota_gain_range           >= 35 dB        67.2    60.4    70.3       ota bench
+ota_gain_range_high      >= 35 dB        66.6    59.5    70.1       ota bench
+preset_hold              <= 1 mV         0.021   0.182   0.108      hold bench
+Preset switch            (< 2% of R1)    67.7    98.2    45.9       ota bench, ohm
 =======================  ==============  ======  ======  =========  ==============
 
 The detector bench drives detector, pump (code 26) and filter with a
 reference and an fb whose spacing moves by 4 ps a cycle from -14 to +34 ps,
-and fits the charge per cycle against the error. Its gain was 26.4, 21.3 and
-34.5 uA at tt, ss and ff, against pump currents at code 26 of 26.3, 21.0 and
-34.4 uA from the pump bench.
+and fits the charge per cycle against the error. Its gain was 26.7, 21.3 and
+34.6 uA at tt, ss and ff, against pump currents at code 26 of 26.0, 20.7 and
+34.1 uA from the pump bench.
 
 6.5 Phase spacing and lane taps
 -------------------------------
@@ -555,44 +559,48 @@ frequency modulation at the local Kvco of 9.76 GHz/V at the lock point
 vref divider, the OTA (from .noise on kbs_lf at its operating point), the
 pump (its on-state noise folded through the 40 ps pulse window) and the
 bias reach the output through the model's transfer functions at the
-logic's band 2 and trim 18. The divider and PFD are a kT/C estimate of
+logic's band 2 and trim 15. The divider and PFD are a kT/C estimate of
 their edges (271 fs an edge), not a measured figure, and the reference is
 taken as noiseless. The jitter of each source from 100 kHz to 125 MHz at
 4.0 GHz is given below (bench ``jitter`` at tt, in the clean-clone CI run
-of commit 4feae5a).
+of commit a127f71).
 
 =========================  ==========
 Source                     ps rms
 =========================  ==========
-Ring, thermal              1.24
-Ring, flicker              0.26
-R1                         1.49
-vref divider               1.43
-R3                         0.84
-OTA                        0.90
-Pump                       0.44
-Bias                       0.02
+Ring, thermal              1.35
+Ring, flicker              0.30
+R1                         1.65
+vref divider               1.64
+R3                         0.93
+OTA                        0.99
+Pump                       0.27
+Bias                       0.03
 Divider and PFD            0.09
-jitter (<= 5 ps)           2.76
+jitter (<= 5 ps)           3.04
 =========================  ==========
 
 The row and its stretch goal of 4 ps are met. The plan's budget was 0.6 ps
 for the ring's thermal noise, 0.8 ps for its flicker, 1.5 ps for R1 and the
 vref divider, 0.7 ps for R3, the OTA, the pump and the bias, and 2.0 ps in
 all. The ring's thermal share is twice its budget. R1 and the vref divider
-together give 2.07 ps, and R3, the OTA, the pump and the bias 1.31 ps,
+together give 2.33 ps, and R3, the OTA, the pump and the bias 1.38 ps,
 because every source at vctrl reaches the output through the local Kvco,
 which is 9.76 GHz/V against the planned 2 to 3 GHz/V (design review RV7).
 The faster ring stage raised the gain per band at tt from 2.2 to 5.2 GHz/V
 to 2.55 to 8.86 GHz/V (section 6.1), and the local Kvco from 6.69 GHz/V,
 so the resistor noise at the output grew and the estimate rose from
 2.09 ps (model bench in the clean-clone CI run of commit 73d1158, on the
-earlier ring stage) to 2.76 ps. The filter's sources together give
+earlier ring stage) to 2.76 ps (commit 4feae5a). The trim's aim of the
+pump-gain measurement lowered the bandwidth at N = 16 from 10.6 to 8.8 MHz,
+so the ring's own noise is suppressed over less of the band and the
+estimate rose to 3.04 ps, while the degenerated pump's noise fell from
+0.44 to 0.27 ps. The filter's sources together give
 15.8 nV per root hertz at vctrl at 1 MHz. The free-running ring gives
 -85.4 dBc/Hz at 1 MHz and -106.2 dBc/Hz at 10 MHz. The phase noise of
 each source in closed loop is plotted in ``doc/phase_noise_tt.png``, made
 by ``doc/make_noise_plot.py`` from the bench's spectra. The estimate took
-482 CPU s of the bench's 616 CPU s at tt in that run, the rest being the
+596 CPU s of the bench's 787 CPU s at tt in that run, the rest being the
 block benches for the fits and the logic's run.
 
 .. image:: phase_noise_tt.png
@@ -1069,30 +1077,32 @@ the clock group. It also reads the derate in force back from the flow's
 final constraints (the weakest late and early value over every delay kind,
 1.0 where none is set), so a derate lost or written the wrong way round
 fails a row. The figures are given below (bench ``flow`` in the
-clean-clone CI run of commit c097887, routed layout with the flow's
+clean-clone CI run of commit a127f71, routed layout with the flow's
 extracted parasitics, two threads).
 
 =======================  ==============  ==========
 Figure                   Limit           Value
 =======================  ==============  ==========
-flow_setup_slow (ns)     >= 0            0.323
+flow_setup_slow (ns)     >= 0            0.373
 flow_hold_slow (ns)      >= 0            0.050
-flow_setup_fast (ns)     >= 0            0.623
-flow_hold_fast (ns)      >= 0            0.020
+flow_setup_fast (ns)     >= 0            0.599
+flow_hold_fast (ns)      >= 0            0.022
 flow_routing             0 violations    0
 flow_derate_late         >= 1.05         1.05
 flow_derate_early        <= 0.95         0.95
-Cells after synthesis                    6452
-Placed instances                         7415
-Utilisation, die                         43%, 47.6 um square
+Cells after synthesis                    5965
+Cell area (um2)                          765
+Utilisation, die                         43%, 46.4 um square
 Registers (ref, div)                     561, 29
-CPU time (s)                             1165
+CPU time (s)                             1772
 =======================  ==============  ==========
 
-The worst setup path at the slow corner runs from the search's cycle
-counter into its best-difference register. Detailed routing took 884 s
-of the CPU time in four iterations (1096 s on four threads in the run of
-commit 73d1158, with the same slacks; design notes, section 7.4). The routed layout is plotted in
+The pump-gain measurement added registers, which sharing of the band
+choice's product, the divider and the measurement's storage brought back to
+the earlier 561, with 5965 cells against 6452. Detailed routing took 1418 s
+of the CPU time, on a machine that was also running other simulations;
+the earlier design, routed on the same loaded machine, took about the same
+(design notes, section 7.4). The routed layout is plotted in
 ``doc/layout_logic.png``, made by ``doc/make_layout_png.py`` from the final
 GDS of ``make flow``. No GDS or DEF is kept.
 
@@ -1121,10 +1131,11 @@ derate_swapped          timing derate written the wrong way round in the    flow
                         SDC, 1.05 early and 0.95 late
 ======================  ==================================================  ===============
 
-On the tree of commit a127f71 the C1 fault gave 5.68 to 6.64 dB of peaking
-and 13.3 to 16.5 MHz of bandwidth at tt (model bench on the patched copy,
-model with the RTL's codes). In the faults check of the clean-clone CI run
-of commit c097887 the phase-buffer fault 44.0 to 45.3% of duty cycle (chain bench,
+The faults check of the clean-clone CI run of commit a127f71 caught all
+four in 1027 s of wall time. A run of the model bench at tt on a copy with
+the C1 fault gave 5.68 to 6.64 dB of peaking and 13.3 to 16.5 MHz of
+bandwidth (model with the RTL's codes). In the faults check of the
+clean-clone CI run of commit c097887 the phase-buffer fault 44.0 to 45.3% of duty cycle (chain bench,
 schematic), the rescale fault three failed checks in the drift cases (RTL)
 and the derate fault 0.95 late and 1.05 early, with every slack and routing
 row met (0.475 ns of setup slack at the slow corner, because a swapped

@@ -1064,3 +1064,16 @@ the measuring level, and the bandwidth falls to 2.5 to 4.6 MHz. With the
 offset set to zero in the same seeds the calibration and model meet the
 rows in 29 or 30 seeds at every N. The fix is open: a measurement near the
 predicted lock point, or an OTA offset well below half the band spacing.
+
+10.12 Regulator on the supply-ratio bias
+----------------------------------------
+
+The first CI run with the supply-ratio bias stopped the regulator's bench
+at ss: the rejection at 1 MHz at code 2 fell from 31.9 to 28.4 dB, the
+noise rose from 4.59 to 5.06 nV per root hertz, and the start-up run ended
+outside its settling band. The unit now follows vdd / R, about 12% lower at
+ss and 105 C than the constant-gm core, whose gm follows 1/R over the
+corners as the regulator's resistor-loaded amplifier needs. The regulator
+keeps the constant-gm reference as its own cell, kbs_bias_gm, and its
+bench gave the earlier figures again. The amplifier's independence of the
+bias current belongs to the regulator's work under offsets.

@@ -42,7 +42,7 @@ the routed logic with the flow's extracted parasitics. The limits are the
 specification's.
 
 The table below gives the worst figure of each row at each corner, from the
-clean-clone CI run of commit 4feae5a (`make test`, bench named in the last
+clean-clone CI run of commit a127f71 (`make test`, bench named in the last
 column). Model rows take the worst of N = 14, 16 and 18, and the bandwidth
 row gives their range. The loop rows come from the settling run: the PLL on
 transistors, with the band and trim that the logic chooses at that corner
@@ -56,37 +56,57 @@ to settle and 16 measured.
 | range_high | at least 4.5 GHz | 8.174 | 6.298 | 10.060 | ring bench, schematic |
 | band_overlap | at least 20% | 80.4 | 49.5 | 105.1 | ring bench, schematic |
 | divider_margin | at least 15% | 150 or more | 150 or more | 150 or more | divider bench, schematic (its sweep ends at 2.5 times the ring's top) |
-| bandwidth | 5 to 12 MHz | 7.53 to 10.86 | 8.36 to 10.42 | 10.40 to 11.13 | model bench, model with the RTL's band and trim |
-| peaking | at most 1.5 dB | 1.08 | 0.75 | 1.20 | model bench, model with the RTL's band and trim |
-| floquet_trimmed | at most 0.98 | 0.9672 | 0.9782 | 0.9419 | model bench, model with the RTL's band and trim |
-| floquet_range | below 0.9999 | 0.9706 | 0.9797 | 0.9531 | model bench, model (pump 1.0 to 2.5 times trimmed) |
-| lock_time | at most 3 us | 1.274 | 1.146 | 1.146 | model bench, RTL in Verilator around the behavioural PLL with the corner's fits |
-| jitter | at most 5 ps (stretch 4 ps) | 2.76 | | | jitter bench, estimate from impulse sensitivity and .noise (model with the schematic's devices) |
-| lock_typical | at most 10 ps | 1.42 | | | loop bench, schematic |
+| bandwidth | 5 to 12 MHz | 6.60 to 9.07 | 6.78 to 8.48 | 9.43 to 10.12 | model bench, model with the RTL's band and trim |
+| peaking | at most 1.5 dB | 1.21 | 0.88 | 1.30 | model bench, model with the RTL's band and trim |
+| floquet_trimmed | at most 0.98 | 0.9657 | 0.9776 | 0.9378 | model bench, model with the RTL's band and trim |
+| floquet_range | below 0.9999 | 0.9702 | 0.9795 | 0.9525 | model bench, model (pump 1.0 to 2.5 times trimmed) |
+| lock_time | at most 3 us | 1.334 | 1.334 | 1.334 | model bench, RTL in Verilator around the behavioural PLL with the corner's fits |
+| jitter | at most 5 ps (stretch 4 ps) | 3.04 | | | jitter bench, estimate from impulse sensitivity and .noise (model with the schematic's devices) |
+| lock_typical | at most 10 ps | 3.85 | | | loop bench, schematic |
 | lock_typical_count | 0 | 0 | | | loop bench, schematic |
-| lock_corners | at most 10 ps | 1.42 | 1.76 | 5.63 | loop bench, schematic |
+| lock_corners | at most 10 ps | 3.85 | 4.83 | 5.58 | loop bench, schematic |
 | lock_corners_count | 0 | 0 | 0 | 0 | loop bench, schematic |
 | lock_corners_sign | 1 | 1 | 1 | 1 | loop bench, schematic |
-| model_agreement | at most 20% | 4.51 | 3.16 | 6.73 | loop bench, schematic against model |
-| reference_spur | at most -30 dBc | -64.9 | -74.5 | -50.9 | loop bench, schematic (the row is judged at ss) |
+| model_agreement | at most 20% | 6.26 | 3.82 | 7.96 | loop bench, schematic against model |
+| reference_spur | at most -30 dBc | -66.4 | -77.8 | -51.0 | loop bench, schematic (the row is judged at ss) |
 | power | at most 18 mW | 6.50 | | | loop bench, schematic (five reference cycles of the whole IP with spine and lane taps) |
 | phase_spacing | at most 4 ps | **15.13 (missed)** | | | mismatch bench, schematic (30 seeds, at the interpolator inputs) |
 | tap_slope (own row) | at least 20 mV/ps | 172 | 144 | 305 | chain bench, schematic |
 | tap_duty_low, tap_duty_high (own rows) | 47 to 53% | 48.93 to 49.00 | 49.12 to 49.21 | 48.61 to 48.66 | chain bench, schematic, without offsets |
 | logic_bench | 0 failed checks | 0 | | | logic bench, RTL in Verilator around the behavioural PLL |
-| logic_cases | at least 4 | 30 | | | logic bench |
+| logic_cases | at least 4 | 35 | | | logic bench |
 | logic_reset | 0 unknown outputs | 0 | | | reset test, RTL in Icarus |
-| flow_setup_slow, flow_hold_slow | at least 0 ns | 0.323, 0.050 | | | flow bench, routed logic at the slow library corner |
-| flow_setup_fast, flow_hold_fast | at least 0 ns | 0.623, 0.020 | | | flow bench, routed logic at the fast library corner |
+| flow_setup_slow, flow_hold_slow | at least 0 ns | 0.373, 0.050 | | | flow bench, routed logic at the slow library corner |
+| flow_setup_fast, flow_hold_fast | at least 0 ns | 0.599, 0.022 | | | flow bench, routed logic at the fast library corner |
 | flow_routing | 0 violations | 0 | | | flow bench, detailed router |
 | flow_derate_late, flow_derate_early (own rows) | at least 1.05, at most 0.95 | 1.05, 0.95 | | | flow bench, derate read back from the flow's final constraints |
 
-The loop bench ran band 2 and trim 18 at tt, 1 and 20 at ss and 5 and 22 at
+The loop bench ran band 2 and trim 15 at tt, 1 and 16 at ss and 5 and 20 at
 ff, each the logic's choice. It also prints the free-running frequency just
-before the loop closes, which lay -0.0052% (tt), -0.0052% (ss) and 0.0332%
-(ff) from 4.0 GHz, and the CPU time of each corner: 1177 s at tt with the
-whole-IP power run beside the settling run, 773 s at ss and 838 s at ff, on
+before the loop closes, which lay -0.0048% (tt), -0.0048% (ss) and 0.0332%
+(ff) from 4.0 GHz, and the CPU time of each corner: 1488 s at tt with the
+whole-IP power run beside the settling run, 1021 s at ss and 1092 s at ff, on
 a machine that was also running other simulations.
+
+The logic now trims the pump from a measurement of the loop's gain with the
+pump in it, so the trim holds under the specification's mismatch. Two seed
+runs at tt stand in CI with their own rows, and their figures are below
+(benches `biasseeds` and `seeds`, same CI run, schematic blocks, the seed
+run's loop figures from the model with the RTL's codes; datasheet, section
+6.12).
+
+| Row (own) | Limit | Figure |
+|---|---|---|
+| bias_seeds_running | at least 99 of 100 | 100 |
+| bias_current_sigma | at most 10% | 6.19 |
+| seeds_bandwidth_n14, n16, n18 | at least 29 of 30 | 30, **23 (missed)**, 30 |
+| seeds_peaking_n14, n16, n18 | at least 29 of 30 | 30, **23 (missed)**, 30 |
+| seeds_floquet_n14, n16, n18 | at least 29 of 30 | 30, 29, 30 |
+| seeds_cal_fail | at most 1 | 0 |
+
+The misses at N = 16 come from the OTA's offset, which moves the point where
+the pump is measured away from the point where the loop locks; they stand in
+`signoff/pending` with their analysis.
 
 The regulator for the ring supply, kbs_ldo, is built and measured on its
 own bench (`ldo`) with the ring in band 0 as its load; the IP does not run
@@ -127,22 +147,25 @@ stage.
 The project's own block rows, from the same benches, are listed in the
 datasheet.
 
-The whole `make test` on a clean clone of commit c097887, with an empty
-HOME on an otherwise idle machine of 8 cores, took 29 minutes of wall time
-and 151 CPU minutes (147 user, 3 system), as `.ci/run` prints. Every row
-outside the regulator's bench gave the same figure as the run of commit
-4feae5a in the tables above. Of the CPU time, the loop bench took 41
-minutes over the three corners, the flow bench 19 and the routed-logic
-fault 19, the regulator's bench 16 (against the 8 minutes planned for it;
-its two ring transients take nearly all of it, datasheet section 6.11) and
-the jitter bench 9. The four planted faults were caught in 11 minutes of
-wall time. The sign-off run ends in SIGNOFF OPEN: phase_spacing misses and
-is out of reach (datasheet, section 6.5), and ldo_noise and ldo_band0 miss
-after their recorded attempts; these rows and the regulator's spread under
-offsets are the rows of `signoff/pending`. A second clean-clone run, of
-commit 0515bcc (documents changed only), ended the same way in 31 minutes
-of wall time and 157 CPU minutes (153 user, 4 system), above the aim of
-about 150.
+The whole `make test` on a clean clone of commit ff0cbc2, with an empty
+HOME on a machine of 8 cores that ran nothing else, took 47 minutes of wall
+time and 247 CPU minutes (244 user, 3 system), as `.ci/run` prints. That is
+well above the aim of about 150 CPU minutes. Of the CPU time, the loop bench
+took 66 minutes over the three corners, the flow bench 30 and the
+routed-logic fault about as much, the regulator's bench 22, the jitter bench
+15, the model bench 13 (and as much again in the filter fault) and the seed
+run of the loop 3. The pump bench, which the model, loop and jitter benches
+also run at every corner for their fits, doubled its time with the per-leg
+figures. The sign-off run ends in SIGNOFF OPEN with the lock check passed
+and the four planted faults caught in 16 minutes of wall time: phase_spacing
+misses and is out of reach (datasheet, section 6.5), ldo_noise and ldo_band0
+miss after their recorded attempts, and seeds_bandwidth_n16 and
+seeds_peaking_n16 miss after their first; these rows and the regulator's
+spread under offsets are the rows of `signoff/pending`. The clean-clone run
+of commit a127f71, which gave the figures above beside other simulations,
+stopped in the regulator's bench at ss on the supply-ratio bias; the
+regulator keeps its constant-gm reference since commit ff0cbc2, whose run
+gave its rows of commit c097887 above again.
 
 ## Use
 
