@@ -776,9 +776,10 @@ instead of vref, so the OTA's offset no longer lies across the switches'
 nodes. The OTA's loads and output sink are degenerated, and the preset
 switch is wide enough to stay under 2% of R1. The figures before these
 changes are those of the design review's runs (third round, RB12 and RB17)
-on commit 605202e. The figures after them are from ``signoff sim`` of the
-benches ``biasseeds`` and ``seeds`` on commit a127f71 (schematic blocks,
-model with the RTL's codes).
+on commit 605202e. The figures after them are from the benches
+``biasseeds`` and ``seeds`` in the clean-clone CI run of commit a127f71
+(schematic blocks, model with the RTL's codes). The run of commit ff0cbc2,
+on the same cells, gave the same counts in the seed rows.
 
 ==================================  ===================  ====================
 Figure                              Before               After

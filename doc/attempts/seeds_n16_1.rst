@@ -13,7 +13,7 @@ from a ratio of vdd, and the OTA's loads are degenerated.
 Run
 ===
 
-Bench ``seeds`` at tt (``signoff sim`` on commit a127f71): 30 fixed seeds,
+Bench ``seeds`` at tt (clean-clone CI run of commit a127f71): 30 fixed seeds,
 one 20 mV threshold offset on every transistor of kbs_bias, kbs_cp, kbs_lf
 and kbs_ring, schematic block figures, the RTL's calibration around the
 behavioural PLL, and the model at N = 14, 16 and 18.
