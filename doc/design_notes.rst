@@ -1077,3 +1077,22 @@ corners as the regulator's resistor-loaded amplifier needs. The regulator
 keeps the constant-gm reference as its own cell, kbs_bias_gm, and its
 bench gave the earlier figures again. The amplifier's independence of the
 bias current belongs to the regulator's work under offsets.
+
+10.13 Lock detector flag merged with its counter
+------------------------------------------------
+
+Shrinking the logic, the lock detector's started flag was first replaced
+by a test of its cycle counter against zero. A window code written smaller
+in the middle of a window then restarted the window, where the counter had
+run past the window length and wrapped. A run of the old and new detector
+side by side on random stimulus found 678 mismatches, and the flag stayed.
+
+10.14 Model of a loop with a leak and unequal currents
+------------------------------------------------------
+
+The model's guard for the third pole treated any current other than zero as
+the end of a pump pulse, which a leak trips on every step, so it now
+compares with the idle current. With down weaker than up the static offset
+is (1 - r) t_reset / r, not (1 - r) t_reset. The parameter file printed
+ota_offset_v with no space before its value, because the name filled the
+column, so long names now take a wider column.
