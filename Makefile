@@ -12,7 +12,7 @@ RUNPATH := PATH=$(CURDIR)/$(VENV)/bin:$$PATH
 # the kit's stock OpenROAD flow, for the flow bench
 export FLOW_HOME ?= /opt/orfs/flow
 
-.PHONY: setup loop test unit signoff pending slice lock-full wire2 sensitivity pushing finscaled plots clean crossings logic pll-cases flow ldo-ramp ldo-spread pump-seeds ota-seeds
+.PHONY: setup loop test unit signoff pending slice lock-full wire2 sensitivity pushing finscaled plots clean crossings model-crossings logic pll-cases flow ldo-ramp ldo-spread pump-seeds ota-seeds
 
 # ----------------------------------------------------------------------------
 # Set-up
@@ -74,10 +74,16 @@ flow: setup
 	$(RUNPATH) signoff sim $(CONFIG) flow --out $(FLOW_RUN)
 	$(or $(PYTHON_EXE),python3) doc/make_layout_png.py $(FLOW_RUN)/spec/flow/$(TT)
 
-# parameter files of the logic testbench, from the model bench at tt
+# parameter files of the logic testbench, from the model bench at tt and at
+# the two crossings whose loop rows the pump trim once missed
+pll-cases: CASE_CROSSINGS := ss_0p665v_m20c ff_0p735v_105c
 pll-cases: setup
 	$(RUNPATH) signoff sim $(CONFIG) model --corner $(TT)
-	$(PY) tests/cases/make_pll_cases.py build/signoff/kobringspine.sim.model/spec/model/$(TT)/pll_params.txt
+	for corner in $(CASE_CROSSINGS); do \
+	  $(RUNPATH) signoff sim studies/crossings.toml model --corner $$corner --out build/pll-cases/$$corner || exit 1; \
+	done
+	$(PY) tests/cases/make_pll_cases.py build/signoff/kobringspine.sim.model/spec/model/$(TT)/pll_params.txt \
+	  $(foreach corner,$(CASE_CROSSINGS),--crossing $(corner) build/pll-cases/$(corner)/spec/model/$(corner)/pll_params.txt)
 
 # ----------------------------------------------------------------------------
 # Studies outside CI
@@ -182,6 +188,38 @@ crossings: setup
 	echo "crossings: cpu_s = $$total" >> build/crossings.txt; \
 	grep -E 'FAILED|^crossings:' build/crossings.txt; \
 	echo "figures in build/crossings.txt"; \
+	exit $$failed
+
+# model bench at every other crossing of supply and temperature with tt, ss
+# and ff, two runs at a time; the rows of each N go into one table. The
+# temperature is given again, because the crossing rows of the sign-off run
+# would otherwise add their own temperatures at every corner.
+model-crossings: SHELL := /bin/bash
+model-crossings: MODEL_CROSSINGS := tt_0p665v_m20c tt_0p665v_105c tt_0p735v_m20c tt_0p735v_105c \
+  ss_0p665v_m20c ss_0p735v_m20c ss_0p735v_105c ff_0p665v_m20c ff_0p665v_105c ff_0p735v_105c
+model-crossings: setup
+	rm -rf build/model-crossings build/model-crossings.txt
+	mkdir -p build/model-crossings
+	for corner in $(MODEL_CROSSINGS); do echo $$corner; done | \
+	xargs -P 2 -L 1 bash -c 'run=build/model-crossings/$$1; TIMEFORMAT="%U %S"; \
+	  temp=$${1##*_}; temp=$${temp%c}; temp=$${temp/m/-}; \
+	  { time $(RUNPATH) signoff sim studies/crossings.toml model --corner $$1 --at temp=$$temp \
+	      --out $$run > $$run.log 2>&1; echo $$? > $$run.rc; } 2> $$run.cpu' model-crossing
+	@failed=0; \
+	for corner in $(MODEL_CROSSINGS); do \
+	  run=build/model-crossings/$$corner; log=$$(ls $$run/spec/model/*/command.log 2>/dev/null | head -1); \
+	  echo "# signoff sim studies/crossings.toml model --corner $$corner (model on schematic blocks)"; \
+	  if [ "$$(cat $$run.rc)" != 0 ] || [ -z "$$log" ] || [ ! -f "$$log" ]; then \
+	    echo "$$corner: FAILED (signoff sim exit $$(cat $$run.rc))"; failed=1; \
+	  else \
+	    grep -h -E '^(band_n|trim_n|vlock_n|kvco_n|bandwidth_mhz|peaking_db|floquet_trimmed|floquet_max|lock_time_us)' $$log | \
+	      sed "s/^/$$corner: /"; \
+	  fi; \
+	  awk -v c=$$corner '{ printf "%s: cpu_s = %.1f\n", c, $$1 + $$2 }' $$run.cpu; \
+	  echo; \
+	done > build/model-crossings.txt; \
+	grep -E 'FAILED' build/model-crossings.txt; \
+	echo "figures in build/model-crossings.txt"; \
 	exit $$failed
 
 # regulator power-up with the fast charge, ring stand-in as load

@@ -3,9 +3,10 @@ kbs_cp currents, output resistance and pulse charge
 * pump.sp  Static currents and pulse charge of kbs_cp
 * ============================================================================
 
-* noopiter: the trim decoder's step functions send every DC point to gmin
-* stepping, so the plain Newton attempt is skipped to save time
-.option method=trap noopiter
+* Every code starts a new operating point, and plain Newton does not reach
+* it from the junction guess, so the first attempt is skipped. Gmin steps
+* of 2 instead of 10 take a third less time per point.
+.option method=trap noopiter gminfactor=2
 .include cells/kbs_bias.sp
 .include cells/kbs_cp.sp
 
@@ -27,12 +28,12 @@ Vdd   vdd  0 {vdd}
 Vbias vddb 0 {vdd}
 Xbias vddb 0 vddb vbn vbp vbnc vbpc kbs_bias
 
-* Every new trim code of a sweep sends the solver back to gmin stepping from
-* zero volts, and the bias core, which also has a zero-current state, was
-* lost there (on vbn at ss -20 C and ff -20 C with slow passives, on its
-* divider tap at tt with the degenerated pump). The bias is therefore solved
-* alone, seeded with its own first operating point from vdd/2, and then
-* switched off; the pump runs on its lines held by sources at that point.
+* Each trim code starts from zero volts, and the bias core, which also has a
+* zero-current state, was lost there (on vbn at ss -20 C and ff -20 C with
+* slow passives, on its divider tap at tt with the degenerated pump). The
+* bias is therefore solved alone, seeded with its own first operating point
+* from vdd/2, and then switched off; the pump runs on its lines held by
+* sources at that point.
 .param vbnseed={vdd/2} vbpseed={vdd/2}
 .nodeset v(vbn)={vbnseed} v(vbp)={vbpseed}
 Vhvbn  hvbn  0 {vdd/2}
@@ -58,20 +59,14 @@ Xdupb vdd 0 iupb upb drv
 Xddn  vdd 0 idn  dn  drv
 Xddnb vdd 0 idnb dnb drv
 
-* static enable and trim code, the code given as a voltage
-Ven   en   0 {vdd}
-Vcode code 0 26
-Btrim5 trim5 0 v = {vdd}*u(v(code) - 31.5)
-Brem4  rem4  0 v = v(code) - 32*v(trim5)/{vdd}
-Btrim4 trim4 0 v = {vdd}*u(v(rem4) - 15.5)
-Brem3  rem3  0 v = v(rem4) - 16*v(trim4)/{vdd}
-Btrim3 trim3 0 v = {vdd}*u(v(rem3) - 7.5)
-Brem2  rem2  0 v = v(rem3) - 8*v(trim3)/{vdd}
-Btrim2 trim2 0 v = {vdd}*u(v(rem2) - 3.5)
-Brem1  rem1  0 v = v(rem2) - 4*v(trim2)/{vdd}
-Btrim1 trim1 0 v = {vdd}*u(v(rem1) - 1.5)
-Brem0  rem0  0 v = v(rem1) - 2*v(trim1)/{vdd}
-Btrim0 trim0 0 v = {vdd}*u(v(rem0) - 0.5)
+* static enable, trim bits at code 26
+Ven    en    0 {vdd}
+Vtrim0 trim0 0 0
+Vtrim1 trim1 0 {vdd}
+Vtrim2 trim2 0 0
+Vtrim3 trim3 0 {vdd}
+Vtrim4 trim4 0 {vdd}
+Vtrim5 trim5 0 0
 
 Xcp vdd 0 en up upb dn dnb out vref trim0 trim1 trim2 trim3 trim4 trim5
 + hvbn hvbp hvbnc hvbpc kbs_cp
@@ -115,33 +110,84 @@ let line = v(vbpc)
 alter vhvbpc dc = $&line
 alter vbias dc = 0
 
-* static sweeps: out at vref - 50 mV, vref and vref + 50 mV for every code,
-* then out at vref -+ 20 mV for code 26
-alter vup dc=0
-alter vupb dc=$vs
-dc vout $vlo $vhi 0.05 vcode 0 63 1
-let isink = -i(vout)
-set plot_up = $curplot
-alter vcode dc=26
-dc vout $vlo20 $vhi20 0.04
-let isink = -i(vout)
-set plot_up20 = $curplot
+* static sweeps
+* Each code has its own DC sweep of out at vref - 50 mV, vref and
+* vref + 50 mV, with the bits set by alter. A nested sweep over a decoded
+* code lost the operating point at some codes (code 2 at tt 0.735 V 105 C,
+* code 40 at ss 0.735 V -20 C), which a fresh start at each code finds.
+* Code 26 also takes out at vref -+ 20 mV. Code 0 is not used.
+setplot const
+let isink = vector(192)
+let isource = vector(192)
+let isink20 = vector(2)
+let isource20 = vector(2)
+let npoint = 0
+let side = 0
+while side < 2
+  if side eq 0
+    alter vup dc=0
+    alter vupb dc=$vs
+    set sign = -1
+  else
+    alter vup dc=$vs
+    alter vupb dc=0
+    alter vdn dc=0
+    alter vdnb dc=$vs
+    set sign = 1
+  end
+  let k = 1
+  while k < 64
+    let rest = k
+    foreach b 5 4 3 2 1 0
+      let bit = rest ge 2^$b
+      let rest = rest - bit*2^$b
+      let level = bit*$vs
+      alter vtrim$b dc = $&level
+    end
 
-alter vup dc=$vs
-alter vupb dc=0
-alter vdn dc=0
-alter vdnb dc=$vs
-alter vcode dc=26
-dc vout $vlo20 $vhi20 0.04
-let isource = i(vout)
-set plot_dn20 = $curplot
-dc vout $vlo $vhi 0.05 vcode 0 63 1
-let isource = i(vout)
-set plot_dn = $curplot
+    dc vout $vlo $vhi 0.05
+    let point = $sign*i(vout)
+    set sweep = $curplot
+    setplot const
+    let base = 3*k
+    if side eq 0
+      let isink[base] = {$sweep}.point[0]
+      let isink[base+1] = {$sweep}.point[1]
+      let isink[base+2] = {$sweep}.point[2]
+    else
+      let isource[base] = {$sweep}.point[0]
+      let isource[base+1] = {$sweep}.point[1]
+      let isource[base+2] = {$sweep}.point[2]
+    end
+    let npoint = npoint + length({$sweep}.point)
+    destroy $sweep
 
-* leakage into out with en low at code 63, dn and then up asserted
+    if k eq 26
+      dc vout $vlo20 $vhi20 0.04
+      let point = $sign*i(vout)
+      set sweep = $curplot
+      setplot const
+      if side eq 0
+        let isink20[0] = {$sweep}.point[0]
+        let isink20[1] = {$sweep}.point[1]
+      else
+        let isource20[0] = {$sweep}.point[0]
+        let isource20[1] = {$sweep}.point[1]
+      end
+      let npoint = npoint + length({$sweep}.point)
+      destroy $sweep
+    end
+    let k = k + 1
+  end
+  let side = side + 1
+end
+
+* leakage into out with en low at code 63, where the sweeps end, dn and
+* then up asserted
+* The leakage is a few pA, and with gmin steps of 2 it moved by up to 4%
+* at ss, so these points and the transient keep the default steps.
+option gminfactor=10
 alter ven dc=0
-alter vcode dc=63
 op
 let leak = abs(i(vout))
 set leak_dn = $&leak
@@ -157,7 +203,12 @@ set leak_up = $&leak
 alter vup dc=$vs
 alter vupb dc=0
 alter ven dc=$vs
-alter vcode dc=26
+alter vtrim0 dc=0
+alter vtrim1 dc=$vs
+alter vtrim2 dc=0
+alter vtrim3 dc=$vs
+alter vtrim4 dc=$vs
+alter vtrim5 dc=0
 tran 1p 12.5n 0 1p
 linearize
 let tend = time[length(time)-1]
@@ -179,11 +230,6 @@ set w_dn = $&w_dn
 * ----------------------------------------------------------------------------
 
 setplot const
-let isink = {$plot_up}.isink
-let isource = {$plot_dn}.isource
-let isink20 = {$plot_up20}.isink
-let isource20 = {$plot_dn20}.isource
-let npoint = length(isink) + length(isource) + length(isink20) + length(isource20)
 
 * currents at each code: vref and vref -+ 50 mV
 let up = vector(64)
@@ -237,7 +283,7 @@ if abs(err_dn) > abs(err_up)
 end
 
 * a short sweep or a transient that stopped early marks its figures failed
-if npoint < 388
+if npoint < 382
   let up = up*0
   let dn = dn*0
   let i_unit = 0

@@ -94,8 +94,8 @@ Quantity               Value
 R1, C1                 4.7 kOhm, 30 pF
 R3, C3                 1.5 kOhm, 1.5 pF
 Virtual ground         200 fF to vss, 100 fF across R1
-Trim aim               (Iup + Idn)/2 (R1 + Rpreset) Kvco / N of
-                       37.85 MHz, T = 155 (section 8.1)
+Trim aim               (Iup + Idn)/2 R1 Kvco / N at the lock voltage
+                       of 39.06 MHz, T = 160 (section 8.1)
 Pump unit              (vdd - vref) / 35 kOhm, 1.00 uA at tt, 0.79 uA
                        at ss, 1.31 uA at ff
 =====================  ===============================================
@@ -173,6 +173,9 @@ Sampled bandwidth   (MHz)           6.69 to 9.26     6.85 to 8.60     9.71 to 10
 Sampled peaking     (dB)            0.90 to 1.18     0.72 to 0.86     1.17 to 1.24
 epsilon             (< 1e4 rad/s)   6.3              17.0             6.8
 ==================  ==============  ===============  ===============  ===============
+
+These rows hold with band and trim calibrated at the same corner (section
+8.1).
 
 lock_time is the time from the write of N = 18 to lock in the RTL
 (Verilator) around the behavioural PLL with the corner's fits. The model's
@@ -884,9 +887,9 @@ has a whole reference period.
 ------------
 
 The steps of a cold start are listed below. The loop stays open with vctrl
-preset until the close. The PFD and pump enables are low whenever preset is
-high, except in the pump-gain step, when both are high and one PFD input is
-blocked.
+preset until the close, except while the pump gain is measured. The PFD and
+pump enables are low whenever preset is high, and a PFD input is blocked
+only with the loop closed.
 
 ==============  ==================================================  ===========
 Step            Action                                              Ref. cycles
@@ -897,32 +900,49 @@ Gain table      at N = 16, every band at vref and at vhigh, 16      16 x 2064
 Band choice     band whose predicted lock voltage lies nearest      8
                 vref and within 17/6 table steps (0.17 V at the
                 nominal 60 mV step); a rising band only
-Confirm         128-cycle count at vref and the target N, within    136
-                2 counts of C_ref / N
-Pump gain       at the target N and chosen band, preset high, pump  6 x 1056
-                forced up (fb_en low), then down (ref_en low),
-                each for a 16-cycle wait and a 512-cycle count;
-                one code a trim bit from code 32, the bit kept
-                where D = C_up - C_dn is T or less
-Trim            rounded up where T lies nearer D(c + 1) than        17
-                D(c), 1 to 63; K_m = round(8 c dC / N) is kept
+Confirm         128-cycle count at vref and the N under             136
+                calibration, within 2 counts of C_ref / N
+Lock            loop closed at code 16 on the chosen band           512
+Pump gain       32 bursts, each of 10 cycles with the pump off and  7104
+                the divider at a modulus 2 away for burst[2:0] of
+                them, then the pump forced up, down, down and up
+                at code 12 (fb_en low for up, ref_en low for
+                down), each a 6-cycle wait and a 16-cycle count,
+                then 128 cycles of relock at code 16
+Code            round(24 T / D), 1 to 63, 64 to 95 held at 63;      about 40
+                K_m = round(8 c dC / N) is kept for this N
+Repeat          band choice to code for the other two N             2 x 7800
+Trim            band choice and confirm at the target N, then       161
+                round(K_m N / (8 dC)) with that N's K_m
 Close           preset released, PFD and pump enabled, one edge     1
 Lock            4 windows of 32 cycles that count exactly 32        128
 ==============  ==================================================  ===========
 
-With C1 shorted by the preset switch, the OTA holds vctrl at vref plus its
-offset plus the pump current through R1 and the switch, so D counts
-(Iup + Idn)(R1 + Rpreset) Kvco / N over the window, the product that sets
-the bandwidth. The OTA's offset and any leak cancel in the difference. The
-pump's unit is (vdd - vref) / Rref and R1 follows the same resistors, so
-the product does not depend on the resistor corner, and C1 is not in it. A
-D of 0 or less, or a pump whose D at code 63 stays below 126/127 of T, sets
-cal_fail and the status bit pump_fail. The step adds 25.4 us to a cold
-start, which then locks at 159.0 us in the logic bench.
+The loop locks before the measurement, so vctrl sits at the band's own lock
+voltage, whatever the OTA's offset. Each forced window then steps vctrl by
+the pump current through R1 and ramps C1, and D = sum of C_up - sum of C_dn
+over 1024 cycles a direction counts (Iup + Idn) R1 Kvco / N at the lock
+voltage, the product that sets the bandwidth. The order up, down, down and
+up cancels the ramp and the drift of unequal currents in D, and the relock
+brings the loop back before the next burst. The dither spreads the
+divider's phase at the start of the bursts, so that their counts do not
+round alike. Code 12 moves vctrl by about 55 mV, which keeps the
+measurement near the local slope, and uses two legs, which share out the
+spread of a single leg under offsets. The pump's unit is (vdd - vref) /
+Rref and R1 follows the same resistors, so the product does not depend on
+the resistor corner. A D of 0 or less, or a code of 96 or more, at the
+target N sets cal_fail and the status bit pump_fail. At another N it gives
+that N the target's K_m. The three measurements add about 94 us to a cold
+start, which then locks at 227.4 us in the logic bench.
 
 A write of N repeats the steps from the band choice with the table in hand,
-and takes its trim from K_m and the new band's table difference dC as
-round(K_m N / (8 dC)), with no new measurement.
+and takes its trim from the K_m of the new N and the band's table
+difference dC as round(K_m N / (8 dC)), with no new measurement.
+Band and trim are calibrated for the supply and temperature at which the
+search ran, and the loop rows hold there. The codes do not follow a later
+move of the supply or temperature within its range, so the loop's gain
+then moves with the ring's, and a move that loses lock starts a new search.
+A start is written after such a move.
 With the loop open for a confirm the ring moves by about 11 MHz per mV of
 supply, so a few mV of drift after calibration can fail the confirm. A
 confirm that misses by less than 1/16 therefore takes its own count as the
@@ -957,18 +977,20 @@ Address  Register  Fields                                               Reset
                    use
 3        TRIM      trim code, used in manual mode; reads the trim in    0x10
                    use
-4        TARGET_L  T, bits 7:0                                          0x9B
+4        TARGET_L  T, bits 7:0                                          0xA0
 5        LOCKCFG   window (1:0: 16, 32, 64, 128 cycles), lock windows   0x31
                    (4:2), unlock windows (7:5)
 6        TARGET_H  T, bits 9:8                                          0x00
-7        MEASURED  D of the last pump measurement, held at 255          read
+7        MEASURED  D / 2 of the last pump measurement, held at 255      read
 =======  ========  ===================================================  =====
 
 T is the count difference D that the trim aims at, for 512 reference cycles
-a direction. The reset value 155 aims at (Iup + Idn)/2 (R1 + Rpreset) Kvco /
-N of 37.85 MHz, which keeps the most margin to the bandwidth, peaking and
-trimmed Floquet rows over the three corners and N = 14, 16 and 18 in the
-model's own rule (smallest margin 12%, at ss for the Floquet multiplier).
+a direction forced from lock at the trim code. The reset value 160 aims at
+(Iup + Idn)/2 R1 Kvco / N of 39.06 MHz, which puts the bandwidth near the
+middle of its window over the three corners and the crossings of supply and
+temperature (section 6.7) and meets the seed rows (section 6.12). MEASURED
+reads half the D of the last measurement at code 12, which is its count
+difference for 512 cycles a direction.
 
 start and clear_fail act once when written as 1. start counts a new table.
 clear_fail clears cal_fail and write_error and leaves the loop open until a
@@ -1117,14 +1139,12 @@ sign-off run applies each to a copy of the project and requires the row
 named below to fail. The earlier circuit fault of the model rows, the pump's
 reference pair at one fin a unit, raised every leg by 1.8 units; the logic
 now measures the pump's current in the loop gain and trims it out, so that
-fault was retired and the C1 fault, which the measurement cannot see, took
-its place.
+fault was retired and the C1 fault took its place.
 
 ======================  ==================================================  ===============
 Fault                   Slip                                                Row
 ======================  ==================================================  ===============
-filter_c1_value         C1 written as 3 pF for 30 pF, shorted during the     peaking
-                        pump-gain measurement
+filter_c1_value         C1 written as 3 pF for 30 pF                        peaking
 phase_buffer_ratio      phase buffer's fins swapped to 5 p and 7 n          tap_duty_low
 rescale_reference_only  drift rescale that leaves the vhigh counts          logic_bench
                         unscaled
@@ -1133,9 +1153,10 @@ derate_swapped          timing derate written the wrong way round in the    flow
 ======================  ==================================================  ===============
 
 The faults check of the clean-clone CI run of commit a127f71 caught all
-four in 1027 s of wall time. A run of the model bench at tt on a copy with
-the C1 fault gave 5.68 to 6.64 dB of peaking and 13.3 to 16.5 MHz of
-bandwidth (model with the RTL's codes). In the faults check of the
+four in 1027 s of wall time. A run of the model bench at tt on a copy of
+the present design with the C1 fault gave trims of 53 to 63, 2.99 to
+3.52 dB of peaking and 34.6 to 48.3 MHz of bandwidth (model with the RTL's
+codes). In the faults check of the
 clean-clone CI run of commit c097887 the phase-buffer fault 44.0 to 45.3% of duty cycle (chain bench,
 schematic), the rescale fault three failed checks in the drift cases (RTL)
 and the derate fault 0.95 late and 1.05 early, with every slack and routing

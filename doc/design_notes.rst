@@ -45,7 +45,7 @@ gives trim 24 at ss (ideal 24.48), the same as the model's rule.
 -------------------------------------
 
 Python's ``round`` rounds 16.5 to 16, while the logic's integer division
-rounds half up. ``trim_code`` uses integer half-up rounding, and a test at
+rounds half up. ``measured_code`` uses integer half-up rounding, and a test at
 16.5 holds it.
 
 2.2 Peaking at ff with the first-cut filter
@@ -1062,8 +1062,8 @@ two bands, and chooses the lower one. The loop then locks at 0.23 to
 0.27 V, where the ring's gain is 2.7 to 5 GHz/V against 6.6 to 10 GHz/V at
 the measuring level, and the bandwidth falls to 2.5 to 4.6 MHz. With the
 offset set to zero in the same seeds the calibration and model meet the
-rows in 29 or 30 seeds at every N. The fix is open: a measurement near the
-predicted lock point, or an OTA offset well below half the band spacing.
+rows in 29 or 30 seeds at every N. The logic now measures the pump from
+lock (section 11.1).
 
 10.12 Regulator on the supply-ratio bias
 ----------------------------------------
@@ -1096,3 +1096,99 @@ compares with the idle current. With down weaker than up the static offset
 is (1 - r) t_reset / r, not (1 - r) t_reset. The parameter file printed
 ota_offset_v with no space before its value, because the name filled the
 column, so long names now take a wider column.
+
+11. Pump trim measured from lock
+================================
+
+11.1 Chord of the curve about vref
+----------------------------------
+
+The pump-gain step forced vctrl to vref plus and minus the pump current
+through R1 and the preset switch, so D counted the chord of the band's
+curve across that span about vref, while the loop ran at the slope where
+it locked. At ss, 0.665 V and -20 C band 0 locked 61 mV below vref, where
+its gain is 7.4 GHz/V against a chord of 17.3 GHz/V, and the bandwidth at
+N = 16 fell to 3.56 MHz. At ff, 0.735 V and 105 C the flat curves drove the
+search to code 37, whose swing of 0.19 V either way reached both flat ends
+of the band, and the bandwidth rose to 12.1 to 13.3 MHz. The model bench ran
+only at the three main corners, where neither showed. The logic now closes
+the loop at the chosen band, so the loop sits at its own lock voltage, and
+forces the pump from there at code 12 with the filter in place. Rows at
+both crossings now hold the model bench to it.
+
+11.2 Counts that lagged the forced window
+-----------------------------------------
+
+With a wait of 2 cycles before each count, the dn windows counted about
+one share in 1024. The count that the search reads is the divider's count
+2.5 cycles earlier, and the PFD's controls follow the state by one cycle,
+so each count took in the end of the window before. The wait is 6 cycles.
+
+11.3 Bursts that rounded alike
+------------------------------
+
+The loop relocks to the same divider phase before every burst, so every
+burst rounded its four counts alike and the rounding added up over the 32
+bursts: D read 34 against about 140 at ss, and 0 for a weak pump. A first
+wait that grew by a cycle each burst spread the phase by only the forced
+frequency offset a cycle, and its extra ramp of C1 moved the centre of the
+measurement. The search now holds vctrl with the pump off for 10 cycles
+before each burst and runs the divider at a modulus 2 away for burst[2:0]
+of them, which moves its phase by 2/N of a cycle a step. Eight phases
+leave a rounding bias of up to an eighth of a count a window, about 7% of
+D at worst on the fitted tt file.
+
+11.4 Relock too short for unequal currents
+------------------------------------------
+
+With up and dn unequal the four windows of a burst leave C1 displaced, and
+64 cycles of relock at code 16 did not bring the loop back before the next
+burst: the dn legs at 1.5 times the up legs gave trim 22 against 18.6 from
+the measurement without rounding. The relock is 128 cycles.
+
+11.5 A rate that could not be measured failed the cold start
+------------------------------------------------------------
+
+Measuring N = 14, 16 and 18 in that order, a band near the top of the
+control range at N = 18 made its measurement fail, and with it the cold
+start at N = 16. The target N is now measured first. A failed measurement
+or a missing band at another N takes the target's K_m, which the trim then
+scales by that band's table as a write of N did before.
+
+11.6 One leg measured for all the others
+----------------------------------------
+
+At code 8 the measurement read leg 3 alone. Under one 20 mV offset per
+transistor single legs spread by up to half: in seed 303 legs 3 and 4 gave
+0.48 of nominal and leg 5 0.86, so the trim of 32 to 36 drew more current
+than the measurement assumed and the bandwidth rose to 14.1 to 15.2 MHz. At
+code 12, legs 2 and 3 share out the spread, and the seed run met its rows.
+
+11.7 Measuring at the trim code itself
+--------------------------------------
+
+A second pass at the code of the first would measure the legs that the trim
+uses. On the RTL it gave 7.6 to 15.0 MHz at the crossings: at codes near 30
+the step and the ramp of C1 over a 22-cycle window swept vctrl by over
+0.2 V at ff, where the chord fell well below the local slope. Halving R1
+for the forced windows through the reference select also moved the OTA's
+reference by 60 mV at each window and was dropped. Both passes were
+removed.
+
+11.8 Codes extrapolated past 63
+-------------------------------
+
+With the code scaled from code 12, seeds 302 and 307 asked for 68 to 80 and
+set cal_fail, where code 63 still gives the loop 79 to 93% of the aim. A
+code from 64 to 95 is now held at 63, and only 96 or more is a pump too
+weak. The logic bench's second weak-pump case, a pump at 0.3 times nominal,
+now measures a code near 80 and is held, so it became the case pump_held.
+
+11.9 Pump bench without an operating point at two crossings
+-----------------------------------------------------------
+
+At tt with 0.735 V and 105 C and at ss with 0.735 V and -20 C the nested
+sweep over a decoded code lost its operating point (codes 2 and 40), and
+every fallback of the solver failed there. Newton cannot follow a code
+change in this circuit, so each code now has a sweep of its own with the
+trim bits set by ``alter``.

@@ -574,3 +574,9 @@ are not built yet.
        seeds_spur_max_dbc and seeds_vlock_min_v (0.226 V). Open: with
        offsets beyond about 40 mV the pump is measured midway between two
        bands at N = 16 and seven seeds miss (design notes, section 10.11).
+   * - RB19
+     - The trim measured a chord about vref, so two crossings left the
+       bandwidth window (3.56 and 13.3 MHz).
+     - high
+     - The pump is forced from lock at code 12, at each N.
+     - Rows crossing_*_ss_cold and crossing_*_ff_hot.

@@ -57,7 +57,8 @@ def model_mode(corner):
         band, trim, params = logic_parameters(corner, blocks, codes, N, target)
         kvco = params.curve.kvco(params.v_lock)
         up, dn = blocks.pump.currents(trim)
-        product = (up + dn) / 2 * (values["r1"] + blocks.r_preset) * kvco / N
+        g = lm.filter_coefficients(params)[2]
+        product = (up + dn) / 2 * g * params.R1 * kvco / N
         print(f"band_n{N} = {band}")
         print(f"trim_n{N} = {trim}")
         print(f"kvco_n{N}_ghz_per_v = {kvco / 1e9:.4f}")

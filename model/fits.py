@@ -115,8 +115,8 @@ def read_filter_pump(blocks, found):
                 raise SimulationError(f"ota printed r_preset_ohm = {r_preset}")
             blocks = replace(blocks, r_preset=r_preset)
         else:
-            print("note: the OTA bench printed no r_preset_ohm, so the pump "
-                  "measurement is modelled through R1 alone")
+            print("note: the OTA bench printed no r_preset_ohm, so the "
+                  "behavioural PLL presets vctrl through R1 alone")
     if "pump" in found:
         i_unit_ua, rout_kohm = spice.require(
             found["pump"], ["i_unit_ua", "rout_kohm"], "pump")
@@ -203,36 +203,45 @@ def filter_values(corner):
             "r3": values["r3"] * corner.rscale, "c3": values["c3"] * corner.cscale}
 
 
-def preset_resistance(corner, blocks):
-    """Transresistance g (R1 + Rpreset) from pump current to vctrl under preset."""
-    values = filter_values(corner)
-    probe = lm.LoopParameters(R1=values["r1"], C1=values["c1"], A0=blocks.A0,
-                              Rout=blocks.Rout)
-    return lm.filter_coefficients(probe)[2] * (values["r1"] + blocks.r_preset)
-
-
 def measure_pump(corner, blocks, N, band, target):
     """The logic's pump measurement at N on one band, with the bench's legs."""
     try:
-        return lm.pump_measurement(blocks.curves[band], blocks.vref, blocks.pump,
-                                   preset_resistance(corner, blocks), N, target,
-                                   vdd=corner.vdd)
+        p = parameters_for(corner, blocks, N, band, lm.LOCK_CODE)
+        return lm.pump_measurement(p, blocks.pump, target)
     except ValueError as error:
         raise SimulationError(f"N = {N}, band {band}: {error}") from error
 
 
-def loop_parameters(corner, blocks, N, target, start_n=LOOP_N):
-    """Band, trim and loop at N by the logic's sequence: a cold start at
-    start_n measures the pump, and a write of any other N re-searches the
-    band and scales the measured gain by the new band's table."""
+def measured_gains(corner, blocks, target, start_n=LOOP_N):
+    """K_m of every measured N, each on the band that N chooses, by the
+    logic's cold start at start_n: that N first, whose failure fails the
+    search, then the others, which take its K_m where they fail."""
     table = gain_table(blocks)
-    band = choose_band(table, start_n)
-    found = measure_pump(corner, blocks, start_n, band, target)
-    trim = found.code
-    if N != start_n:
-        gain = lm.measured_gain(found.code, *table[band], start_n)
-        band = choose_band(table, N)
-        trim = lm.research_trim(gain, N, *table[band])
+    order = [start_n] + [N for N in lm.MEASURED_N if N != start_n]
+    gains = {}
+    for N in order:
+        try:
+            band = choose_band(table, N)
+            found = measure_pump(corner, blocks, N, band, target)
+        except SimulationError:
+            if N == start_n:
+                raise
+            gains[N] = gains[start_n]
+            continue
+        gains[N] = lm.measured_gain(found.code, *table[band], N)
+    return gains
+
+
+def loop_parameters(corner, blocks, N, target):
+    """Band, trim and loop at N by the logic's sequence: a cold start
+    measures K_m at every N, then the search chooses the band at N and
+    sets the trim from the K_m of that N and the band's table."""
+    if N not in lm.MEASURED_N:
+        raise SimulationError(f"N = {N} is none of the measured {lm.MEASURED_N}")
+    table = gain_table(blocks)
+    gains = measured_gains(corner, blocks, target)
+    band = choose_band(table, N)
+    trim = lm.research_trim(gains[N], N, *table[band])
     return band, trim, parameters_for(corner, blocks, N, band, trim)
 
 

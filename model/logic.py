@@ -30,6 +30,8 @@ PUMP_0P3 = CASES / "pll_pump_0p3.txt"
 PUMP_2P3 = CASES / "pll_pump_2p3.txt"
 PUMP_UNEQUAL = CASES / "pll_pump_unequal.txt"
 PUMP_WEAK = CASES / "pll_pump_weak.txt"
+SS_COLD = CASES / "pll_fit_ss_0p665v_m20c.txt"
+FF_HOT = CASES / "pll_fit_ff_0p735v_105c.txt"
 
 # case name, parameter file, seed
 BENCH_CASES = [
@@ -67,7 +69,9 @@ BENCH_CASES = [
     ("pump_scaled", PUMP_2P3, 1),
     ("pump_scaled", PUMP_UNEQUAL, 1),
     ("pump_weak", PUMP_WEAK, 1),
-    ("pump_weak", PUMP_0P3, 1),
+    ("pump_held", PUMP_0P3, 1),
+    ("pump_scaled", SS_COLD, 1),
+    ("pump_scaled", FF_HOT, 1),
 ]
 
 RESULT = re.compile(r"^case (\S+): (\d+) checks, (\d+) failed$")

@@ -15,16 +15,26 @@ TABLE_N        = 16        # divider ratio of the gain table
 TABLE_CYCLES   = 2048      # reference cycles of one gain-table count
 TABLE_STEP_V   = 0.06      # vhigh - vref
 TRIM_BITS      = 6         # binary legs of the pump
-TRIM_AIM_HZ    = 37.85e6   # (Iup + Idn)/2 (R1 + Rpreset) Kvco / N after trim, T = 155
-MEASURE_WAIT   = 16        # reference cycles before each forced-pump window
-MEASURE_CYCLES = 512       # reference cycles of each forced-pump window
-MEASURE_CODE   = 32        # trim code of the first pass, its top bit
-MEASURE_PASSES = 6         # one pass a trim bit
+TRIM_AIM_HZ    = 39.0625e6 # (Iup + Idn)/2 g R1 Kvco / N after trim, T = 160
 GAIN_POINT     = 3         # fraction bits of the measured gain
 COUNT_BITS     = 14        # width of the logic's counts and quotients
 TARGET_BITS    = 10        # width of the logic's TARGET register
 
 SEARCH_CYCLES  = 16 + 136 + 17 + 1  # band choice, confirm, trim, close
+
+LOCK_CODE      = 16        # trim while the loop locks between bursts
+MEASURE_CODE   = 12        # trim of the forced windows
+PROBE_CYCLES   = 512       # reference cycles of the first lock at each N
+DITHER_CYCLES  = 10        # reference cycles of vctrl held before each burst
+FORCE_WAIT     = 6         # reference cycles before each count
+FORCE_CYCLES   = 16        # reference cycles of each count
+RELOCK_CYCLES  = 128       # reference cycles of the relock after a burst
+BURSTS         = 32        # bursts of four forced windows
+COUNT_LEAD     = 3.5       # reference cycles by which each count leads its window
+WINDOW_ORDER   = ("up", "dn", "dn", "up")      # forced windows of a burst
+MEASURED_N     = (14, 16, 18)                  # divider ratios of a cold start
+WEAK_CODE      = 95        # largest code held at 63, a third above it
+
 LOCK_WINDOW    = 32        # reference cycles of one lock-detector window
 LOCK_WINDOWS   = 4         # exact windows before lock is asserted
 LOCK_MAX       = 1500      # reference cycles simulated before giving up
@@ -749,24 +759,29 @@ class PumpLegs:
 
 @dataclass(frozen=True)
 class Measurement:
-    """Pump measurement of the logic: the code of every pass and its count
-    difference D, and the trim code that the search ends on."""
-    codes: tuple
-    differences: tuple
+    """Pump measurement of the logic at one N: the sums of the forced counts
+    and the trim code that D = sum_up - sum_dn gives."""
+    sum_up: float
+    sum_dn: float
     code: int
 
+    @property
+    def difference(self):
+        return self.sum_up - self.sum_dn
 
-def trim_constant(aim=TRIM_AIM_HZ, cycles=MEASURE_CYCLES, fref=FREF_HZ):
-    """Target count T of the TARGET register for an aimed product.
 
-    The aim is (Iup + Idn)/2 (R1 + Rpreset) Kvco / N in Hz, so the count
-    difference over two windows of the given cycles is 2 cycles aim / fref.
+def trim_constant(aim=TRIM_AIM_HZ, fref=FREF_HZ):
+    """Target count T of the TARGET register for an aimed product, unrounded.
+
+    The aim is (Iup + Idn)/2 g R1 Kvco / N in Hz at the trimmed code. Over
+    the BURSTS x 2 x FORCE_CYCLES counted cycles a direction that code gives
+    D = 2 T, so T = 1024 aim / fref.
     """
-    return 2 * cycles * aim / fref
+    return BURSTS * 2 * FORCE_CYCLES * aim / fref
 
 
 def target_count(aim=TRIM_AIM_HZ):
-    """T as the TARGET register holds it."""
+    """T as the TARGET register holds it for an aimed product in Hz."""
     target = round(trim_constant(aim))
     if not 0 < target < 2 ** TARGET_BITS:
         raise ValueError(f"T = {target} does not fit the {TARGET_BITS}-bit TARGET register")
@@ -788,86 +803,78 @@ def rounded_quotient(numerator, denominator, bits=COUNT_BITS):
     return min((2 * numerator + denominator) // (2 * denominator), 2 ** bits - 1)
 
 
-def pump_counts(curve, vref, up, dn, resistance, N, cycles=MEASURE_CYCLES,
-                fref=FREF_HZ, offset=0.0, leak=0.0, vdd=math.inf):
-    """Counts (C_up, C_dn) of div_clk over the two forced-pump windows.
+def forced_sums(p, legs):
+    """Sums (sum_up, sum_dn) of the div_clk counts of the pump measurement
+    at p.N on the band p.curve, with the legs at MEASURE_CODE.
 
-    With C1 shorted by the preset switch, the OTA holds vctrl at its
-    reference plus its offset plus the pump current through the
-    transresistance g (R1 + Rpreset): up and the leak raise vctrl, dn lowers
-    it. The OTA output stops at 0 and vdd.
+    Every burst starts from the locked rest state of the band, which the
+    relock restores and the dither holds, and forces the pump up, dn, dn
+    and up with the loop filter in place, FORCE_WAIT + FORCE_CYCLES cycles
+    a window. A count is the oscillator's phase over FORCE_CYCLES divided
+    by N, not rounded, so the sums are the mean of what the counter gives
+    whatever the dither, and the BURSTS bursts are alike.
+
+    The PFD controls follow the state by one cycle, and the count that the
+    search reads at an edge is the divider's count 2.5 cycles earlier (two
+    falling-edge stages and the rising-edge register). Each count therefore
+    starts FORCE_WAIT - COUNT_LEAD cycles into its forced window and ends
+    COUNT_LEAD cycles before the window ends. The few cycles the PFD takes
+    to turn from one direction to the other are not modelled.
     """
-    for name, value in (("up", up), ("dn", dn), ("resistance", resistance)):
-        if not (math.isfinite(value) and value > 0):
-            raise ValueError(f"{name} must be finite and positive, got {value}")
-    for name, value in (("offset", offset), ("leak", leak)):
-        if not math.isfinite(value):
-            raise ValueError(f"{name} is not finite")
-    levels = (vref + offset + resistance * (up + leak),
-              vref + offset - resistance * (dn - leak))
-    counts = [math.floor(cycles * curve.frequency(min(max(v, 0.0), vdd)) / (N * fref))
-              for v in levels]
-    return counts[0], counts[1]
+    if not isinstance(legs, PumpLegs):
+        raise ValueError(f"pump legs expected, got {type(legs).__name__}")
+    up, dn = legs.currents(MEASURE_CODE)
+    currents = {"up": -up - p.leak, "dn": dn - p.leak}
+
+    _, _, g = filter_coefficients(p)
+    vc = p.v_lock - p.v_rest
+    rest = np.array([vc / g, vc, 0.0])
+
+    sums = {"up": 0.0, "dn": 0.0}
+    run = Transient(p, rest)
+    for direction in WINDOW_ORDER:
+        run.advance(currents[direction], (FORCE_WAIT - COUNT_LEAD) * p.period)
+        start = run.x[2]
+        run.advance(currents[direction], FORCE_CYCLES * p.period)
+        sums[direction] += BURSTS * (FORCE_CYCLES + (run.x[2] - start) / p.N)
+        run.advance(currents[direction], COUNT_LEAD * p.period)
+
+    if not (math.isfinite(sums["up"]) and math.isfinite(sums["dn"])):
+        raise ValueError("forced counts are not finite")
+    return sums["up"], sums["dn"]
 
 
-def trim_code(target, kept, below, above):
-    """Trim at the end of the search from the code kept and the D around T.
-
-    The kept code c rounds up to c + 1 where T lies above the mean of D(c)
-    and D(c + 1), and 0 is held at 1. At 63, D(63) was never compared with a
-    larger code, so 63 T / D(63) above 63.5 fails as a pump too weak.
-    """
-    target, kept, below, above = (_whole("target", target), _whole("kept", kept),
-                                  _whole("below", below), _whole("above", above))
-    if not 0 < target < 2 ** TARGET_BITS:
-        raise ValueError(f"T = {target} does not fit the {TARGET_BITS}-bit TARGET register")
-    if not 0 <= kept <= TRIM_MAX:
-        raise ValueError(f"kept code {kept} is not a code from 0 to {TRIM_MAX}")
-    if kept == 0:
-        return TRIM_MIN
-    if kept == TRIM_MAX:
-        if 2 * TRIM_MAX * target > (2 * TRIM_MAX + 1) * below:
-            raise ValueError(f"63 x T {target} / D {below} is over 63.5: pump too weak")
-        return TRIM_MAX
-    return kept + int(2 * target > below + above)
+def pump_difference(p, legs):
+    """D = sum_up - sum_dn of the pump measurement, see forced_sums."""
+    sum_up, sum_dn = forced_sums(p, legs)
+    return sum_up - sum_dn
 
 
-def pump_measurement(curve, vref, legs, resistance, N, target, cycles=MEASURE_CYCLES,
-                     fref=FREF_HZ, offset=0.0, leak=0.0, vdd=math.inf):
-    """The logic's pump measurement at N on one band.
+def measured_code(difference, target):
+    """Trim code round(2 MEASURE_CODE T / D), half up, 0 held at 1 and 64
+    to WEAK_CODE held at 63.
 
-    The code is found bit by bit from MEASURE_CODE down, a bit kept where D
-    stays at or below T. A D of 0 or less on any pass fails, as the logic
-    then sets cal_fail, and so does a pump too weak at 63.
+    A D of 0 or less fails, as the logic then sets pump_fail, and so does a
+    code above WEAK_CODE, a pump too weak for T.
     """
     target = _whole("target", target)
-    kept, below, above = 0, 0, 0
-    codes, differences = [], []
-    bit = MEASURE_CODE
-    for _ in range(MEASURE_PASSES):
-        code = kept | bit
-        up, dn = legs.currents(code)
-        count_up, count_dn = pump_counts(curve, vref, up, dn, resistance, N,
-                                         cycles, fref, offset, leak, vdd)
-        difference = count_up - count_dn
-        codes.append(code)
-        differences.append(difference)
-        if difference <= 0:
-            raise ValueError(f"count difference {difference} at code {code}: "
-                             f"the pump moves no frequency")
-        if difference <= target:
-            kept, below = code, difference
-        else:
-            above = difference
-        bit >>= 1
-    return Measurement(tuple(codes), tuple(differences),
-                       trim_code(target, kept, below, above))
+    if not 0 < target < 2 ** TARGET_BITS:
+        raise ValueError(f"T = {target} does not fit the {TARGET_BITS}-bit TARGET register")
+    if isinstance(difference, bool) or not math.isfinite(difference):
+        raise ValueError(f"count difference {difference} is not a number")
+    if difference <= 0:
+        raise ValueError(f"count difference {difference:.2f}: the pump moves no frequency")
+    code = math.floor(2 * MEASURE_CODE * target / difference + 0.5)
+    if code > WEAK_CODE:
+        raise ValueError(f"code {code} from T {target} and D {difference:.2f} "
+                         f"is over {WEAK_CODE}: pump too weak")
+    return min(max(code, TRIM_MIN), TRIM_MAX)
 
 
-def measured_trim(curve, vref, legs, resistance, N, target, **options):
-    """(code, count differences) of the pump measurement, see pump_measurement."""
-    found = pump_measurement(curve, vref, legs, resistance, N, target, **options)
-    return found.code, list(found.differences)
+def pump_measurement(p, legs, target):
+    """The logic's pump measurement at p.N on the band p.curve."""
+    sum_up, sum_dn = forced_sums(p, legs)
+    return Measurement(sum_up, sum_dn, measured_code(sum_up - sum_dn, target))
 
 
 def measured_gain(code, count_ref, count_high, N):

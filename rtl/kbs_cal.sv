@@ -35,6 +35,7 @@ module kbs_cal (
   logic [COUNT_WIDTH-1:0] count;
   logic                   ready;
   logic                   closed;
+  logic                   tracking;
   logic                   unlock_event;
 
   logic                   start;
@@ -101,6 +102,7 @@ module kbs_cal (
     .msel         (msel),
     .vsel         (vsel),
     .closed       (closed),
+    .tracking     (tracking),
     .pfd_en       (pfd_en),
     .cp_en        (cp_en),
     .ref_en       (ref_en),
@@ -115,7 +117,7 @@ module kbs_cal (
   kbs_cal_lock_detector #(.COUNT_WIDTH(COUNT_WIDTH)) u_lock_detector (
     .clk            (clk),
     .rst_n          (rst_sync_n),
-    .enable         (closed),
+    .enable         (tracking),
     .count          (count),
     .window_code    (window_code),
     .lock_windows   (lock_windows),
@@ -152,8 +154,8 @@ module kbs_cal (
     .unlock_windows (unlock_windows)
   );
 
-  // The PFD and pump run with preset high only while the search forces
-  // the pump for its gain measurement, one PFD input blocked.
+  // The loop is also closed while the search measures the pump gain from
+  // lock, but the lock detector runs only once the search tracks.
   assign preset = !closed;
 
 endmodule

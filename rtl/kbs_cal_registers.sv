@@ -3,7 +3,7 @@
 // ============================================================================
 
 module kbs_cal_registers #(
-  parameter logic [9:0] TARGET_RESET  = 10'd155,   // codes 30, 30, 27 at tt, N = 14, 16, 18
+  parameter logic [9:0] TARGET_RESET  = 10'd160,
   parameter logic [7:0] LOCKCFG_RESET = 8'h31     // 32 cycles, 4 to lock, 1 to unlock
 ) (
   input  logic       clk,
@@ -47,10 +47,11 @@ module kbs_cal_registers #(
   localparam logic [2:0] TARGET_H = 3'd6;
   localparam logic [2:0] MEASURED = 3'd7;
 
-  // TARGET holds T, the count difference D = C_up - C_dn over 512 reference
-  // cycles a direction that the pump trim aims at. MEASURED reads back D of
-  // the last measurement, held at 255, and takes no write. STATUS bit 4
-  // tells that cal_fail comes from the pump measurement.
+  // TARGET holds T, the count difference D = C_up - C_dn that the pump trim
+  // aims at, over 512 reference cycles a direction forced from lock at the
+  // trim code. MEASURED reads back half the D of the last measurement, held
+  // at 255, and takes no write. STATUS bit 4 tells that cal_fail comes from
+  // the pump measurement.
 
   logic write_error;
 

@@ -8,8 +8,12 @@ module kbs_cal_search #(
   parameter int TABLE_CYCLES   = 2048,
   parameter int CONFIRM_WAIT   = 8,
   parameter int CONFIRM_CYCLES = 128,
-  parameter int MEASURE_WAIT   = 16,
-  parameter int MEASURE_CYCLES = 512,
+  parameter int PROBE_CYCLES   = 512,
+  parameter int DITHER_CYCLES  = 10,
+  parameter int FORCE_WAIT     = 6,
+  parameter int FORCE_CYCLES   = 16,
+  parameter int RELOCK_CYCLES  = 128,
+  parameter int BURSTS         = 32,
   parameter int CLOSE_TIMEOUT  = 2048,
   parameter int HOLD_CYCLES    = 8192,
   parameter int MAX_TRIES      = 3
@@ -39,6 +43,7 @@ module kbs_cal_search #(
   output logic [1:0]             msel,
   output logic                   vsel,
   output logic                   closed,
+  output logic                   tracking,
   output logic                   pfd_en,
   output logic                   cp_en,
   output logic                   ref_en,
@@ -47,7 +52,7 @@ module kbs_cal_search #(
   output logic                   cal_busy,
   output logic                   cal_fail,
   output logic                   pump_fail,
-  output logic [7:0]             measured       // D of the last measurement, held at 255
+  output logic [7:0]             measured       // D / 2 of the last measurement, held at 255
 );
 
   // Usable control range of the predicted lock voltage, vref +- 0.17 V, in
@@ -59,15 +64,21 @@ module kbs_cal_search #(
   localparam int GAIN_POINT = 3;                   // gain bits below the point
   localparam int NUM_WIDTH  = 23;
   localparam int DEN_WIDTH  = COUNT_WIDTH + GAIN_POINT;
-  localparam int HELD_WIDTH = COUNT_WIDTH + 11 + 10;      // window_start, above, below
+  localparam int HELD_WIDTH = 2 * COUNT_WIDTH;           // window_start, sum_up
 
-  // one measurement a trim bit, the first at code 32
-  localparam int MEASURE_CODE = 32;
+  // The loop locks at LOCK_CODE, and the pump is forced at MEASURE_CODE,
+  // whose vctrl step of about 55 mV stays near the local slope of the band.
+  // Its two legs share out the legs' own spread under offsets. Over BURSTS
+  // bursts of 2 x FORCE_CYCLES a direction, D aims at 2 T MEASURE_CODE /
+  // trim, twice the 512-cycle scale of T.
+  localparam int LOCK_CODE    = 16;
+  localparam int MEASURE_CODE = 12;
 
   typedef enum logic [4:0] {
     WAIT, TABLE_SETTLE, TABLE_COUNT, CHOOSE, CONFIRM_SETTLE, CONFIRM_COUNT,
-    SCALE_RATIO, SCALE_TABLE, MEASURE_SETTLE, MEASURE_COUNT, MEASURE_ROUND,
-    GAIN_DIVIDE, TRIM, CLOSE, TRACK, FAIL, HALT, MANUAL
+    SCALE_RATIO, SCALE_TABLE, PROBE_LOCK, DITHER, FORCE_SETTLE, FORCE_COUNT, RELOCK,
+    MEASURE_CHECK, MEASURE_DIVIDE, GAIN_DIVIDE, TRIM, CLOSE, TRACK, FAIL, HALT,
+    MANUAL
   } state_t;
 
   state_t                 state;
@@ -90,12 +101,14 @@ module kbs_cal_search #(
   logic [COUNT_WIDTH-1:0] quotient;
   logic                   divide_overflow;
 
-  logic                   gain_valid;       // gain below holds a measurement
-  logic [COUNT_WIDTH-1:0] gain;             // K_m, the measured trim constant
-  logic [5:0]             kept_code;        // bits whose D stayed at or below T
-  logic                   forcing_dn;
-  logic [9:0]             below;            // D of the last code kept, T at most
-  logic [10:0]            above;            // D of the last code dropped, held at 2047
+  // One measurement for each N, the target N first. rate counts them, and
+  // is 3 once K_m holds for all three.
+  logic [1:0]             rate;
+  logic [COUNT_WIDTH-1:0] gain [3];         // K_m, the measured trim constant of each N
+  logic [COUNT_WIDTH-1:0] sum_up;
+  logic [COUNT_WIDTH-1:0] sum_dn;
+  logic [1:0]             window;           // up, dn, dn, up
+  logic [4:0]             burst;
 
   logic                   rescaled;
   logic                   ratio_done;
@@ -105,7 +118,12 @@ module kbs_cal_search #(
   // Divide ratio and band arithmetic
   // ------------------------------------------------------------------------
 
-  wire [4:0]             ratio        = 5'd14 + {2'b00, msel_target, 1'b0};
+  wire                   gain_valid   = (rate == 2'd3);
+  wire [1:0]             msel_other   = (rate == 2'd1) ? ((msel_target == 2'd0) ? 2'd1 : 2'd0) :
+                                                        ((msel_target == 2'd2) ? 2'd1 : 2'd2);
+  wire [1:0]             msel_now     = (gain_valid || rate == 2'd0) ? msel_target : msel_other;
+  wire                   other_rate   = !gain_valid && rate != 2'd0;
+  wire [4:0]             ratio        = 5'd14 + {2'b00, msel_now, 1'b0};
   wire [COUNT_WIDTH-1:0] target_count = COUNT_WIDTH'(ratio) << 7;   // 2048 N / 16
   wire [COUNT_WIDTH-1:0] counted      = count - window_start;
 
@@ -133,8 +151,8 @@ module kbs_cal_search #(
 
   // One product serves the band choice, the rescale and the trim
   // arithmetic. The choice and the rescale hold its first half and compare
-  // or write on the second cycle. The held product sits in window_start,
-  // above and below, which neither of them uses.
+  // or write on the second cycle. The held product sits in window_start
+  // and sum_up, which neither of them uses.
   wire                   scaling        = (state == SCALE_TABLE);
   wire [COUNT_WIDTH-1:0] drift_factor   = COUNT_WIDTH'(drift_ratio);
   logic [COUNT_WIDTH-1:0] factor_left;
@@ -150,7 +168,7 @@ module kbs_cal_search #(
         factor_right = band_difference;
       end
       TRIM: begin
-        factor_left  = gain;
+        factor_left  = gain[msel_target];
         factor_right = COUNT_WIDTH'(ratio);
       end
       default: begin
@@ -161,7 +179,7 @@ module kbs_cal_search #(
   end
   wire [PRODUCT-1:0]     product        = PRODUCT'(factor_left) * PRODUCT'(factor_right);
   wire                   holding        = (state == CHOOSE) || (state == SCALE_TABLE);
-  wire [PRODUCT-1:0]     held_product   = PRODUCT'({window_start, above, below});
+  wire [PRODUCT-1:0]     held_product   = PRODUCT'({window_start, sum_up});
 
   // nearer vref: distance / difference below the best one's
   wire                   cand_nearer    = !found || held_product < product;
@@ -215,24 +233,24 @@ module kbs_cal_search #(
   // Pump gain and trim
   // ------------------------------------------------------------------------
 
-  // A measurement runs only without a valid gain, so gain keeps C_up.
-  wire [COUNT_WIDTH-1:0] count_up  = gain;
-
-  // the code under test is the one bit of the trim that is not yet kept
-  wire [5:0]             trial_bit = chosen_trim ^ kept_code;
-
-  // D = C_up - C_dn, counted with the pump forced up, then down, under preset
-  wire [COUNT_WIDTH:0]   pump_difference = {1'b0, count_up} - {1'b0, counted};
+  // D = sum of C_up - sum of C_dn, counted with the pump forced from lock
+  wire [COUNT_WIDTH:0]   pump_difference = {1'b0, sum_up} - {1'b0, sum_dn};
   wire                   pump_dead       = pump_difference[COUNT_WIDTH] ||
                                            pump_difference == '0;
+  wire                   window_dn       = window[0] ^ window[1];
+  wire                   too_weak        = divide_overflow || quotient > 95;
 
-  // K_m = round(8 c dC / N) after the measurement,
-  // trim = round(K_m N / (8 dC)) on a re-search
-  // The divider reads the denominator on every step. N, the chosen band and
-  // the table hold still in GAIN_DIVIDE and TRIM, because a write of msel
-  // or a mode change leaves either state before it changes them.
-  wire [NUM_WIDTH-1:0] numerator   = NUM_WIDTH'(product);
-  wire [DEN_WIDTH-1:0] denominator = (state == GAIN_DIVIDE) ? DEN_WIDTH'(ratio) :
+  // trim = round(2 T MEASURE_CODE / D) after the measurement,
+  // K_m = round(8 c dC / N) of its band, and
+  // trim = round(K_m N / (8 dC)) when the search ends with all three K_m.
+  // The divider reads the denominator on every step. N, the chosen band,
+  // the sums and the table hold still while it runs, because a write of
+  // msel or a mode change leaves these states before it changes them.
+  wire [NUM_WIDTH-1:0] numerator   = (state == MEASURE_DIVIDE) ?
+                                     NUM_WIDTH'(target) * NUM_WIDTH'(2 * MEASURE_CODE) :
+                                     NUM_WIDTH'(product);
+  wire [DEN_WIDTH-1:0] denominator = (state == GAIN_DIVIDE)    ? DEN_WIDTH'(ratio) :
+                                     (state == MEASURE_DIVIDE) ? DEN_WIDTH'(pump_difference) :
                                      DEN_WIDTH'(band_difference) << GAIN_POINT;
 
   kbs_cal_trim #(.NUM_WIDTH(NUM_WIDTH), .DEN_WIDTH(DEN_WIDTH), .QUOTIENT(COUNT_WIDTH)) u_trim (
@@ -245,22 +263,6 @@ module kbs_cal_search #(
     .quotient    (quotient),
     .overflow    (divide_overflow)
   );
-
-  // The code is found bit by bit, a bit kept where D stays at or below T,
-  // because D flattens at large codes as the forced vctrl nears the ends of
-  // the ring's curve, and a code scaled by T / D then settles too slowly.
-  wire                   keep       = pump_difference[COUNT_WIDTH-1:0] <= COUNT_WIDTH'(target);
-  wire [5:0]             next_code  = keep ? chosen_trim : chosen_trim & ~trial_bit;
-
-  // Round up where T lies nearer D(c + 1) than D(c). Holding D(c + 1) at
-  // 2047 leaves the answer as it is, because 2 T - D(c) is at most 2045.
-  wire [COUNT_WIDTH+1:0] twice_target = (COUNT_WIDTH+2)'(target) << 1;
-  wire                   round_up     = twice_target > (COUNT_WIDTH+2)'(below) + (COUNT_WIDTH+2)'(above);
-
-  // too weak where 63 T / D(63) is above 63.5
-  wire [COUNT_WIDTH+7:0] target_126   = ((COUNT_WIDTH+8)'(target) << 7) - ((COUNT_WIDTH+8)'(target) << 1);
-  wire [COUNT_WIDTH+7:0] below_127    = ((COUNT_WIDTH+8)'(below) << 7) - (COUNT_WIDTH+8)'(below);
-  wire                   too_weak     = target_126 > below_127;
 
   // ------------------------------------------------------------------------
   // Sequence
@@ -281,14 +283,15 @@ module kbs_cal_search #(
       chosen_trim     <= 6'd1;
       divide_start    <= 1'b0;
       rescaled        <= 1'b0;
-      gain_valid      <= 1'b0;
-      gain            <= '0;
-      kept_code       <= '0;
-      forcing_dn      <= 1'b0;
+      rate            <= '0;
+      sum_up          <= '0;
+      sum_dn          <= '0;
+      window          <= '0;
+      burst           <= '0;
       measured        <= '0;
       pump_fail       <= 1'b0;
-      below           <= '0;
-      above           <= '0;
+      for (int n = 0; n < 3; n++)
+        gain[n] <= '0;
       for (int b = 0; b < 8; b++) begin
         count_ref[b]  <= '0;
         count_high[b] <= '0;
@@ -297,7 +300,7 @@ module kbs_cal_search #(
       divide_start <= 1'b0;
       cycles       <= cycles + 1'b1;
       if (holding)
-        {window_start, above, below} <= HELD_WIDTH'(product);
+        {window_start, sum_up} <= HELD_WIDTH'(product);
 
       // mode changes first
       if (ready && manual && state != MANUAL) begin
@@ -319,7 +322,7 @@ module kbs_cal_search #(
         entry       <= '0;
         tries       <= '0;
         table_valid <= 1'b0;
-        gain_valid  <= 1'b0;
+        rate        <= '0;
         pump_fail   <= 1'b0;
         state       <= TABLE_SETTLE;
 
@@ -328,6 +331,8 @@ module kbs_cal_search #(
         found    <= 1'b0;
         tries    <= '0;
         rescaled <= 1'b0;
+        if (!gain_valid)
+          rate <= '0;
         state    <= CHOOSE;
 
       end else begin
@@ -359,7 +364,7 @@ module kbs_cal_search #(
               entry  <= entry + 1'b1;
               if (entry == 4'd15) begin
                 table_valid <= 1'b1;
-                gain_valid  <= 1'b0;
+                rate        <= '0;
                 found       <= 1'b0;
                 rescaled    <= 1'b0;
                 state       <= CHOOSE;
@@ -379,6 +384,11 @@ module kbs_cal_search #(
               if (found || cand_usable) begin
                 chosen_band <= (cand_usable && cand_nearer) ? candidate : best_band;
                 state       <= CONFIRM_SETTLE;
+
+              // no band at another N than the target: its K_m as above
+              end else if (other_rate) begin
+                gain[msel_now] <= gain[msel_target];
+                rate           <= rate + 1'b1;
 
               // A rescaled table is good to about 1%, too coarse to rule out
               // every band, so it is recounted before the search gives up.
@@ -411,10 +421,12 @@ module kbs_cal_search #(
                 divide_start <= 1'b1;
                 state        <= TRIM;
               end else if (confirm_ok) begin
-                chosen_trim <= 6'(MEASURE_CODE);
-                kept_code   <= '0;
-                forcing_dn  <= 1'b0;
-                state       <= MEASURE_SETTLE;
+                chosen_trim <= 6'(LOCK_CODE);
+                sum_up      <= '0;
+                sum_dn      <= '0;
+                window      <= '0;
+                burst       <= '0;
+                state       <= PROBE_LOCK;
               end else if (rescale_ok) begin
                 rescaled <= 1'b1;
                 state    <= SCALE_RATIO;
@@ -449,62 +461,112 @@ module kbs_cal_search #(
             end
           end
 
-          // pump forced up, then down, at the measuring code
-          MEASURE_SETTLE: begin
-            if (cycles == 13'(MEASURE_WAIT - 1)) begin
-              window_start <= count;
-              cycles       <= '0;
-              state        <= MEASURE_COUNT;
+          // The loop locks at the chosen band, then each burst forces the
+          // pump up, down, down and up from that lock and relocks. The
+          // integrator's ramp then cancels in D, and so does the drift of
+          // unequal up and dn currents, which the relock removes.
+          PROBE_LOCK: begin
+            if (cycles == 13'(PROBE_CYCLES - 1)) begin
+              cycles <= '0;
+              state  <= DITHER;
             end
           end
 
-          MEASURE_COUNT: begin
-            if (cycles == 13'(MEASURE_CYCLES - 1)) begin
-              cycles     <= '0;
-              forcing_dn <= !forcing_dn;
-              if (!forcing_dn) begin
-                gain  <= counted;
-                state <= MEASURE_SETTLE;
-              end else if (pump_dead) begin
+          // The loop relocks to the same divider phase before every burst,
+          // so the counts of every burst would round alike and the rounding
+          // would add up. With the pump off and vctrl held, the divider
+          // runs burst[2:0] cycles at a modulus 2 away, which moves its phase
+          // by 2 burst[2:0] / N of a cycle against the reference.
+          DITHER: begin
+            if (cycles == 13'(DITHER_CYCLES - 1)) begin
+              cycles <= '0;
+              state  <= FORCE_SETTLE;
+            end
+          end
+
+          FORCE_SETTLE: begin
+            if (cycles == 13'(FORCE_WAIT - 1)) begin
+              window_start <= count;
+              cycles       <= '0;
+              state        <= FORCE_COUNT;
+            end
+          end
+
+          FORCE_COUNT: begin
+            if (cycles == 13'(FORCE_CYCLES - 1)) begin
+              cycles <= '0;
+              window <= window + 1'b1;
+              if (window_dn)
+                sum_dn <= sum_dn + counted;
+              else
+                sum_up <= sum_up + counted;
+              if (window != 2'd3)
+                state <= FORCE_SETTLE;
+              else if (burst == 5'(BURSTS - 1))
+                state <= MEASURE_CHECK;
+              else
+                state <= RELOCK;
+            end
+          end
+
+          RELOCK: begin
+            if (cycles == 13'(RELOCK_CYCLES - 1)) begin
+              cycles <= '0;
+              burst  <= burst + 1'b1;
+              state  <= DITHER;
+            end
+          end
+
+          // A measurement that fails at another N than the target takes the
+          // target's K_m, which the trim then scales by the band's table.
+          MEASURE_CHECK: begin
+            if (pump_dead && other_rate) begin
+              gain[msel_now] <= gain[msel_target];
+              rate           <= rate + 1'b1;
+              cycles         <= '0;
+              found          <= 1'b0;
+              state          <= CHOOSE;
+            end else if (pump_dead) begin
+              pump_fail <= 1'b1;
+              state     <= FAIL;
+            end else begin
+              measured     <= (pump_difference > 511) ? 8'hff : pump_difference[8:1];
+              divide_start <= 1'b1;
+              state        <= MEASURE_DIVIDE;
+            end
+          end
+
+          // A code from 64 to 95 is held at 63, the most the pump gives.
+          // One of 96 or more, where code 63 would leave two thirds of the
+          // aim or less, is a pump too weak. 0 is held at 1.
+          MEASURE_DIVIDE: begin
+            if (divide_done) begin
+              if (too_weak && other_rate) begin
+                gain[msel_now] <= gain[msel_target];
+                rate           <= rate + 1'b1;
+                cycles         <= '0;
+                found          <= 1'b0;
+                state          <= CHOOSE;
+              end else if (too_weak) begin
                 pump_fail <= 1'b1;
                 state     <= FAIL;
               end else begin
-                measured <= (pump_difference > 255) ? 8'hff : pump_difference[7:0];
-                if (keep)
-                  below <= pump_difference[9:0];
-                else
-                  above <= (pump_difference > 2047) ? 11'd2047 : pump_difference[10:0];
-                kept_code <= next_code;
-                if (trial_bit[0]) begin
-                  state <= MEASURE_ROUND;
-                end else begin
-                  chosen_trim <= next_code | (trial_bit >> 1);
-                  state       <= MEASURE_SETTLE;
-                end
+                chosen_trim  <= quotient > 63   ? 6'd63 :
+                                quotient == '0 ? 6'd1  : quotient[5:0];
+                divide_start <= 1'b1;
+                state        <= GAIN_DIVIDE;
               end
             end
           end
 
-          // Code 0 means D(1) above T and is held at 1. At 63, D(63) was
-          // never compared with a larger code, so it is scaled instead.
-          MEASURE_ROUND: begin
-            if (kept_code == 6'd63 && too_weak) begin
-              pump_fail <= 1'b1;
-              state     <= FAIL;
-            end else begin
-              chosen_trim  <= kept_code == 6'd0  ? 6'd1  :
-                              kept_code == 6'd63 ? 6'd63 : kept_code + 6'(round_up);
-              divide_start <= 1'b1;
-              state        <= GAIN_DIVIDE;
-            end
-          end
-
-          // K_m for the re-search, the measured code scaled to the table
+          // K_m of this N, then the next N or the target N
           GAIN_DIVIDE: begin
             if (divide_done) begin
-              gain       <= quotient;
-              gain_valid <= 1'b1;
-              state      <= CLOSE;
+              gain[msel_now] <= quotient;
+              rate           <= rate + 1'b1;
+              cycles     <= '0;
+              found      <= 1'b0;
+              state      <= CHOOSE;
             end
           end
 
@@ -573,8 +635,16 @@ module kbs_cal_search #(
   // ------------------------------------------------------------------------
 
   wire in_table   = (state == TABLE_SETTLE) || (state == TABLE_COUNT);
-  wire forcing    = (state == MEASURE_SETTLE) || (state == MEASURE_COUNT);
-  wire loop_close = (state == TRACK) || (state == MANUAL);
+  wire forcing    = (state == FORCE_SETTLE) || (state == FORCE_COUNT);
+  wire holding_c1 = (state == DITHER);
+  wire measuring  = forcing || holding_c1 || (state == PROBE_LOCK) || (state == RELOCK);
+  wire in_track   = (state == TRACK) || (state == MANUAL);
+  wire loop_close = in_track || measuring;
+  wire pump_run   = loop_close && !holding_c1;
+
+  // modulus of the dither: N - 2, or 16 at N = 14
+  wire       dithering = holding_c1 && (cycles[2:0] < burst[2:0]) && (cycles[12:3] == '0);
+  wire [1:0] msel_dither = (msel_now == 2'd0) ? 2'd1 : msel_now - 2'd1;
 
   always_ff @(posedge clk or negedge rst_n) begin
     if (!rst_n) begin
@@ -583,6 +653,7 @@ module kbs_cal_search #(
       msel     <= 2'b01;
       vsel     <= 1'b0;
       closed   <= 1'b0;
+      tracking <= 1'b0;
       pfd_en   <= 1'b0;
       cp_en    <= 1'b0;
       ref_en   <= 1'b1;
@@ -592,14 +663,17 @@ module kbs_cal_search #(
     end else begin
       band     <= (state == MANUAL) ? manual_band :
                   in_table          ? entry[3:1]  : chosen_band;
-      trim     <= (state == MANUAL) ? manual_trim : chosen_trim;
-      msel     <= in_table ? 2'b01 : msel_target;
+      trim     <= (state == MANUAL) ? manual_trim :
+                  forcing           ? 6'(MEASURE_CODE) : chosen_trim;
+      msel     <= in_table  ? 2'b01 :
+                  dithering ? msel_dither : msel_now;
       vsel     <= in_table && entry[0];
       closed   <= loop_close;
-      pfd_en   <= loop_close || forcing;
-      cp_en    <= loop_close || forcing;
-      ref_en   <= !(forcing && forcing_dn);
-      fb_en    <= !(forcing && !forcing_dn);
+      tracking <= in_track;
+      pfd_en   <= pump_run;
+      cp_en    <= pump_run;
+      ref_en   <= !(forcing && window_dn);
+      fb_en    <= !(forcing && !window_dn);
       cal_busy <= !((state == FAIL) || (state == HALT) || (state == MANUAL) ||
                     (state == TRACK && locked_once));
       cal_fail <= (state == FAIL);

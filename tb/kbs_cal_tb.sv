@@ -74,9 +74,10 @@ module kbs_cal_tb;
 
   // the logic's own settings, read at time 0
   int target_reset;
-  int measure_cycles;
   int gain_point;
   int confirm_cycles;
+  int measure_code;
+  int direction_cycles;    // forced cycles a direction, over all bursts
 
   localparam real USABLE_MARGIN = 0.18;      // usable vctrl: 0.18 V to vdd - 0.18 V
   localparam real TABLE_STEP    = 0.06;      // nominal vhigh - vref
@@ -100,14 +101,15 @@ module kbs_cal_tb;
     end
   endtask
 
-  // PFD and pump off whenever preset is high, except while the pump is
-  // forced with one PFD input blocked, and both inputs open otherwise
+  // PFD and pump off whenever preset is high, and a PFD input blocked only
+  // with the loop closed, one at a time
   always @(preset or pfd_en or cp_en or ref_en or fb_en) begin
     #1;
     if (rst_n === 1'b1 &&
-        ((preset === 1'b1 && (pfd_en !== 1'b0 || cp_en !== 1'b0) &&
-          !(pfd_en === 1'b1 && cp_en === 1'b1 && (ref_en ^ fb_en) === 1'b1)) ||
-         ((pfd_en !== 1'b1 || preset !== 1'b1) && (ref_en !== 1'b1 || fb_en !== 1'b1)))) begin
+        ((preset === 1'b1 && (pfd_en !== 1'b0 || cp_en !== 1'b0)) ||
+         ((pfd_en !== 1'b1 || cp_en !== 1'b1 || preset !== 1'b0) &&
+          (ref_en !== 1'b1 || fb_en !== 1'b1)) ||
+         (ref_en !== 1'b1 && fb_en !== 1'b1))) begin
       dr4_violations++;
       $display("check failed: %s: PFD controls (preset %b pfd %b cp %b ref %b fb %b) at %0.3f us",
                case_name, preset, pfd_en, cp_en, ref_en, fb_en, $realtime / 1e6);
@@ -118,44 +120,53 @@ module kbs_cal_tb;
   // Pump measurements
   // --------------------------------------------------------------------------
 
-  // Each measurement is printed with its two directions against the confirm
-  // count at vref, scaled to the measurement window.
-  int confirm_count;
-  int measure_up;
-  int measure_dn;
+  // Each measurement is printed with its two directions against the count
+  // of the locked loop, one divider cycle a reference cycle. The monitor
+  // also checks the logic's arithmetic: the code from D and K_m from the
+  // code and the band's table.
   int measurements;
-  int up_share;
-  int dn_share;
-  int pass_code [6];
-  int pass_difference [6];
-  bit trim_measured;      // the last trim came from a measurement, not K_m
+  int measured_difference;
+  int up_share [3];        // of each N, 14, 16 and 18
+  int dn_share [3];
+  int difference_of [3];
+  int arithmetic_errors;
+  int measured_code;
+
+  function automatic int rounded(input longint numerator, input longint denominator);
+    return int'((2 * numerator + denominator) / (2 * denominator));
+  endfunction
+
+  function automatic int target_now();
+    return int'(dut.u_registers.target);
+  endfunction
 
   always @(posedge clk) begin
-    if (dut.u_search.state == dut.u_search.GAIN_DIVIDE)
-      trim_measured = 1'b1;
-    if (dut.u_search.state == dut.u_search.TRIM)
-      trim_measured = 1'b0;
-    if (dut.u_search.state == dut.u_search.CONFIRM_COUNT &&
-        int'(dut.u_search.cycles) == confirm_cycles - 1)
-      confirm_count = int'(dut.u_search.counted);
-    if (dut.u_search.state == dut.u_search.MEASURE_COUNT &&
-        int'(dut.u_search.cycles) == measure_cycles - 1) begin
-      if (dut.u_search.forcing_dn === 1'b0) begin
-        measure_up = int'(dut.u_search.counted);
-      end else begin
-        measure_dn = int'(dut.u_search.counted);
-        for (int k = 0; k < 6; k++)
-          if (dut.u_search.trial_bit == 6'(32 >> k)) begin
-            pass_code[k]       = int'(trim);
-            pass_difference[k] = measure_up - measure_dn;
-          end
-        measurements++;
-        up_share = measure_up - confirm_count * measure_cycles / confirm_cycles;
-        dn_share = confirm_count * measure_cycles / confirm_cycles - measure_dn;
-        $display("measure: %s band %0d N %0d code %0d C_up %0d C_dn %0d D %0d up %0d dn %0d",
-                 case_name, band, divide_ratio(), trim, measure_up, measure_dn,
-                 measure_up - measure_dn, up_share, dn_share);
+    if (dut.u_search.state == dut.u_search.MEASURE_CHECK) begin
+      measurements++;
+      measured_difference = int'(dut.u_search.sum_up) - int'(dut.u_search.sum_dn);
+      up_share[dut.u_search.msel_now]      = int'(dut.u_search.sum_up) - direction_cycles;
+      dn_share[dut.u_search.msel_now]      = direction_cycles - int'(dut.u_search.sum_dn);
+      difference_of[dut.u_search.msel_now] = measured_difference;
+      $display("measure: %s band %0d N %0d code %0d up %0d dn %0d D %0d", case_name, band,
+               divide_ratio(), measure_code, int'(dut.u_search.sum_up),
+               int'(dut.u_search.sum_dn), measured_difference);
+    end
+    if (dut.u_search.state == dut.u_search.MEASURE_DIVIDE && dut.u_search.divide_done === 1'b1 &&
+        measured_difference > 0) begin
+      measured_code = rounded(2 * measure_code * target_now(), measured_difference);
+      if (measured_code < 96 && int'(dut.u_search.quotient) != measured_code) begin
+        arithmetic_errors++;
+        $display("check failed: %s: code %0d from D %0d, the rule gives %0d",
+                 case_name, dut.u_search.quotient, measured_difference, measured_code);
       end
+    end
+    if (dut.u_search.state == dut.u_search.GAIN_DIVIDE && dut.u_search.divide_done === 1'b1 &&
+        int'(dut.u_search.quotient) != rounded(longint'(dut.u_search.chosen_trim) * 8 *
+            (int'(dut.u_search.count_high[dut.u_search.chosen_band]) -
+             int'(dut.u_search.count_ref[dut.u_search.chosen_band])), divide_ratio())) begin
+      arithmetic_errors++;
+      $display("check failed: %s: K_m %0d off round(8 c dC / N)", case_name,
+               dut.u_search.quotient);
     end
   end
 
@@ -250,10 +261,19 @@ module kbs_cal_tb;
     end
   endtask
 
-  // Exact D of the pump measurement at a code: the forced vctrl of each
-  // direction in the behavioural PLL, and the counts without rounding.
-  function automatic real forced_difference(input int code, input int n, input int band_code);
-    real i_up, i_dn, r, v_up, v_dn, f_up, f_dn;
+  // Lock voltage of a band at N, with the test's scale
+  function automatic real lock_voltage(input int band_code, input int n);
+    real ratio;
+    ratio = (n * pll.fref / pll.freq_scale - pll.f0[band_code]) / pll.df[band_code];
+    if (ratio >= 1.0) ratio = 0.999999;
+    if (ratio <= -1.0) ratio = -0.999999;
+    return pll.v0[band_code] + pll.vs[band_code] * 0.5 * $ln((1.0 + ratio) / (1.0 - ratio));
+  endfunction
+
+  // D over 512 cycles a direction that the pump at a code gives from lock,
+  // from the slope of the band at its lock voltage: the T scale
+  function automatic real local_difference(input int code, input int n, input int band_code);
+    real i_up, i_dn, x, slope;
     i_up = 0.0;
     i_dn = 0.0;
     for (int k = 0; k < 6; k++)
@@ -261,48 +281,93 @@ module kbs_cal_tb;
         i_up += pll.up_leg[k];
         i_dn += pll.dn_leg[k];
       end
-    r    = pll.g * (pll.r1 + pll.r_preset);
-    v_up = pll.vref + pll.ota_offset + r * (i_up + pll.leak);
-    v_dn = pll.vref + pll.ota_offset - r * (i_dn - pll.leak);
-    if (v_up > pll.vdd) v_up = pll.vdd;
-    if (v_dn < 0.0) v_dn = 0.0;
-    f_up = pll.freq_scale * band_frequency(band_code, v_up);
-    f_dn = pll.freq_scale * band_frequency(band_code, v_dn);
-    return measure_cycles * (f_up - f_dn) / (n * pll.fref);
+    x     = (lock_voltage(band_code, n) - pll.v0[band_code]) / pll.vs[band_code];
+    slope = pll.freq_scale * pll.df[band_code] / pll.vs[band_code] *
+            (1.0 - $tanh(x) * $tanh(x));
+    return 512.0 * slope * pll.g * pll.r1 * (i_up + i_dn) / (n * pll.fref);
   endfunction
 
-  // Code of the logic's bit-by-bit search with exact counts: each bit kept
-  // where D stays at or below T, then rounded between D(c) and D(c + 1).
-  // Returns 64 for a pump too weak at code 63.
-  function automatic real ideal_trim(input int target, input int n, input int band_code);
-    int  code;
-    int  trial;
-    real difference, below, above;
-    code  = 0;
-    below = 0.0;
-    above = 0.0;
-    for (int k = 0; k < 6; k++) begin
-      trial      = code | (32 >> k);
-      difference = forced_difference(trial, n, band_code);
-      if (difference <= target) begin
-        code  = trial;
-        below = difference;
-      end else begin
-        above = difference;
+  // D of the measurement at a code as the logic counts it, without rounding:
+  // from the lock voltage, each window of a burst steps vctrl by g R1 i and
+  // ramps C1 by g kappa i t, the bursts relock to the same state, and each
+  // count leads the PFD's controls by COUNT_LAG cycles.
+  localparam real COUNT_LAG = 3.5;
+  localparam int  STEPS     = 32;
+
+  function automatic void burst_shares(input int code, input int n, input int band_code,
+                                       output real up_excess, output real dn_deficit);
+    real i_up, i_dn, v_lock, ramp, current, v_start, t_first, t_step, f, excess;
+    int  wait_cycles, force_cycles, bursts;
+    wait_cycles  = dut.u_search.FORCE_WAIT;
+    force_cycles = dut.u_search.FORCE_CYCLES;
+    bursts       = dut.u_search.BURSTS;
+    i_up = 0.0;
+    i_dn = 0.0;
+    for (int k = 0; k < 6; k++)
+      if (((code >> k) & 1) != 0) begin
+        i_up += pll.up_leg[k];
+        i_dn += pll.dn_leg[k];
       end
+    v_lock     = lock_voltage(band_code, n);
+    ramp       = 0.0;
+    up_excess  = 0.0;
+    dn_deficit = 0.0;
+    for (int window = 0; window < 4; window++) begin
+      current = (window == 1 || window == 2) ? -(i_dn - pll.leak) : i_up + pll.leak;
+      v_start = v_lock + pll.g * (pll.r1 * current + ramp);
+      t_first = (wait_cycles - COUNT_LAG) * pll.period;
+      t_step  = force_cycles * pll.period / STEPS;
+      f = 0.0;
+      for (int k = 0; k < STEPS; k++)
+        f += pll.freq_scale * band_frequency(band_code, v_start + pll.g * pll.kappa * current *
+                                             (t_first + (k + 0.5) * t_step));
+      excess = bursts * (f * t_step / n - force_cycles);
+      if (window == 1 || window == 2)
+        dn_deficit -= excess;
+      else
+        up_excess += excess;
+      ramp += pll.kappa * current * (wait_cycles + force_cycles) * pll.period;
     end
-    if (code == 0) return 1.0;
-    if (code == 63) return (126.0 * target > 127.0 * below) ? 64.0 : 63.0;
-    return (2.0 * target > below + above) ? code + 1 : code;
   endfunction
 
-  // code at which the measurement meets T, interpolated between codes, or
-  // 64 where code 63 falls short
+  function automatic real burst_difference(input int code, input int n, input int band_code);
+    real up_excess, dn_deficit;
+    burst_shares(code, n, band_code, up_excess, dn_deficit);
+    return up_excess + dn_deficit;
+  endfunction
+
+  // Code of the logic's rule with that D, held at 63 up to 95, and 96 for
+  // a pump too weak
+  function automatic real ideal_trim(input int target, input int n, input int band_code);
+    real code;
+    code = 2.0 * measure_code * target / burst_difference(measure_code, n, band_code);
+    if (code >= 95.5) return 96.0;
+    if (code >= 63.5) return 63.0;
+    return code < 1.0 ? 1.0 : code;
+  endfunction
+
+  // Rounding of the counts: each of the 4 BURSTS windows ends and starts at
+  // a divider phase that the dither spreads over a cycle, so D carries
+  // 0.41 sqrt(4 BURSTS) counts of sigma. The code may move by three sigma
+  // of that, by MODEL_ERROR of D, which the expectation leaves out (the
+  // turns of the PFD, R3 C3 and the relock), and by one code of rounding.
+  localparam real MODEL_ERROR = 0.08;
+  function automatic real rounding_sigma();
+    return 0.41 * $sqrt(4.0 * dut.u_search.BURSTS);
+  endfunction
+
+  function automatic real code_allowance(input real ideal, input int n, input int band_code);
+    return 1.0 + ideal * (MODEL_ERROR +
+                          3.0 * rounding_sigma() / burst_difference(measure_code, n, band_code));
+  endfunction
+
+  // code at which the local D meets T, interpolated between codes, or 64
+  // where code 63 falls short
   function automatic real aim_code(input int target, input int n, input int band_code);
     real below, above;
     below = 0.0;
     for (int code = 1; code < 64; code++) begin
-      above = forced_difference(code, n, band_code);
+      above = local_difference(code, n, band_code);
       if (above >= target)
         return code - 1 + (target - below) / (above - below);
       below = above;
@@ -310,36 +375,16 @@ module kbs_cal_tb;
     return 64.0;
   endfunction
 
-  // Trim of the logic's own rule, from the counts that it measured: the
-  // codes tried bit by bit and the rounding between D(c) and D(c + 1), or
-  // round(K_m N / (8 dC)) with its measured K_m and its table on a re-search.
-  // Returns -1 where the logic tried a code out of turn.
-  function automatic int logic_trim(input int target, input int n, input int band_code);
+  // Trim of the logic's own rule at the end of a search, round(K_m N / (8 dC))
+  // with the logic's K_m of this N and its table. Returns -1 for a band that
+  // cannot be used.
+  function automatic int logic_trim(input int n, input int band_code);
     int difference;
     int code;
-    int below;
-    int above;
-    if (trim_measured) begin
-      code  = 0;
-      below = 0;
-      above = 0;
-      for (int k = 0; k < 6; k++) begin
-        if (pass_code[k] != (code | (32 >> k))) return -1;
-        if (pass_difference[k] <= target) begin
-          code  = pass_code[k];
-          below = pass_difference[k];
-        end else begin
-          above = pass_difference[k];
-        end
-      end
-      if (code == 0) return 1;
-      if (code == 63) return (126 * target > 127 * below) ? -1 : 63;
-      return (2 * target > below + above) ? code + 1 : code;
-    end
     difference = int'(dut.u_search.count_high[band_code]) - int'(dut.u_search.count_ref[band_code]);
     if (difference <= 0) return -1;
     difference = difference << gain_point;
-    code = (2 * int'(dut.u_search.gain) * n + difference) / (2 * difference);
+    code = rounded(longint'(dut.u_search.gain[(n - 14) / 2]) * n, difference);
     return (code < 1) ? 1 : (code > 63) ? 63 : code;
   endfunction
 
@@ -352,9 +397,9 @@ module kbs_cal_tb;
     vctrl = pll.vctrl_v;
     check(vctrl >= USABLE_MARGIN && vctrl <= pll.vdd - USABLE_MARGIN,
           $sformatf("vctrl %0.3f V inside the usable range", vctrl));
-    check(int'(trim) == logic_trim(target, n, int'(band)),
-          $sformatf("trim %0d is the logic's rule (%0d)", trim,
-                    logic_trim(target, n, int'(band))));
+    check(int'(trim) == logic_trim(n, int'(band)),
+          $sformatf("trim %0d is the logic's rule (%0d)", trim, logic_trim(n, int'(band))));
+    check(arithmetic_errors == 0, "the logic's code and K_m follow its counts");
     $display("state: %s N %0d band %0d trim %0d rule %0.2f aim %0.2f vctrl %0.4f V",
              case_name, n, band, trim, ideal_trim(target, n, int'(band)),
              aim_code(target, n, int'(band)), vctrl);
@@ -373,7 +418,7 @@ module kbs_cal_tb;
       write_register(TARGET_L, 8'(target % 256));
       write_register(TARGET_H, 8'(target / 256));
     end
-    wait_lock_or_fail(60000, locked, lock_us);
+    wait_lock_or_fail(80000, locked, lock_us);
     check(locked, $sformatf("cold start at N = %0d locks", n));
     if (locked) begin
       run_cycles(64);
@@ -396,7 +441,7 @@ module kbs_cal_tb;
     written_us = $realtime / 1e6;
     run_cycles(6);
     check(lock === 1'b0 && preset === 1'b1, "loop opened by the N write");
-    wait_lock_or_fail(60000, locked, at_us);
+    wait_lock_or_fail(80000, locked, at_us);
     check(locked, $sformatf("lock after the N write to %0d", n));
     lock_time_us = locked ? at_us - written_us : -1.0;
     if (locked) begin
@@ -439,7 +484,7 @@ module kbs_cal_tb;
     logic [7:0] status;
     pll.freq_scale = 0.5;
     reset_logic();
-    wait_lock_or_fail(60000, locked, at_us);
+    wait_lock_or_fail(80000, locked, at_us);
     check(!locked && cal_fail === 1'b1, "search without a band sets cal_fail");
     run_cycles(200);
     check(cal_busy === 1'b0, "cal_busy low after the failed search");
@@ -456,7 +501,7 @@ module kbs_cal_tb;
     check(cal_fail === 1'b0, "clear_fail clears cal_fail");
     pll.freq_scale = 1.0;
     write_register(CTRL, ctrl_value(16, 1'b0, 1'b1, 1'b0));
-    wait_lock_or_fail(60000, locked, at_us);
+    wait_lock_or_fail(80000, locked, at_us);
     check(locked, "a new start after clear_fail locks");
   endtask
 
@@ -490,7 +535,7 @@ module kbs_cal_tb;
       scale = target_hz / band_frequency(pair, pll.vref + offset_v);
     end
     pll.freq_scale = scale;
-    target = int'(forced_difference(26, n, pair));
+    target = int'(local_difference(26, n, pair));
     $display("state: %s band %0d scaled by %0.4f, T %0d", case_name, pair, scale, target);
     cold_start(n, target, lock_us);
   endtask
@@ -505,18 +550,18 @@ module kbs_cal_tb;
     real previous_ps;
     real slip_us;
     real drop_us;
-    // The ceiling holds only with the loop closed. Under preset the forced
-    // pump lifts vctrl far above the lock point, where a ceiling this close
-    // would flatten the up count and fail the pump measurement first.
+    // The ceiling holds only while the search tracks. In the measurement
+    // the loop cannot lock under a ceiling this close, and the pump
+    // measurement would fail first.
     fork
       forever begin
-        pll.freq_ceiling_hz = (preset === 1'b0) ? 0.998 * 18 * pll.fref : 0.0;
-        @(preset);
+        pll.freq_ceiling_hz = (dut.tracking === 1'b1) ? 0.998 * 18 * pll.fref : 0.0;
+        @(dut.tracking);
       end
     join_none
     reset_logic();
     set_n(18);
-    wait_lock_or_fail(60000, locked, at_us);
+    wait_lock_or_fail(80000, locked, at_us);
     check(locked, "a loop that slips every 2 us still passes 4 exact windows");
     if (!locked) return;
 
@@ -541,28 +586,30 @@ module kbs_cal_tb;
     check(cal_busy === 1'b1 && preset === 1'b1, "the search runs again after the drop");
 
     // three tries end in cal_fail, each try a recount and a false lock
-    for (int cycle = 0; cycle < 3 * 40000 && cal_fail !== 1'b1; cycle++)
+    for (int cycle = 0; cycle < 3 * 80000 && cal_fail !== 1'b1; cycle++)
       @(posedge clk);
     check(cal_fail === 1'b1, "cal_fail after three tries");
     $display("state: %s slip %0.3f us, lock dropped %0.3f us, cal_fail at %0.3f us",
              case_name, slip_us, drop_us, $realtime / 1e6);
   endtask
 
-  // Random start phase at N = 18, one a seed. K puts the ideal code near 40
-  // at the parameter file's gain, so the rounding of the 2048-cycle counts
-  // shows in the code.
+  // Random start phase at N = 18, one a seed. T puts the ideal code near 40
+  // at the parameter file's gain, so the rounding of the counts shows in the
+  // code.
   task automatic case_phases();
     real lock_us;
     real ideal;
+    real allowed;
     int  target;
     pll.start_phase = real'($urandom(seed) % 1000) / 1000.0;
     #1;   // the PLL reads its parameter file at time 0
     if (!$value$plusargs("target=%d", target))
-      target = int'(forced_difference(40, 18, nearest_band(18)));
+      target = int'(local_difference(40, 18, nearest_band(18)));
     cold_start(18, target, lock_us);
-    ideal = ideal_trim(target, 18, int'(band));
-    check(lock === 1'b1 && int'(trim) >= ideal - 1.0 && int'(trim) <= ideal + 1.0,
-          $sformatf("trim %0d within one code of %0.2f", trim, ideal));
+    ideal   = ideal_trim(target, 18, int'(band));
+    allowed = code_allowance(ideal, 18, int'(band));
+    check(lock === 1'b1 && int'(trim) >= ideal - allowed && int'(trim) <= ideal + allowed,
+          $sformatf("trim %0d within %0.1f of %0.2f", trim, allowed, ideal));
     $display("state: %s start phase %0.3f", case_name, pll.start_phase);
   endtask
 
@@ -717,7 +764,7 @@ module kbs_cal_tb;
         end
         set_n(18);
         run_cycles(6);
-        wait_lock_or_fail(3 * 40000, locked, at_us);
+        wait_lock_or_fail(3 * 80000, locked, at_us);
       end
       watch_table();
     join_any
@@ -745,51 +792,45 @@ module kbs_cal_tb;
     return best;
   endfunction
 
-  // Exact share of each direction in counts over one window, against vref
-  // plus the OTA offset and leak that the confirm count also sees.
-  task automatic check_shares(input int n, input int band_code, input int code);
-    real i_up, i_dn, r, base, up_exact, dn_exact;
-    i_up = 0.0;
-    i_dn = 0.0;
-    for (int k = 0; k < 6; k++)
-      if (((code >> k) & 1) != 0) begin
-        i_up += pll.up_leg[k];
-        i_dn += pll.dn_leg[k];
-      end
-    r        = pll.g * (pll.r1 + pll.r_preset);
-    base     = pll.vref + pll.ota_offset + r * pll.leak;
-    up_exact = measure_cycles * pll.freq_scale * (band_frequency(band_code, base + r * i_up) -
-               band_frequency(band_code, base)) / (n * pll.fref);
-    dn_exact = measure_cycles * pll.freq_scale * (band_frequency(band_code, base) -
-               band_frequency(band_code, base - r * i_dn)) / (n * pll.fref);
-    check(up_share > up_exact - 6.0 && up_share < up_exact + 6.0,
-          $sformatf("up share %0d counts against %0.1f", up_share, up_exact));
-    check(dn_share > dn_exact - 6.0 && dn_share < dn_exact + 6.0,
-          $sformatf("dn share %0d counts against %0.1f", dn_share, dn_exact));
-    $display("up_share = %0d", up_share);
-    $display("dn_share = %0d", dn_share);
+  // D and the share of each direction in counts over all windows of the
+  // measurement at N, against the measurement without rounding. A share
+  // also moves with the state in which the relock leaves C1, which cancels
+  // in D, so it is held only to 30%.
+  task automatic check_shares(input int n, input int band_code);
+    real up_exact, dn_exact;
+    int  index;
+    index = (n - 14) / 2;
+    burst_shares(measure_code, n, band_code, up_exact, dn_exact);
+    check(difference_of[index] > (1.0 - MODEL_ERROR) * (up_exact + dn_exact) - 3.0 * rounding_sigma() &&
+          difference_of[index] < (1.0 + MODEL_ERROR) * (up_exact + dn_exact) + 3.0 * rounding_sigma(),
+          $sformatf("D %0d counts against %0.1f", difference_of[index], up_exact + dn_exact));
+    check(up_share[index] > 0.7 * up_exact - rounding_sigma() &&
+          up_share[index] < 1.3 * up_exact + rounding_sigma(),
+          $sformatf("up share %0d counts against %0.1f", up_share[index], up_exact));
+    check(dn_share[index] > 0.7 * dn_exact - rounding_sigma() &&
+          dn_share[index] < 1.3 * dn_exact + rounding_sigma(),
+          $sformatf("dn share %0d counts against %0.1f", dn_share[index], dn_exact));
+    $display("measured_d = %0d", difference_of[index]);
+    $display("up_share = %0d", up_share[index]);
+    $display("dn_share = %0d", dn_share[index]);
   endtask
 
   // Pump scaled against nominal, or up and dn unequal. The trim must be the
-  // rule's code within one, land within 10% (one code below 10) of the code
-  // at which the measurement meets T, and report both directions.
+  // rule's code within the rounding of the counts, and D and both
+  // directions must follow the measurement without rounding.
   task automatic case_pump(input int target);
     real lock_us;
     real ideal;
-    real aim;
     real allowed;
     cold_start(16, target, lock_us);
     if (lock !== 1'b1) return;
     ideal   = ideal_trim(target, 16, int'(band));
-    aim     = aim_code(target, 16, int'(band));
-    allowed = aim > 10.0 ? 0.1 * aim : 1.0;
-    check(int'(trim) >= ideal - 1.0 && int'(trim) <= ideal + 1.0,
-          $sformatf("trim %0d within one code of the rule's %0.2f", trim, ideal));
-    check(int'(trim) >= aim - allowed && int'(trim) <= aim + allowed,
-          $sformatf("trim %0d within %0.1f of the aim's %0.2f", trim, allowed, aim));
-    check_shares(16, int'(band), int'(trim));
+    allowed = code_allowance(ideal, 16, int'(band));
+    check(int'(trim) >= ideal - allowed && int'(trim) <= ideal + allowed,
+          $sformatf("trim %0d within %0.1f of the rule's %0.2f", trim, allowed, ideal));
+    check_shares(16, int'(band));
     $display("trim_code = %0d", trim);
-    $display("aim_code = %0.2f", aim);
+    $display("aim_code = %0.2f", aim_code(target, 16, int'(band)));
   endtask
 
   // A pump that reaches the aim only near code 50: T is set to the count
@@ -797,7 +838,7 @@ module kbs_cal_tb;
   task automatic case_pump_low();
     int target;
     #1;   // the PLL reads its parameter file at time 0
-    target = int'(forced_difference(50, 16, nearest_band(16)));
+    target = int'(local_difference(50, 16, nearest_band(16)));
     $display("state: %s T %0d", case_name, target);
     case_pump(target);
   endtask
@@ -808,11 +849,10 @@ module kbs_cal_tb;
     real        at_us;
     logic [7:0] status;
     reset_logic();
-    wait_lock_or_fail(60000, locked, at_us);
+    wait_lock_or_fail(80000, locked, at_us);
     check(!locked && cal_fail === 1'b1, "a weak pump sets cal_fail");
-    check(measurements == 6,
+    check(measurements == 1,
           $sformatf("measured %0d times before the failure", measurements));
-    check(trim === 6'd63, "the last measurement at code 63");
     run_cycles(200);
     check(preset === 1'b1 && vsel === 1'b0 && pfd_en === 1'b0 && cp_en === 1'b0 &&
           ref_en === 1'b1 && fb_en === 1'b1, "loop left open at vref");
@@ -827,21 +867,38 @@ module kbs_cal_tb;
     check(status[2] === 1'b0 && status[4] === 1'b0, "clear_fail clears both");
   endtask
 
-  // TARGET of 300 on a pump 2.3 times nominal. No code reaches it, because
-  // the forced swing covers the whole curve near 190 counts, while a lost
-  // high byte (T = 44) would lock near code 3.
+  // A pump that needs a code of 64 to 95 is held at 63 and locks, with the
+  // bandwidth that code gives.
+  task automatic case_pump_held();
+    real lock_us;
+    real raw;
+    cold_start(16, target_reset, lock_us);
+    if (lock !== 1'b1) return;
+    raw = 2.0 * measure_code * target_reset / difference_of[1];
+    check(raw >= 63.5 && raw < 95.5, $sformatf("the measured code %0.1f lies from 64 to 95", raw));
+    check(trim === 6'd63 && cal_fail === 1'b0, $sformatf("trim %0d held at 63", trim));
+    $display("raw_code = %0.2f", raw);
+  endtask
+
+  // TARGET of 300 on a pump 2.3 times nominal locks near code 13 at N = 16,
+  // while a lost high byte (T = 44) would lock near code 2.
   task automatic case_target();
     bit         locked;
     real        at_us;
+    real        ideal;
+    real        lost;
     logic [7:0] value;
     reset_logic();
     write_register(TARGET_L, 8'(300 % 256));
     write_register(TARGET_H, 8'(300 / 256));
-    wait_lock_or_fail(60000, locked, at_us);
-    check(!locked && cal_fail === 1'b1 && dut.pump_fail === 1'b1,
-          "T of 300 is out of reach and sets cal_fail from the pump");
-    check(measurements == 6 && trim === 6'd63,
-          $sformatf("every code kept up to 63 (%0d measurements, code %0d)", measurements, trim));
+    wait_lock_or_fail(80000, locked, at_us);
+    check(locked, "T of 300 locks");
+    ideal = ideal_trim(300, 16, int'(band));
+    lost  = ideal_trim(44, 16, int'(band));
+    check(int'(trim) >= ideal - code_allowance(ideal, 16, int'(band)) &&
+          int'(trim) <= ideal + code_allowance(ideal, 16, int'(band)) &&
+          int'(trim) > lost + 3.0,
+          $sformatf("trim %0d follows T = 300 (%0.2f), not 44 (%0.2f)", trim, ideal, lost));
     read_register(TARGET_H, value);
     check(value === 8'h01, "TARGET high byte holds 1");
     read_register(TARGET_L, value);
@@ -898,7 +955,7 @@ module kbs_cal_tb;
     read_register(STATUS, value);
     check(value[3] === 1'b0, "clear_fail clears write_error");
     run_cycles(4);
-    wait_lock_or_fail(60000, locked, at_us);
+    wait_lock_or_fail(80000, locked, at_us);
     check(locked, "calibration resumes after manual mode");
   endtask
 
@@ -911,7 +968,9 @@ module kbs_cal_tb;
     failures       = 0;
     measurements   = 0;
     target_reset   = int'(dut.u_registers.TARGET_RESET);
-    measure_cycles = dut.u_search.MEASURE_CYCLES;
+    measure_code   = dut.u_search.MEASURE_CODE;
+    direction_cycles = 2 * dut.u_search.BURSTS * dut.u_search.FORCE_CYCLES;
+    arithmetic_errors = 0;
     gain_point     = dut.u_search.GAIN_POINT;
     confirm_cycles = dut.u_search.CONFIRM_CYCLES;
     dr4_violations = 0;
@@ -945,6 +1004,7 @@ module kbs_cal_tb;
       "pump_scaled":     case_pump(target_reset);
       "pump_low":        case_pump_low();
       "pump_weak":       case_pump_weak();
+      "pump_held":       case_pump_held();
       "registers":       case_registers();
       default:           $fatal(1, "unknown case %s", case_name);
     endcase

@@ -9,9 +9,9 @@ import pytest
 from model import bench, fits, logic, spice
 from model.spice import SimulationError
 
-# the model's own rule gives band 5, trim 36 at N = 16 on these blocks at T = 155
-OWN_BAND, OWN_TRIM = 5, 36
-TARGET = 155
+# the model's own rule gives band 5, trim 35 at N = 16 on these blocks at T = 160
+OWN_BAND, OWN_TRIM = 5, 35
+TARGET = 160
 
 
 @pytest.fixture

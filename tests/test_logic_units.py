@@ -186,7 +186,7 @@ def test_reset_test_without_its_line_fails(tmp_path, monkeypatch):
 def test_corner_codes_of_the_fitted_tt_file(tmp_path):
     from model.logic import corner_codes
     codes = corner_codes(ROOT / "tests" / "cases" / "pll_fit_tt.txt", tmp_path)
-    assert (codes["band_n16"], codes["trim_n16"]) == (2, 30)
+    assert (codes["band_n16"], codes["trim_n16"]) == (2, 23)
     assert 1.0 < codes["lock_time_us"] < 3.0
 
 

@@ -14,8 +14,8 @@ from scipy.optimize import brentq
 from scipy.linalg import expm
 
 from model import pll_params
-from model.loop_model import (LoopParameters, PumpLegs, TanhCurve, Transient,
-                              bandwidth_mhz, epsilon, filter_coefficients,
+from model.loop_model import (LOCK_CODE, LoopParameters, PumpLegs, TanhCurve,
+                              Transient, bandwidth_mhz, epsilon,
                               filter_impedance, fit_tanh, floquet, floquet_max,
                               floquet_trimmed, gain_counts, jacobian,
                               lock_time_us, locked_state, peaking_db,
@@ -350,13 +350,9 @@ def test_every_corner_is_resolved():
                              if curve.f0 - curve.df < N * settings["fref"] < curve.f0 + curve.df]
                 band = min(reachable, key=lambda band: abs(
                     curves[band].voltage(N * settings["fref"]) - settings["vref"]))
-                probe = pll_params.loop_parameters(curves, scaled, band, 1, N)
-                resistance = filter_coefficients(probe)[2] * (
-                    scaled["r1"] + settings.get("r_preset", 0.0))
+                probe = pll_params.loop_parameters(curves, scaled, band, LOCK_CODE, N)
                 try:
-                    trim = pump_measurement(curves[band], settings["vref"], legs,
-                                            resistance, N, target,
-                                            vdd=settings["vdd"]).code
+                    trim = pump_measurement(probe, legs, target).code
                 except ValueError as error:
                     # a pump too weak for T is the logic's cal_fail; its top code is checked
                     assert "too weak" in str(error)

@@ -4,6 +4,7 @@
 
 import math
 import re
+from dataclasses import replace
 from pathlib import Path
 
 import pytest
@@ -11,19 +12,23 @@ import pytest
 from model import fits
 from model import loop_model as lm
 from model import pll_params
-from model.loop_model import (Measurement, PumpLegs, TanhCurve, measured_gain,
-                              measured_trim, pump_counts, pump_measurement,
+from model.loop_model import (LoopParameters, Measurement, PumpLegs, TanhCurve,
+                              filter_coefficients, forced_sums, measured_code,
+                              measured_gain, pump_difference, pump_measurement,
                               research_trim, rounded_quotient, target_count,
-                              trim_code, trim_constant)
+                              trim_constant)
 
 ROOT      = Path(__file__).resolve().parents[1]
 SEARCH    = ROOT / "rtl" / "kbs_cal_search.sv"
 REGISTERS = ROOT / "rtl" / "kbs_cal_registers.sv"
 CASES     = ROOT / "tests" / "cases"
 
-# tanh so wide that the band is linear at 2 GHz/V over the forced swing
-LINEAR    = TanhCurve(40e9, 39e9, 0.35, 19.5)
-UNIT      = PumpLegs.binary(1e-6)
+# 2 GHz/V, within 0.3% over the forced swing around the lock at N = 16
+LINEAR    = TanhCurve(4.0e9, 3.9e9, 0.35, 1.95)
+UNIT      = PumpLegs.binary(2e-6)
+
+# C1 large enough that the integrator adds 0.2% to D
+PROPORTIONAL = LoopParameters(curve=LINEAR, C1=1e-9)
 
 
 def rtl_parameter(path, name):
@@ -33,14 +38,27 @@ def rtl_parameter(path, name):
     return int(found[0])
 
 
+def proportional_difference(p, legs):
+    """D of the pump through g R1 alone, at the slope of the lock voltage."""
+    up, dn = legs.currents(lm.MEASURE_CODE)
+    g = filter_coefficients(p)[2]
+    return (lm.BURSTS * 2 * lm.FORCE_CYCLES * g * p.R1 * (up + dn)
+            * p.curve.kvco(p.v_lock) / (p.N * p.fref))
+
+
 # ----------------------------------------------------------------------------
 # Constants of the logic
 # ----------------------------------------------------------------------------
 
 @pytest.mark.parametrize("name, value", [
-    ("MEASURE_WAIT", lm.MEASURE_WAIT),
-    ("MEASURE_CYCLES", lm.MEASURE_CYCLES),
+    ("LOCK_CODE", lm.LOCK_CODE),
     ("MEASURE_CODE", lm.MEASURE_CODE),
+    ("PROBE_CYCLES", lm.PROBE_CYCLES),
+    ("DITHER_CYCLES", lm.DITHER_CYCLES),
+    ("FORCE_WAIT", lm.FORCE_WAIT),
+    ("FORCE_CYCLES", lm.FORCE_CYCLES),
+    ("RELOCK_CYCLES", lm.RELOCK_CYCLES),
+    ("BURSTS", lm.BURSTS),
     ("GAIN_POINT", lm.GAIN_POINT),
     ("COUNT_WIDTH", lm.COUNT_BITS),
     ("TABLE_CYCLES", lm.TABLE_CYCLES),
@@ -49,22 +67,17 @@ def test_model_constants_match_the_search(name, value):
     assert rtl_parameter(SEARCH, name) == value
 
 
-def test_one_pass_a_trim_bit():
-    assert lm.MEASURE_CODE == 2 ** (lm.TRIM_BITS - 1)
-    assert lm.MEASURE_PASSES == lm.TRIM_BITS
-
-
 def test_reader_refuses_a_missing_or_repeated_parameter(tmp_path):
     source = tmp_path / "search.sv"
-    source.write_text("parameter int MEASURE_CODE = 32,\nparameter int MEASURE_CODE = 16,\n")
+    source.write_text("parameter int BURSTS = 32,\nlocalparam int BURSTS = 16;\n")
     with pytest.raises(AssertionError):
-        rtl_parameter(source, "MEASURE_CODE")
+        rtl_parameter(source, "BURSTS")
     with pytest.raises(AssertionError):
-        rtl_parameter(source, "MEASURE_PASSES")
+        rtl_parameter(source, "FORCE_WAIT")
 
 
 def test_target_reset_is_the_model_aim():
-    assert fits.target_reset(REGISTERS) == target_count()
+    assert fits.target_reset(REGISTERS) == target_count() == 160
 
 
 def test_target_reset_reader_refuses_a_missing_or_repeated_value(tmp_path):
@@ -79,15 +92,16 @@ def test_target_reset_reader_refuses_a_missing_or_repeated_value(tmp_path):
 
 
 def test_target_count_of_an_aim():
-    # 2 x 512 x 30 MHz / 250 MHz
+    # 1024 x 30 MHz / 250 MHz, and T = 160 is 39.06 MHz
     assert trim_constant(30e6) == pytest.approx(122.88)
     assert target_count(30e6) == 123
+    assert 160 * lm.FREF_HZ / 1024 == pytest.approx(lm.TRIM_AIM_HZ, rel=1e-3)
     with pytest.raises(ValueError):
         target_count(300e6)
 
 
 # ----------------------------------------------------------------------------
-# Divider and one pass
+# Divider and the code from D
 # ----------------------------------------------------------------------------
 
 def test_rounded_quotient_rounds_half_up_and_saturates():
@@ -100,32 +114,39 @@ def test_rounded_quotient_rounds_half_up_and_saturates():
             rounded_quotient(*bad)
 
 
-def test_trim_code_rounds_to_the_nearer_difference():
-    # kept 20 with D(20) = 140 and D(21) = 147 around T: up only above 143.5
-    assert trim_code(144, 20, 140, 147) == 21
-    assert trim_code(143, 20, 140, 147) == 20
-    assert trim_code(141, 20, 140, 147) == 20
-    # a swapped pair sums the same
-    assert trim_code(144, 20, 147, 140) == 21
+def test_measured_code_rounds_half_up():
+    assert 2 * lm.MEASURE_CODE == 24
+    # 24 T / D: 24 x 160 / 80 = 48, 24 x 33 / 48 = 16.5 up to 17
+    assert measured_code(80, 160) == 48
+    assert measured_code(48, 33) == 17
+    assert measured_code(48.01, 33) == 16
+    # 0.5 goes up to 1, 0.4 is held at 1
+    assert measured_code(48, 1) == 1
+    assert measured_code(60, 1) == 1
+    for difference in (80, 77, 100, 1000):
+        assert measured_code(difference, 160) == rounded_quotient(24 * 160, difference)
 
 
-def test_trim_code_ends():
-    # nothing kept is held at 1
-    assert trim_code(10, 0, 0, 12) == 1
-    # 63 x T / D(63) = 63.49 passes, 63.51 fails
-    assert trim_code(1016, 63, 1008 + 0, 0) == 63
-    assert trim_code(1000, 63, 993, 0) == 63
+def test_measured_code_fails_as_the_logic_does():
+    # 24 x 127 / 48 = 63.5 rounds to 64 and is held at 63, and
+    # 24 x 191 / 48 = 95.5 rounds to 96, a pump too weak
+    assert measured_code(48, 127) == 63
+    assert measured_code(48.01, 191) == 63
     with pytest.raises(ValueError, match="too weak"):
-        trim_code(1000, 63, 992, 0)
+        measured_code(48, 191)
+    with pytest.raises(ValueError, match="too weak"):
+        measured_code(1e-3, 170)
+    for difference in (0, 0.0, -5):
+        with pytest.raises(ValueError, match="no frequency"):
+            measured_code(difference, 170)
 
 
-@pytest.mark.parametrize("args", [
-    (0, 20, 140, 147), (1024, 20, 140, 147), (143, 64, 140, 147), (143, -1, 140, 147),
-    (143, 20.5, 140, 147), (143, True, 140, 147),
+@pytest.mark.parametrize("difference, target", [
+    (math.nan, 170), (math.inf, 170), (True, 170), (80, 0), (80, 1024), (80, 170.5), (80, True),
 ])
-def test_trim_code_refuses_garbage(args):
+def test_measured_code_refuses_garbage(difference, target):
     with pytest.raises(ValueError):
-        trim_code(*args)
+        measured_code(difference, target)
 
 
 def test_measured_gain_and_research_trim_hand_computed():
@@ -147,100 +168,103 @@ def test_measured_gain_and_research_trim_hand_computed():
 
 
 # ----------------------------------------------------------------------------
-# Forced counts
+# Forced counts from lock
 # ----------------------------------------------------------------------------
 
-def test_pump_counts_hand_computed():
-    # 10 uA through 5 kOhm moves vctrl 50 mV, 100 MHz at 2 GHz/V: C = 512 x
-    # 40.1 GHz / (16 x 250 MHz) = 5132.8 and 512 x 39.9 / 4 = 5107.2
-    assert pump_counts(LINEAR, 0.35, 10e-6, 10e-6, 5e3, 16) == (5132, 5107)
+def test_difference_is_the_proportional_step():
+    # 24 uA each way through g R1 = 4.6 kOhm at 2 GHz/V, 1024 cycles a
+    # direction at N = 16
+    expected = proportional_difference(PROPORTIONAL, UNIT)
+    assert expected == pytest.approx(113.4, rel=0.01)
+    assert pump_difference(PROPORTIONAL, UNIT) == pytest.approx(expected, rel=0.02)
+    sum_up, sum_dn = forced_sums(PROPORTIONAL, UNIT)
+    assert sum_up - lm.BURSTS * 2 * lm.FORCE_CYCLES == pytest.approx(expected / 2, rel=0.02)
+    assert lm.BURSTS * 2 * lm.FORCE_CYCLES - sum_dn == pytest.approx(expected / 2, rel=0.02)
 
 
-def test_pump_counts_unequal_currents_in_both_orders():
-    up_strong = pump_counts(LINEAR, 0.35, 20e-6, 10e-6, 5e3, 16)
-    dn_strong = pump_counts(LINEAR, 0.35, 10e-6, 20e-6, 5e3, 16)
-    assert up_strong == (5145, 5107)                # 40.2 GHz up, 39.9 GHz down
-    assert dn_strong == (5132, 5094)                # 40.1 GHz up, 39.8 GHz down
+def test_integrator_ramp_in_the_difference():
+    # The ramp of C1 adds the count's start less its distance from the end
+    # of the window, over 2 R1 C1, less the lag of R3 C3 at the turns:
+    # (2.5 - 3.5) periods and -3.0% at C1 = 30 pF.
+    p = replace(PROPORTIONAL, C1=30e-12)
+    start = lm.FORCE_WAIT - lm.COUNT_LEAD
+    extra = ((start - lm.COUNT_LEAD) * p.period - 2 * p.R3 * p.C3) / (2 * p.R1 * p.C1)
+    assert extra == pytest.approx(-0.030, abs=0.001)
+    ratio = pump_difference(p, UNIT) / proportional_difference(p, UNIT)
+    assert ratio - 1 == pytest.approx(extra, abs=0.005)
 
 
-def test_pump_counts_offset_leak_and_rails():
-    # 50 mV of offset moves both counts by 12.8, a 10 uA leak by 12.8 too
-    assert pump_counts(LINEAR, 0.35, 10e-6, 10e-6, 5e3, 16, offset=0.05) == (5145, 5120)
-    assert pump_counts(LINEAR, 0.35, 10e-6, 10e-6, 5e3, 16, leak=10e-6) == (5145, 5120)
-    # vctrl stops at vdd and at ground
-    top = pump_counts(LINEAR, 0.35, 1e-3, 1e-3, 5e3, 16, vdd=0.7)
-    assert top == (math.floor(512 * LINEAR.frequency(0.7) / 4e9),
-                   math.floor(512 * LINEAR.frequency(0.0) / 4e9))
-
-
-@pytest.mark.parametrize("args", [
-    (0.0, 10e-6, 5e3), (10e-6, -1e-6, 5e3), (10e-6, 10e-6, 0.0), (math.nan, 10e-6, 5e3),
-])
-def test_pump_counts_refuse_garbage(args):
-    with pytest.raises(ValueError):
-        pump_counts(LINEAR, 0.35, *args, 16)
-
-
-# ----------------------------------------------------------------------------
-# Whole measurement
-# ----------------------------------------------------------------------------
-
-def test_measurement_lands_on_the_aim():
-    # D = 2.56 counts a code at 2 GHz/V, 1 uA a code, 5 kOhm and N = 16, so
-    # T = 123 asks for 48.05 codes: (code x 1 uA) 5 kOhm 2 GHz/V / 16 = 30 MHz
-    found = pump_measurement(LINEAR, 0.35, UNIT, 5e3, 16, 123)
-    assert isinstance(found, Measurement)
-    assert found.codes == (32, 48, 56, 52, 50, 49)
-    assert found.differences[0] in (81, 82)
-    assert found.code == 48
-    assert measured_trim(LINEAR, 0.35, UNIT, 5e3, 16, 123) == (48, list(found.differences))
-
-    # halving the resistance doubles the code, to the top of the range
-    assert pump_measurement(LINEAR, 0.35, UNIT, 2.5e3, 16, 62).code == 48
-
-    # a stronger dn side lowers the code by the mean of the two: T = 128 asks
-    # for 50 codes of equal legs and 40 of legs 1.5 times stronger on dn
+def test_unequal_legs_give_the_same_difference_in_both_orders():
     unequal = PumpLegs(UNIT.up, tuple(1.5 * leg for leg in UNIT.dn))
-    assert pump_measurement(LINEAR, 0.35, UNIT, 5e3, 16, 128).code == 50
-    assert pump_measurement(LINEAR, 0.35, unequal, 5e3, 16, 128).code == 40
     swapped = PumpLegs(unequal.dn, unequal.up)
-    assert pump_measurement(LINEAR, 0.35, swapped, 5e3, 16, 128).code == 40
+    assert pump_difference(PROPORTIONAL, unequal) == pytest.approx(
+        proportional_difference(PROPORTIONAL, unequal), rel=0.02)
+
+    # with the ramp of C1 = 30 pF in place
+    p = replace(PROPORTIONAL, C1=30e-12)
+    assert pump_difference(p, swapped) == pytest.approx(pump_difference(p, unequal), rel=0.02)
 
 
-def test_measurement_rounds_to_the_nearer_code():
-    # T = 124 lies at 48.44 codes, T = 125 at 48.83
-    assert pump_measurement(LINEAR, 0.35, UNIT, 5e3, 16, 124).code == 48
-    assert pump_measurement(LINEAR, 0.35, UNIT, 5e3, 16, 125).code == 49
+def test_leak_and_offset_leave_the_difference():
+    plain = pump_difference(PROPORTIONAL, UNIT)
+    moved = replace(PROPORTIONAL, leak=2e-6, ota_offset=0.03)
+    assert pump_difference(moved, UNIT) == pytest.approx(plain, rel=0.02)
 
 
-def test_measurement_of_a_weak_pump_fails_at_63():
-    weak = PumpLegs.binary(0.15e-6)
+def test_measurement_code_follows_d():
+    found = pump_measurement(PROPORTIONAL, UNIT, 170)
+    assert isinstance(found, Measurement)
+    assert found.difference == pytest.approx(pump_difference(PROPORTIONAL, UNIT))
+    assert found.code == measured_code(found.difference, 170) == 36
+    # twice the legs, half the code
+    double = PumpLegs.binary(4e-6)
+    assert pump_measurement(PROPORTIONAL, double, 170).code == 18
+
+
+def test_measurement_of_a_weak_or_dead_pump_fails():
+    # Positive legs on a rising band never give D <= 0, so that failure of
+    # the logic is held by the code tests above. A dead band fails as weak.
+    # a unit of 1 uA gives a code of about 72, held at 63, and 0.5 uA one
+    # of about 144, too weak
+    assert pump_measurement(PROPORTIONAL, PumpLegs.binary(1e-6), 170).code == 63
     with pytest.raises(ValueError, match="too weak"):
-        pump_measurement(LINEAR, 0.35, weak, 5e3, 16, 123)
-    weaker = PumpLegs.binary(0.7e-6)                 # 68.6 codes needed
-    with pytest.raises(ValueError, match="too weak"):
-        pump_measurement(LINEAR, 0.35, weaker, 5e3, 16, 123)
-    # 0.79 uA a code meets T = 123 at 60.8 codes
-    assert pump_measurement(LINEAR, 0.35, PumpLegs.binary(0.79e-6), 5e3, 16, 123).code == 61
+        pump_measurement(PROPORTIONAL, PumpLegs.binary(0.5e-6), 170)
+    flat = replace(PROPORTIONAL, curve=TanhCurve(4.0e9, 1e3, 0.35, 100.0))
+    with pytest.raises(ValueError, match="pump"):
+        pump_measurement(flat, UNIT, 170)
 
 
 def test_measurement_of_a_strong_pump_holds_1():
-    strong = PumpLegs.binary(200e-6)
-    assert pump_measurement(LINEAR, 0.35, strong, 5e3, 16, 123).code == 1
+    # D near 2000 counts: 24 x 60 / 2000 rounds to 1, and 24 x 10 / 2000 is held at 1
+    assert pump_measurement(PROPORTIONAL, PumpLegs.binary(200e-6), 60).code == 1
+    assert pump_measurement(PROPORTIONAL, PumpLegs.binary(200e-6), 10).code == 1
 
 
-def test_measurement_of_a_dead_pump_fails():
-    flat = TanhCurve(4.001e9, 1e3, 0.35, 100.0)
-    with pytest.raises(ValueError, match="no frequency"):
-        pump_measurement(flat, 0.35, UNIT, 5e3, 16, 123)
+@pytest.mark.parametrize("legs", [
+    lambda: PumpLegs((2e-6,) * 5, (2e-6,) * 6),
+    lambda: PumpLegs((2e-6,) * 5 + (math.nan,), (2e-6,) * 6),
+    lambda: PumpLegs((-2e-6,) * 6, (2e-6,) * 6),
+    lambda: PumpLegs((2e-6,) * 6, (0.0,) * 6),
+    lambda: ((2e-6,) * 6, (2e-6,) * 6),
+])
+def test_measurement_refuses_garbage(legs):
+    with pytest.raises(ValueError):
+        pump_measurement(PROPORTIONAL, legs(), 170)
+
+
+def test_measurement_off_the_band_fails():
+    # N = 40 asks 10 GHz of a band that ends at 7.9 GHz
+    with pytest.raises(ValueError, match="outside the band"):
+        pump_measurement(replace(PROPORTIONAL, N=40), UNIT, 170)
 
 
 def test_research_keeps_the_measured_gain():
-    found = pump_measurement(LINEAR, 0.35, UNIT, 5e3, 16, 123)
+    found = pump_measurement(PROPORTIONAL, UNIT, 170)
     count_ref, count_high = lm.gain_counts(LINEAR, 0.35)
     gain = measured_gain(found.code, count_ref, count_high, 16)
-    # same band at N = 18: the code scales with N, 48 x 18 / 16 = 54
-    assert research_trim(gain, 18, count_ref, count_high) == 54
+    # same band at N = 18: the code scales with N, 36 x 18 / 16 = 40.5
+    assert research_trim(gain, 16, count_ref, count_high) == found.code
+    assert research_trim(gain, 18, count_ref, count_high) in (40, 41)
 
 
 def test_pump_legs_refuse_garbage():
@@ -250,7 +274,7 @@ def test_pump_legs_refuse_garbage():
         PumpLegs((1e-6,) * 5 + (math.nan,), (1e-6,) * 6)
     with pytest.raises(ValueError):
         UNIT.currents(64)
-    assert UNIT.currents(5) == pytest.approx((5e-6, 5e-6))
+    assert UNIT.currents(5) == pytest.approx((10e-6, 10e-6))
 
 
 # ----------------------------------------------------------------------------
@@ -345,7 +369,7 @@ def test_pump_legs_refuse_a_missing_or_garbled_leg(text):
         blocks_with(text)
 
 
-def test_preset_resistance_from_the_ota_bench(capsys):
+def test_preset_switch_from_the_ota_bench(capsys):
     legs = pump_log([2 ** bit for bit in range(6)], [2 ** bit for bit in range(6)])
     ota = "gain_db = 60\nvref_v = 0.35\nvhigh_step_mv = 60\n"
     assert blocks_with(legs, ota + "r_preset_ohm = 180.5\n").r_preset == 180.5
