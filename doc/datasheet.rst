@@ -157,20 +157,20 @@ band with a tanh, takes epsilon from the OTA gain and the pump's output
 resistance, and takes band and trim from the RTL of the logic, run around a
 behavioural PLL with the corner's fitted parameters and the pump bench's
 leg currents (section 8). Its figures over N = 14, 16 and 18 are given
-below, from the bench ``model`` in the clean-clone CI run of commit a127f71
+below, from the bench ``model`` in the clean-clone CI run of commit 0a877db
 (model, fitted to the schematic's block benches).
 
 ==================  ==============  ===============  ===============  ===============
 Row                 Limit           tt               ss               ff
 ==================  ==============  ===============  ===============  ===============
-bandwidth           5 to 12 MHz     6.60 to 9.07     6.78 to 8.48     9.43 to 10.12
-peaking             <= 1.5 dB       0.93 to 1.21     0.74 to 0.88     1.23 to 1.30
-floquet_trimmed     <= 0.98         0.9597-0.9657    0.9765-0.9776    0.9327-0.9378
-floquet_range       < 0.9999        0.9692-0.9702    0.9793-0.9795    0.9521-0.9525
+bandwidth           5 to 12 MHz     8.34 to 9.90     9.15 to 9.36     9.88 to 11.04
+peaking             <= 1.5 dB       0.87 to 1.00     0.69 to 0.70     1.14 to 1.25
+floquet_trimmed     <= 0.98         0.9647-0.9665    0.9778-0.9779    0.9363-0.9416
+floquet_range       < 0.9999        0.9700-0.9704    0.9796           0.9524-0.9530
 lock_time           <= 3 us         1.334            1.334            1.334
-Trim code           (1 to 63)       14 to 16         13 to 16         19 to 20
-Sampled bandwidth   (MHz)           6.69 to 9.26     6.85 to 8.60     9.71 to 10.45
-Sampled peaking     (dB)            0.90 to 1.18     0.72 to 0.86     1.17 to 1.24
+Trim code           (1 to 63)       17 to 18         15 to 18         20 to 22
+Sampled bandwidth   (MHz)           8.49 to 10.14    9.28 to 9.51     10.18 to 11.45
+Sampled peaking     (dB)            0.84 to 0.97     0.67 to 0.68     1.08 to 1.19
 epsilon             (< 1e4 rad/s)   6.3              17.0             6.8
 ==================  ==============  ===============  ===============  ===============
 
@@ -179,17 +179,17 @@ These rows hold with band and trim calibrated at the same corner (section
 
 lock_time is the time from the write of N = 18 to lock in the RTL
 (Verilator) around the behavioural PLL with the corner's fits. The model's
-own rule for the codes can differ from the logic by one trim code, where the
-logic's counts of the behavioural PLL fall on the other side of a rounding
-step; in this run they agreed at every corner and N. The rows bandwidth and
-peaking are the continuous-time figures of the
-closed loop. The sampled figures beside them come from the loop linearised
+own rule for the codes counts the forced windows without rounding and with
+every burst alike, so it differs from the logic by a code or two, where the
+logic's counts round, and in this run by one code at tt (N = 14 and 16)
+and ss (N = 16), and by two at ss (N = 18) and ff (N = 16 and 18). The rows bandwidth and peaking are the
+continuous-time figures of the closed loop. The sampled figures beside them come from the loop linearised
 over one reference period, whose poles are the Floquet multipliers, and
-that bandwidth lies 1 to 3% above the continuous one. The lowest bandwidth,
-6.60 MHz, is that of N = 18 at tt, where the logic chose band 1 and trim 14
-and the loop locks at 0.302 V. The trimmed Floquet multiplier at ss, 0.9776
-against 0.98, lies near the floor that exp(-T / (R1 C1)) sets at that
-corner (0.9805), which no aim of the trim moves.
+that bandwidth lies 1 to 4% above the continuous one. The lowest bandwidth,
+8.34 MHz, is that of N = 18 at tt, where the logic chose band 1 and trim 18.
+The trimmed Floquet multiplier at ss, 0.9779 against 0.98, lies near the
+floor that exp(-T / (R1 C1)) sets at that corner (0.9805), which no aim of
+the trim moves.
 
 6.3 Loop on transistors
 -----------------------
@@ -489,6 +489,35 @@ crossings (``signoff sim studies/crossings.toml``, one run a bench and
 crossing), and the ring and tap rows above come from those runs. Every row
 was met. The spine bench has no row and ran at every crossing.
 
+The model bench was run at every crossing of supply and temperature with
+tt, ss and ff transistors, passives moving with the process, by ``make
+model-crossings`` on commit 0a877db (model fitted to the schematic's block
+benches, band and trim from the RTL around the behavioural PLL). Each cell
+gives the worst of N = 14, 16 and 18, and the limits are those of section
+6.2. The crossings ss at 0.665 V and -20 C and ff at 0.735 V and 105 C are
+also rows of the sign-off run (crossing_*_ss_cold, crossing_*_ff_hot), where
+the measurement about vref had left the bandwidth window (3.56 and 13.3 MHz,
+design notes, section 11.1).
+
+======================  ==============  =======  ========  ========  =======  ========
+Crossing                Bandwidth       Peaking  Floquet   Floquet   Lock     Trim
+                        (MHz)           (dB)     trimmed   range     (us)     codes
+======================  ==============  =======  ========  ========  =======  ========
+tt, 0.665 V, -20 C      8.86 to 9.02    0.95     0.9656    0.9702    1.334    12 to 16
+tt, 0.665 V, 105 C      9.19 to 9.60    0.92     0.9663    0.9703    1.206    18 to 21
+tt, 0.735 V, -20 C      8.83 to 9.54    0.95     0.9662    0.9703    1.334    16 to 18
+tt, 0.735 V, 105 C      9.45 to 9.87    0.90     0.9665    0.9704    1.334    23 to 32
+ss, 0.665 V, -20 C      7.13 to 9.32    0.85     0.9779    0.9796    1.334    11 to 17
+ss, 0.735 V, -20 C      8.65 to 9.78    0.73     0.9781    0.9797    1.334    15 to 20
+ss, 0.735 V, 105 C      8.40 to 9.05    0.74     0.9778    0.9796    1.206    17 to 21
+ff, 0.665 V, -20 C      9.75 to 10.52   1.27     0.9397    0.9528    1.334    15
+ff, 0.665 V, 105 C      9.62 to 9.80    1.28     0.9358    0.9523    1.334    22
+ff, 0.735 V, 105 C      9.04 to 10.90   1.35     0.9412    0.9530    1.334    26 to 33
+======================  ==============  =======  ========  ========  =======  ========
+
+Every loop row is met at every crossing. The run took 78 to 113 CPU
+seconds a crossing.
+
 6.8 Supply pushing
 ------------------
 
@@ -780,9 +809,8 @@ nodes. The OTA's loads and output sink are degenerated, and the preset
 switch is wide enough to stay under 2% of R1. The figures before these
 changes are those of the design review's runs (third round, RB12 and RB17)
 on commit 605202e. The figures after them are from the benches
-``biasseeds`` and ``seeds`` in the clean-clone CI run of commit a127f71
-(schematic blocks, model with the RTL's codes). The run of commit ff0cbc2,
-on the same cells, gave the same counts in the seed rows.
+``biasseeds`` and ``seeds`` in the clean-clone CI run of commit 0a877db
+(schematic blocks, model with the RTL's codes, pump measured from lock).
 
 ==================================  ===================  ====================
 Figure                              Before               After
@@ -792,28 +820,30 @@ Bias core current, sigma            42%                  6.2%
 Bias core current, range (uA)       0.51 to 18.31        7.74 to 10.58
 Bias unit in a 2-fin probe, sigma                        24.5%
 OTA input offset (mV)               -69.4 to +86.1       -73.2 to +65.9
-Bandwidth met, N = 14, 16, 18                            30, 23, 30
-Peaking met, N = 14, 16, 18                              30, 23, 30
-Floquet met, N = 14, 16, 18                              30, 29, 30
-Seeds failing at some N (of 30)     24                   7
-Bandwidth (MHz)                     1.29 to 29.6         2.55 to 11.24
-Peaking, worst (dB)                 5.4                  2.81
-Floquet multiplier, largest         0.994                0.9809
-Static phase offset, worst (ps)     -276                 -45.8
-Reference spur, worst (dBc)                              -68.5
-Trim codes                                               10 to 31
+Bandwidth met, N = 14, 16, 18                            29, 29, 29
+Peaking met, N = 14, 16, 18                              30, 29, 29
+Floquet met, N = 14, 16, 18                              30, 30, 30
+Seeds failing at some N (of 30)     24                   3
+Bandwidth (MHz)                     1.29 to 29.6         4.69 to 12.86
+Peaking, worst (dB)                 5.4                  1.60
+Floquet multiplier, largest         0.994                0.9681
+Static phase offset, worst (ps)     -276                 -47.6
+Reference spur, worst (dBc)                              -66.3
+Trim codes                                               13 to 63
 vctrl at lock (V)                   0.178 at seed 315    0.226 to 0.477
 Calibration failures                                     0
 ==================================  ===================  ====================
 
-Every miss is at N = 16, in seeds 302, 305, 307, 308, 317, 323 and 328.
-There the bands lock about 110 mV apart, and the logic measures the pump at
-vref plus the OTA's offset. With offsets beyond about 40 mV that point falls
-midway between two bands, the loop locks 40 to 130 mV from it, where the
-ring's gain is a half to a third of the measured one, and the bandwidth
-falls to 2.55 to 4.61 MHz. With the offset set to zero in the same seeds
-the calibration and model meet the rows in 29 or 30 seeds at every N. Both
-rows stand in ``signoff/pending``. The 24.5% of the bias unit in a probe is
+Three seeds miss, each at one N. Seeds 311 and 309 lock at 4.69 MHz
+(N = 16, 1.60 dB) and 4.92 MHz (N = 18, 1.54 dB). Their up currents are
+0.62 and 0.56 of their down currents, and the side whose pulse widens in
+lock sets the loop's gain while D counts the sum (design notes, section
+10.9). Seed 312 reaches 12.86 MHz at N = 14, where its legs give the trim
+more current than code 12 measured. The pump is measured from lock, so the
+OTA's offset no longer moves the measuring point. Seeds 302 and 307, whose
+offsets put the lock at N = 16 near the ends of the control range (0.477
+and 0.226 V), ask for codes above 63 there and are held at 63 (10.43 and
+7.65 MHz). The 24.5% of the bias unit in a probe is
 the output device's own offset. The pump's unit and the OTA's tail do not
 hang on it, because the pump takes its unit from its own resistor.
 
@@ -1008,17 +1038,27 @@ and the preset switch's resistance, and
 steps the model's equations from event to event, as the Python loop model
 does. A pytest (tests/test_pll_model.py) runs both from one start for 40
 cycles of a closed-loop step, where they agreed within 0.0005 ps, the 1 fs
-time grid, and must agree within 0.5 ps or 1% of the step. The cases are listed below. The parameter files are the
-fits of the model bench at tt, made-up bands of 1.5 and 3 GHz/V, and the
-fitted bands with a made-up pump. Every case also asserts that the PFD and
-pump enables are low whenever preset is high outside the pump-gain step.
+time grid, and must agree within 0.5 ps or 1% of the step. The cases are
+listed below. The parameter files are the fits of the model bench at tt and
+at the crossings ss, 0.665 V, -20 C and ff, 0.735 V, 105 C, made-up bands
+of 1.5 and 3 GHz/V, and the fitted bands with a made-up pump. Every case
+also asserts that the PFD and pump enables are low whenever preset is high
+and that a PFD input is blocked only with the loop closed, and checks at
+every measurement the code from D and K_m from the code against the logic's
+own counts.
+
+The testbench's expected D is the measurement without rounding: from the
+lock voltage of the behavioural curve each window steps vctrl by the pump
+current through R1 and ramps C1, and the bursts are alike. A trim may lie
+off the code from that D by one code, by three sigma of the counts'
+rounding (0.41 counts a window) and by 8% of D, which the expectation
+leaves out (the PFD's turns, R3 C3 and the relock).
 
 ===================  ===========================================================
 Case                 Check
 ===================  ===========================================================
 cold_n14, 16, 18     lock at N, vctrl inside 0.18 V to vdd - 0.18 V, trim equal
-                     to the logic's own rule from its measured D, and within
-                     one code of the aim where D meets T
+                     to the logic's own rule from its K_m and table
 step_16_18           N written from 16 to 18 in lock, lock time within 3 us
 no_band              every band at half frequency, cal_fail, loop open at vref,
                      recovery after clear_fail and start
@@ -1029,7 +1069,7 @@ midway, offset       target midway between two bands' vref points, and 0.15 V
 short_target         oscillator 0.2% short of 4.5 GHz, lock drops at the first
                      slip, the search runs again, cal_fail after three tries
 start_phases         1.5 GHz/V, N = 18, four seeded start phases, trim within
-                     one code of the aim
+                     the allowance of the code from the expected D
 drift                ring 8% slower after calibration, then a write of N, the
                      table is counted again, lock without cal_fail
 drift_slow_2, 3      ring ramped 2% or 3% slower in lock at N = 16, then N
@@ -1040,20 +1080,25 @@ drift_fast_2, 3      the same with the ring 2% or 3% faster
 drift_no_band        band 0 at the edge of the usable range, ring 3% slower:
                      the rescaled table finds no band, the table is counted
                      again, cal_fail with the loop open
-target_above_255     T = 300 over both TARGET addresses, beyond any pump:
-                     cal_fail with pump_fail, both bytes read back
-pump_low             pump at 0.3 times nominal, trim within one code of the
-                     aim (49 against 49.93)
-pump_scaled          pump at 2.3 times nominal (13 against 12.79), and dn legs
-                     1.5 times the up legs (27 against 27.25), each
-                     direction's share of D checked
-pump_weak            pump at 0.15 times nominal, and 0.3 times at the reset
-                     T: six passes end at code 63, cal_fail with pump_fail
+target_above_255     T = 300 over both TARGET addresses on a pump at 2.3 times
+                     nominal: the trim follows T = 300, not a lost high byte
+                     (T = 44), both bytes read back
+pump_low             pump at 0.3 times nominal, T for code 50: trim 61
+                     against 51.23 from the expected D
+pump_scaled          pump at 2.3 times nominal (14 against 13.07), dn legs
+                     1.5 times the up legs (22 against 20.49), and the fits
+                     at ss, 0.665 V, -20 C (17 against 17.12) and ff,
+                     0.735 V, 105 C (26 against 27.09); D and each
+                     direction's share checked
+pump_held            pump at 0.3 times nominal at the reset T: a code of 80
+                     is held at 63 and the loop locks
+pump_weak            pump at 0.15 times nominal: a code of 96 or more,
+                     cal_fail with pump_fail
 registers            every kind of dropped write, manual mode, back to search
 ===================  ===========================================================
 
-The bench (``signoff sim`` of the bench ``logic`` on commit a127f71, RTL in
-Verilator) ran 35 cases with no failed check. The lock times after the
+The bench (bench ``logic`` in the clean-clone CI run of commit 0a877db, RTL
+in Verilator) ran 37 cases with no failed check. The lock times after the
 write of N are given below, from that run.
 
 ==============  =========  =========================================
@@ -1064,12 +1109,15 @@ drift_slow_2    2.062      rescaled once
 drift_slow_3    1.934      rescaled once
 drift_fast_2    1.206      as counted, the first confirm passed
 drift_fast_3    2.062      rescaled once
-drift           159.26     counted again (8% drift, a miss above 1/16)
+drift           227.55     counted again (8% drift, a miss above 1/16)
 ==============  =========  =========================================
 
-A re-search takes its trim from K_m, which lands 5 to 9% above the aim
-(29 against 26.5 in drift_fast_2), because the band's table difference is
-counted at vref and vhigh rather than over the forced swing.
+A write of N takes its trim from the K_m that the cold start measured at
+the new N, so on a table that was not rescaled it gives the measured code
+again. The pump at 2.3 times nominal swings vctrl by about 0.13 V at code
+12, where the chord lies below the local slope, so its trim lies 64% above
+the code at which the slope at the lock voltage meets T (8.55). The
+specification's offsets move the pump far less (section 6.12).
 
 With the rescale taken out of a copy of the logic (a run of the bench
 ``logic`` on that copy, outside the project), the 2% and 3% cases each

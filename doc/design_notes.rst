@@ -1192,3 +1192,13 @@ sweep over a decoded code lost its operating point (codes 2 and 40), and
 every fallback of the solver failed there. Newton cannot follow a code
 change in this circuit, so each code now has a sweep of its own with the
 trim bits set by ``alter``.
+
+11.10 Own rule that stopped the model bench
+-------------------------------------------
+
+The first clean-clone CI run of the measurement from lock failed its
+faults check: with C1 written as 3 pF, the model's own rule at ff asked for
+code 292 and raised, and the model bench stopped there, so the peaking row
+gave no value at ff. The logic's codes decide the loop, so a rule that
+finds no code now prints a note and the bench goes on. On the patched copy
+the bench at ff then gave 5.2 to 5.4 dB of peaking.

@@ -302,9 +302,15 @@ def logic_code(codes, N):
 
 def logic_parameters(corner, blocks, codes, N, target):
     """Loop at N with the logic's codes, and a note where the model's own
-    rule would choose otherwise."""
+    rule would choose otherwise or finds no code. The logic's codes decide,
+    so the own rule's failure is a note and not a failed bench."""
     band, trim = logic_code(codes, N)
-    own_band, own_code, _ = loop_parameters(corner, blocks, N, target)
+    try:
+        own_band, own_code, _ = loop_parameters(corner, blocks, N, target)
+    except SimulationError as error:
+        print(f"note: N = {N}: the logic chose band {band} trim {trim}, "
+              f"the model's own rule finds no code ({error})")
+        return band, trim, parameters_for(corner, blocks, N, band, trim)
     if (own_band, own_code) != (band, trim):
         print(f"note: N = {N}: the logic chose band {band} trim {trim}, "
               f"the model's own rule band {own_band} trim {own_code}")

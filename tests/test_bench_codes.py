@@ -77,6 +77,18 @@ def test_no_note_where_logic_and_model_agree(monkeypatch, capsys, corner, blocks
     assert "note:" not in capsys.readouterr().out
 
 
+def test_own_rule_without_a_code_is_a_note(monkeypatch, capsys, corner, blocks):
+    def no_code(*args, **kwargs):
+        raise SimulationError("N = 16, band 5: pump too weak")
+
+    monkeypatch.setattr(logic, "corner_codes", lambda params, folder: codes(4, 45))
+    monkeypatch.setattr(fits, "loop_parameters", no_code)
+    assert bench.loop_codes(corner, blocks)[:2] == (4, 45)
+    out = capsys.readouterr().out
+    assert "note: N = 16: the logic chose band 4 trim 45, the model's own rule finds no code" in out
+    assert figures(out)["codes_from_logic"] == "1"
+
+
 def test_development_deck_keeps_the_own_rule(monkeypatch, capsys, corner, blocks):
     def corner_codes(params, folder):
         raise AssertionError("the logic ran for the development deck")

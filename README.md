@@ -88,25 +88,36 @@ before the loop closes, which lay -0.0048% (tt), -0.0048% (ss) and 0.0332%
 whole-IP power run beside the settling run, 1021 s at ss and 1092 s at ff, on
 a machine that was also running other simulations.
 
-The logic now trims the pump from a measurement of the loop's gain with the
-pump in it, so the trim holds under the specification's mismatch. Two seed
-runs at tt stand in CI with their own rows, and their figures are below
-(benches `biasseeds` and `seeds`, same CI run, schematic blocks, the seed
-run's loop figures from the model with the RTL's codes; datasheet, section
-6.12).
+The logic trims the pump from a measurement of the loop's gain at the
+loop's own lock voltage, with the pump in it, so the trim holds under the
+specification's mismatch and over the crossings of supply and temperature.
+Two seed runs at tt stand in CI with their own rows, and their figures are
+below (benches `biasseeds` and `seeds`, same CI run, schematic blocks, the
+seed run's loop figures from the model with the RTL's codes; datasheet,
+section 6.12).
 
 | Row (own) | Limit | Figure |
 |---|---|---|
 | bias_seeds_running | at least 99 of 100 | 100 |
 | bias_current_sigma | at most 10% | 6.19 |
-| seeds_bandwidth_n14, n16, n18 | at least 29 of 30 | 30, **23 (missed)**, 30 |
-| seeds_peaking_n14, n16, n18 | at least 29 of 30 | 30, **23 (missed)**, 30 |
-| seeds_floquet_n14, n16, n18 | at least 29 of 30 | 30, 29, 30 |
+| seeds_bandwidth_n14, n16, n18 | at least 29 of 30 | 29, 29, 29 |
+| seeds_peaking_n14, n16, n18 | at least 29 of 30 | 30, 29, 29 |
+| seeds_floquet_n14, n16, n18 | at least 29 of 30 | 30, 30, 30 |
 | seeds_cal_fail | at most 1 | 0 |
 
-The misses at N = 16 come from the OTA's offset, which moves the point where
-the pump is measured away from the point where the loop locks; they stand in
-`signoff/pending` with their analysis.
+The model rows also stand at two crossings of supply and temperature, the
+main corner's process, supply and passives with the other end of the
+temperature range, as the project's own rows (bench `model`, same CI run,
+model with the RTL's codes). The datasheet's section 6.7 gives the other
+ten crossings, from `make model-crossings`.
+
+| Row (own) | Limit | ss, 0.665 V, -20 C | ff, 0.735 V, 105 C |
+|---|---|---|---|
+| crossing_bandwidth | 5 to 12 MHz | 7.13 to 9.32 | 9.04 to 10.90 |
+| crossing_peaking | at most 1.5 dB | 0.85 | 1.35 |
+| crossing_floquet_trimmed | at most 0.98 | 0.9779 | 0.9412 |
+| crossing_floquet_range | below 0.9999 | 0.9796 | 0.9530 |
+| crossing_lock_time | at most 3 us | 1.334 | 1.334 |
 
 The regulator for the ring supply, kbs_ldo, is built and measured on its
 own bench (`ldo`) with the ring in band 0 as its load; the IP does not run
