@@ -76,8 +76,6 @@ R3       out     vctrl   {r3*rscale}
 C3       vctrl   vss     {c3*cscale}
 
 * preset, shorts C1
-* The switch adds to R1 in the loop gain that the logic measures with preset
-* high, so its on-resistance is held under 2% of R1.
 Nmn_pre  mid     preset  in    vss nmos_lvt nfin=120 l=21n  $ 100 ohm with the pmos near vref at ss, 1.7% of R1
 Nmp_pre  mid     presetb in    vdd pmos_lvt nfin=120 l=21n  $ pair of Nmn_pre
 

@@ -204,26 +204,25 @@ reference is then placed 50 ps ahead of the next divider edge, the PFD and
 pump are enabled, and the loop runs 10 reference cycles to settle and 16
 measured cycles. The model runs the same step from the frequency error and
 the first edge's error measured at the close. The figures below are from the
-schematic (the bench ``loop`` in the clean-clone CI run of commit a127f71,
+schematic (the bench ``loop`` in the clean-clone CI run of commit 7d749d8,
 2 ps maximum step at every corner). The static offset is the mean phase
 error over the 16 measured cycles, and the model's is taken in the same way
-from its own run. CPU time was taken on a machine that was also running
-other simulations.
+from its own run.
 
 =======================  ============  =======  =======  =======
 Figure                   Limit         tt       ss       ff
 =======================  ============  =======  =======  =======
-Band, trim (logic)       (code)        2, 15    1, 16    5, 20
-Free-running error       (< 0.1 %)     -0.0048  -0.0048  0.0332
-phase_error_ps           <= 10 ps      3.85     4.83     5.58
+Band, trim (logic)       (code)        2, 17    1, 18    5, 22
+Free-running error       (< 0.1 %)     -0.0048  -0.0052  0.0328
+phase_error_ps           <= 10 ps      2.45     3.23     5.09
 count_error              0             0        0        0
 correction_sign          1             1        1        1
-step_mismatch_pct        <= 20 %       6.26     3.82     7.96
-spur_dbc                 <= -30 dBc    -66.4    -77.8    -51.0
-Static offset            (ps)          0.98     1.39     -4.73
-Static offset, model     (ps)          -2.15    -0.52    -8.71
+step_mismatch_pct        <= 20 %       5.93     3.47     7.76
+spur_dbc                 <= -30 dBc    -65.2    -76.4    -51.0
+Static offset            (ps)          0.58     0.79     -4.15
+Static offset, model     (ps)          -2.38    -0.94    -8.03
 power_mw                 <= 18 mW      6.50
-CPU time                 (s)           1488     1021     1092
+CPU time                 (s)           781      538      584
 =======================  ============  =======  =======  =======
 
 The bench takes band and trim for N = 16 from the logic's run at the corner
@@ -280,14 +279,14 @@ section 3.14).
 -----------------------------
 
 The project's own block rows are given below. Every figure is from the
-schematic, in the clean-clone CI run of commit a127f71, on the bias, pump,
+schematic, in the clean-clone CI run of commit 7d749d8, on the bias, pump,
 filter and detector of section 6.12.
 
 =======================  ==============  ======  ======  =========  ==============
 Row                      Limit           tt      ss      ff         Run
 =======================  ==============  ======  ======  =========  ==============
 pump_mismatch            <= 2 %          0.11    0.53    0.06       pump bench
-pump_output_resistance   >= 100 kOhm     1379    842     1184       pump bench
+pump_output_resistance   >= 100 kOhm     1379    841     1184       pump bench
 detector_offset          <= 5 ps         2.46    2.35    2.80       detector bench
 pfd_reset_pulse          >= 30 ps        39.8    53.4    31.7       pfd bench
 pfd_enable               0 pulses        0       0       0          pfd bench
@@ -591,32 +590,32 @@ frequency modulation at the local Kvco of 9.76 GHz/V at the lock point
 vref divider, the OTA (from .noise on kbs_lf at its operating point), the
 pump (its on-state noise folded through the 40 ps pulse window) and the
 bias reach the output through the model's transfer functions at the
-logic's band 2 and trim 15. The divider and PFD are a kT/C estimate of
+logic's band 2 and trim 17. The divider and PFD are a kT/C estimate of
 their edges (271 fs an edge), not a measured figure, and the reference is
 taken as noiseless. The jitter of each source from 100 kHz to 125 MHz at
 4.0 GHz is given below (bench ``jitter`` at tt, in the clean-clone CI run
-of commit a127f71).
+of commit 7d749d8).
 
 =========================  ==========
 Source                     ps rms
 =========================  ==========
-Ring, thermal              1.35
-Ring, flicker              0.30
-R1                         1.65
-vref divider               1.64
-R3                         0.93
-OTA                        0.99
-Pump                       0.27
+Ring, thermal              1.28
+Ring, flicker              0.27
+R1                         1.55
+vref divider               1.50
+R3                         0.87
+OTA                        0.93
+Pump                       0.28
 Bias                       0.03
 Divider and PFD            0.09
-jitter (<= 5 ps)           3.04
+jitter (<= 5 ps)           2.84
 =========================  ==========
 
 The row and its stretch goal of 4 ps are met. The plan's budget was 0.6 ps
 for the ring's thermal noise, 0.8 ps for its flicker, 1.5 ps for R1 and the
 vref divider, 0.7 ps for R3, the OTA, the pump and the bias, and 2.0 ps in
 all. The ring's thermal share is twice its budget. R1 and the vref divider
-together give 2.33 ps, and R3, the OTA, the pump and the bias 1.38 ps,
+together give 2.16 ps, and R3, the OTA, the pump and the bias 1.30 ps,
 because every source at vctrl reaches the output through the local Kvco,
 which is 9.76 GHz/V against the planned 2 to 3 GHz/V (design review RV7).
 The faster ring stage raised the gain per band at tt from 2.2 to 5.2 GHz/V
@@ -624,15 +623,15 @@ to 2.55 to 8.86 GHz/V (section 6.1), and the local Kvco from 6.69 GHz/V,
 so the resistor noise at the output grew and the estimate rose from
 2.09 ps (model bench in the clean-clone CI run of commit 73d1158, on the
 earlier ring stage) to 2.76 ps (commit 4feae5a). The trim's aim of the
-pump-gain measurement lowered the bandwidth at N = 16 from 10.6 to 8.8 MHz,
-so the ring's own noise is suppressed over less of the band and the
-estimate rose to 3.04 ps, while the degenerated pump's noise fell from
-0.44 to 0.27 ps. The filter's sources together give
+pump-gain measurement with preset high lowered the bandwidth at N = 16
+from 10.6 to 8.8 MHz and the estimate rose to 3.04 ps (commit a127f71).
+The trim from lock sets 9.9 MHz there, so the ring's own noise is
+suppressed over more of the band again and the estimate is 2.84 ps. The filter's sources together give
 15.8 nV per root hertz at vctrl at 1 MHz. The free-running ring gives
 -85.4 dBc/Hz at 1 MHz and -106.2 dBc/Hz at 10 MHz. The phase noise of
 each source in closed loop is plotted in ``doc/phase_noise_tt.png``, made
 by ``doc/make_noise_plot.py`` from the bench's spectra. The estimate took
-596 CPU s of the bench's 787 CPU s at tt in that run, the rest being the
+324 CPU s of the bench's 417 CPU s at tt in that run, the rest being the
 block benches for the fits and the logic's run.
 
 .. image:: phase_noise_tt.png
@@ -805,8 +804,7 @@ single-stage amplifier whose tail is a resistor, so the loop has no
 zero-current state. The pump's legs and references each sit on a resistor
 that drops 50 mV at their current, and its dump follower follows out
 instead of vref, so the OTA's offset no longer lies across the switches'
-nodes. The OTA's loads and output sink are degenerated, and the preset
-switch is wide enough to stay under 2% of R1. The figures before these
+nodes. The OTA's loads and output sink are degenerated. The figures before these
 changes are those of the design review's runs (third round, RB12 and RB17)
 on commit 605202e. The figures after them are from the benches
 ``biasseeds`` and ``seeds`` in the clean-clone CI run of commit 0a877db
@@ -1148,32 +1146,29 @@ the clock group. It also reads the derate in force back from the flow's
 final constraints (the weakest late and early value over every delay kind,
 1.0 where none is set), so a derate lost or written the wrong way round
 fails a row. The figures are given below (bench ``flow`` in the
-clean-clone CI run of commit a127f71, routed layout with the flow's
+clean-clone CI run of commit 7d749d8, routed layout with the flow's
 extracted parasitics, two threads).
 
 =======================  ==============  ==========
 Figure                   Limit           Value
 =======================  ==============  ==========
-flow_setup_slow (ns)     >= 0            0.373
-flow_hold_slow (ns)      >= 0            0.050
-flow_setup_fast (ns)     >= 0            0.599
-flow_hold_fast (ns)      >= 0            0.022
+flow_setup_slow (ns)     >= 0            0.342
+flow_hold_slow (ns)      >= 0            0.052
+flow_setup_fast (ns)     >= 0            0.619
+flow_hold_fast (ns)      >= 0            0.023
 flow_routing             0 violations    0
 flow_derate_late         >= 1.05         1.05
 flow_derate_early        <= 0.95         0.95
-Cells after synthesis                    5965
-Cell area (um2)                          765
-Utilisation, die                         43%, 46.4 um square
-Registers (ref, div)                     561, 29
-CPU time (s)                             1772
+Cells after synthesis                    6329
+Cell area (um2)                          817
+Utilisation, die                         43%, 47.6 um square
+Registers (ref, div)                     602, 29
+CPU time (s)                             964
 =======================  ==============  ==========
 
-The pump-gain measurement added registers, which sharing of the band
-choice's product, the divider and the measurement's storage brought back to
-the earlier 561, with 5965 cells against 6452. Detailed routing took 1418 s
-of the CPU time, on a machine that was also running other simulations;
-the earlier design, routed on the same loaded machine, took about the same
-(design notes, section 7.4). The routed layout is plotted in
+The measurement from lock keeps a K_m for each N, its two sums and its
+burst and window counters, which took the registers on the reference clock from 561 to 602 and
+the cells from 5965 to 6329. Detailed routing took 755 s of the CPU time. The routed layout is plotted in
 ``doc/layout_logic.png``, made by ``doc/make_layout_png.py`` from the final
 GDS of ``make flow``. No GDS or DEF is kept.
 

@@ -239,6 +239,10 @@ module kbs_cal_search #(
                                            pump_difference == '0;
   wire                   window_dn       = window[0] ^ window[1];
   wire                   too_weak        = divide_overflow || quotient > 95;
+  wire                   rate_lost       = other_rate &&
+      ((state == CHOOSE && second_half && candidate == 3'd7 && !found && !cand_usable) ||
+       (state == MEASURE_CHECK && pump_dead) ||
+       (state == MEASURE_DIVIDE && divide_done && too_weak));
 
   // trim = round(2 T MEASURE_CODE / D) after the measurement,
   // K_m = round(8 c dC / N) of its band, and
@@ -335,6 +339,16 @@ module kbs_cal_search #(
           rate <= '0;
         state    <= CHOOSE;
 
+      // A band missing, a dead pump or one too weak at another N than the
+      // target gives that N the target's K_m, which the trim then scales by
+      // the band's table.
+      end else if (rate_lost) begin
+        gain[msel_now] <= gain[msel_target];
+        rate           <= rate + 1'b1;
+        cycles         <= '0;
+        found          <= 1'b0;
+        state          <= CHOOSE;
+
       end else begin
         case (state)
 
@@ -384,11 +398,6 @@ module kbs_cal_search #(
               if (found || cand_usable) begin
                 chosen_band <= (cand_usable && cand_nearer) ? candidate : best_band;
                 state       <= CONFIRM_SETTLE;
-
-              // no band at another N than the target: its K_m as above
-              end else if (other_rate) begin
-                gain[msel_now] <= gain[msel_target];
-                rate           <= rate + 1'b1;
 
               // A rescaled table is good to about 1%, too coarse to rule out
               // every band, so it is recounted before the search gives up.
@@ -517,16 +526,8 @@ module kbs_cal_search #(
             end
           end
 
-          // A measurement that fails at another N than the target takes the
-          // target's K_m, which the trim then scales by the band's table.
           MEASURE_CHECK: begin
-            if (pump_dead && other_rate) begin
-              gain[msel_now] <= gain[msel_target];
-              rate           <= rate + 1'b1;
-              cycles         <= '0;
-              found          <= 1'b0;
-              state          <= CHOOSE;
-            end else if (pump_dead) begin
+            if (pump_dead) begin
               pump_fail <= 1'b1;
               state     <= FAIL;
             end else begin
@@ -541,13 +542,7 @@ module kbs_cal_search #(
           // aim or less, is a pump too weak. 0 is held at 1.
           MEASURE_DIVIDE: begin
             if (divide_done) begin
-              if (too_weak && other_rate) begin
-                gain[msel_now] <= gain[msel_target];
-                rate           <= rate + 1'b1;
-                cycles         <= '0;
-                found          <= 1'b0;
-                state          <= CHOOSE;
-              end else if (too_weak) begin
+              if (too_weak) begin
                 pump_fail <= 1'b1;
                 state     <= FAIL;
               end else begin

@@ -270,10 +270,8 @@ module kbs_cal_tb;
     return pll.v0[band_code] + pll.vs[band_code] * 0.5 * $ln((1.0 + ratio) / (1.0 - ratio));
   endfunction
 
-  // D over 512 cycles a direction that the pump at a code gives from lock,
-  // from the slope of the band at its lock voltage: the T scale
-  function automatic real local_difference(input int code, input int n, input int band_code);
-    real i_up, i_dn, x, slope;
+  // up and dn currents of the behavioural pump's legs at a code
+  function automatic void pump_currents(input int code, output real i_up, output real i_dn);
     i_up = 0.0;
     i_dn = 0.0;
     for (int k = 0; k < 6; k++)
@@ -281,6 +279,13 @@ module kbs_cal_tb;
         i_up += pll.up_leg[k];
         i_dn += pll.dn_leg[k];
       end
+  endfunction
+
+  // D over 512 cycles a direction that the pump at a code gives from lock,
+  // from the slope of the band at its lock voltage: the T scale
+  function automatic real local_difference(input int code, input int n, input int band_code);
+    real i_up, i_dn, x, slope;
+    pump_currents(code, i_up, i_dn);
     x     = (lock_voltage(band_code, n) - pll.v0[band_code]) / pll.vs[band_code];
     slope = pll.freq_scale * pll.df[band_code] / pll.vs[band_code] *
             (1.0 - $tanh(x) * $tanh(x));
@@ -301,13 +306,7 @@ module kbs_cal_tb;
     wait_cycles  = dut.u_search.FORCE_WAIT;
     force_cycles = dut.u_search.FORCE_CYCLES;
     bursts       = dut.u_search.BURSTS;
-    i_up = 0.0;
-    i_dn = 0.0;
-    for (int k = 0; k < 6; k++)
-      if (((code >> k) & 1) != 0) begin
-        i_up += pll.up_leg[k];
-        i_dn += pll.dn_leg[k];
-      end
+    pump_currents(code, i_up, i_dn);
     v_lock     = lock_voltage(band_code, n);
     ramp       = 0.0;
     up_excess  = 0.0;

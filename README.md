@@ -42,7 +42,7 @@ the routed logic with the flow's extracted parasitics. The limits are the
 specification's.
 
 The table below gives the worst figure of each row at each corner, from the
-clean-clone CI run of commit a127f71 (`make test`, bench named in the last
+clean-clone CI run of commit 7d749d8 (`make test`, bench named in the last
 column). Model rows take the worst of N = 14, 16 and 18, and the bandwidth
 row gives their range. The loop rows come from the settling run: the PLL on
 transistors, with the band and trim that the logic chooses at that corner
@@ -56,37 +56,36 @@ to settle and 16 measured.
 | range_high | at least 4.5 GHz | 8.174 | 6.298 | 10.060 | ring bench, schematic |
 | band_overlap | at least 20% | 80.4 | 49.5 | 105.1 | ring bench, schematic |
 | divider_margin | at least 15% | 150 or more | 150 or more | 150 or more | divider bench, schematic (its sweep ends at 2.5 times the ring's top) |
-| bandwidth | 5 to 12 MHz | 6.60 to 9.07 | 6.78 to 8.48 | 9.43 to 10.12 | model bench, model with the RTL's band and trim |
-| peaking | at most 1.5 dB | 1.21 | 0.88 | 1.30 | model bench, model with the RTL's band and trim |
-| floquet_trimmed | at most 0.98 | 0.9657 | 0.9776 | 0.9378 | model bench, model with the RTL's band and trim |
-| floquet_range | below 0.9999 | 0.9702 | 0.9795 | 0.9525 | model bench, model (pump 1.0 to 2.5 times trimmed) |
+| bandwidth | 5 to 12 MHz | 8.34 to 9.90 | 9.15 to 9.36 | 9.88 to 11.04 | model bench, model with the RTL's band and trim |
+| peaking | at most 1.5 dB | 1.00 | 0.70 | 1.25 | model bench, model with the RTL's band and trim |
+| floquet_trimmed | at most 0.98 | 0.9665 | 0.9779 | 0.9416 | model bench, model with the RTL's band and trim |
+| floquet_range | below 0.9999 | 0.9704 | 0.9796 | 0.9530 | model bench, model (pump 1.0 to 2.5 times trimmed) |
 | lock_time | at most 3 us | 1.334 | 1.334 | 1.334 | model bench, RTL in Verilator around the behavioural PLL with the corner's fits |
-| jitter | at most 5 ps (stretch 4 ps) | 3.04 | | | jitter bench, estimate from impulse sensitivity and .noise (model with the schematic's devices) |
-| lock_typical | at most 10 ps | 3.85 | | | loop bench, schematic |
+| jitter | at most 5 ps (stretch 4 ps) | 2.84 | | | jitter bench, estimate from impulse sensitivity and .noise (model with the schematic's devices) |
+| lock_typical | at most 10 ps | 2.45 | | | loop bench, schematic |
 | lock_typical_count | 0 | 0 | | | loop bench, schematic |
-| lock_corners | at most 10 ps | 3.85 | 4.83 | 5.58 | loop bench, schematic |
+| lock_corners | at most 10 ps | 2.45 | 3.23 | 5.09 | loop bench, schematic |
 | lock_corners_count | 0 | 0 | 0 | 0 | loop bench, schematic |
 | lock_corners_sign | 1 | 1 | 1 | 1 | loop bench, schematic |
-| model_agreement | at most 20% | 6.26 | 3.82 | 7.96 | loop bench, schematic against model |
-| reference_spur | at most -30 dBc | -66.4 | -77.8 | -51.0 | loop bench, schematic (the row is judged at ss) |
+| model_agreement | at most 20% | 5.93 | 3.47 | 7.76 | loop bench, schematic against model |
+| reference_spur | at most -30 dBc | -65.2 | -76.4 | -51.0 | loop bench, schematic (the row is judged at ss) |
 | power | at most 18 mW | 6.50 | | | loop bench, schematic (five reference cycles of the whole IP with spine and lane taps) |
 | phase_spacing | at most 4 ps | **15.13 (missed)** | | | mismatch bench, schematic (30 seeds, at the interpolator inputs) |
 | tap_slope (own row) | at least 20 mV/ps | 172 | 144 | 305 | chain bench, schematic |
 | tap_duty_low, tap_duty_high (own rows) | 47 to 53% | 48.93 to 49.00 | 49.12 to 49.21 | 48.61 to 48.66 | chain bench, schematic, without offsets |
 | logic_bench | 0 failed checks | 0 | | | logic bench, RTL in Verilator around the behavioural PLL |
-| logic_cases | at least 4 | 35 | | | logic bench |
+| logic_cases | at least 4 | 37 | | | logic bench |
 | logic_reset | 0 unknown outputs | 0 | | | reset test, RTL in Icarus |
-| flow_setup_slow, flow_hold_slow | at least 0 ns | 0.373, 0.050 | | | flow bench, routed logic at the slow library corner |
-| flow_setup_fast, flow_hold_fast | at least 0 ns | 0.599, 0.022 | | | flow bench, routed logic at the fast library corner |
+| flow_setup_slow, flow_hold_slow | at least 0 ns | 0.342, 0.052 | | | flow bench, routed logic at the slow library corner |
+| flow_setup_fast, flow_hold_fast | at least 0 ns | 0.619, 0.023 | | | flow bench, routed logic at the fast library corner |
 | flow_routing | 0 violations | 0 | | | flow bench, detailed router |
 | flow_derate_late, flow_derate_early (own rows) | at least 1.05, at most 0.95 | 1.05, 0.95 | | | flow bench, derate read back from the flow's final constraints |
 
-The loop bench ran band 2 and trim 15 at tt, 1 and 16 at ss and 5 and 20 at
+The loop bench ran band 2 and trim 17 at tt, 1 and 18 at ss and 5 and 22 at
 ff, each the logic's choice. It also prints the free-running frequency just
-before the loop closes, which lay -0.0048% (tt), -0.0048% (ss) and 0.0332%
-(ff) from 4.0 GHz, and the CPU time of each corner: 1488 s at tt with the
-whole-IP power run beside the settling run, 1021 s at ss and 1092 s at ff, on
-a machine that was also running other simulations.
+before the loop closes, which lay -0.0048% (tt), -0.0052% (ss) and 0.0328%
+(ff) from 4.0 GHz, and the CPU time of each corner: 781 s at tt with the
+whole-IP power run beside the settling run, 538 s at ss and 584 s at ff.
 
 The logic trims the pump from a measurement of the loop's gain at the
 loop's own lock voltage, with the pump in it, so the trim holds under the
