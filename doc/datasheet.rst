@@ -157,7 +157,7 @@ band with a tanh, takes epsilon from the OTA gain and the pump's output
 resistance, and takes band and trim from the RTL of the logic, run around a
 behavioural PLL with the corner's fitted parameters and the pump bench's
 leg currents (section 8). Its figures over N = 14, 16 and 18 are given
-below, from the bench ``model`` in the clean-clone CI run of commit 0a877db
+below, from the bench ``model`` in the clean-clone CI run of commit 18468ea
 (model, fitted to the schematic's block benches).
 
 ==================  ==============  ===============  ===============  ===============
@@ -204,7 +204,7 @@ reference is then placed 50 ps ahead of the next divider edge, the PFD and
 pump are enabled, and the loop runs 10 reference cycles to settle and 16
 measured cycles. The model runs the same step from the frequency error and
 the first edge's error measured at the close. The figures below are from the
-schematic (the bench ``loop`` in the clean-clone CI run of commit 7d749d8,
+schematic (the bench ``loop`` in the clean-clone CI run of commit 18468ea,
 2 ps maximum step at every corner). The static offset is the mean phase
 error over the 16 measured cycles, and the model's is taken in the same way
 from its own run.
@@ -222,7 +222,7 @@ spur_dbc                 <= -30 dBc    -65.2    -76.4    -51.0
 Static offset            (ps)          0.58     0.79     -4.15
 Static offset, model     (ps)          -2.38    -0.94    -8.03
 power_mw                 <= 18 mW      6.50
-CPU time                 (s)           781      538      584
+CPU time                 (s)           739      492      544
 =======================  ============  =======  =======  =======
 
 The bench takes band and trim for N = 16 from the logic's run at the corner
@@ -279,7 +279,7 @@ section 3.14).
 -----------------------------
 
 The project's own block rows are given below. Every figure is from the
-schematic, in the clean-clone CI run of commit 7d749d8, on the bias, pump,
+schematic, in the clean-clone CI run of commit 18468ea, on the bias, pump,
 filter and detector of section 6.12.
 
 =======================  ==============  ======  ======  =========  ==============
@@ -594,7 +594,7 @@ logic's band 2 and trim 17. The divider and PFD are a kT/C estimate of
 their edges (271 fs an edge), not a measured figure, and the reference is
 taken as noiseless. The jitter of each source from 100 kHz to 125 MHz at
 4.0 GHz is given below (bench ``jitter`` at tt, in the clean-clone CI run
-of commit 7d749d8).
+of commit 18468ea).
 
 =========================  ==========
 Source                     ps rms
@@ -631,7 +631,7 @@ suppressed over more of the band again and the estimate is 2.84 ps. The filter's
 -85.4 dBc/Hz at 1 MHz and -106.2 dBc/Hz at 10 MHz. The phase noise of
 each source in closed loop is plotted in ``doc/phase_noise_tt.png``, made
 by ``doc/make_noise_plot.py`` from the bench's spectra. The estimate took
-324 CPU s of the bench's 417 CPU s at tt in that run, the rest being the
+321 CPU s of the bench's 415 CPU s at tt in that run, the rest being the
 block benches for the fits and the logic's run.
 
 .. image:: phase_noise_tt.png
@@ -807,7 +807,7 @@ instead of vref, so the OTA's offset no longer lies across the switches'
 nodes. The OTA's loads and output sink are degenerated. The figures before these
 changes are those of the design review's runs (third round, RB12 and RB17)
 on commit 605202e. The figures after them are from the benches
-``biasseeds`` and ``seeds`` in the clean-clone CI run of commit 0a877db
+``biasseeds`` and ``seeds`` in the clean-clone CI run of commit 18468ea
 (schematic blocks, model with the RTL's codes, pump measured from lock).
 
 ==================================  ===================  ====================
@@ -902,9 +902,9 @@ a127f71). Its robustness to offsets is still open (``ldo-offsets`` in
 
 The calibration logic (rtl/, top module kbs_cal) runs on the reference
 clock. After reset it starts the bias, counts the ring's bands against the
-reference, chooses a band for the target N, measures the loop's gain with
-the pump forced up and down through R1, trims the pump to it, closes the
-loop and watches lock. The divider output
+reference, chooses a band for each N, measures the loop's gain from lock
+with the pump forced up and down through R1, trims the pump to it, closes
+the loop at the target N and watches lock. The divider output
 div_clk drives only a 14-bit Gray counter. Its value is sampled on the
 falling reference edge through two flip-flops, half a period from the locked
 edge, converted to binary and registered on the next rising edge. Only the
@@ -1095,7 +1095,7 @@ pump_weak            pump at 0.15 times nominal: a code of 96 or more,
 registers            every kind of dropped write, manual mode, back to search
 ===================  ===========================================================
 
-The bench (bench ``logic`` in the clean-clone CI run of commit 0a877db, RTL
+The bench (bench ``logic`` in the clean-clone CI run of commit 18468ea, RTL
 in Verilator) ran 37 cases with no failed check. The lock times after the
 write of N are given below, from that run.
 
@@ -1146,29 +1146,30 @@ the clock group. It also reads the derate in force back from the flow's
 final constraints (the weakest late and early value over every delay kind,
 1.0 where none is set), so a derate lost or written the wrong way round
 fails a row. The figures are given below (bench ``flow`` in the
-clean-clone CI run of commit 7d749d8, routed layout with the flow's
+clean-clone CI run of commit 18468ea, routed layout with the flow's
 extracted parasitics, two threads).
 
 =======================  ==============  ==========
 Figure                   Limit           Value
 =======================  ==============  ==========
-flow_setup_slow (ns)     >= 0            0.342
-flow_hold_slow (ns)      >= 0            0.052
-flow_setup_fast (ns)     >= 0            0.619
-flow_hold_fast (ns)      >= 0            0.023
+flow_setup_slow (ns)     >= 0            0.315
+flow_hold_slow (ns)      >= 0            0.048
+flow_setup_fast (ns)     >= 0            0.613
+flow_hold_fast (ns)      >= 0            0.018
 flow_routing             0 violations    0
 flow_derate_late         >= 1.05         1.05
 flow_derate_early        <= 0.95         0.95
-Cells after synthesis                    6329
-Cell area (um2)                          817
-Utilisation, die                         43%, 47.6 um square
+Cells after synthesis                    6454
+Cell area (um2)                          829
+Utilisation, die                         43%, 48.1 um square
 Registers (ref, div)                     602, 29
-CPU time (s)                             964
+CPU time (s)                             944
 =======================  ==============  ==========
 
 The measurement from lock keeps a K_m for each N, its two sums and its
-burst and window counters, which took the registers on the reference clock from 561 to 602 and
-the cells from 5965 to 6329. Detailed routing took 755 s of the CPU time. The routed layout is plotted in
+burst and window counters, which took the registers on the reference
+clock from 561 to 602 and the cells from 5965 to 6454. Detailed routing
+took 742 s of the CPU time. The routed layout is plotted in
 ``doc/layout_logic.png``, made by ``doc/make_layout_png.py`` from the final
 GDS of ``make flow``. No GDS or DEF is kept.
 
@@ -1195,8 +1196,8 @@ derate_swapped          timing derate written the wrong way round in the    flow
                         SDC, 1.05 early and 0.95 late
 ======================  ==================================================  ===============
 
-The faults check of the clean-clone CI run of commit a127f71 caught all
-four in 1027 s of wall time. A run of the model bench at tt on a copy of
+The faults check of the clean-clone CI run of commit 18468ea caught all
+four in 555 s of wall time. A run of the model bench at tt on a copy of
 the present design with the C1 fault gave trims of 53 to 63, 2.99 to
 3.52 dB of peaking and 34.6 to 48.3 MHz of bandwidth (model with the RTL's
 codes). In the faults check of the

@@ -550,16 +550,14 @@ are not built yet.
        24 of 30 seeds left the bandwidth, peaking or Floquet rows at some
        N (1.29 to 29.6 MHz, up to 5.4 dB and 0.994).
      - high
-     - The logic measures D = C_up - C_dn with preset high and the pump
-       forced up and then down, which counts (Iup + Idn)(R1 + Rpreset)
-       Kvco / N, and sets the code bit by bit against T = 155. Every leg
-       and reference of the pump sits on a resistor dropping 50 mV.
+     - The logic measures D = C_up - C_dn with the pump forced up and
+       down, which counts (Iup + Idn) R1 Kvco / N, and sets the code
+       against T (from lock since RB19). Every leg and reference of the
+       pump sits on a resistor dropping 50 mV.
      - Bench ``seeds`` (30 seeds, offsets on kbs_bias, kbs_cp, kbs_lf and
        kbs_ring), rows seeds_bandwidth, seeds_peaking and seeds_floquet at
-       N = 14, 16, 18 and seeds_cal_fail: met at N = 14 and 18 and for
-       the calibration, 23 of 30 for bandwidth and peaking at N = 16
-       (pending, see RB18); logic bench cases pump_low, pump_scaled and
-       pump_weak.
+       N = 14, 16, 18 and seeds_cal_fail, met since RB19; logic bench
+       cases pump_low, pump_scaled, pump_held and pump_weak.
    * - RB18
      - The OTA's offset (-69 to +86 mV) moved the lock point toward the
        edge of the control range and its leak set static offsets of up to
@@ -571,9 +569,9 @@ are not built yet.
        study). The static offset and the spur are printed for the worst
        seed (-45.8 ps and -68.5 dBc).
      - Bench ``seeds``, figures seeds_static_offset_max_ps,
-       seeds_spur_max_dbc and seeds_vlock_min_v (0.226 V). Open: with
-       offsets beyond about 40 mV the pump is measured midway between two
-       bands at N = 16 and seven seeds miss (design notes, section 10.11).
+       seeds_spur_max_dbc and seeds_vlock_min_v (0.226 V). The pump is
+       measured from lock since RB19, so the offset no longer moves the
+       measuring point.
    * - RB19
      - The trim measured a chord about vref, so two crossings left the
        bandwidth window (3.56 and 13.3 MHz).

@@ -42,7 +42,7 @@ the routed logic with the flow's extracted parasitics. The limits are the
 specification's.
 
 The table below gives the worst figure of each row at each corner, from the
-clean-clone CI run of commit 7d749d8 (`make test`, bench named in the last
+clean-clone CI run of commit 18468ea (`make test`, bench named in the last
 column). Model rows take the worst of N = 14, 16 and 18, and the bandwidth
 row gives their range. The loop rows come from the settling run: the PLL on
 transistors, with the band and trim that the logic chooses at that corner
@@ -76,16 +76,16 @@ to settle and 16 measured.
 | logic_bench | 0 failed checks | 0 | | | logic bench, RTL in Verilator around the behavioural PLL |
 | logic_cases | at least 4 | 37 | | | logic bench |
 | logic_reset | 0 unknown outputs | 0 | | | reset test, RTL in Icarus |
-| flow_setup_slow, flow_hold_slow | at least 0 ns | 0.342, 0.052 | | | flow bench, routed logic at the slow library corner |
-| flow_setup_fast, flow_hold_fast | at least 0 ns | 0.619, 0.023 | | | flow bench, routed logic at the fast library corner |
+| flow_setup_slow, flow_hold_slow | at least 0 ns | 0.315, 0.048 | | | flow bench, routed logic at the slow library corner |
+| flow_setup_fast, flow_hold_fast | at least 0 ns | 0.613, 0.018 | | | flow bench, routed logic at the fast library corner |
 | flow_routing | 0 violations | 0 | | | flow bench, detailed router |
 | flow_derate_late, flow_derate_early (own rows) | at least 1.05, at most 0.95 | 1.05, 0.95 | | | flow bench, derate read back from the flow's final constraints |
 
 The loop bench ran band 2 and trim 17 at tt, 1 and 18 at ss and 5 and 22 at
 ff, each the logic's choice. It also prints the free-running frequency just
 before the loop closes, which lay -0.0048% (tt), -0.0052% (ss) and 0.0328%
-(ff) from 4.0 GHz, and the CPU time of each corner: 781 s at tt with the
-whole-IP power run beside the settling run, 538 s at ss and 584 s at ff.
+(ff) from 4.0 GHz, and the CPU time of each corner: 739 s at tt with the
+whole-IP power run beside the settling run, 492 s at ss and 544 s at ff.
 
 The logic trims the pump from a measurement of the loop's gain at the
 loop's own lock voltage, with the pump in it, so the trim holds under the
@@ -157,25 +157,17 @@ stage.
 The project's own block rows, from the same benches, are listed in the
 datasheet.
 
-The whole `make test` on a clean clone of commit ff0cbc2, with an empty
-HOME on a machine of 8 cores that ran nothing else, took 47 minutes of wall
-time and 247 CPU minutes (244 user, 3 system), as `.ci/run` prints. That is
-well above the aim of about 150 CPU minutes. Of the CPU time, the loop bench
-took 66 minutes over the three corners, the flow bench 30 and the
-routed-logic fault about as much, the regulator's bench 22, the jitter bench
-15, the model bench 13 (and as much again in the filter fault) and the seed
-run of the loop 3. The pump bench, which the model, loop and jitter benches
-also run at every corner for their fits, doubled its time with the per-leg
-figures. The sign-off run ends in SIGNOFF OPEN with the lock check passed
-and the four planted faults caught in 16 minutes of wall time: phase_spacing
-misses and is out of reach (datasheet, section 6.5), ldo_noise and ldo_band0
-miss after their recorded attempts, and seeds_bandwidth_n16 and
-seeds_peaking_n16 miss after their first; these rows and the regulator's
-spread under offsets are the rows of `signoff/pending`. The clean-clone run
-of commit a127f71, which gave the figures above beside other simulations,
-stopped in the regulator's bench at ss on the supply-ratio bias; the
-regulator keeps its constant-gm reference since commit ff0cbc2, whose run
-gave its rows of commit c097887 above again.
+The whole `make test` on a clean clone of commit 18468ea, with an empty HOME
+on a machine of 8 cores, took 26 minutes of wall time and 124 CPU minutes
+(122 user, 2 system), as `.ci/run` prints, within the aim of about 150 CPU
+minutes. Of the CPU time, the loop bench took 30 minutes over the three
+corners, the flow bench 16 and the routed-logic fault about as much, the
+model bench 8 over its three corners and two crossings, and the jitter
+bench 7. The sign-off run ends in SIGNOFF OPEN with the lock check passed
+and the four planted faults caught in 9 minutes of wall time:
+phase_spacing misses and is out of reach (datasheet, section 6.5), and
+ldo_noise and ldo_band0 miss after their recorded attempts; these rows and
+the regulator's spread under offsets are the rows of `signoff/pending`.
 
 ## Use
 
