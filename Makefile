@@ -75,15 +75,21 @@ flow: setup
 	$(or $(PYTHON_EXE),python3) doc/make_layout_png.py $(FLOW_RUN)/spec/flow/$(TT)
 
 # parameter files of the logic testbench, from the model bench at tt and at
-# the two crossings whose loop rows the pump trim once missed
+# the two crossings whose loop rows the pump trim once missed; each run is
+# given its temperature, as in model-crossings below
+pll-cases: SHELL := /bin/bash
 pll-cases: CASE_CROSSINGS := ss_0p665v_m20c ff_0p735v_105c
 pll-cases: setup
-	$(RUNPATH) signoff sim $(CONFIG) model --corner $(TT)
-	for corner in $(CASE_CROSSINGS); do \
-	  $(RUNPATH) signoff sim studies/crossings.toml model --corner $$corner --out build/pll-cases/$$corner || exit 1; \
-	done
-	$(PY) tests/cases/make_pll_cases.py build/signoff/kobringspine.sim.model/spec/model/$(TT)/pll_params.txt \
-	  $(foreach corner,$(CASE_CROSSINGS),--crossing $(corner) build/pll-cases/$(corner)/spec/model/$(corner)/pll_params.txt)
+	rm -rf build/pll-cases
+	args=; for corner in $(TT) $(CASE_CROSSINGS); do \
+	  temp=$${corner##*_}; temp=$${temp%c}; temp=$${temp/m/-}; config=studies/crossings.toml; \
+	  [ $$corner = $(TT) ] && config=$(CONFIG); \
+	  $(RUNPATH) signoff sim $$config model --corner $$corner --at temp=$$temp \
+	    --out build/pll-cases/$$corner || exit 1; \
+	  params=$$(ls build/pll-cases/$$corner/spec/model/*/pll_params.txt) || exit 1; \
+	  if [ $$corner = $(TT) ]; then args="$$params $$args"; else args="$$args --crossing $$corner $$params"; fi; \
+	done; \
+	$(PY) tests/cases/make_pll_cases.py $$args
 
 # ----------------------------------------------------------------------------
 # Studies outside CI
@@ -108,9 +114,13 @@ wire2: setup
 	for bench in $(WIRE2_BENCHES); do for corner in $(WIRE2_CORNERS); do \
 	  rm -rf build/wire2/$$bench.$$corner build/wire2/$$bench.$$corner.*; echo $$bench $$corner; done; done | \
 	xargs -P $(WIRE2_JOBS) -L 1 bash -c 'run=build/wire2/$$1.$$2; TIMEFORMAT="%U %S"; \
-	  { time $(RUNPATH) signoff sim $(CONFIG) $$1 --corner $$2 --at wire_scale=2 --out $$run > $$run.log 2>&1; \
+	  temp=$${2##*_}; temp=$${temp%c}; temp=$${temp/m/-}; own=; \
+	  [ $$1 = model ] && own="--at temp=$$temp"; \
+	  { time $(RUNPATH) signoff sim $(CONFIG) $$1 --corner $$2 --at wire_scale=2 $$own --out $$run > $$run.log 2>&1; \
 	    echo $$? > $$run.rc; } 2> $$run.cpu' wire2
 
+# The model bench is given its corner's temperature again, because the
+# crossing rows would otherwise add their own temperatures at every corner.
 # every run in build/wire2 goes into the summary, earlier ones of benches not
 # named this time too
 	@failed=0; total=0; \

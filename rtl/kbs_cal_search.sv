@@ -559,9 +559,9 @@ module kbs_cal_search #(
             if (divide_done) begin
               gain[msel_now] <= quotient;
               rate           <= rate + 1'b1;
-              cycles     <= '0;
-              found      <= 1'b0;
-              state      <= CHOOSE;
+              cycles         <= '0;
+              found          <= 1'b0;
+              state          <= CHOOSE;
             end
           end
 

@@ -75,7 +75,6 @@ module kbs_cal_tb;
   // the logic's own settings, read at time 0
   int target_reset;
   int gain_point;
-  int confirm_cycles;
   int measure_code;
   int direction_cycles;    // forced cycles a direction, over all bursts
 
@@ -971,7 +970,6 @@ module kbs_cal_tb;
     direction_cycles = 2 * dut.u_search.BURSTS * dut.u_search.FORCE_CYCLES;
     arithmetic_errors = 0;
     gain_point     = dut.u_search.GAIN_POINT;
-    confirm_cycles = dut.u_search.CONFIRM_CYCLES;
     dr4_violations = 0;
     rst_n          = 1'b0;
     reg_address    = '0;
