@@ -1198,7 +1198,7 @@ derate_swapped          timing derate written the wrong way round in the    flow
 
 The faults check of the clean-clone CI run of commit 18468ea caught all
 four in 555 s of wall time. A run of the model bench at tt on a copy of
-the present design with the C1 fault gave trims of 53 to 63, 2.99 to
+commit 0a877db with the C1 fault gave trims of 53 to 63, 2.99 to
 3.52 dB of peaking and 34.6 to 48.3 MHz of bandwidth (model with the RTL's
 codes). In the faults check of the
 clean-clone CI run of commit c097887 the phase-buffer fault 44.0 to 45.3% of duty cycle (chain bench,

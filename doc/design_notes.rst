@@ -1202,3 +1202,13 @@ code 292 and raised, and the model bench stopped there, so the peaking row
 gave no value at ff. The logic's codes decide the loop, so a rule that
 finds no code now prints a note and the bench goes on. On the patched copy
 the bench at ff then gave 5.2 to 5.4 dB of peaking.
+
+11.11 Crossing rows that tripled study runs
+-------------------------------------------
+
+``signoff sim`` with a corner applies every row's conditions at that
+corner, so the crossing rows, which carry their own temperature, made
+``make pll-cases`` and the model bench of ``make wire2`` run each corner
+three times, at both ends of the temperature range as well. The first run
+of ``make model-crossings`` did the same. Each of them now gives the
+corner's own temperature to the model bench, which leaves one run.
