@@ -160,10 +160,11 @@ datasheet.
 The whole `make test` on a clean clone of commit 18468ea, with an empty HOME
 on a machine of 8 cores, took 26 minutes of wall time and 124 CPU minutes
 (122 user, 2 system), as `.ci/run` prints, within the aim of about 150 CPU
-minutes. The run of commit cadb0c0, whose changes touch only the
-testbench's declarations, make targets outside CI and documents, gave the
-same figures in 27 minutes and 132 CPU minutes. Of the CPU time, the loop bench took 30 minutes over the three
-corners, the flow bench 16 and the routed-logic fault about as much, the
+minutes. The run of commit cadb0c0, which changes only a declaration of
+the testbench, the alignment of one state of the search, make targets
+outside CI and documents, gave the same figures in 27 minutes and 132 CPU
+minutes. Of the CPU time of the first run, the loop bench took 30 minutes
+over the three corners, the flow bench 16 and the routed-logic fault about as much, the
 model bench 8 over its three corners and two crossings, and the jitter
 bench 7. The sign-off run ends in SIGNOFF OPEN with the lock check passed
 and the four planted faults caught in 9 minutes of wall time:
